@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Closed-loop bench of lowland-clock on transistors.
+
+Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR and
+prints its figures as "name = number". By hand, --standin swaps named blocks
+for the behavioural ones in benches/standins.spice (design runs only).
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from lowland import measure  # noqa: E402
+
+BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "pulsegen",
+          "delayline", "bbpd", "divider", "outbuf"]
+PLL_PORTS = (["ref", "out", "fb", "vctrl", "near", "miss", "late"]
+             + [f"band{i}" for i in (3, 2, 1, 0)]
+             + [f"n{i}" for i in (4, 3, 2, 1, 0)]
+             + [f"coarse{i}" for i in (4, 3, 2, 1, 0)]
+             + [f"fine{i}" for i in range(31, -1, -1)]
+             + ["en", "preset", "inj_en", "pd", "vdda", "0"])
+
+REF_PERIOD = 16e-9
+RING_TARGET = 1.0e9
+DIVIDE = 16
+PHASE_ERROR = 200e-12
+VCTRL_LOW = 0.4
+SETTLE = 1.4e-6
+CYCLES = 16
+
+
+def split_subckts(text):
+    """Subcircuit bodies by name, and every line outside them."""
+    blocks, outside, name, body = {}, [], None, []
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            name, body = words[1], [line]
+        elif head == ".ends" and name:
+            body.append(line)
+            blocks[name] = "\n".join(body)
+            name = None
+        elif name:
+            body.append(line)
+        else:
+            outside.append(line)
+    return blocks, outside
+
+
+class Bench:
+    def __init__(self, workdir, header, cells, vdd, temp):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.header = header
+        self.cells = cells
+        self.vdd = vdd
+        self.temp = temp
+        self.runs = 0
+
+    def run(self, name, body, probes, stop, step=20e-12, ics=""):
+        deck = self.workdir / f"{name}.sp"
+        data = self.workdir / f"{name}.txt"
+        log = self.workdir / f"{name}.log"
+        deck.write_text("\n".join([
+            f"lowland-clock loop bench: {name}",
+            self.header,
+            f".param vdd={self.vdd}",
+            f".temp {self.temp}",
+            self.cells,
+            (ROOT / "circuits" / "pll.spice").read_text(),
+            body,
+            ics,
+            ".option method=trap",
+            f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            "run",
+            f"wrdata {data.name} " + " ".join(probes),
+            ".endc",
+            ".end",
+        ]) + "\n")
+        data.unlink(missing_ok=True)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
+                                stdout=open(log, "w"), stderr=subprocess.STDOUT)
+        self.runs += 1
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or not data.exists() or re.search(
+                r"^\s*(Error|.*simulation\(s\) aborted)",
+                text, re.M | re.I):
+            raise RuntimeError(f"ngspice failed in {name}; see {log}")
+        return measure.read_wrdata(data)
+
+
+def tie(net, level, vdd):
+    return f"vtie_{net} {net} 0 {vdd if level else 0}"
+
+
+def ties(values, vdd):
+    return "\n".join(tie(net, level, vdd) for net, level in values.items())
+
+
+def code_ties(band, coarse, fine, divide, vdd):
+    values = {}
+    for bit in range(4):
+        values[f"band{bit}"] = (band >> bit) & 1
+    for bit in range(5):
+        values[f"n{bit}"] = (divide >> bit) & 1
+        values[f"coarse{bit}"] = (coarse >> bit) & 1
+    for bit in range(32):
+        values[f"fine{bit}"] = int(bit < fine)
+    values["pd"] = 0
+    values["preset"] = 0
+    return ties(values, vdd)
+
+
+def reference(vdd, delay, stop_edges=None):
+    """Reference from a 50 ohm source with 100 ps edges and two inverters."""
+    lines = [
+        f"vbench vbench 0 {vdd}",
+        f"vrefsrc refsrc 0 pulse(0 {vdd} {delay:.5e} 100p 100p {REF_PERIOD/2 - 100e-12:.5e} {REF_PERIOD:.5e})"
+        if stop_edges is None else f"vrefsrc refsrc 0 0",
+        "rrefsrc refsrc refin 50",
+        "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "xref2p ref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
+        "xref2n ref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+    ]
+    return "\n".join(lines)
+
+
+def pll_instance():
+    return "xpll " + " ".join(PLL_PORTS) + " pll\n"
+
+
+class Loop:
+    def __init__(self, bench):
+        self.bench = bench
+        self.vdd = bench.vdd
+
+    def supply(self):
+        return f"vdda vdda 0 {self.vdd}\n"
+
+    # ring at fixed vctrl
+    def ring_run(self, name, band, vctrl, stop=60e-9):
+        body = "\n".join([
+            self.supply(), reference(self.vdd, 0, stop_edges=True), pll_instance(),
+            code_ties(band, 16, 16, DIVIDE, self.vdd),
+            ties({"en": 0, "inj_en": 0}, self.vdd),
+            f"vforce vctrl 0 {vctrl}",
+        ])
+        ics = ".ic v(xpll.a)=0 v(xpll.b)={}".format(self.vdd)
+        data = self.bench.run(name, body, ["v(out)", "v(fb)", "v(xpll.a)", "v(xpll.b)"], stop, ics=ics)
+        edges = measure.crossings(data["time"], data["v(out)"], self.vdd / 2, "rise")
+        edges = edges[edges > stop / 3]
+        if len(edges) < 10:
+            raise RuntimeError(f"ring does not run in {name}")
+        return (len(edges) - 1) / (edges[-1] - edges[0]), data
+
+    def pick_band(self):
+        band = 0
+        for bit in (3, 2, 1, 0):
+            trial = band | (1 << bit)
+            freq, _ = self.ring_run(f"band{trial:02d}", trial, 0.5 * self.vdd)
+            if freq > RING_TARGET:
+                band = trial
+        return band
+
+    def preset_vctrl(self, band):
+        points = [0.5 * self.vdd - 0.2, 0.5 * self.vdd, 0.5 * self.vdd + 0.2]
+        freqs = [self.ring_run(f"vctrl{i}", band, v)[0] for i, v in enumerate(points)]
+        fit = np.polyfit(points, freqs, 2)
+        roots = [r.real for r in np.roots(fit - np.array([0, 0, RING_TARGET]))
+                 if abs(r.imag) < 1e-9 and VCTRL_LOW <= r.real <= self.vdd - 0.4]
+        if not roots:
+            raise RuntimeError(f"band {band} cannot reach 1 GHz: {freqs}")
+        vctrl = min(roots, key=lambda r: abs(r - 0.5 * self.vdd))
+        kvco = np.polyval(np.polyder(fit), vctrl)
+        return vctrl, kvco, freqs
+
+    def pump_current(self, vctrl):
+        body = "\n".join([
+            self.supply(),
+            "xbias vdda 0 pd nbias pbias bias",
+            "xcp up upb dn dnb en preset nbias pbias vctrl vdda 0 chargepump",
+            ties({"pd": 0, "preset": 0, "en": 1}, self.vdd),
+            f"vup up 0 pwl(0 0 10n 0 10.05n {self.vdd} 30n {self.vdd} 30.05n 0)",
+            f"vupb upb 0 pwl(0 {self.vdd} 10n {self.vdd} 10.05n 0 30n 0 30.05n {self.vdd})",
+            f"vdn dn 0 pwl(0 0 50n 0 50.05n {self.vdd})",
+            f"vdnb dnb 0 pwl(0 {self.vdd} 50n {self.vdd} 50.05n 0)",
+            f"vforce vctrl 0 {vctrl}",
+        ])
+        data = self.bench.run("pump", body, ["i(vforce)"], 70e-9, step=50e-12)
+        time, current = data["time"], data["i(vforce)"]
+        base = np.mean(current[(time > 5e-9) & (time < 9e-9)])
+        up = np.mean(current[(time > 25e-9) & (time < 29e-9)]) - base
+        down = base - np.mean(current[(time > 65e-9) & (time < 69e-9)])
+        return up, down
+
+    def crossing_offset(self, band, vctrl):
+        """Time from the last a = b crossing to the following fb edge."""
+        _, data = self.ring_run("crossing", band, vctrl, stop=120e-9)
+        time = data["time"]
+        diff = data["v(xpll.a)"] - data["v(xpll.b)"]
+        crossings = np.sort(np.concatenate([measure.crossings(time, diff, 0.0, "rise"),
+                                            measure.crossings(time, diff, 0.0, "fall")]))
+        fb = measure.crossings(time, data["v(fb)"], self.vdd / 2, "rise")
+        fb = fb[fb > 60e-9]
+        if len(fb) < 2 or len(crossings) < 4:
+            raise RuntimeError("no fb edge or a/b crossing in the crossing run")
+        offsets = [edge - crossings[crossings < edge][-1] for edge in fb]
+        return float(np.mean(offsets))
+
+    def pulse_delay(self, coarse, fine):
+        """Reference edge to the ungated pulse centre."""
+        name = f"line_c{coarse:02d}_f{fine:02d}"
+        body = "\n".join([
+            self.supply(), reference(self.vdd, 2e-9), pll_instance(),
+            code_ties(0, coarse, fine, DIVIDE, self.vdd),
+            ties({"en": 0, "inj_en": 0}, self.vdd),
+            f"vforce vctrl 0 {0.5 * self.vdd}",
+        ])
+        data = self.bench.run(name, body, ["v(ref)", "v(xpll.xpulse.raw)"], 9e-9, step=10e-12)
+        time = data["time"]
+        ref = measure.crossings(time, data["v(ref)"], self.vdd / 2, "rise")
+        rise = measure.crossings(time, data["v(xpll.xpulse.raw)"], self.vdd / 2, "rise")
+        fall = measure.crossings(time, data["v(xpll.xpulse.raw)"], self.vdd / 2, "fall")
+        if len(ref) != 1 or len(rise) != 1 or len(fall) != 1:
+            raise RuntimeError(f"no single pulse in {name}")
+        return 0.5 * (rise[0] + fall[0]) - ref[0]
+
+    def pick_codes(self, offset, period):
+        """Delay line code that puts the pulse centre on an a = b crossing."""
+        first = self.pulse_delay(0, 16)
+        last = self.pulse_delay(31, 16)
+        tap = (last - first) / 31
+        middle = 0.5 * (first + last)
+        half = period / 2
+        target = -offset + half * np.round((middle + offset) / half)
+        coarse = int(np.clip(np.round((target - first) / tap), 0, 31))
+        low = self.pulse_delay(coarse, 0)
+        high = self.pulse_delay(coarse, 32)
+        fine = int(np.clip(np.round(32 * (target - low) / (high - low)), 0, 32))
+        return coarse, fine, target, self.pulse_delay(coarse, fine), tap
+
+
+def filter_nodes(cell_text):
+    nodes = set()
+    for line in cell_text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() not in "rcx":
+            continue
+        if words[0][0].lower() in "rc":
+            nodes.update(words[1:3])
+        else:
+            for word in words[1:]:
+                if word.startswith("sky130_fd_pr__"):
+                    break
+                nodes.add(word)
+    return sorted(nodes - {"vctrl", "vss", "0"})
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--standin", default="", help="blocks to run as behavioural stand-ins, or all")
+    parser.add_argument("--dir", default="build/loop", help="run folder when run by hand")
+    args = parser.parse_args()
+
+    under_signoff = "SIGNOFF_NETLIST" in os.environ
+    standins = BLOCKS if args.standin == "all" else [b for b in args.standin.split(",") if b]
+    unknown = set(standins) - set(BLOCKS)
+    if unknown:
+        sys.exit(f"unknown blocks: {sorted(unknown)}")
+    if under_signoff and standins:
+        sys.exit("stand-ins are for design runs only")
+
+    if under_signoff:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        cells, _ = split_subckts(netlist)
+    else:
+        workdir = ROOT / args.dir
+        header = f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+        vdd, temp = 1.8, 27
+        cells = {}
+        for block in BLOCKS:
+            if block not in standins:
+                cells.update(split_subckts((ROOT / "circuits" / f"{block}.spice").read_text())[0])
+    missing = [b for b in BLOCKS if b not in cells and b not in standins]
+    if missing:
+        sys.exit(f"cells missing from the netlist: {missing}")
+    extra = ""
+    if standins:
+        stand_cells, stand_models = split_subckts((ROOT / "benches" / "standins.spice").read_text())
+        extra = "\n".join(stand_models) + "\n" + "\n".join(stand_cells[b] for b in standins)
+    cell_text = "\n".join(cells[b] for b in BLOCKS if b in cells) + "\n" + extra
+    if standins:
+        print("stand-ins: " + ", ".join(standins))
+
+    bench = Bench(workdir, header, cell_text, vdd, temp)
+    loop = Loop(bench)
+
+    # presets
+    band = loop.pick_band()
+    vctrl, kvco, freqs = loop.preset_vctrl(band)
+    up, down = loop.pump_current(vctrl)
+    period = 1 / RING_TARGET
+    offset = loop.crossing_offset(band, vctrl)
+    coarse, fine, target, achieved, tap = loop.pick_codes(offset, period)
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"icp_up_ua = {up * 1e6:.2f}")
+    print(f"icp_dn_ua = {down * 1e6:.2f}")
+    print(f"preset_coarse = {coarse}")
+    print(f"preset_fine = {fine}")
+    print(f"preset_code_error_ps = {(achieved - target) * 1e12:.1f}")
+
+    # find the fb edge the first reference edge is set against
+    filter_text = cells.get("loopfilter") or split_subckts(
+        (ROOT / "benches" / "standins.spice").read_text())[0]["loopfilter"]
+    filter_ics = " ".join(f"v(xpll.xfilter.{n})={vctrl:.4f}" for n in filter_nodes(filter_text))
+    ics = f".ic v(xpll.a)=0 v(xpll.b)={vdd} v(xpll.vctrl)={vctrl:.4f} {filter_ics}"
+    preroll_body = "\n".join([
+        loop.supply(), reference(vdd, 0, stop_edges=True), pll_instance(),
+        code_ties(band, coarse, fine, DIVIDE, vdd), ties({"en": 0, "inj_en": 0}, vdd),
+    ])
+    pre = bench.run("preroll", preroll_body, ["v(fb)"], 80e-9, ics=ics)
+    fb = measure.crossings(pre["time"], pre["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > 50e-9]
+    if len(fb) == 0:
+        raise RuntimeError("no fb edge in the pre-roll")
+    first_ref = fb[0] - PHASE_ERROR
+    release = first_ref - 1e-9
+
+    # whole loop
+    measure_end = release + SETTLE + CYCLES * REF_PERIOD
+    blank = first_ref + REF_PERIOD * np.ceil((measure_end - first_ref) / REF_PERIOD + 1)
+    stop = blank + 2 * REF_PERIOD
+    inj = (f"vinj inj_en 0 pwl(0 0 {release:.5e} 0 {release + 50e-12:.5e} {vdd} "
+           f"{blank - 4e-9:.5e} {vdd} {blank - 3.95e-9:.5e} 0 "
+           f"{blank + 4e-9:.5e} 0 {blank + 4.05e-9:.5e} {vdd})")
+    delay = first_ref - REF_PERIOD * np.floor(first_ref / REF_PERIOD) - 0.15e-9
+    body = "\n".join([
+        loop.supply(), reference(vdd, delay), pll_instance(),
+        code_ties(band, coarse, fine, DIVIDE, vdd),
+        f"ven en 0 pwl(0 0 {release:.5e} 0 {release + 50e-12:.5e} {vdd})",
+        inj,
+    ])
+    probes = ["v(ref)", "v(fb)", "v(out)", "v(xpll.a)", "v(xpll.b)", "v(xpll.xpulse.raw)",
+              "v(xpll.sample)", "v(late)", "v(vctrl)", "i(vdda)"]
+    data = bench.run("loop", body, probes, stop, ics=ics)
+    time = data["time"]
+
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    fbe = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    out = measure.crossings(time, data["v(out)"], vdd / 2, "rise")
+    window = ref[(ref > release + SETTLE) & (ref < blank - REF_PERIOD / 2)][:CYCLES + 1]
+    if len(window) < CYCLES + 1:
+        raise RuntimeError("the run is too short for the measuring window")
+    lock_error, drift = measure.lock_error(ref[ref <= window[CYCLES - 1] + 1e-12], fbe, CYCLES)
+    spur = measure.spur_dbc(out[out < window[-1]], ref[ref <= window[-1] + 1e-12], DIVIDE, CYCLES)
+    timing = measure.timing_error_ps(time, data["v(xpll.xpulse.raw)"], data["v(xpll.a)"],
+                                     data["v(xpll.b)"], blank - REF_PERIOD / 4, blank + REF_PERIOD / 2, vdd)
+    power = measure.mean_power_mw(time, -data["i(vdda)"], vdd, window[0], window[CYCLES])
+    first = ref[ref > release][0]
+    initial = fbe[np.argmin(abs(fbe - first))] - first
+
+    sample = measure.crossings(time, data["v(xpll.sample)"], vdd / 2, "rise")
+    sample = sample[(sample > release) & (sample < time[-1] - 1e-9)]
+    decisions = "".join("1" if np.interp(t + 0.6e-9, time, data["v(late)"]) > vdd / 2 else "0"
+                        for t in sample)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"initial_error_ps = {initial * 1e12:.1f}")
+    print(f"lock_error_ps = {lock_error:.2f}")
+    print(f"lock_drift_ps = {drift:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"timing_error_ps = {timing:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"vctrl_final_v = {np.interp(window[-1], time, data['v(vctrl)']):.4f}")
+    print(f"late_count = {decisions.count('1')}")
+    print(f"decision_count = {len(decisions)}")
+    print("decisions: " + decisions)
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,175 @@
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot be read ({error.strerror})") from None
+
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data")
+    header, rows = lines[0], lines[1:]
+    if _is_number(header[0]):
+        raise ValueError(f"{path}: no header line of vector names")
+
+    # a repeated name means wrdata ran without wr_singlescale
+    names = ["time"] + header[1:]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated column names {header}")
+
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise ValueError(f"{path}:{number}: {len(row)} fields, expected {len(names)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if not np.isfinite(data).all():
+        raise ValueError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+
+    return dict(zip(names, data.T))
+
+
+def crossings(time, value, level, edge):
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = _series(time, value)
+
+    above = value > level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    before = value[index] - level
+    after = value[index + 1] - level
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def lock_error(ref_edges, fb_edges, cycles=16):
+    cycles = _whole(cycles, "cycles", 2)
+    if cycles % 2:
+        raise ValueError("cycles must be even to split into two halves")
+    ref, fb = _edges(ref_edges), _edges(fb_edges)
+    if len(ref) < cycles or len(fb) < cycles:
+        raise ValueError(f"need {cycles} edges of ref and fb, got {len(ref)} and {len(fb)}")
+
+    ref = ref[-cycles:]
+    period = (ref[-1] - ref[0]) / (cycles - 1)
+    error = _nearest(fb, ref) - ref
+    if np.any(np.abs(error) > period / 2):
+        raise ValueError("a reference edge has no fb edge within half a period")
+
+    half = cycles // 2
+    drift = abs(error[half:].mean() - error[:half].mean())
+    return float(np.abs(error).max() * 1e12), float(drift * 1e12)
+
+
+def spur_dbc(out_edges, ref_edges, n, cycles=16):
+    n = _whole(n, "n", 1)
+    cycles = _whole(cycles, "cycles", 1)
+    out, ref = _edges(out_edges), _edges(ref_edges)
+    if len(ref) < cycles + 1:
+        raise ValueError(f"need {cycles + 1} reference edges, got {len(ref)}")
+
+    start, stop = ref[-cycles - 1], ref[-1]
+    ref_period = (stop - start) / cycles
+    period = ref_period / n
+    edges = out[(out >= start) & (out < stop)]
+    if len(edges) != n * cycles:
+        raise ValueError(f"{len(edges)} output edges in {cycles} reference periods, expected {n * cycles}")
+
+    # take each phase sample at its ideal instant: using the measured edge time
+    # biases the sidebands by a factor (1 +/- 1/n), about 0.5 dB at n = 16
+    ideal = edges[0] + np.arange(len(edges)) * period
+    sample = np.exp(2j * np.pi * (edges - ideal) / period)
+    tone = np.exp(2j * np.pi * ideal / ref_period)
+
+    upper = abs(np.sum(sample / tone))
+    lower = abs(np.sum(sample * tone))
+    return float(20 * np.log10(max(upper, lower) / abs(np.sum(sample))))
+
+
+def timing_error_ps(time, raw, a, b, start, stop, vdd):
+    time, raw, a, b = _series(time, raw, a, b)
+    if not start < stop:
+        raise ValueError("the window must have start before stop")
+
+    rise = _within(crossings(time, raw, vdd / 2, "rise"), start, stop)
+    fall = _within(crossings(time, raw, vdd / 2, "fall"), start, stop)
+    if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
+        raise ValueError(f"expected one pulse in the window, found {len(rise)} rising and {len(fall)} falling edges")
+    centre = (rise[0] + fall[0]) / 2
+
+    cross = np.concatenate([crossings(time, a - b, 0.0, edge) for edge in ("rise", "fall")])
+    cross = _within(cross, start, stop)
+    if len(cross) == 0:
+        raise ValueError("a and b do not cross in the window")
+    return float((centre - cross[np.argmin(np.abs(cross - centre))]) * 1e12)
+
+
+def mean_power_mw(time, current, vdd, start, stop):
+    time, current = _series(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start} to {stop} is empty or outside the data")
+
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    charge = np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2)
+    return float(vdd * charge / (stop - start) * 1e3)
+
+
+def _series(time, *values):
+    time = np.asarray(time, dtype=float)
+    values = [np.asarray(value, dtype=float) for value in values]
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError("time must be a list of two or more samples")
+    if any(value.shape != time.shape for value in values):
+        raise ValueError("every waveform must have one value per time sample")
+    if not all(np.isfinite(array).all() for array in [time, *values]):
+        raise ValueError("waveforms must be finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    return (time, *values)
+
+
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.isfinite(edges).all():
+        raise ValueError("edge times must be a finite list")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times do not increase")
+    return edges
+
+
+def _nearest(edges, times):
+    after = np.clip(np.searchsorted(edges, times), 1, len(edges) - 1)
+    before = after - 1
+    closer = np.abs(edges[after] - times) < np.abs(edges[before] - times)
+    return np.where(closer, edges[after], edges[before])
+
+
+def _within(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
+
+
+def _whole(value, name, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ValueError(f"{name} must be a whole number of at least {least}, not {value!r}")
+    return int(value)
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

@@ -1,0 +1,281 @@
+import math
+
+import numpy as np
+import pytest
+
+from lowland.measure import crossings, lock_error, mean_power_mw, read_wrdata, spur_dbc, timing_error_ps
+
+T_REF = 16e-9
+PS = 1e-12
+
+
+def bessel(order, x):
+    if order < 0:
+        return (-1) ** order * bessel(-order, x)
+    return sum((-1) ** m * (x / 2) ** (2 * m + order) / (math.factorial(m) * math.factorial(m + order))
+               for m in range(30))
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+def clock(phase, n, periods=20):
+    # phase in radians, positive when an edge is late
+    ref = 40e-9 + np.arange(periods + 1) * T_REF
+    k = np.arange(n * (periods + 1))
+    period = T_REF / n
+    out = ref[0] + (k + 0.3) * period + phase(k) * period / (2 * np.pi)
+    return out, ref
+
+
+# read_wrdata
+
+WRDATA = """\
+ time            v(ref)          v(fb)           i(vdd)         
+ 0.00000000e+00  0.00000000e+00  1.80000000e+00 -1.20000000e-03 
+ 1.00000000e-13  1.80000000e-02  1.79982002e+00 -1.25000000e-03 
+ 3.00000000e-13  5.40000000e-02  1.79900000e+00 -1.30000000e-03 
+"""
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(WRDATA)
+    data = read_wrdata(path)
+
+    assert list(data) == ["time", "v(ref)", "v(fb)", "i(vdd)"]
+    assert data["time"] == pytest.approx([0, 1e-13, 3e-13])
+    assert data["v(ref)"] == pytest.approx([0, 0.018, 0.054])
+    assert data["i(vdd)"] == pytest.approx([-1.2e-3, -1.25e-3, -1.3e-3])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    " time v(ref)\n",
+    " 0.0 1.0\n 1e-13 1.1\n",
+    " time v(ref)\n 0.0 1.0\n 1e-13\n",
+    " time v(ref)\n 0.0 1.0\n 1e-13 1.1 2.0\n",
+    " time v(ref)\n 0.0 1.0\n 1e-13 nan\n",
+    " time v(ref)\n 0.0 1.0\n 1e-13 -inf\n",
+    " time v(ref)\n 0.0 1.0\n 1e-13 1.1O\n",
+    " time v(ref)\n 0.0 1.0\n 0.0 1.1\n",
+    " time v(ref)\n 2e-13 1.0\n 1e-13 1.1\n",
+    " time v(ref) time v(fb)\n 0.0 1.0 0.0 0.0\n 1e-13 1.1 1e-13 0.1\n",
+])
+def test_read_wrdata_refuses_garbled_file(tmp_path, text):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_wrdata(path)
+
+
+def test_read_wrdata_refuses_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+# crossings
+
+def triangle():
+    time = np.arange(0, 5e-9, 7 * PS)
+    value = 1.8 * (1 - np.abs(2 * ((time / 1e-9) % 1) - 1))
+    return time, value
+
+
+def test_crossings_rise_and_fall():
+    time, value = triangle()
+    assert crossings(time, value, 0.9, "rise") == pytest.approx(np.arange(5) * 1e-9 + 250 * PS, abs=1e-6 * PS)
+    assert crossings(time, value, 0.9, "fall") == pytest.approx(np.arange(5) * 1e-9 + 750 * PS, abs=1e-6 * PS)
+    assert crossings(time, value, 0.45, "rise")[0] == pytest.approx(125 * PS)
+    assert crossings(time, value, 0.45, "fall")[0] == pytest.approx(875 * PS)
+
+
+def test_crossings_on_a_sample():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    value = [0.0, 0.9, 1.8, 0.9, 0.0, 0.9]
+    assert list(crossings(time, value, 0.9, "rise")) == [1.0]
+    assert list(crossings(time, value, 0.9, "fall")) == [3.0]
+
+
+@pytest.mark.parametrize("time, value, edge", [
+    ([0, 1, 2], [0, 1, 0], "both"),
+    ([0, 1, 2], [0, 1, 0], "Rise"),
+    ([0, 1, 2], [0, 1], "rise"),
+    ([0, 2, 1], [0, 1, 0], "rise"),
+    ([0, 1, 2], [0, np.nan, 0], "fall"),
+])
+def test_crossings_refuses(time, value, edge):
+    with pytest.raises(ValueError):
+        crossings(time, value, 0.5, edge)
+
+
+# lock_error
+
+def locked(window_error):
+    ref = 10e-9 + np.arange(24) * T_REF
+    error = np.zeros(24)
+    error[2] = 3e-9
+    error[-len(window_error):] = window_error
+    return ref, ref + error
+
+
+@pytest.mark.parametrize("window_error", [
+    [-40 * PS] + [10 * PS] * 15,
+    [10 * PS] * 15 + [-40 * PS],
+])
+def test_lock_error_largest_first_or_last(window_error):
+    assert lock_error(*locked(window_error)) == pytest.approx((40, 6.25))
+
+
+def test_lock_drift_of_a_ramp():
+    ref, fb = locked(np.arange(16) * 2 * PS)
+    assert lock_error(ref, fb) == pytest.approx((30, 16))
+    assert lock_error(ref, fb, cycles=8) == pytest.approx((30, 8))
+
+
+def test_lock_error_with_extra_fb_edges():
+    ref, fb = locked(np.full(16, -5 * PS))
+    fb = np.sort(np.concatenate([fb, fb[-16:] + T_REF / 3]))
+    assert lock_error(ref, fb) == pytest.approx((5, 0), abs=1e-9)
+
+
+def test_lock_error_refuses():
+    ref, fb = locked(np.zeros(16))
+    with pytest.raises(ValueError):
+        lock_error(ref[-15:], fb)
+    with pytest.raises(ValueError):
+        lock_error(ref, np.delete(fb, -5))
+    with pytest.raises(ValueError):
+        lock_error(ref[::-1], fb)
+    with pytest.raises(ValueError):
+        lock_error(ref, np.where(np.arange(24) == 20, np.nan, fb))
+    with pytest.raises(ValueError):
+        lock_error(ref, fb, cycles=15)
+
+
+# spur_dbc
+
+@pytest.mark.parametrize("step", [25 * PS, -25 * PS])
+def test_spur_of_a_sawtooth(step):
+    n = 16
+    slope = 2 * np.pi * step / T_REF
+    out, ref = clock(lambda k: slope * (k % n), n)
+
+    # geometric sums over one period give each sideband by hand
+    upper = abs(math.sin(slope / 2) / math.sin(slope / 2 - math.pi / n))
+    lower = abs(math.sin(slope / 2) / math.sin(slope / 2 + math.pi / n))
+    assert abs(db(upper) - db(lower)) > 0.3
+    assert spur_dbc(out, ref, n) == pytest.approx(db(max(upper, lower)), abs=1e-6)
+    assert spur_dbc(out, ref, n) == pytest.approx(db(1e9 * abs(step)), abs=0.5)
+
+
+@pytest.mark.parametrize("n", [12, 16, 18])
+@pytest.mark.parametrize("beta", [0.05, 0.3])
+def test_spur_of_sinusoidal_pm(n, beta):
+    out, ref = clock(lambda k: beta * np.sin(2 * np.pi * k / n + 0.7), n)
+    assert spur_dbc(out, ref, n) == pytest.approx(db(bessel(1, beta) / bessel(0, beta)), abs=1e-6)
+
+
+@pytest.mark.parametrize("second", [0.1, -0.1])
+def test_spur_of_two_tones_takes_the_larger_sideband(second):
+    n, first = 16, 0.2
+    out, ref = clock(lambda k: first * np.sin(2 * np.pi * k / n) + second * np.sin(4 * np.pi * k / n), n)
+
+    def line(harmonic):
+        return abs(sum(bessel(harmonic - 2 * l, first) * bessel(l, second) for l in range(-8, 9)))
+
+    assert abs(db(line(1)) - db(line(-1))) > 0.5
+    expected = db(max(line(1), line(-1)) / line(0))
+    assert spur_dbc(out, ref, n) == pytest.approx(expected, abs=1e-6)
+
+
+def test_spur_uses_the_last_periods_only():
+    n = 16
+    out, ref = clock(lambda k: np.where(k < n * 4, 0.3 * np.sin(2 * np.pi * k / n), 0.0), n)
+    assert spur_dbc(out, ref, n) < -200
+
+
+def test_spur_refuses():
+    n = 16
+    out, ref = clock(lambda k: 0.05 * np.sin(2 * np.pi * k / n), n)
+    with pytest.raises(ValueError):
+        spur_dbc(np.delete(out, -30), ref, n)
+    with pytest.raises(ValueError):
+        spur_dbc(out, ref, 15)
+    with pytest.raises(ValueError):
+        spur_dbc(out, ref[-16:], n)
+    with pytest.raises(ValueError):
+        spur_dbc(out[::-1], ref, n)
+    with pytest.raises(ValueError):
+        spur_dbc(np.where(np.arange(len(out)) == 300, np.inf, out), ref, n)
+    with pytest.raises(ValueError):
+        spur_dbc(out, ref, 0)
+
+
+# timing_error_ps
+
+CROSS = 10.0003e-9
+
+
+def blanked_cycle(centre, pulses=1, gap=0.0):
+    time = np.arange(0, 20e-9, PS)
+    difference = np.sin(2 * np.pi * 1e9 * (time - CROSS))
+    a, b = 0.9 + 0.3 * difference + gap, 0.9 - 0.3 * difference
+
+    # unequal edge rates, so only the vdd/2 crossings place the centre
+    raw = np.zeros_like(time)
+    for shift in np.arange(pulses) * 4e-9:
+        rise, fall = centre - 125 * PS + shift, centre + 125 * PS + shift
+        raw += 1.8 * np.clip(0.5 + (time - rise) / (40 * PS), 0, 1) * np.clip(0.5 - (time - fall) / (80 * PS), 0, 1)
+    return time, raw, a, b
+
+
+@pytest.mark.parametrize("offset, expected", [
+    (12 * PS, 12),
+    (-12 * PS, -12),
+    (493 * PS, -7),
+    (260 * PS, -240),
+])
+def test_timing_error(offset, expected):
+    time, raw, a, b = blanked_cycle(CROSS + offset)
+    assert timing_error_ps(time, raw, a, b, 2e-9, 18e-9, 1.8) == pytest.approx(expected, abs=1e-3)
+
+
+def test_timing_error_refuses():
+    time, raw, a, b = blanked_cycle(CROSS)
+    with pytest.raises(ValueError):
+        timing_error_ps(time, np.zeros_like(raw), a, b, 2e-9, 18e-9, 1.8)
+    with pytest.raises(ValueError):
+        timing_error_ps(*blanked_cycle(CROSS, pulses=2), 2e-9, 18e-9, 1.8)
+    with pytest.raises(ValueError):
+        timing_error_ps(time, raw, a, b, 2e-9, CROSS, 1.8)
+    with pytest.raises(ValueError):
+        timing_error_ps(*blanked_cycle(CROSS, gap=1.0), 2e-9, 18e-9, 1.8)
+    with pytest.raises(ValueError):
+        timing_error_ps(time, raw, a[:-1], b, 2e-9, 18e-9, 1.8)
+
+
+# mean_power_mw
+
+def test_mean_power_on_a_nonuniform_grid():
+    time = np.linspace(0, 1, 400) ** 3 * 100e-9
+    current = 1e-3 + 2e-3 * time / 100e-9
+    assert mean_power_mw(time, current, 1.8, 10.3e-9, 77.7e-9) == pytest.approx(1.8 * 1.88)
+    assert mean_power_mw(time, np.full_like(time, 2.5e-3), 1.71, 0, 100e-9) == pytest.approx(1.71 * 2.5)
+
+
+@pytest.mark.parametrize("start, stop", [(50e-9, 50e-9), (60e-9, 40e-9), (-1e-9, 50e-9), (50e-9, 101e-9)])
+def test_mean_power_refuses_empty_window(start, stop):
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        mean_power_mw(time, np.ones_like(time), 1.8, start, stop)
+
+
+def test_mean_power_refuses_garbled_current():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        mean_power_mw(time, np.ones(100), 1.8, 0, 50e-9)
+    with pytest.raises(ValueError):
+        mean_power_mw(time, np.where(time > 20e-9, np.nan, 1.0), 1.8, 0, 50e-9)
