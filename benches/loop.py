@@ -154,7 +154,7 @@ class Loop:
         return f"vdda vdda 0 {self.vdd}\n"
 
     # ring at fixed vctrl
-    def ring_run(self, name, band, vctrl, stop=60e-9):
+    def ring_run(self, name, band, vctrl, stop=40e-9):
         body = "\n".join([
             self.supply(), reference(self.vdd, 0, stop_edges=True), pll_instance(),
             code_ties(band, 16, 16, DIVIDE, self.vdd),
@@ -210,14 +210,16 @@ class Loop:
         return up, down
 
     def crossing_offset(self, band, vctrl):
-        """Time from the last a = b crossing to the following fb edge."""
-        _, data = self.ring_run("crossing", band, vctrl, stop=120e-9)
+        """Time from the last crossing where a falls through b to the following fb edge.
+
+        Only that crossing is a stable point for the injection: around the other
+        one an early and a late pulse move the ring the same way.
+        """
+        _, data = self.ring_run("crossing", band, vctrl, stop=72e-9)
         time = data["time"]
-        diff = data["v(xpll.a)"] - data["v(xpll.b)"]
-        crossings = np.sort(np.concatenate([measure.crossings(time, diff, 0.0, "rise"),
-                                            measure.crossings(time, diff, 0.0, "fall")]))
+        crossings = measure.crossings(time, data["v(xpll.a)"] - data["v(xpll.b)"], 0.0, "fall")
         fb = measure.crossings(time, data["v(fb)"], self.vdd / 2, "rise")
-        fb = fb[fb > 60e-9]
+        fb = fb[fb > 30e-9]
         if len(fb) < 2 or len(crossings) < 4:
             raise RuntimeError("no fb edge or a/b crossing in the crossing run")
         offsets = [edge - crossings[crossings < edge][-1] for edge in fb]
@@ -247,8 +249,7 @@ class Loop:
         last = self.pulse_delay(31, 16)
         tap = (last - first) / 31
         middle = 0.5 * (first + last)
-        half = period / 2
-        target = -offset + half * np.round((middle + offset) / half)
+        target = -offset + period * np.round((middle + offset) / period)
         coarse = int(np.clip(np.round((target - first) / tap), 0, 31))
         low = self.pulse_delay(coarse, 0)
         high = self.pulse_delay(coarse, 32)

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each note gives what went wrong in a design run, its cause and the fix. Runs are
+schematic simulations at the corner named.
+
+Bias
+----
+
+Starved amplifier tail
+   With standard-Vt input devices at VDD/2 the amplifier's tail node sat at
+   0.19 V (tt), because the inputs needed 0.70 V of Vgs. The input pair is now
+   nfet_01v8_lvt, which lifts the tail to 0.29 V.
+
+Thin margin in the bias loop at ff
+   A 20 uA tail with W=4 loads left 53° of phase margin at ff. A 10 uA tail with
+   W=2 loads gives 64° at ff and saves 18 uW.
+
+Start-up overshoot
+   On release of pd the unit current peaked at 5.8 times its final value (57 uA
+   at ff), because the kick device (W=1, L=0.5) was too strong. At W=0.42, L=1
+   the peak is 2.0 to 4.4 times and the start time hardly moves.
+
+Divider
+-------
+
+Output dips on held flops
+   In the first cut the modulus flops held their outputs high for most of the
+   cycle. A TSPC output held high across a clock edge dipped to about 0.7 V at
+   every input edge (tt). The logic was rearranged so that no flop output stays
+   high across an edge, at the cost of one small inverter for each of ab and mb
+   in every cell.
+
+Speed at ss
+   With the wire loads in, odd N failed above about 1.7 GHz at ss. The slow path
+   ran from in through a0, m1 and mb1 to cell 0's modulus flop. Larger output
+   stages on a0, on cell 1's modulus flop and on the mb1 inverter raise the top
+   rate to 1.8 GHz.
+
+Charge sharing at ff, 125 °C, 1.71 V
+   N = 16 to 18 divided by 13.33 at 1.2 GHz. With a program bit low, the node in
+   the middle of an NMOS stack floated with charge, which shared onto the
+   dynamic node while the clock was high and started a false edge. The
+   program-bit device now sits next to that node in every stack.
+
+Ring
+----
+
+Kvco too low with an 80/20 split
+   With the fixed leg carrying 80% of the stage current, Kvco came out at 150 to
+   300 MHz/V, because the ring's frequency rises much more slowly than its
+   current. The split is now about 65/35 at lock, with the vctrl leg degenerated
+   by 28 kOhm of res_high_po so that its share follows the bias resistor, and
+   Kvco at the 1 GHz band is 401 to 645 MHz/V over the corners.
+
+Band 0 too slow at ss with standard pfets
+   With the standard pfet (Vth about 1 V) even the unstarved ring reached only
+   about 1.35 GHz in band 0 at ss. The inverters now use the low-Vt devices,
+   the pfet at L = 0.35 um, the shortest it allows.
+
+Wide starving devices defeat the starving
+   Wide current-source devices put enough capacitance on each stage's rail node
+   to carry the edge without the starved current. The summed current is now
+   mirrored 16 times into narrow devices at every stage.
+
+Uneven band steps
+   The 2 fF wire estimate on every switch node made the binary carries uneven
+   (bands 3 to 4 and 7 to 8 stepped 11%). The band capacitors are trimmed per
+   bit (sides of 1.62, 1.495, 1.43 and 1.4 um), which brings the largest step
+   to 7.8% at tt and 8.6% at ss.
