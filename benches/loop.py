@@ -34,7 +34,7 @@ RING_TARGET = 1.0e9
 DIVIDE = 16
 PHASE_ERROR = 200e-12
 VCTRL_LOW = 0.4
-SETTLE = 1.4e-6
+SETTLE = 0.6e-6
 CYCLES = 16
 
 
@@ -153,16 +153,22 @@ class Loop:
     def supply(self):
         return f"vdda vdda 0 {self.vdd}\n"
 
-    # ring at fixed vctrl
+    # ring, buffer, divider and their loads at fixed vctrl, without the delay line
     def ring_run(self, name, band, vctrl, stop=40e-9):
         body = "\n".join([
-            self.supply(), reference(self.vdd, 0, stop_edges=True), pll_instance(),
-            code_ties(band, 16, 16, DIVIDE, self.vdd),
-            ties({"en": 0, "inj_en": 0}, self.vdd),
+            self.supply(), reference(self.vdd, 0, stop_edges=True),
+            "xbias vdda 0 pd nbias pbias bias",
+            "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 ring",
+            "xbuf tap out vdda 0 outbuf",
+            "xdiv out n4 n3 n2 n1 n0 fb vdda 0 divider",
+            "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
+            "xdet sample a b late vdda 0 bbpd",
+            code_ties(band, 16, 0, DIVIDE, self.vdd),
+            ties({"inj": 0, "sample": 0}, self.vdd),
             f"vforce vctrl 0 {vctrl}",
         ])
-        ics = ".ic v(xpll.a)=0 v(xpll.b)={}".format(self.vdd)
-        data = self.bench.run(name, body, ["v(out)", "v(fb)", "v(xpll.a)", "v(xpll.b)"], stop, ics=ics)
+        ics = ".ic v(a)=0 v(b)={}".format(self.vdd)
+        data = self.bench.run(name, body, ["v(out)", "v(fb)", "v(a)", "v(b)"], stop, ics=ics)
         edges = measure.crossings(data["time"], data["v(out)"], self.vdd / 2, "rise")
         edges = edges[edges > stop / 3]
         if len(edges) < 10:
@@ -217,7 +223,7 @@ class Loop:
         """
         _, data = self.ring_run("crossing", band, vctrl, stop=72e-9)
         time = data["time"]
-        crossings = measure.crossings(time, data["v(xpll.a)"] - data["v(xpll.b)"], 0.0, "fall")
+        crossings = measure.crossings(time, data["v(a)"] - data["v(b)"], 0.0, "fall")
         fb = measure.crossings(time, data["v(fb)"], self.vdd / 2, "rise")
         fb = fb[fb > 30e-9]
         if len(fb) < 2 or len(crossings) < 4:
@@ -336,14 +342,14 @@ def main():
     filter_text = cells.get("loopfilter") or split_subckts(
         (ROOT / "benches" / "standins.spice").read_text())[0]["loopfilter"]
     filter_ics = " ".join(f"v(xpll.xfilter.{n})={vctrl:.4f}" for n in filter_nodes(filter_text))
-    ics = f".ic v(xpll.a)=0 v(xpll.b)={vdd} v(xpll.vctrl)={vctrl:.4f} {filter_ics}"
+    ics = f".ic v(xpll.a)=0 v(xpll.b)={vdd} v(vctrl)={vctrl:.4f} {filter_ics}"
     preroll_body = "\n".join([
         loop.supply(), reference(vdd, 0, stop_edges=True), pll_instance(),
         code_ties(band, coarse, fine, DIVIDE, vdd), ties({"en": 0, "inj_en": 0}, vdd),
     ])
-    pre = bench.run("preroll", preroll_body, ["v(fb)"], 80e-9, ics=ics)
+    pre = bench.run("preroll", preroll_body, ["v(fb)"], 56e-9, ics=ics)
     fb = measure.crossings(pre["time"], pre["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > 50e-9]
+    fb = fb[fb > 36e-9]
     if len(fb) == 0:
         raise RuntimeError("no fb edge in the pre-roll")
     first_ref = fb[0] - PHASE_ERROR

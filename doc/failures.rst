@@ -68,3 +68,37 @@ Uneven band steps
    (bands 3 to 4 and 7 to 8 stepped 11%). The band capacitors are trimmed per
    bit (sides of 1.62, 1.495, 1.43 and 1.4 um), which brings the largest step
    to 7.8% at tt and 8.6% at ss.
+
+Phase-frequency detector
+------------------------
+
+Minimum pulse of 526 ps
+   A reset chain of L = 0.8 um inverters and weak AOI pull-ups made the shortest
+   up and down pulses 526 ps (tt). Resized, the reset is 198 ps at ff and the
+   shortest pulse 213 ps.
+
+near stuck high, then stuck low at ff
+   Too much gate delay ahead of the RC held `near` high at every error. With the
+   NOR first and a strong inverter it then stuck low at ff, because the sampling
+   flop could not flip its keeper within the short clock. An L = 2 um keeper and
+   a W = 1 um third-stage pfet fixed it.
+
+Spread of the near threshold
+   With a MIM capacitor in the RC the threshold spread about twice as far over
+   the corners as with an nfet gate capacitor, which now serves.
+
+miss cleared a cycle late at ss
+   With D taken from delayed DN alone, a reference returning with fb 15 ns ahead
+   cleared `miss` one fb cycle late at ss, because the 350 ps reset had not
+   cleared DN by the next fb edge. D is now DN and not UP, so a reference edge
+   counts as soon as UP rises.
+
+Output skew and offset
+   up against upb skewed by 32 ps at ss, fixed by resizing the transmission gate
+   and the upb driver. The miss flop's clock gates on fb gave a 9 ps up/down
+   offset, removed by a matching load on ref.
+
+Time step too small
+   A lost-reference run stopped with "timestep too small" at an fb edge with
+   trap integration at the default reltol. The pfd testbench runs at
+   reltol = 1e-4.

@@ -1,0 +1,176 @@
+.subckt pfd ref fb up upb dn dnb near miss vdd vss
+
+* up flop
+* the keeper holds arm low after a reset while ref is still high, because pfet leakage at hot corners would re-arm it within the high phase.
+xmp1u arm_up_s ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms in the low phase
+xmp2u arm_up reset arm_up_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no fight with reset
+xmn1u arm_up reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disarm
+xmk1u arm_up_k ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses the race at the edge
+xmk2u arm_up setb_up arm_up_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, beats pfet leakage
+xmp3u setb_up ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, precharge
+xmp4u setb_up arm_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, release on disarm
+xmn2u setb_up arm_up set_up_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set
+xmn3u set_up_s ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set
+xmp5u latch_up_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set path, two in series
+xmp6u q_up setb_up latch_up_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set path, two in series
+xmp7u q_up qb_up latch_up_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold only
+xmn4u q_up reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset
+xmn5u q_up setb_up latch_up_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold only
+xmn6u latch_up_n qb_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold only
+xmp8u qb_up q_up vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ drives the up driver
+xmn8u qb_up q_up vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the up driver
+
+* dn flop, same on fb
+xmp1d arm_dn_s fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms in the low phase
+xmp2d arm_dn reset arm_dn_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no fight with reset
+xmn1d arm_dn reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disarm
+xmk1d arm_dn_k fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses the race at the edge
+xmk2d arm_dn setb_dn arm_dn_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, beats pfet leakage
+xmp3d setb_dn fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, precharge
+xmp4d setb_dn arm_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, release on disarm
+xmn2d setb_dn arm_dn set_dn_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set
+xmn3d set_dn_s fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set
+xmp5d latch_dn_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set path, two in series
+xmp6d q_dn setb_dn latch_dn_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set path, two in series
+xmp7d q_dn qb_dn latch_dn_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold only
+xmn4d q_dn reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset
+xmn5d q_dn setb_dn latch_dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold only
+xmn6d latch_dn_n qb_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold only
+xmp8d qb_dn q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ drives the dn driver
+xmn8d qb_dn q_dn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the dn driver
+
+* reset nand and delay
+xmp10 reset_b q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, one load per side
+xmp11 reset_b q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, one load per side
+xmn10 reset_b q_up reset_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand, one load per side
+xmn11 reset_s q_dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand, one load per side
+xmp12 both reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clocks the near flop
+xmn12 both reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ clocks the near flop
+xmp13 both_b both vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset delay
+xmn13 both_b both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset delay
+xmp14 reset both_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight gates of load
+xmn14 reset both_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight gates of load
+
+* output drivers
+* the upb and dnb paths pass a transmission gate in place of the extra inverter on the up and dn side, so the two pins cross together.
+xmp20 up qb_up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gate load
+xmn20 up qb_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate load
+xmn21 pass_up vdd q_up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches one inverter delay
+xmp21 pass_up vss q_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches one inverter delay
+xmp22 upb pass_up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gate load
+xmn22 upb pass_up vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ switch gate load
+xmp23 dn qb_dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gate load
+xmn23 dn qb_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate load
+xmn24 pass_dn vdd q_dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches one inverter delay
+xmp24 pass_dn vss q_dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches one inverter delay
+xmp25 dnb pass_dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gate load
+xmn25 dnb pass_dn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ switch gate load
+
+* near window
+* the nor falls on the first edge and its rc-delayed copy is sampled on the second (both high), so near is low when the edges are further apart than the rc window.
+xmp30 apart_s q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, slow release is fine
+xmp31 apart q_dn apart_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, slow release is fine
+xmn30 apart q_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast on the first edge
+xmn31 apart q_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast on the first edge
+xr30 apart apart_rc vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ window, with the gate cap
+xc30 vss apart_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate cap, spreads less than a mim cap
+xmp32 near_d apart_rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the rc edge
+xmn32 near_d apart_rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the rc edge
+xmp33 near_1s near_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp34 near_1 both near_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn34 near_1 near_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp35 near_2 both vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn35 near_2 near_1 near_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn36 near_2s both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp37 near_3 near_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flips the keeper in a short clock
+xmn37 near_3 both near_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn38 near_3s near_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp39 near_b near_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmn39 near_b near_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmp40 near_3 near_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+xmn40 near_3 near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+xmp41 near near_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input load
+xmn41 near near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input load
+
+* missing reference flop
+* the flop samples dn gated off by up, so a reference edge just ahead of the fb edge counts as present even though its reset has not cleared dn yet.
+xmp45 miss_s q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, dn unless up
+xmp46 miss_d qb_dn miss_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, dn unless up
+xmn45 miss_d q_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
+xmn46 miss_d qb_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
+xmp47 dummy_s q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror load on the other side
+xmp48 dummy qb_up dummy_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror load on the other side
+xmn47 dummy q_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load on the other side
+xmn48 dummy qb_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load on the other side
+xmp53 miss_1s miss_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp54 miss_1 fb miss_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn54 miss_1 miss_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp55 miss_2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn55 miss_2 miss_1 miss_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn56 miss_2s fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp57 miss_3 miss_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flips the keeper
+xmn57 miss_3 fb miss_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn58 miss_3s miss_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp59 miss miss_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input load
+xmn59 miss miss_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input load
+xmp60 miss_3 miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+xmn60 miss_3 miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+
+* ref load twin
+xmp51 vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the miss flop clock on fb
+xmn51 vss ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the miss flop clock on fb
+
+* wire load
+cw1 arm_up_s vss 2f
+cw2 arm_up vss 2f
+cw3 reset vss 2f
+cw4 arm_up_k vss 2f
+cw5 setb_up vss 2f
+cw6 set_up_s vss 2f
+cw7 latch_up_p vss 2f
+cw8 q_up vss 2f
+cw9 qb_up vss 2f
+cw10 latch_up_n vss 2f
+cw11 arm_dn_s vss 2f
+cw12 arm_dn vss 2f
+cw13 arm_dn_k vss 2f
+cw14 setb_dn vss 2f
+cw15 set_dn_s vss 2f
+cw16 latch_dn_p vss 2f
+cw17 q_dn vss 2f
+cw18 qb_dn vss 2f
+cw19 latch_dn_n vss 2f
+cw20 reset_b vss 2f
+cw21 reset_s vss 2f
+cw22 both vss 2f
+cw23 both_b vss 2f
+cw24 up vss 2f
+cw25 pass_up vss 2f
+cw26 upb vss 2f
+cw27 dn vss 2f
+cw28 pass_dn vss 2f
+cw29 dnb vss 2f
+cw30 apart_s vss 2f
+cw31 apart vss 2f
+cw32 apart_rc vss 2f
+cw33 near_d vss 2f
+cw34 near_1s vss 2f
+cw35 near_1 vss 2f
+cw36 near_2 vss 2f
+cw37 near_2s vss 2f
+cw38 near_3 vss 2f
+cw39 near_3s vss 2f
+cw40 near_b vss 2f
+cw41 near vss 2f
+cw42 miss_s vss 2f
+cw43 miss_d vss 2f
+cw44 dummy_s vss 2f
+cw45 dummy vss 2f
+cw46 miss_1s vss 2f
+cw47 miss_1 vss 2f
+cw48 miss_2 vss 2f
+cw49 miss_2s vss 2f
+cw50 miss_3 vss 2f
+cw51 miss_3s vss 2f
+cw52 miss vss 2f
+.ends pfd
