@@ -58,19 +58,37 @@ def split_subckts(text):
 
 
 class Bench:
-    def __init__(self, workdir, header, cells, vdd, temp):
+    def __init__(self, workdir, header, cells, vdd, temp, split=False):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        self.split = split
         self.header = header
         self.cells = cells
         self.vdd = vdd
         self.temp = temp
         self.runs = 0
 
-    def run(self, name, body, probes, stop, step=20e-12, ics=""):
+    def run(self, name, body, probes, stop, step=20e-12, ics="", variants=None):
+        """One ngspice session; each variant is a list of alter commands run in turn.
+
+        Returns one table for a plain run, else a list with one table a variant.
+        """
+        # xspice stand-ins keep their digital state across analyses, so they get a session a run
+        if self.split and variants and len(variants) > 1:
+            return [self.run(f"{name}{index}", body, probes, stop, step, ics, [alters])[0]
+                    for index, alters in enumerate(variants)]
         deck = self.workdir / f"{name}.sp"
-        data = self.workdir / f"{name}.txt"
         log = self.workdir / f"{name}.log"
+        runs = variants or [[]]
+        files = [self.workdir / f"{name}{'' if variants is None else index}.txt"
+                 for index in range(len(runs))]
+        control = []
+        for alters, data in zip(runs, files):
+            control += [f"alter {command}" for command in alters]
+            control += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                        f"wrdata {data.name} " + " ".join(probes), "destroy all"]
         deck.write_text("\n".join([
             f"lowland-clock loop bench: {name}",
             self.header,
@@ -81,27 +99,27 @@ class Bench:
             body,
             ics,
             ".option method=trap",
-            f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
-            "run",
-            f"wrdata {data.name} " + " ".join(probes),
+            *control,
             ".endc",
             ".end",
         ]) + "\n")
-        data.unlink(missing_ok=True)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
-                                stdout=open(log, "w"), stderr=subprocess.STDOUT)
-        self.runs += 1
+        for data in files:
+            data.unlink(missing_ok=True)
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        self.runs += len(runs)
         text = log.read_text(errors="replace")
-        if result.returncode != 0 or not data.exists() or re.search(
-                r"^\s*(Error|.*simulation\(s\) aborted)",
-                text, re.M | re.I):
+        if result.returncode != 0 or not all(data.exists() for data in files) or re.search(
+                r"^\s*(Error|.*simulation\(s\) aborted)", text, re.M | re.I):
             raise RuntimeError(f"ngspice failed in {name}; see {log}")
-        return measure.read_wrdata(data)
+        tables = [measure.read_wrdata(data) for data in files]
+        return tables[0] if variants is None else tables
 
 
 def tie(net, level, vdd):
@@ -154,7 +172,7 @@ class Loop:
         return f"vdda vdda 0 {self.vdd}\n"
 
     # ring, buffer, divider and their loads at fixed vctrl, without the delay line
-    def ring_run(self, name, band, vctrl, stop=40e-9):
+    def ring_runs(self, name, band, points, stop=40e-9):
         body = "\n".join([
             self.supply(), reference(self.vdd, 0, stop_edges=True),
             "xbias vdda 0 pd nbias pbias bias",
@@ -165,28 +183,34 @@ class Loop:
             "xdet sample a b late vdda 0 bbpd",
             code_ties(band, 16, 0, DIVIDE, self.vdd),
             ties({"inj": 0, "sample": 0}, self.vdd),
-            f"vforce vctrl 0 {vctrl}",
+            f"vforce vctrl 0 {points[0]}",
         ])
         ics = ".ic v(a)=0 v(b)={}".format(self.vdd)
-        data = self.bench.run(name, body, ["v(out)", "v(fb)", "v(a)", "v(b)"], stop, ics=ics)
-        edges = measure.crossings(data["time"], data["v(out)"], self.vdd / 2, "rise")
-        edges = edges[edges > stop / 3]
-        if len(edges) < 10:
-            raise RuntimeError(f"ring does not run in {name}")
-        return (len(edges) - 1) / (edges[-1] - edges[0]), data
+        tables = self.bench.run(name, body, ["v(out)", "v(fb)", "v(a)", "v(b)"], stop, ics=ics,
+                                variants=[[f"vforce dc={vctrl}"] for vctrl in points])
+        results = []
+        for vctrl, data in zip(points, tables):
+            edges = measure.crossings(data["time"], data["v(out)"], self.vdd / 2, "rise")
+            edges = edges[edges > stop / 3]
+            if len(edges) < 10:
+                raise RuntimeError(f"ring does not run in {name} at vctrl = {vctrl}")
+            results.append(((len(edges) - 1) / (edges[-1] - edges[0]), data))
+        return results
 
     def pick_band(self):
         band = 0
         for bit in (3, 2, 1, 0):
             trial = band | (1 << bit)
-            freq, _ = self.ring_run(f"band{trial:02d}", trial, 0.5 * self.vdd)
+            [(freq, _)] = self.ring_runs(f"band{trial:02d}", trial, [0.5 * self.vdd])
             if freq > RING_TARGET:
                 band = trial
         return band
 
     def preset_vctrl(self, band):
+        """Three vctrl points in the band, and the fb offset from the middle one."""
         points = [0.5 * self.vdd - 0.2, 0.5 * self.vdd, 0.5 * self.vdd + 0.2]
-        freqs = [self.ring_run(f"vctrl{i}", band, v)[0] for i, v in enumerate(points)]
+        results = self.ring_runs("vctrl", band, points, stop=64e-9)
+        freqs = [freq for freq, _ in results]
         fit = np.polyfit(points, freqs, 2)
         roots = [r.real for r in np.roots(fit - np.array([0, 0, RING_TARGET]))
                  if abs(r.imag) < 1e-9 and VCTRL_LOW <= r.real <= self.vdd - 0.4]
@@ -194,7 +218,21 @@ class Loop:
             raise RuntimeError(f"band {band} cannot reach 1 GHz: {freqs}")
         vctrl = min(roots, key=lambda r: abs(r - 0.5 * self.vdd))
         kvco = np.polyval(np.polyder(fit), vctrl)
-        return vctrl, kvco, freqs
+        return vctrl, kvco, self.crossing_offset(results[1][1])
+
+    def crossing_offset(self, data):
+        """Time from the last crossing where a falls through b to the following fb edge.
+
+        Only that crossing is a stable point for the injection: around the other
+        one an early and a late pulse move the ring the same way.
+        """
+        time = data["time"]
+        crossings = measure.crossings(time, data["v(a)"] - data["v(b)"], 0.0, "fall")
+        fb = measure.crossings(time, data["v(fb)"], self.vdd / 2, "rise")
+        fb = fb[fb > 30e-9]
+        if len(fb) < 2 or len(crossings) < 4:
+            raise RuntimeError("no fb edge or a/b crossing in the vctrl runs")
+        return float(np.mean([edge - crossings[crossings < edge][-1] for edge in fb]))
 
     def pump_current(self, vctrl):
         body = "\n".join([
@@ -215,52 +253,60 @@ class Loop:
         down = base - np.mean(current[(time > 65e-9) & (time < 69e-9)])
         return up, down
 
-    def crossing_offset(self, band, vctrl):
-        """Time from the last crossing where a falls through b to the following fb edge.
-
-        Only that crossing is a stable point for the injection: around the other
-        one an early and a late pulse move the ring the same way.
-        """
-        _, data = self.ring_run("crossing", band, vctrl, stop=72e-9)
-        time = data["time"]
-        crossings = measure.crossings(time, data["v(a)"] - data["v(b)"], 0.0, "fall")
-        fb = measure.crossings(time, data["v(fb)"], self.vdd / 2, "rise")
-        fb = fb[fb > 30e-9]
-        if len(fb) < 2 or len(crossings) < 4:
-            raise RuntimeError("no fb edge or a/b crossing in the crossing run")
-        offsets = [edge - crossings[crossings < edge][-1] for edge in fb]
-        return float(np.mean(offsets))
-
-    def pulse_delay(self, coarse, fine):
-        """Reference edge to the ungated pulse centre."""
-        name = f"line_c{coarse:02d}_f{fine:02d}"
+    def pulse_delays(self, codes):
+        """Reference edge to the ungated pulse centre, for each (coarse, fine)."""
         body = "\n".join([
-            self.supply(), reference(self.vdd, 2e-9), pll_instance(),
-            code_ties(0, coarse, fine, DIVIDE, self.vdd),
-            ties({"en": 0, "inj_en": 0}, self.vdd),
+            self.supply(), reference(self.vdd, 2e-9),
+            "xbias vdda 0 pd nbias pbias bias",
+            "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 ring",
+            "xline ref " + " ".join(f"coarse{i}" for i in (4, 3, 2, 1, 0)) + " "
+            + " ".join(f"fine{i}" for i in range(31, -1, -1)) + " dref vdda 0 delayline",
+            "xpulse dref inj_en inj sample vdda 0 pulsegen",
+            "xdet sample a b late vdda 0 bbpd",
+            "xbuf tap out vdda 0 outbuf",
+            code_ties(0, 0, 0, DIVIDE, self.vdd),
+            ties({"inj_en": 0}, self.vdd),
             f"vforce vctrl 0 {0.5 * self.vdd}",
         ])
-        data = self.bench.run(name, body, ["v(ref)", "v(xpll.xpulse.raw)"], 9e-9, step=10e-12)
-        time = data["time"]
-        ref = measure.crossings(time, data["v(ref)"], self.vdd / 2, "rise")
-        rise = measure.crossings(time, data["v(xpll.xpulse.raw)"], self.vdd / 2, "rise")
-        fall = measure.crossings(time, data["v(xpll.xpulse.raw)"], self.vdd / 2, "fall")
-        if len(ref) != 1 or len(rise) != 1 or len(fall) != 1:
-            raise RuntimeError(f"no single pulse in {name}")
-        return 0.5 * (rise[0] + fall[0]) - ref[0]
+        variants = []
+        for coarse, fine in codes:
+            variants.append([f"vtie_coarse{bit} dc={self.vdd * ((coarse >> bit) & 1)}" for bit in range(5)]
+                            + [f"vtie_fine{bit} dc={self.vdd * (bit < fine)}" for bit in range(32)])
+        tables = self.bench.run("line", body, ["v(ref)", "v(xpulse.raw)"], 9e-9, step=10e-12,
+                                variants=variants)
+        delays = []
+        for (coarse, fine), data in zip(codes, tables):
+            time = data["time"]
+            ref = measure.crossings(time, data["v(ref)"], self.vdd / 2, "rise")
+            rise = measure.crossings(time, data["v(xpulse.raw)"], self.vdd / 2, "rise")
+            fall = measure.crossings(time, data["v(xpulse.raw)"], self.vdd / 2, "fall")
+            if len(ref) != 1 or len(rise) != 1 or len(fall) != 1:
+                raise RuntimeError(f"no single pulse at coarse {coarse}, fine {fine}")
+            delays.append(0.5 * (rise[0] + fall[0]) - ref[0])
+        return delays
 
     def pick_codes(self, offset, period):
-        """Delay line code that puts the pulse centre on an a = b crossing."""
-        first = self.pulse_delay(0, 16)
-        last = self.pulse_delay(31, 16)
-        tap = (last - first) / 31
-        middle = 0.5 * (first + last)
+        """Delay line code that puts the pulse centre on the crossing where a falls.
+
+        The four corner codes of the line are simulated and the code is read off a
+        bilinear fit, so the achieved delay is a prediction.
+        """
+        first_low, first_high, last_low, last_high = self.pulse_delays([(0, 0), (0, 32), (31, 0), (31, 32)])
+        middle = 0.25 * (first_low + first_high + last_low + last_high)
         target = -offset + period * np.round((middle + offset) / period)
-        coarse = int(np.clip(np.round((target - first) / tap), 0, 31))
-        low = self.pulse_delay(coarse, 0)
-        high = self.pulse_delay(coarse, 32)
-        fine = int(np.clip(np.round(32 * (target - low) / (high - low)), 0, 32))
-        return coarse, fine, target, self.pulse_delay(coarse, fine), tap
+
+        def delay(coarse, fine):
+            low = first_low + coarse * (last_low - first_low) / 31
+            high = first_high + coarse * (last_high - first_high) / 31
+            return low + fine * (high - low) / 32
+
+        # among codes within half a fine step, keep the fine code nearest mid range
+        step = abs(first_high - first_low) / 32
+        codes = [(coarse, fine) for coarse in range(32) for fine in range(33)]
+        close = [code for code in codes if abs(delay(*code) - target) <= 0.5 * step]
+        coarse, fine = min(close, key=lambda code: abs(code[1] - 16)) if close else \
+            min(codes, key=lambda code: abs(delay(*code) - target))
+        return coarse, fine, target, delay(coarse, fine)
 
 
 def filter_nodes(cell_text):
@@ -319,16 +365,14 @@ def main():
     if standins:
         print("stand-ins: " + ", ".join(standins))
 
-    bench = Bench(workdir, header, cell_text, vdd, temp)
+    bench = Bench(workdir, header, cell_text, vdd, temp, split=bool(standins))
     loop = Loop(bench)
 
     # presets
     band = loop.pick_band()
-    vctrl, kvco, freqs = loop.preset_vctrl(band)
+    vctrl, kvco, offset = loop.preset_vctrl(band)
     up, down = loop.pump_current(vctrl)
-    period = 1 / RING_TARGET
-    offset = loop.crossing_offset(band, vctrl)
-    coarse, fine, target, achieved, tap = loop.pick_codes(offset, period)
+    coarse, fine, target, achieved = loop.pick_codes(offset, 1 / RING_TARGET)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_kvco_mhz_v = {kvco / 1e6:.1f}")

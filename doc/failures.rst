@@ -102,3 +102,28 @@ Time step too small
    A lost-reference run stopped with "timestep too small" at an fb edge with
    trap integration at the default reltol. The pfd testbench runs at
    reltol = 1e-4.
+
+Charge pump
+-----------
+
+Replica amplifier range
+   A single input pair of standard devices could not follow vctrl from 0.4 V to
+   1.4 V, because a pfet unit needs about 1.26 V of Vsg. The amplifier now has
+   complementary low-Vt input pairs with joined outputs.
+
+Up and down mismatch
+   Plain mirrors of nbias and pbias gave 4.3% mismatch at tt and about 5.1% at
+   ff, from the nfet's output conductance at L = 1 um. The sink is now a
+   cascoded 3x mirror fed from one pbias unit and the source an L = 2 um mirror,
+   which gives 1.3% or less at every corner.
+
+Preset level
+   vctrl settled at 0.836 V with preset high, from mismatched switch resistance.
+   After resizing, a two-finger hvt top switch gave -32 mV at ff, so it is now a
+   single finger (0.900 V at tt).
+
+Switching glitches
+   Both steering switches were off at the gate crossing, so the current-source
+   nodes jumped. The steering gates are skewed so that each pair makes before it
+   breaks, and the down switches are low-Vt so that short pulses keep their
+   width at ss.
