@@ -127,3 +127,64 @@ Switching glitches
    nodes jumped. The steering gates are skewed so that each pair makes before it
    breaks, and the down switches are low-Vt so that short pulses keep their
    width at ss.
+
+Delay line
+----------
+
+Corner spread of the chain
+   A chain of minimum inverters ran 1.83 times slower at ss than at ff, which
+   left no room to meet the range at ff, the fine step at ss and the fine span
+   together. The timed edge is now set by 1 um pfet pull-ups, whose drive moves
+   least between ss and ff, and the coarse step spreads 1.44 times.
+
+Uneven coarse steps
+   With the transmission-gate tree hung directly on the taps, the steps at ff ran
+   from 61 to 100 ps in a binary pattern, because the switches that are on load
+   the chain with their subtrees. Every tap now has its own small buffer.
+
+Mux output short of the rail
+   An nfet-only tree reached only 0.85 V at ss. The tree uses full transmission
+   gates.
+
+Select lines kicked by the tap buffers
+   Steps read 81 to 94 ps at tt in a carry pattern. Each select bit now has two
+   inverters of its own to hold its lines.
+
+Fine loads on a slow edge
+   With the fine loads on the first gate after the mux, every fourth step was
+   about 10% larger. A clean inverter now comes first.
+
+False dref edge on a code change
+   With codes changed on the reference's falling edge, the falling edge is still
+   in the chain, and a larger code can select a tap that is still high. The last
+   two gates are NANDs with ref, so dref stays low while ref is low (21 mV or
+   less at ss in every case tried).
+
+Closed loop
+-----------
+
+Injection pulls toward one crossing only
+   The first code choice aimed the pulse at whichever a/b crossing lay nearest.
+   Around the crossing where a rises, an early and a late pulse move the ring
+   the same way, so it is no lock point (ring testbench at tt, ss and ff). The
+   loop bench now aims at the crossing where a falls through b.
+
+Detector null and injection null apart
+   The injection has no effect 41 ps after the crossing where a falls at tt
+   (47 ps at ss, 32 ps at ff), while the detector nulls at a = b. With the codes
+   aimed at a = b, the pump and the injection pull toward points about 40 ps
+   apart, so the static error creeps (lock_drift_ps 7.08 at tt) and the spur is
+   -30.8 dBc at ss. Not fixed yet: the sample instant or the switch must be
+   trimmed so that the two nulls meet.
+
+Start error larger than set
+   The loop started 293 to 349 ps off instead of 200 ps, because the ring
+   drifts by about 40 ps a reference cycle between the pre-roll and the run once
+   the reference toggles, and the reference buffer's delay was taken as a fixed
+   150 ps. Not fixed in this run: the first reference edge must be set against
+   the first fb edge, with the buffer delay measured at the corner.
+
+Stand-ins that keep their state
+   The XSPICE stand-ins keep their digital state from one analysis to the next,
+   so a second transient in the same ngspice session never started the
+   stand-in ring. Stand-in runs get one session each.

@@ -48,7 +48,7 @@ def lock(folder, target):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     upper.plot(pairs[:, 0] * 1e6, pairs[:, 1] * 1e12, ".-", ms=3)
     upper.set_ylabel("t(fb) - t(ref) (ps)")
-    upper.set_title("Lock from a 200 ps error, injection on, schematic at tt")
+    upper.set_title("Lock from preset codes, injection on, schematic at tt")
     upper.grid(alpha=0.3)
     lower.plot(time * 1e6, data["v(vctrl)"], lw=0.8)
     lower.set_xlabel("time (us)")

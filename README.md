@@ -26,10 +26,36 @@ yet; `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
-All figures come from schematic simulations (ngspice 45, sky130A models); none
-is from a model or an extracted layout yet.
+The figures below come from one `signoff run signoff/pll.toml` on these
+sources, all schematic (ngspice 45, sky130A models). None is from a model or
+an extracted layout yet. Loop figures are from the closed transistor loop with
+injection on, started from preset band, vctrl and delay codes.
 
-RESULTS_TABLE
+| row | figure | tt | ss | ff | limit | state |
+|---|---|---|---|---|---|---|
+| range_low | ring.fmin_mhz | 478.7 | 349.6 | 656.7 | 750 or less | met |
+| range_high | ring.fmax_mhz | 1772 | 1318 | 2326 | 1125 or more | met |
+| band_overlap | ring.overlap_pct | 79.4 | 73.7 | 85.3 | 10 or more | met |
+| lock_typical, lock | loop.lock_error_ps | 11.8 | 46.1 | 20.6 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | 7.08 | 0.95 | 1.55 | 5 or less | open |
+| spur | loop.spur_dbc | -33.3 | -30.8 | -33.9 | -32 or less | open |
+| timing_error | loop.timing_error_ps | 4.6 | 20.5 | 26.4 | printed | stretch |
+| power | loop.power_mw | 1.89 | | | 10 or less at tt | met, analog blocks only |
+
+The loop's presets at tt were band 6, vctrl 0.893 V (Kvco 553 MHz/V), Icp 30.3 uA
+up and 30.1 uA down, and delay code 12/17. The loop bench took 31.2, 31.0 and
+35.7 CPU minutes at tt, ss and ff, against the plan's 20. The delay line alone
+is 388 devices and every time point of the whole loop costs about 20 ms, so the
+settling window is 0.45 us and the three corners run side by side under
+`signoff`. Rows not listed here (the model's, the corrector's and the logic's)
+are not built and stand in `signoff/pending`.
+
+![Ring tuning at tt](doc/tuning_tt.png)
+
+![Lock transient at tt](doc/lock_tt.png)
+
+Both plots are drawn by `doc/plots.py` from the ring and loop runs at tt of the
+same sign-off run.
 
 ## Use
 
