@@ -188,3 +188,18 @@ Stand-ins that keep their state
    The XSPICE stand-ins keep their digital state from one analysis to the next,
    so a second transient in the same ngspice session never started the
    stand-in ring. Stand-in runs get one session each.
+
+Pulse generator and detector
+----------------------------
+
+Pulse width spread
+   A chain of inverters spread the pulse width about 1.67 times from ss to ff,
+   because nfet edges move most with the corner. The width delay now comes from
+   pfet pull-ups into nfet gate capacitance, which keeps it within 200 to 330 ps
+   at tt, ss and ff.
+
+Detector decides late
+   The sense-amplifier flip-flop takes its decision 53 to 86 ps after `sample`
+   rises, because with rail-to-rail ramps on a W = 1 um input pair it integrates
+   over a long window. `sample` therefore leads the pulse centre by that delay
+   (set by xer1p), so that the decision itself falls at the pulse centre.
