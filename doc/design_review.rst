@@ -7,7 +7,10 @@ show with a concrete case. Rows R1 to R9 come from the first review and were fix
 in the plan before any circuit was drawn. Rows S1 to S6 come from a second reading
 of the plan and the specification, in which nothing was simulated. Severity is
 high where the fault breaks a binding row or leaves the loop unable to lock, and
-medium where it costs margin or gives a wrong figure.
+medium where it costs margin or gives a wrong figure. Every figure in the last
+column is from the schematic. The ring and loop figures come from one
+``signoff run signoff/pll.toml``, the block figures from each block's testbench
+run with ``signoff sim`` at the corners named.
 
 .. list-table::
    :header-rows: 1
