@@ -68,7 +68,6 @@ class Bench:
         self.cells = cells
         self.vdd = vdd
         self.temp = temp
-        self.runs = 0
 
     def run(self, name, body, probes, stop, step=20e-12, ics="", variants=None):
         """One ngspice session; each variant is a list of alter commands run in turn.
@@ -113,7 +112,6 @@ class Bench:
         with open(log, "w") as output:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
                                     stdout=output, stderr=subprocess.STDOUT)
-        self.runs += len(runs)
         text = log.read_text(errors="replace")
         if result.returncode != 0 or not all(data.exists() for data in files) or re.search(
                 r"^\s*(Error|.*simulation\(s\) aborted)", text, re.M | re.I):
