@@ -1,0 +1,222 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ["rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv"]
+MODEL = "model/pll_model.sv"
+BENCH = "rtl/tb/logic_tb.sv"
+RESET_BENCH = "rtl/tb/reset_tb.sv"
+CORNERS = ("tt", "ss", "ff")
+TOP_FINE = 29
+BOTTOM_FINE = 3
+TRACK_MARGIN = 4
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_case(text):
+    """Failed checks and notes of one simulation's output; anything but exactly one count line is an error."""
+    counts = re.findall(r"^checks_failed = (\S+)\s*$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise BenchError(f"expected one 'checks_failed' line, found {len(counts)}")
+    if not counts[0].isdigit():
+        raise BenchError(f"unreadable check count '{counts[0]}'")
+    misses = [line.strip()[len("miss: "):] for line in text.splitlines() if line.strip().startswith("miss: ")]
+    if int(counts[0]) < len(misses):
+        raise BenchError(f"{len(misses)} misses listed but {counts[0]} counted")
+    return int(counts[0]), misses
+
+
+def parse_codes(text):
+    """Band, coarse, fine, steps per tap and vctrl of the first 'locked' report."""
+    match = re.search(r"^\s*locked: state \d+ band (\d+) n \d+ coarse (\d+) fine (\d+) steps (\d+) "
+                      r"cal_fail 0 inj_en 1 vctrl ([-0-9.]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchError("no calibrated lock reported")
+    band, coarse, fine, steps = (int(match.group(k)) for k in range(1, 5))
+    return {"band": band, "coarse": coarse, "fine": fine, "steps": steps, "vctrl": float(match.group(5))}
+
+
+def carry_starts(coarse, fine, steps):
+    """Starting codes from which tracking must carry to reach (coarse, fine), upward and downward.
+
+    Each start sits a few fine steps short of the end of its tap, as many taps away
+    as it takes for the aligned code to lie beyond that end by TRACK_MARGIN steps,
+    because tracking with injection on settles a few steps off the calibrated code.
+    """
+    if not 1 <= steps <= 32 or not 0 <= fine <= 32 or not 0 <= coarse <= 31:
+        raise ValueError(f"codes out of range: coarse {coarse}, fine {fine}, steps {steps}")
+    starts = []
+    taps = next(k for k in range(1, 40) if fine + k * steps > 32 + TRACK_MARGIN)
+    if coarse - taps >= 0 and fine + taps * steps - TOP_FINE <= 3 * steps:
+        starts.append((coarse - taps, TOP_FINE, 1))
+    taps = next(k for k in range(1, 40) if fine - k * steps < -TRACK_MARGIN)
+    if coarse + taps <= 31 and BOTTOM_FINE - (fine - taps * steps) <= 3 * steps:
+        starts.append((coarse + taps, BOTTOM_FINE, -1))
+    return starts
+
+
+def start_phase(divide, ring_hz, divider_delay, first_edge=24e-9):
+    """Model ring phase at time zero that puts an fb edge on the reference edge at first_edge."""
+    return divide - (first_edge - divider_delay) * ring_hz
+
+
+def read_params(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise BenchError(f"unreadable line in {path}: {line}")
+        values[name.strip()] = float(value)
+    return values
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.results = []
+        self.errors = []
+
+    def build(self, name, sources, parameters=None):
+        target = self.folder / f"{name}.vvp"
+        command = ["iverilog", "-g2012", "-o", str(target)]
+        command += [f"-Plogic_tb.{key}={value}" for key, value in (parameters or {}).items()]
+        command += [str(ROOT / source) for source in sources]
+        result = subprocess.run(command, capture_output=True, text=True)
+        (self.folder / f"{name}.build.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"build {name} failed: {result.stderr.strip()[:400]}")
+        return target
+
+    def run(self, label, image, plusargs):
+        command = ["vvp", "-n", str(image)] + [f"+{arg}" for arg in plusargs]
+        result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+        text = result.stdout + result.stderr
+        (self.folder / f"{label}.log").write_text(text)
+        try:
+            if result.returncode != 0:
+                raise BenchError(f"vvp exited with {result.returncode}")
+            failed, misses = parse_case(text)
+        except BenchError as error:
+            self.errors.append(f"{label}: {error}")
+            failed, misses = 1, [str(error)]
+        self.results.append((label, failed, misses))
+        note = "pass" if failed == 0 else f"fail ({failed}): " + "; ".join(misses[:3])
+        print(f"case {label}: {note}", flush=True)
+        return text
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--only", default="", help="comma-separated case names, while designing")
+    options = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = Bench(folder)
+    wanted = set(filter(None, options.only.split(",")))
+
+    def selected(name):
+        return not wanted or name in wanted
+
+    try:
+        image = bench.build("logic", LOGIC + [MODEL, BENCH])
+        reset_image = bench.build("reset", LOGIC + [RESET_BENCH])
+    except BenchError as error:
+        print(f"error: {error}")
+        print("failures = 1")
+        return 1
+
+    if selected("reset_test"):
+        bench.run("reset_test", reset_image, [])
+
+    corners = [corner for corner in options.corners.split(",") if corner]
+    codes = None
+    for corner in corners:
+        params = ROOT / "tests" / "cases" / f"model_params_{corner}.txt"
+        if not params.is_file():
+            bench.errors.append(f"no model parameters for {corner}")
+            bench.results.append((f"cold_{corner}", 1, ["no parameter file"]))
+            print(f"case cold_{corner}: fail (1): missing {params.relative_to(ROOT)}")
+            continue
+        arg = f"params={params}"
+        for divide in (12, 16, 18):
+            if selected("cold"):
+                text = bench.run(f"cold_{corner}_n{divide}", image, [arg, "case=cold", f"n={divide}"])
+                if corner == "tt" and divide == 16:
+                    try:
+                        codes = parse_codes(text)
+                    except BenchError:
+                        codes = None
+        if corner != "tt":
+            if selected("reflost"):
+                bench.run(f"reflost_2us_{corner}", image, [arg, "case=reflost", "gap=2000", "phases=4"])
+            continue
+
+        for divide in (12, 18):
+            if selected("nwrite"):
+                bench.run(f"nwrite_16_to_{divide}", image, [arg, "case=nwrite", f"to={divide}"])
+        if selected("refused"):
+            bench.run("refused_n", image, [arg, "case=refused"])
+        if selected("reflost"):
+            bench.run("reflost_2us", image, [arg, "case=reflost", "gap=2000", "phases=4"])
+            bench.run("reflost_100us", image, [arg, "case=reflost", "gap=100000", "phases=2"])
+        if selected("stuck"):
+            bench.run("detector_stuck", image, [arg, "case=stuck"])
+        if selected("forced"):
+            bench.run("forced_codes", image, [arg, "case=forced", "band=7"])
+        if selected("reset"):
+            bench.run("reset_each_state", image, [arg, "case=reset"])
+        if selected("carry"):
+            run_carry(bench, params, codes)
+
+    failures = sum(failed for _, failed, _ in bench.results)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench took {usage.ru_utime + usage.ru_stime:.0f} CPU seconds in {len(bench.results)} cases")
+    print(f"failures = {failures}")
+    if bench.errors:
+        for error in bench.errors:
+            print(f"error: {error}")
+        return 1
+    return 0
+
+
+def run_carry(bench, params, codes):
+    """Start in TRACK short of a tap's end, as a simulation wrapper does, and watch tracking carry."""
+    # a cold lock without calibration is a design failure, counted here as well as in its own case
+    if codes is None:
+        bench.results.append(("carry", 1, ["no codes"]))
+        print("case carry: fail (1): no calibrated codes from the cold lock at tt")
+        return
+    values = read_params(params)
+    starts = carry_starts(codes["coarse"], codes["fine"], codes["steps"])
+    if not starts:
+        bench.results.append(("carry", 1, ["no start codes"]))
+        print("case carry: fail (1): no start codes within reach")
+        return
+    for coarse, fine, step in starts:
+        direction = "up" if step > 0 else "down"
+        parameters = {"START_TRACK": 1, "START_N": 16, "START_BAND": codes["band"],
+                      "START_COARSE": coarse, "START_FINE": fine, "START_STEPS": codes["steps"]}
+        try:
+            image = bench.build(f"carry_{direction}", LOGIC + [MODEL, BENCH], parameters)
+        except BenchError as error:
+            bench.errors.append(f"carry_{direction}: {error}")
+            bench.results.append((f"carry_{direction}", 1, [str(error)]))
+            continue
+        phase = start_phase(16, 16 * 62.5e6, values["divider_delay_s"])
+        bench.run(f"carry_{direction}", image, [f"params={params}", "case=carry", f"expect={step}",
+                                                f"vctrl0={codes['vctrl']}", f"phase0={phase}"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,351 @@
+Control logic
+=============
+
+The control logic (``lowland_ctrl`` in ``rtl/``) powers the loop up, finds the
+ring's band, waits for lock, calibrates the injection delay, tracks drift and
+recovers from a lost reference. Every register and the bus run on the reference
+clock. One counter runs on the divided clock ``fb`` (``lowland_fbcount``), and
+its count crosses to the reference domain by a two-flop request and acknowledge
+handshake. The missing-reference input acts on the loop's controls without a
+clock, because the state machine stops with the reference. The coarse and fine
+delay codes are registered on the reference's falling edge, after the rising
+edge has left the delay line, so a code change or a carry never splits an edge.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ref_clk``
+     - in
+     - 62.5 MHz reference, clock of every register and of the bus
+   * - ``fb``
+     - in
+     - divided ring clock, clocks the band-search counter only
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``near``, ``miss``
+     - in
+     - from the pfd cell: phase error under about 200 ps, and DN without UP at two
+       successive fb edges
+   * - ``late``
+     - in
+     - decision of the bang-bang detector, one a reference cycle
+   * - ``bus_wr``, ``bus_addr[2:0]``, ``bus_wdata[7:0]``
+     - in
+     - register write, taken on the rising edge of ``ref_clk``
+   * - ``bus_rdata[7:0]``
+     - out
+     - register read, combinational from ``bus_addr``
+   * - ``band[3:0]``
+     - out
+     - ring band code (a higher code switches in more capacitance)
+   * - ``n[4:0]``
+     - out
+     - divide ratio
+   * - ``coarse[4:0]``, ``fine[31:0]``
+     - out
+     - delay line tap and thermometer fine loads (``fine[k]`` is 1 for k below the
+       code, code 0 to 32), changed on the falling edge of ``ref_clk``
+   * - ``pump_en``, ``preset``
+     - out
+     - charge pump enable, and the tie of vctrl to its preset divider
+   * - ``inj_en``
+     - out
+     - injection pulse enable
+   * - ``pd``
+     - out
+     - bias power-down, high while the control register's enable bit is clear
+   * - ``locked``, ``ref_lost``, ``cal_fail``
+     - out
+     - status, as in the status register
+   * - ``state[2:0]``
+     - out
+     - state, encoded as in the state table
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 14 62
+
+   * - Address
+     - Name
+     - Reset
+     - Fields
+   * - 0
+     - control
+     - 0x09
+     - bit 0 enable, bit 1 force band, bit 2 force codes, bit 3 injection allowed
+   * - 1
+     - N
+     - 16
+     - divide ratio; a write outside 12 to 18 is refused and leaves the old N
+   * - 2
+     - band
+     - 8
+     - write: forced band; read: band in use
+   * - 3
+     - coarse
+     - 16
+     - write: forced tap; read: tap in use
+   * - 4
+     - fine
+     - 16
+     - write: forced fine code (values over 32 are taken as 32); read: code in use
+   * - 5
+     - status
+     - 0x00
+     - read only: bits 2 to 0 state, bit 3 locked, bit 4 cal_fail, bit 5 ref_lost
+   * - 6
+     - lock windows
+     - 2
+     - number of successive 32-cycle windows with the right fb count before LOCK
+       waits for ``near`` (1 to 15, a write of 0 is taken as 1)
+   * - 7
+     - steps per tap
+     - 16
+     - fine steps worth one coarse tap, used by the carry; written by CAL, and
+       writable for tests
+
+An accepted write to N sends the logic to BAND at once, in every state but
+RESET. Forced band and codes override the found ones at the outputs as soon as
+their control bit is set. With force band set, BAND keeps the forced band and
+goes straight to LOCK. With force codes set, LOCK goes straight to TRACK and
+TRACK holds the forced codes.
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 6 42 40
+
+   * - State
+     - Code
+     - Action
+     - Leaves
+   * - RESET
+     - 0
+     - bias up, vctrl preset, pump and injection off
+     - after 64 reference cycles with enable set
+   * - BAND
+     - 1
+     - binary search of the band, MSB first, vctrl preset and pump off
+     - after 4 steps, to LOCK
+   * - LOCK
+     - 2
+     - preset released, pump on
+     - to CAL once the fb count equals the window in two successive windows of 32
+       cycles and ``near`` has then been high for 16 cycles; to BAND after 500
+       cycles (8 us)
+   * - CAL
+     - 3
+     - injection off, delay calibration
+     - to TRACK, with ``cal_fail`` set if no sign change was found
+   * - TRACK
+     - 4
+     - injection on, fine tracking, ``locked`` high
+     - to BAND on an accepted N write or a window count off by 2 or more
+   * - HOLD
+     - 5
+     - vctrl preset, pump and injection off, codes kept, ``ref_lost`` high
+     - when ``miss`` has fallen, to RELOCK (or to LOCK if no calibrated codes are
+       stored)
+   * - RELOCK
+     - 6
+     - stored band and codes, pump on from the preset
+     - to TRACK once one window count is right and ``near`` has then been high for
+       16 cycles; to BAND after 500 cycles (8 us)
+
+LOCK, CAL, TRACK and RELOCK go to HOLD once the state machine sees the loss of
+the reference, which is after the reference has returned, since it stops with
+it. Every state but RESET goes to BAND on an accepted N write, and to RESET when
+enable is cleared. A return to BAND always passes LOCK and CAL again before
+injection is enabled.
+
+Band search
+-----------
+
+Each step sets the trial code, waits 8 reference cycles for the ring to settle
+and counts fb over 64 reference cycles. A count above 64 means that the ring is
+too fast, so the trial bit, which adds capacitance, is kept. After the fourth
+step the last kept trial and the last refused trial are the two codes on either
+side of the target (the refused one is the kept one plus 1), and the one whose
+count lies nearer 64 is chosen. A step takes about 79 cycles with the
+handshake, so the search takes 5.1 us.
+
+The count is the difference of two snapshots of the fb-domain counter requested
+exactly one window apart. A snapshot that has not returned when the next one is
+due (fb stopped) reads as a count of zero.
+
+Calibration and tracking
+------------------------
+
+The detector's flip-flop sets ``late`` when a is above b at the pulse centre.
+The stable injection point is the crossing where a falls through b, so ``late``
+high means that the pulse centre lies ahead of that crossing and the delay must
+grow. In a design run of the bbpd cell at tt with a falling through b, ``late`` was
+high when sampled before the crossing and low after it, and the model's detector
+follows the same sense. Around the other crossing, where a rises, the same rule
+walks away, so calibration cannot settle there.
+
+CAL starts at tap 16 with the fine code at mid range (16) and takes 16 votes a
+step, after 3 cycles for the new code to reach a decision. The first vote sets
+the direction, and the tap moves one at a time until the majority vote changes
+sign. A binary search at that tap then finds the smallest fine code whose vote
+is no longer late, and a second search does the same at the tap before it. The
+difference of the two fine codes is the number of fine steps in one tap. Of the
+two aligned codes, the one whose fine code lies nearer mid range is kept. If the
+walk reaches tap 0 or 31 without a sign change, or a fine search finds no sign
+change, ``cal_fail`` is set, the codes go back to mid range, and the loop goes on
+to TRACK locked without injection.
+
+In TRACK each vote adds +1 (late) or −1 to a sum. When the sum reaches +8 or −8
+the fine code moves one step and the sum starts again, and after 32 votes
+without a step the sum is cleared. A step beyond fine code 32 moves to the next
+tap with the fine code 33 less the steps per tap, and a step below 0 to the tap
+before with the steps per tap less 1, so the delay moves by one fine step.
+
+Missing reference
+-----------------
+
+``miss`` is ignored in RESET and BAND, where a trial band slips cycles by design.
+In every other state a rise of ``miss`` asserts ``preset``, clears ``pump_en`` and
+``inj_en``, forces ``locked`` low and ``ref_lost`` high, all without a reference
+edge. The rise also toggles a flop clocked by ``miss``, and the loss stays pending
+until the state machine has taken it in HOLD, so the controls stay off after
+``miss`` falls again with the returning reference. The synthesis flow must treat
+``miss`` as the clock of that flop and of nothing else.
+
+Simulation start in TRACK
+-------------------------
+
+The transistor loop starts locked, so ``lowland_ctrl`` has parameters that start
+it in TRACK. Their defaults are the product's reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Parameter
+     - Default
+     - Effect when ``START_TRACK`` is 1
+   * - ``START_TRACK``
+     - 0
+     - reset state TRACK, with ``pump_en``, ``inj_en`` and ``locked`` high and
+       ``preset`` low
+   * - ``START_N``
+     - 16
+     - reset value of N
+   * - ``START_BAND``
+     - 8
+     - band in use (also the reset value of the forced band)
+   * - ``START_COARSE``
+     - 16
+     - tap in use
+   * - ``START_FINE``
+     - 16
+     - fine code in use, 0 to 32
+   * - ``START_STEPS``
+     - 16
+     - fine steps per tap for the carry
+
+The N, band, coarse and fine defaults also set the product's reset values in
+RESET, so they must stay at 16, 8, 16 and 16 outside simulation.
+
+Verification
+------------
+
+``benches/logic.py`` builds the logic with the real-number model
+(``model/pll_model.sv``) and runs ``rtl/tb/logic_tb.sv`` once for each case,
+then the reset test ``rtl/tb/reset_tb.sv``. It prints one line a case and
+``failures``, the number of failed checks, and exits non-zero on any build or
+run error or a missing parameter file. Every case also checks that the delay
+codes change only while the reference is low, that ``ref_lost`` never rises in
+RESET or BAND, and that HOLD is entered only after the reference has stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case
+     - Checks
+   * - cold lock
+     - at N = 12, 16 and 18 with the parameters of each corner: ``locked`` within
+       20 us, calibration passed, injection on, mean timing error in the model
+       under 30 ps over 64 cycles (two fine steps and the offset of the vote
+       balance given below), lock and TRACK held for 320 cycles
+   * - N write
+     - 16 to 12 and 16 to 18 in TRACK: BAND within 3 cycles with injection and
+       ``locked`` off, relock within 20 us at the new N without passing HOLD
+   * - refused N
+     - writes of 0, 11, 19 and 31 read back 16 and leave TRACK and lock undisturbed
+   * - lost reference
+     - 2 us (four return phases, at every corner) and 100 us (two, at tt):
+       controls off and ``ref_lost``
+       high 100 ns into the loss and at its end, relock within 3 us of the return,
+       band and codes kept
+   * - stuck detector
+     - ``late`` held high: ``cal_fail`` set, injection off, lock held
+   * - forced codes
+     - forced band and codes at the outputs and in the read-back, kept through
+       lock, released when the control bits clear
+   * - carry
+     - started in TRACK by the parameters above, a few fine steps short of the
+       end of a tap, upward and downward: at least one carry, every tap change
+       one tap the expected way with the fine code reloaded from the steps per
+       tap, lock held throughout and the timing error within its limit
+   * - reset in every state
+     - reset in each of the seven states gives the reset values at once and BAND
+       after 64 cycles
+   * - reset test
+     - no unknown output with the reset applied before any clock, with clocks in
+       reset, and for 400 cycles after release, for the product reset and for a
+       start in TRACK
+
+The figures below come from one run of ``signoff sim signoff/pll.toml logic
+--corner tt`` on the model parameter sets of tt, ss and ff in ``tests/cases``
+(model, fitted to schematic benches). Every case passed, and the bench took 71
+CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold lock at N = 12, 16, 18 (us)
+     - 11.9, 12.0, 12.9
+     - 11.6, 12.0, 11.3
+     - 13.2, 12.9, 12.8
+   * - relock after 2 us, worst of four return phases (us)
+     - 1.52
+     - 1.82
+     - 1.52
+   * - relock after 100 us, worst of two return phases (us)
+     - 1.52
+     -
+     -
+
+In TRACK with injection on, the model's vote balance sits about 20 ps before
+the a/b null (three fine steps at tt), while CAL, with injection off, lands
+within about 6 ps of it, because the injection's own null lies about 15 ps
+after the crossing. The carry cases start at least four steps beyond the end of
+a tap for that reason.
+
+The deliberate test bug ``tests/faults/cal_wrong_way.patch`` makes the coarse
+walk go against the vote, and the bench must then report failures.
+
+The logic lints clean with ``verilator --lint-only -Wall``, builds in Icarus
+(``iverilog -g2012``) and synthesises with ``yosys -p "read_slang rtl/*.sv;
+synth -top lowland_ctrl"`` without warnings.

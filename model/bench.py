@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Model bench: fit every block at the corner, then run the model around the logic.
+
+Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR and
+prints its figures as "name = number".
+"""
+
+import os
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+
+loop = fit.model_loop()
+
+WORKERS = 2
+LOCK_DIVIDES = (12, 16, 18)
+ABSENCES_NS = (2000.0, 100000.0)
+RETURN_PHASES = 8
+REF_PERIOD_PS = 16000.0
+LIMIT_US = 60
+
+
+def compile_lock_bench(workdir):
+    sources = [ROOT / "model" / "pll_model.sv", *sorted((ROOT / "rtl").glob("*.sv")), ROOT / "model" / "tb_lock.sv"]
+    if not (ROOT / "rtl" / "lowland_ctrl.sv").exists():
+        raise RuntimeError("rtl/lowland_ctrl.sv is missing, so the model has no logic to close around")
+    binary = workdir / "tb_lock.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError("iverilog failed on the lock bench:\n" + result.stdout + result.stderr)
+    return binary
+
+
+def run_lock(binary, params_file, log, divide=16, absence_ns=0.0, return_ps=0.0):
+    arguments = ["vvp", "-n", str(binary), f"+params={params_file}", f"+divide={divide}",
+                 f"+limit_us={LIMIT_US}"]
+    if absence_ns:
+        arguments += [f"+absence_ns={absence_ns}", f"+return_ps={return_ps}"]
+    with open(log, "w") as output:
+        result = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT)
+    text = Path(log).read_text()
+    if result.returncode != 0 or "$finish called" not in text:
+        raise RuntimeError(f"the lock bench failed; see {log}")
+    return events(text)
+
+
+def events(text):
+    """First time (ps) of each event name in a lock bench log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == "event" and words[1] not in found:
+            try:
+                found[words[1]] = float(words[2])
+            except ValueError:
+                raise RuntimeError(f"unreadable event line: {line!r}") from None
+    return found
+
+
+def lock_time_us(found):
+    if "locked" not in found or "release" not in found:
+        return None
+    return (found["locked"] - found["release"]) * 1e-6
+
+
+def relock_time_us(found):
+    if "relocked" not in found or "return" not in found:
+        return None
+    return (found["relocked"] - found["return"]) * 1e-6
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+
+    bench_module = fit.transistor_loop()
+    cells, _ = bench_module.split_subckts(netlist)
+    missing = [block for block in bench_module.BLOCKS if block not in cells]
+    if missing:
+        sys.exit(f"cells missing from the netlist: {missing}")
+    bench = bench_module.Bench(workdir / "fit", header, "\n".join(cells[b] for b in bench_module.BLOCKS), vdd, temp)
+    transistor_loop = bench_module.Loop(bench)
+
+    # fit
+    params = fit.fit_all(transistor_loop, WORKERS)
+    params_file = workdir / "model_params.txt"
+    fit.write_params(params_file, params,
+                     f"signoff sim signoff/pll.toml model --corner {corner}, bench model; "
+                     "source: model fitted to schematic benches")
+    for name, value in params.items():
+        print(f"fit_{name} = {value:.6g}")
+
+    # loop gain over N
+    rows, worst = loop.analyse(params)
+    for row in rows:
+        print(f"loop N = {row['divide']}: band {row['band']}, vctrl {row['vctrl']:.4f} V, "
+              f"Kvco {row['kvco'] / 1e6:.1f} MHz/V, crossover {row['crossover'] / 1e6:.3f} MHz, "
+              f"margin {row['margin']:.2f} deg, closed-loop bandwidth {row['bandwidth'] / 1e6:.3f} MHz")
+    print(f"pm_deg = {worst['pm_deg']:.2f}")
+    print(f"bw_min_mhz = {worst['bw_min_hz'] / 1e6:.3f}")
+    print(f"bw_max_mhz = {worst['bw_max_hz'] / 1e6:.3f}")
+
+    # lock and relock around the logic
+    binary = compile_lock_bench(workdir)
+    jobs = [("lock", divide, 0.0, 0.0) for divide in LOCK_DIVIDES]
+    jobs += [("relock", 16, absence, index * REF_PERIOD_PS / RETURN_PHASES)
+             for absence in ABSENCES_NS for index in range(RETURN_PHASES)]
+
+    def one(job):
+        kind, divide, absence, phase = job
+        log = workdir / f"{kind}_n{divide}_a{absence:.0f}_p{phase:.0f}.log"
+        return job, run_lock(binary, params_file, log, divide, absence, phase), log
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one, jobs))
+
+    locks, relocks, failures = [], [], []
+    for (kind, divide, absence, phase), found, log in results:
+        if kind == "lock":
+            value = lock_time_us(found)
+            label = f"lock N = {divide}"
+            (locks if value is not None else failures).append((value, label))
+            settled = [line for line in log.read_text().splitlines() if line.startswith("event settled")]
+            if settled:
+                print(f"{label}, {settled[0][len('event '):]}")
+        else:
+            value = relock_time_us(found)
+            label = f"relock after {absence / 1000:.0f} us, return {phase:.0f} ps"
+            (relocks if value is not None else failures).append((value, label))
+        print(f"{label}: " + (f"{value:.3f} us" if value is not None else f"no lock within {LIMIT_US} us"))
+
+    # a run that never locks leaves its figure unprinted, so its row fails
+    if failures:
+        print("not locked: " + "; ".join(label for _, label in failures))
+    if locks and not any("lock N" in label for _, label in failures):
+        value, label = max(locks)
+        print(f"worst lock: {label}")
+        print(f"lock_time_us = {value:.3f}")
+    if relocks and not any("relock" in label for _, label in failures):
+        value, label = max(relocks)
+        print(f"worst relock: {label}")
+        print(f"relock_time_us = {value:.3f}")
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,617 @@
+"""Block measurements behind the real-number model, one function a block.
+
+Each function takes a Loop of benches/loop.py (its Bench holds the corner's
+header and cells) and returns a dict of parameters in SI units. fit_all runs
+them all and write_params stores the set as "name = value" lines.
+"""
+
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from lowland import measure  # noqa: E402
+
+REF_PERIOD = 16e-9
+BAND_BITS = (0, 1, 2, 3)
+SHAPE_BANDS = (0, 8, 15)
+SHAPE_SWING = 0.25
+START = 16e-9
+SETTLE = 24e-9
+SEGMENT = 8e-9
+WINDOW = 5.5e-9
+SLOW_PERIOD = 1.2e-9
+SERIALIZER = "xser out 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93 $ 100 fF serializer input at tt"
+
+
+def transistor_loop():
+    """benches/loop.py, loaded under its own name because model/loop.py shares the file name."""
+    name = "lowland_loop_bench"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "loop.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[name] = module
+        spec.loader.exec_module(module)
+    return sys.modules[name]
+
+
+def model_loop():
+    """model/loop.py, under its own name for the same reason."""
+    name = "lowland_model_loop"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, ROOT / "model" / "loop.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[name] = module
+        spec.loader.exec_module(module)
+    return sys.modules[name]
+
+
+def preset_voltage(vdd):
+    return 0.5 * vdd
+
+
+# ring, divider and detector nodes
+
+def ring_segments(vdd):
+    """(band, vctrl, length) of each segment of the ring sweep.
+
+    Bands switch in well under a cycle, but a vctrl step settles with a time
+    constant of a few ns inside the ring, so vctrl changes only twice and the
+    segment after each change is long.
+    """
+    preset = preset_voltage(vdd)
+    bands = sorted({0, *(1 << bit for bit in BAND_BITS), *SHAPE_BANDS})
+    segments = [(band, preset, START if index == 0 else SEGMENT) for index, band in enumerate(bands)]
+    for vctrl, order in ((preset - SHAPE_SWING, SHAPE_BANDS), (preset + SHAPE_SWING, SHAPE_BANDS[::-1])):
+        segments += [(band, vctrl, SETTLE if index == 0 else SEGMENT) for index, band in enumerate(order)]
+    return segments
+
+
+def pwl(times_levels):
+    return "pwl(" + " ".join(f"{t:.5e} {v:.5g}" for t, v in times_levels) + ")"
+
+
+def stepped(values, ends, edge=20e-12):
+    """PWL points holding values[k] until ends[k]."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        points += [(ends[index - 1], values[index - 1]), (ends[index - 1] + edge, values[index])]
+    return pwl(points)
+
+
+def ring(loop, divide=16):
+    """Ring frequency at each segment, its control pole, divider delay, and the a/b null and its slope.
+
+    One transient walks the segments, so the ring starts once. Frequencies are
+    taken over the last WINDOW of every segment.
+    """
+    bench_module = transistor_loop()
+    vdd = loop.vdd
+    segments = ring_segments(vdd)
+    ends = list(np.cumsum([length for _, _, length in segments]))
+    band_lines = [f"vband{bit} band{bit} 0 " + stepped([vdd * ((band >> bit) & 1) for band, _, _ in segments], ends)
+                  for bit in BAND_BITS]
+    fixed = {f"n{bit}": (divide >> bit) & 1 for bit in range(5)}
+    fixed.update({"inj": 0, "sample": 0, "ref": 0})
+    body = "\n".join([
+        loop.supply(),
+        "xbias vdda 0 pd nbias pbias bias",
+        "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 ring",
+        "xbuf tap out vdda 0 outbuf",
+        "xdiv out n4 n3 n2 n1 n0 fb vdda 0 divider",
+        "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
+        "xdet sample a b late vdda 0 bbpd",
+        SERIALIZER,
+        bench_module.ties(dict(fixed, pd=0), vdd),
+        *band_lines,
+        "vforce vctrl 0 " + stepped([vctrl for _, vctrl, _ in segments], ends),
+    ])
+    data = loop.bench.run("ringsweep", body, ["v(out)", "v(fb)", "v(a)", "v(b)"], ends[-1],
+                          ics=f".ic v(a)=0 v(b)={vdd}")
+    return ring_from_table(data, segments, vdd)
+
+
+def ring_from_table(data, segments, vdd):
+    time = data["time"]
+    out = measure.crossings(time, data["v(out)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    falls = measure.crossings(time, data["v(a)"] - data["v(b)"], 0.0, "fall")
+    ends = list(np.cumsum([length for _, _, length in segments]))
+    params = {}
+    for (band, vctrl, _), end in zip(segments, ends):
+        edges = out[(out > end - WINDOW) & (out <= end)]
+        if len(edges) < 2:
+            raise RuntimeError(f"ring does not run at band {band}, vctrl {vctrl:.3f}")
+        params[segment_name(band, vctrl, vdd)] = (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # control pole: the period settling after the first vctrl step
+    index = next(k for k, (_, vctrl, _) in enumerate(segments) if vctrl != segments[0][1])
+    params["ring_pole_s"] = settling_time(out, ends[index - 1], ends[index])
+    params["ring_mid_v"] = preset_voltage(vdd)
+    params["ring_shape_swing_v"] = SHAPE_SWING
+
+    # the a/b null and its slope, from the preset segment of band 8
+    index = [(band, vctrl) for band, vctrl, _ in segments].index((8, preset_voltage(vdd)))
+    start, end = ends[index] - WINDOW, ends[index]
+    period = 1 / params[segment_name(8, preset_voltage(vdd), vdd)]
+    # the divider delay is taken at every fb edge where the ring is slow enough that the out edge
+    # before fb is the one that clocked it
+    delays = []
+    for edge in fb[fb > ends[0] - WINDOW]:
+        before = out[out < edge]
+        if len(before) >= 2 and before[-1] - before[-2] > SLOW_PERIOD:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise RuntimeError("no fb edge in the divider window")
+    window = (out > start) & (out <= end)
+    nulls = [edge - falls[falls < edge][-1] for edge in out[window] if np.any(falls < edge)]
+    if len(nulls) < 2:
+        raise RuntimeError("a does not fall through b in the null window")
+    slopes = []
+    for crossing in falls[(falls > start) & (falls < end)]:
+        near = np.abs(time - crossing) < 0.03 * period
+        if near.sum() >= 3:
+            slopes.append(-np.polyfit(time[near], (data["v(a)"] - data["v(b)"])[near], 1)[0])
+    if not slopes:
+        raise RuntimeError("no a/b slope at the null")
+    params["divider_delay_s"] = float(np.median(delays))
+    params["null_to_out_s"] = float(np.median(nulls))
+    params["null_period_s"] = period
+    params["null_slope_v_per_s"] = float(np.median(slopes))
+    return params
+
+
+def settling_time(edges, start, end):
+    """Time constant of the cycle frequency after a step at start, from a log-linear fit."""
+    edges = edges[(edges > start) & (edges <= end)]
+    if len(edges) < 12:
+        raise RuntimeError("too few ring edges after the vctrl step")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    frequency = 1 / np.diff(edges)
+    final = np.mean(frequency[-4:])
+    gap = np.abs(frequency - final)
+    used = (gap > 0.1 * gap[0]) & (middle < middle[-4])
+    if used.sum() < 4 or gap[0] < 0.02 * final:
+        raise RuntimeError("the vctrl step does not move the ring enough to time its settling")
+    slope = np.polyfit(middle[used] - start, np.log(gap[used]), 1)[0]
+    if not slope < 0:
+        raise RuntimeError("the ring frequency does not settle after the vctrl step")
+    return float(-1 / slope)
+
+
+def segment_name(band, vctrl, vdd):
+    offset = round((vctrl - preset_voltage(vdd)) / SHAPE_SWING)
+    where = {0: "mid", -1: "low", 1: "high"}[offset]
+    return f"ring_f_b{band:02d}_{where}_hz"
+
+
+# charge pump
+
+def pump(loop):
+    """Up and down currents at the preset vctrl, and the preset divider's Thevenin equivalent."""
+    bench_module = transistor_loop()
+    vdd = loop.vdd
+    up, down = loop.pump_current(preset_voltage(vdd))
+    low, high = 0.4, vdd - 0.4
+    body = "\n".join([
+        loop.supply(),
+        "xbias vdda 0 pd nbias pbias bias",
+        "xcp up upb dn dnb en preset nbias pbias vctrl vdda 0 chargepump",
+        bench_module.ties({"pd": 0, "preset": 1, "en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}, vdd),
+        f"vforce vctrl 0 pwl(0 {low} 20n {low} 20.05n {high})",
+    ])
+    data = loop.bench.run("preset", body, ["i(vforce)"], 40e-9, step=50e-12)
+    time, current = data["time"], data["i(vforce)"]
+    i_low = np.mean(current[(time > 15e-9) & (time < 19e-9)])
+    i_high = np.mean(current[(time > 35e-9) & (time < 39e-9)])
+    # current flows into vforce where the preset pulls vctrl up
+    if not i_low > 0 > i_high:
+        raise RuntimeError(f"the preset does not pull vctrl back: {i_low:.3g} A at {low} V, {i_high:.3g} A at {high} V")
+    resistance = (high - low) / (i_low - i_high)
+    return {"icp_up_a": float(up), "icp_dn_a": float(down),
+            "preset_v": float(low + i_low * resistance), "preset_r_ohm": float(resistance)}
+
+
+# loop filter
+
+def filter_elements(loop):
+    """R, C1 and C2 of the loopfilter cell from a short .op and .ac at the corner."""
+    bench = loop.bench
+    deck = bench.workdir / "filter.sp"
+    deck.write_text("\n".join([
+        "lowland-clock model fit: loop filter",
+        bench.header,
+        f".param vdd={bench.vdd}",
+        f".temp {bench.temp}",
+        bench.cells,
+        f"vdrive drive 0 dc {bench.vdd / 2} ac 1",
+        "vsense drive vctrl 0",
+        "xfilter vctrl 0 loopfilter",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let dc_current = abs(i(vsense))",
+        'echo "dc_current_a = $&dc_current"',
+        "ac lin 1 1k 1k",
+        "let ctotal = imag(i(vsense))/(2*pi*1k)",
+        "set ctotal = $&ctotal",
+        "ac lin 1 10g 10g",
+        "let c2 = imag(i(vsense))/(2*pi*10g)",
+        "set c2 = $&c2",
+        "ac lin 1 400k 400k",
+        "let ctotal = $ctotal",
+        "let c2 = $c2",
+        "let w = 2*pi*400k",
+        "let z1 = 1/(i(vsense) - j(w*c2))",
+        "let r = real(z1)",
+        "let c1 = -1/(w*imag(z1))",
+        'echo "filter_r_ohm = $&r"',
+        'echo "filter_c1_f = $&c1"',
+        'echo "filter_c2_f = $&c2"',
+        'echo "filter_ctotal_f = $&ctotal"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=bench.workdir,
+                            capture_output=True, text=True)
+    (bench.workdir / "filter.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on the loop filter; see {bench.workdir / 'filter.log'}")
+    return filter_from_log(result.stdout)
+
+
+def filter_from_log(text):
+    values = read_figures(text, ["dc_current_a", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "filter_ctotal_f"])
+    if values["dc_current_a"] > 1e-9:
+        raise RuntimeError(f"the loop filter conducts {values['dc_current_a']:.3g} A at dc")
+    for name in ("filter_r_ohm", "filter_c1_f", "filter_c2_f"):
+        if not values[name] > 0:
+            raise RuntimeError(f"{name} is {values[name]}, not a positive element")
+    total = values["filter_c1_f"] + values["filter_c2_f"]
+    if abs(total - values["filter_ctotal_f"]) > 0.05 * total:
+        raise RuntimeError(f"C1 + C2 = {total:.4g} F disagrees with {values['filter_ctotal_f']:.4g} F at 1 kHz")
+    return {name: values[name] for name in ("filter_r_ohm", "filter_c1_f", "filter_c2_f")}
+
+
+def read_figures(text, names):
+    """Values of "name = number" lines; a missing or unreadable one is an error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if not found:
+            raise RuntimeError(f"no line '{name} = number' in the output")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise RuntimeError(f"{name} = {found[-1]} is not a number") from None
+        if not np.isfinite(value):
+            raise RuntimeError(f"{name} is not finite")
+        values[name] = value
+    return values
+
+
+# phase-frequency detector
+
+PFD_PERIOD = 5e-9
+PFD_OFFSETS = [0.0, 0.0] + [sign * step * 1e-12 for sign in (-1, 1) for step in range(100, 341, 30)]
+
+
+def pfd(loop):
+    """Reset width (the up pulse at zero error) and the near window on each side.
+
+    The pfd drives the real charge pump, so its outputs carry their own load.
+    """
+    vdd = loop.vdd
+    edge = 100e-12
+    start = 2e-9
+    ref_points, fb_points = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, offset in enumerate(PFD_OFFSETS):
+        ref_at = start + index * PFD_PERIOD
+        fb_at = ref_at + offset
+        for points, at in ((ref_points, ref_at), (fb_points, fb_at)):
+            points += [(at, 0.0), (at + edge, vdd), (at + PFD_PERIOD / 2, vdd), (at + PFD_PERIOD / 2 + edge, 0.0)]
+    stop = start + len(PFD_OFFSETS) * PFD_PERIOD
+    drivers = []
+    for net, points in (("ref", ref_points), ("fb", fb_points)):
+        drivers += [
+            f"v{net}src {net}src 0 {pwl(points)}",
+            f"r{net}src {net}src {net}in 50",
+            f"x{net}1p {net}mid {net}in vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+            f"x{net}1n {net}mid {net}in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+            f"x{net}2p {net} {net}mid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
+            f"x{net}2n {net} {net}mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        ]
+    body = "\n".join([
+        loop.supply(), f"vbench vbench 0 {vdd}", *drivers,
+        "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
+        "xbias vdda 0 pd nbias pbias bias",
+        "xcp up upb dn dnb en preset nbias pbias vctrl vdda 0 chargepump",
+        "xfilter vctrl 0 loopfilter",
+        transistor_loop().ties({"pd": 0, "preset": 0, "en": 1}, vdd),
+    ])
+    data = loop.bench.run("pfd", body, ["v(ref)", "v(fb)", "v(up)", "v(near)"], stop,
+                          ics=f".ic v(vctrl)={vdd / 2}")
+    return pfd_from_table(data, vdd)
+
+
+def pfd_from_table(data, vdd):
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    up_rise = measure.crossings(time, data["v(up)"], vdd / 2, "rise")
+    up_fall = measure.crossings(time, data["v(up)"], vdd / 2, "fall")
+    if len(ref) != len(PFD_OFFSETS) or len(fb) != len(PFD_OFFSETS):
+        raise RuntimeError(f"{len(ref)} ref and {len(fb)} fb edges, expected {len(PFD_OFFSETS)}")
+
+    # zero error: the second comparison, after the pfd has left its start state
+    rises = up_rise[(up_rise > ref[1] - 0.5e-9) & (up_rise < ref[1] + 2e-9)]
+    falls = up_fall[(up_fall > ref[1]) & (up_fall < ref[1] + 3e-9)]
+    if len(rises) != 1 or len(falls) != 1:
+        raise RuntimeError("no single up pulse at zero error")
+    reset = falls[0] - rises[0]
+
+    errors, nears = [], []
+    for index in range(2, len(PFD_OFFSETS)):
+        later = max(ref[index], fb[index])
+        errors.append(fb[index] - ref[index])
+        nears.append(np.interp(later + 0.45 * PFD_PERIOD, time, data["v(near)"]) > vdd / 2)
+    errors, nears = np.array(errors), np.array(nears)
+    early = near_edge(-errors[errors < 0], nears[errors < 0])
+    late = near_edge(errors[errors > 0], nears[errors > 0])
+    return {"pfd_reset_s": float(reset), "near_early_s": early, "near_late_s": late}
+
+
+def near_edge(distance, nears):
+    """Midpoint between the farthest error that keeps near high and the nearest that drops it."""
+    order = np.argsort(distance)
+    distance, nears = distance[order], nears[order]
+    if not nears[0] or nears[-1]:
+        raise RuntimeError("the near window is not inside the swept errors")
+    last_high = distance[np.flatnonzero(nears)[-1]]
+    first_low = distance[np.flatnonzero(~nears)[0]]
+    if first_low < last_high:
+        raise RuntimeError("near is not monotonic in the phase error")
+    return float(0.5 * (last_high + first_low))
+
+
+# delay line
+
+LINE_CODES = [(0, 0), (31, 0), (0, 32)]
+
+
+def delay_line(loop):
+    """Reference edge to the ungated pulse centre at three corner codes.
+
+    The fine span measured the same (207.5 ps) at coarse 0 and 31 at tt, so the
+    line is taken as a delay per tap plus a delay per fine step.
+    """
+    delays = loop.pulse_delays(LINE_CODES)
+    names = ["line_c00_f00_s", "line_c31_f00_s", "line_c00_f32_s"]
+    params = dict(zip(names, map(float, delays)))
+    if not params["line_c31_f00_s"] > params["line_c00_f00_s"] or not params["line_c00_f32_s"] > params["line_c00_f00_s"]:
+        raise RuntimeError(f"the delay line does not grow with its codes: {params}")
+    return params
+
+
+# detector
+
+DETECTOR_STEPS = [step * 1e-3 for step in range(-40, 41, 5)]
+
+
+def detector(loop):
+    """Input offset of the detector: the a - b at which `late` changes, sampled by the pulse generator."""
+    bench_module = transistor_loop()
+    vdd = loop.vdd
+    period = 4e-9
+    start = 2e-9
+    a_points, b_points = [(0.0, vdd / 2 + DETECTOR_STEPS[0] / 2)], [(0.0, vdd / 2 - DETECTOR_STEPS[0] / 2)]
+    for index, step in enumerate(DETECTOR_STEPS):
+        at = start + index * period - 1.5e-9
+        a_points += [(at, a_points[-1][1]), (at + 50e-12, vdd / 2 + step / 2)]
+        b_points += [(at, b_points[-1][1]), (at + 50e-12, vdd / 2 - step / 2)]
+    ref_points = [(0.0, 0.0)]
+    for index in range(len(DETECTOR_STEPS)):
+        at = start + index * period
+        ref_points += [(at, 0.0), (at + 100e-12, vdd), (at + period / 2, vdd), (at + period / 2 + 100e-12, 0.0)]
+    stop = start + len(DETECTOR_STEPS) * period
+    body = "\n".join([
+        loop.supply(), f"vbench vbench 0 {vdd}",
+        f"vrefsrc refsrc 0 {pwl(ref_points)}",
+        "rrefsrc refsrc refin 50",
+        "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "xref2p dref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
+        "xref2n dref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "xpulse dref inj_en inj sample vdda 0 pulsegen",
+        f"vasrc asrc 0 {pwl(a_points)}",
+        f"vbsrc bsrc 0 {pwl(b_points)}",
+        "ra asrc a 1k",
+        "rb bsrc b 1k",
+        "ca a 0 20f",
+        "cb b 0 20f",
+        "xdet sample a b late vdda 0 bbpd",
+        bench_module.ties({"inj_en": 0}, vdd),
+    ])
+    data = loop.bench.run("detector", body, ["v(sample)", "v(late)"], stop, step=10e-12)
+    return detector_from_table(data, vdd, start, period)
+
+
+def detector_from_table(data, vdd, start, period):
+    time = data["time"]
+    lates = np.array([np.interp(start + index * period + 0.45 * period, time, data["v(late)"]) > vdd / 2
+                      for index in range(len(DETECTOR_STEPS))])
+    steps = np.array(DETECTOR_STEPS)
+    if lates[0] or not lates[-1]:
+        raise RuntimeError(f"the detector does not change over a - b from {steps[0]} to {steps[-1]} V")
+    flip = np.flatnonzero(lates)[0]
+    if not lates[flip:].all():
+        raise RuntimeError("the detector's decision is not monotonic in a - b")
+    return {"detector_offset_v": float(0.5 * (steps[flip - 1] + steps[flip]))}
+
+
+# injection
+
+INJECT_ERRORS = [-200e-12, -100e-12, -60e-12, -30e-12, 0.0, 30e-12, 60e-12, 100e-12, 200e-12]
+BLANKED_ERRORS = [-100e-12, 0.0, 100e-12]
+INJECT_FIRE = 20e-9
+INJECT_SETTLED = 2
+INJECT_AVERAGED = 3
+NULL_SPAN = 100e-12
+GAIN_SPAN = 35e-12
+
+
+def injection(loop, ring_params, divide=16):
+    """Correction of one pulse against its timing error, with the injection's null and delta.
+
+    Measured as the inject bench does: the error is the ungated pulse's centre
+    less the instant a falls through b on the quiet ring, the correction is the
+    lag of the later crossings, and the lag that a blanked pulse leaves (the
+    detector's kick) is taken out. Each variant restarts the same ring, so the
+    quiet run holds for all.
+    """
+    from lowland import injection as inject_measure
+
+    bench_module = transistor_loop()
+    vdd = loop.vdd
+    band, vctrl, _ = ring_model_lock(ring_params, divide)
+    period = 1 / ring_model_frequency(ring_params, band, vctrl)
+    body = "\n".join([
+        loop.supply(), f"vbench vbench 0 {vdd}",
+        "vrefsrc refsrc 0 0",
+        "rrefsrc refsrc refin 50",
+        "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "xref2p dref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
+        "xref2n dref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "xbias vdda 0 pd nbias pbias bias",
+        "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 ring",
+        "xbuf tap out vdda 0 outbuf",
+        "xpulse dref inj_en inj sample vdda 0 pulsegen",
+        "xdet sample a b late vdda 0 bbpd",
+        SERIALIZER,
+        bench_module.ties({f"band{bit}": (band >> bit) & 1 for bit in BAND_BITS}, vdd),
+        bench_module.ties({"pd": 0}, vdd),
+        f"vforce vctrl 0 {vctrl:.5f}",
+        "vinjen inj_en 0 0",
+    ])
+    probes = ["v(a)", "v(b)", "v(xpulse.raw)"]
+    ics = f".ic v(a)=0 v(b)={vdd}"
+
+    # quiet ring, then one blanked pulse to find the line's delay to the pulse centre
+    stop = INJECT_FIRE + period * (INJECT_SETTLED + INJECT_AVERAGED + 2) + 1.5e-9
+    quiet_run, probe_run = loop.bench.run("injectquiet", body, probes, stop, ics=ics, variants=[
+        [], [f"vrefsrc pulse = [ 0 {vdd} {INJECT_FIRE:.5e} 100p 100p 1u 2u ]"]])
+    quiet = inject_measure.falling_crossings(quiet_run["time"], quiet_run["v(a)"], quiet_run["v(b)"])
+    centre, _ = inject_measure.pulse_centre(probe_run["time"], probe_run["v(xpulse.raw)"], vdd)
+    delay = centre - INJECT_FIRE
+    target = quiet[np.argmin(np.abs(quiet - centre - 0.5 * period))]
+    index = int(np.flatnonzero(quiet == target)[0])
+    if index + INJECT_SETTLED + INJECT_AVERAGED > len(quiet):
+        raise RuntimeError("the quiet run is too short for the crossings after the pulse")
+
+    cases = [(error, True) for error in INJECT_ERRORS] + [(error, False) for error in BLANKED_ERRORS]
+    variants = [[f"vinjen dc={vdd if on else 0}",
+                 f"vrefsrc pulse = [ 0 {vdd} {target + error - delay:.5e} 100p 100p 1u 2u ]"]
+                for error, on in cases]
+    tables = loop.bench.run("inject", body, probes, stop, ics=ics, variants=variants)
+    points = {True: [], False: []}
+    for (_, on), data in zip(cases, tables):
+        centre, _ = inject_measure.pulse_centre(data["time"], data["v(xpulse.raw)"], vdd)
+        actual, nearest = inject_measure.timing_error(centre, quiet)
+        if nearest != index:
+            raise RuntimeError("a pulse fell nearer another crossing than the one aimed at")
+        falls = inject_measure.falling_crossings(data["time"], data["v(a)"], data["v(b)"])
+        lag = inject_measure.phase_shift(quiet, falls, index + INJECT_SETTLED, INJECT_AVERAGED)
+        points[on].append((actual, lag))
+    blanked = sorted(points[False])
+    errors = [error for error, _ in points[True]]
+    corrections = [lag - np.interp(error, [e for e, _ in blanked], [l for _, l in blanked])
+                   for error, lag in points[True]]
+    return injection_from_points(errors, corrections)
+
+
+def injection_from_points(errors, corrections):
+    """The correction table, the injection's null and delta, the slope of the correction there.
+
+    A late pulse (positive error) delays the ring (positive correction). The
+    null is the one rising zero within NULL_SPAN of the detector's null.
+    """
+    from lowland import injection as inject_measure
+
+    errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
+    if errors.shape != corrections.shape or errors.ndim != 1 or len(errors) < 4:
+        raise RuntimeError("injection points need four or more errors, one correction each")
+    if not (np.isfinite(errors).all() and np.isfinite(corrections).all()):
+        raise RuntimeError("injection points must be finite")
+    order = np.argsort(errors)
+    errors, corrections = errors[order], corrections[order]
+    if np.any(np.diff(errors) <= 0):
+        raise RuntimeError("injection errors repeat")
+    inner = np.abs(errors) <= NULL_SPAN + 1e-15
+    try:
+        null = inject_measure.rising_zero(errors[inner], corrections[inner])
+        delta = inject_measure.gain(errors, corrections, null, GAIN_SPAN)
+    except ValueError as error:
+        raise RuntimeError(f"the injection has no single null: {error}") from None
+    if not 0 < delta < 1.5:
+        raise RuntimeError(f"the injection share {delta:.3f} at its null is out of range")
+    params = {"inject_null_s": float(null), "inject_delta": float(delta), "inject_points": float(len(errors))}
+    for index, (error, correction) in enumerate(zip(errors, corrections)):
+        params[f"inject_e{index}_s"] = float(error)
+        params[f"inject_c{index}_s"] = float(correction)
+    return params
+
+
+def ring_model_lock(ring_params, divide):
+    loop_model = model_loop()
+    return loop_model.lock_point(loop_model.Ring(ring_params), divide)
+
+
+def ring_model_frequency(ring_params, band, vctrl):
+    return model_loop().Ring(ring_params).frequency(band, vctrl)
+
+
+# all blocks
+
+def fit_all(loop, workers=2):
+    """Every block's parameters, with up to workers ngspice sessions at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    params = {"vdd": float(loop.vdd)}
+    with ThreadPoolExecutor(workers) as pool:
+        ring_part = pool.submit(ring, loop)
+        others = pool.submit(lambda: [step(loop) for step in (filter_elements, pump, pfd, detector, delay_line)])
+        for part in [ring_part.result()] + others.result():
+            params.update(part)
+    params.update(injection(loop, params))
+    return params
+
+
+def write_params(path, params, comment=None):
+    lines = [f"# {comment}"] if comment else []
+    lines += [f"{name} = {value:.9g}" for name, value in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        match = re.fullmatch(r"([a-z][a-z0-9_]*)\s*=\s*(\S+)", text)
+        if not match:
+            raise ValueError(f"{path}:{number}: not a 'name = value' line: {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+        if not np.isfinite(value):
+            raise ValueError(f"{path}:{number}: {match.group(1)} is not finite")
+        params[match.group(1)] = value
+    return params

@@ -1,0 +1,181 @@
+"""Phase margin and bandwidth of the frequency loop from the fitted block parameters.
+
+The open-loop gain, injection disabled, is
+
+    G(s) = Icp * Z(s) * Kvco / (N s) * exp(-s Tref / 2) / (1 + s tau_ring)
+
+with Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), Cs = C1 C2 / (C1 + C2),
+Icp the mean of the up and down currents, Kvco in Hz/V at the band and lock
+voltage of each N, exp(-s Tref / 2) the PFD's sampling lag and tau_ring the
+settling of the ring's frequency after a vctrl step.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+REF_FREQUENCY = 62.5e6
+DIVIDES = tuple(range(12, 19))
+BANDS = range(16)
+VCTRL_MARGIN = 0.4
+
+
+class Ring:
+    """f(band, vctrl) as pll_model.sv computes it."""
+
+    def __init__(self, params):
+        self.mid = need(params, "ring_mid_v")
+        self.swing = need(params, "ring_shape_swing_v")
+        self.vdd = need(params, "vdd")
+        mid = {band: need(params, f"ring_f_b{band:02d}_mid_hz") for band in (0, 1, 2, 4, 8, 15)}
+        self.base = 1 / mid[0]
+        self.steps = [1 / mid[1 << bit] - self.base for bit in range(4)]
+        total = sum(self.steps)
+        self.bend = (1 / mid[15] - self.base - total) / total ** 2
+
+        measured = {}
+        for band in BANDS:
+            if f"ring_f_b{band:02d}_low_hz" in params:
+                low = need(params, f"ring_f_b{band:02d}_low_hz")
+                high = need(params, f"ring_f_b{band:02d}_high_hz")
+                if band not in mid:
+                    raise ValueError(f"band {band} has a shape but no mid point")
+                measured[band] = ((high - low) / (2 * self.swing * mid[band]),
+                                  (high + low - 2 * mid[band]) / (2 * self.swing ** 2 * mid[band]))
+        if 0 not in measured or 15 not in measured:
+            raise ValueError("the ring's shape needs bands 0 and 15")
+        known = sorted(measured)
+        self.slope = np.interp(list(BANDS), known, [measured[b][0] for b in known])
+        self.curve = np.interp(list(BANDS), known, [measured[b][1] for b in known])
+
+    def period(self, band):
+        total = sum(step for bit, step in enumerate(self.steps) if (band >> bit) & 1)
+        return self.base + total + self.bend * total ** 2
+
+    def _edge(self, vctrl):
+        return float(np.clip(vctrl - self.mid, -self.swing, self.swing))
+
+    def _slope(self, band, vctrl):
+        return self.slope[band] + 2 * self.curve[band] * self._edge(vctrl)
+
+    def _shape(self, band, vctrl):
+        edge = self._edge(vctrl)
+        return (1 + self.slope[band] * edge + self.curve[band] * edge ** 2
+                + self._slope(band, vctrl) * (vctrl - self.mid - edge))
+
+    def frequency(self, band, vctrl):
+        return max(self._shape(band, vctrl), 0.05) / self.period(band)
+
+    def kvco(self, band, vctrl):
+        if self._shape(band, vctrl) <= 0.05:
+            return 0.0
+        return self._slope(band, vctrl) / self.period(band)
+
+    def lock_voltage(self, band, target):
+        """vctrl at which the band runs at target, or None inside the usable range."""
+        low, high = VCTRL_MARGIN, self.vdd - VCTRL_MARGIN
+        below, above = self.frequency(band, low) - target, self.frequency(band, high) - target
+        if below * above > 0:
+            return None
+        return brentq(lambda v: self.frequency(band, v) - target, low, high, xtol=1e-7)
+
+
+def need(params, name):
+    if name not in params:
+        raise ValueError(f"parameter {name} is missing")
+    value = float(params[name])
+    if not math.isfinite(value):
+        raise ValueError(f"parameter {name} is not finite")
+    return value
+
+
+def lock_point(ring, divide):
+    """Band whose lock voltage for N x 62.5 MHz lies nearest the preset, with that voltage and Kvco."""
+    target = divide * REF_FREQUENCY
+    options = [(band, ring.lock_voltage(band, target)) for band in BANDS]
+    options = [(band, vctrl) for band, vctrl in options if vctrl is not None]
+    if not options:
+        raise ValueError(f"no band reaches {target / 1e6:.1f} MHz inside the vctrl range")
+    band, vctrl = min(options, key=lambda option: abs(option[1] - ring.mid))
+    return band, vctrl, ring.kvco(band, vctrl)
+
+
+def open_loop(params, divide, kvco, frequency):
+    """G(j 2 pi f) for an array of frequencies in Hz."""
+    r = need(params, "filter_r_ohm")
+    c1 = need(params, "filter_c1_f")
+    c2 = need(params, "filter_c2_f")
+    icp = 0.5 * (need(params, "icp_up_a") + need(params, "icp_dn_a"))
+    pole = need(params, "ring_pole_s")
+    if min(r, c1, c2, icp) <= 0 or pole < 0 or kvco <= 0 or divide <= 0:
+        raise ValueError("loop elements must be positive")
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    series = c1 * c2 / (c1 + c2)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+    lag = np.exp(-s / (2 * REF_FREQUENCY))
+    return icp * impedance * kvco / (divide * s) * lag / (1 + s * pole)
+
+
+def open_loop_phase(params, divide, kvco, frequency):
+    """Unwrapped phase of G in degrees (two integrators, the zero, the poles and the lag)."""
+    r = need(params, "filter_r_ohm")
+    c1 = need(params, "filter_c1_f")
+    c2 = need(params, "filter_c2_f")
+    pole = need(params, "ring_pole_s")
+    w = 2 * np.pi * np.asarray(frequency, dtype=float)
+    series = c1 * c2 / (c1 + c2)
+    radians = (-np.pi + np.arctan(w * r * c1) - np.arctan(w * r * series)
+               - w / (2 * REF_FREQUENCY) - np.arctan(w * pole))
+    return np.degrees(radians)
+
+
+def margins(params, divide, kvco):
+    """Crossover (Hz), phase margin (degrees) and closed-loop -3 dB bandwidth (Hz)."""
+    def log_gain(log_f):
+        return math.log(abs(open_loop(params, divide, kvco, 10 ** log_f)))
+
+    low, high = 3.0, 10.0
+    if log_gain(low) < 0 or log_gain(high) > 0:
+        raise ValueError(f"the open loop does not cross unity between 1 kHz and 10 GHz at N = {divide}")
+    crossover = 10 ** brentq(log_gain, low, high, xtol=1e-9)
+    margin = 180 + float(open_loop_phase(params, divide, kvco, crossover))
+
+    def closed_excess(log_f):
+        gain = open_loop(params, divide, kvco, 10 ** log_f)
+        return abs(gain / (1 + gain)) - 1 / math.sqrt(2)
+
+    grid = np.linspace(low, 9.0, 1401)
+    values = np.array([closed_excess(x) for x in grid])
+    above = np.flatnonzero(values >= 0)
+    if len(above) == 0 or above[-1] == len(grid) - 1:
+        raise ValueError(f"no closed-loop -3 dB point at N = {divide}")
+    last = above[-1]
+    bandwidth = 10 ** brentq(closed_excess, grid[last], grid[last + 1], xtol=1e-9)
+    return crossover, margin, bandwidth
+
+
+def analyse(params, divides=DIVIDES):
+    """Per-N figures and the worst of each over N."""
+    ring = Ring(params)
+    rows = []
+    for divide in divides:
+        band, vctrl, kvco = lock_point(ring, divide)
+        if kvco <= 0:
+            raise ValueError(f"Kvco is not positive at N = {divide}, band {band}")
+        crossover, margin, bandwidth = margins(params, divide, kvco)
+        rows.append({"divide": divide, "band": band, "vctrl": vctrl, "kvco": kvco,
+                     "crossover": crossover, "margin": margin, "bandwidth": bandwidth})
+    return rows, worst(rows)
+
+
+def worst(rows):
+    """Least margin, least crossover and largest closed-loop bandwidth, each with its N."""
+    if not rows:
+        raise ValueError("no N to judge")
+    least_margin = min(rows, key=lambda row: row["margin"])
+    least_crossover = min(rows, key=lambda row: row["crossover"])
+    widest = max(rows, key=lambda row: row["bandwidth"])
+    return {"pm_deg": least_margin["margin"], "pm_divide": least_margin["divide"],
+            "bw_min_hz": least_crossover["crossover"], "bw_min_divide": least_crossover["divide"],
+            "bw_max_hz": widest["bandwidth"], "bw_max_divide": widest["divide"]}

@@ -1,0 +1,127 @@
+`timescale 1ps / 1fs
+
+module tb_lock;
+
+    localparam real REF_PERIOD_PS = 16000.0;
+
+    logic        ref_clk, rst_n;
+    logic        bus_wr;
+    logic [2:0]  bus_addr;
+    logic [7:0]  bus_wdata, bus_rdata;
+    logic [3:0]  band;
+    logic [4:0]  n, coarse;
+    logic [31:0] fine;
+    logic        pump_en, preset, inj_en, pd, locked, ref_lost, cal_fail;
+    logic [2:0]  state;
+    logic        fb, near, miss, late;
+    real         vctrl, ring_hz, phase_error_ps, timing_error_ps;
+
+    lowland_ctrl logic_block (
+        .ref_clk, .fb, .rst_n, .near, .miss, .late, .bus_wr, .bus_addr, .bus_wdata, .bus_rdata,
+        .band, .n, .coarse, .fine, .pump_en, .preset, .inj_en, .pd, .locked, .ref_lost, .cal_fail, .state
+    );
+
+    pll_model analog (
+        .ref_clk, .band, .n, .coarse, .fine, .pump_en, .preset, .inj_en, .pd,
+        .fb, .near, .miss, .late, .vctrl, .ring_hz, .phase_error_ps, .timing_error_ps
+    );
+
+    int  divide, lock_limit_us, dwell_cycles;
+    real absence_ns, return_ps, stop_at;
+    bit  stopped;
+
+    // reference: stops after the dwell once locked and comes back at the return phase
+    initial begin
+        real next_edge;
+        ref_clk = 1'b0;
+        stopped = 1'b0;
+        next_edge = 1000.0;
+        forever begin
+            #(next_edge - $realtime);
+            if (stopped) begin
+                wait (!stopped);
+                next_edge = $realtime;
+                continue;
+            end
+            ref_clk = 1'b1;
+            #(REF_PERIOD_PS / 2.0);
+            ref_clk = 1'b0;
+            next_edge += REF_PERIOD_PS;
+        end
+    end
+
+    task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        bus_addr = address;
+        bus_wdata = data;
+        bus_wr = 1'b1;
+        @(negedge ref_clk);
+        bus_wr = 1'b0;
+    endtask
+
+    initial begin
+        real release_at, back_at;
+        if (!$value$plusargs("divide=%d", divide)) divide = 16;
+        if (!$value$plusargs("absence_ns=%f", absence_ns)) absence_ns = 0.0;
+        if (!$value$plusargs("return_ps=%f", return_ps)) return_ps = 0.0;
+        if (!$value$plusargs("limit_us=%d", lock_limit_us)) lock_limit_us = 60;
+        if (!$value$plusargs("dwell=%d", dwell_cycles)) dwell_cycles = 64;
+        bus_wr = 1'b0;
+        bus_addr = 3'd0;
+        bus_wdata = 8'd0;
+        rst_n = 1'b0;
+        #(5.0 * REF_PERIOD_PS + 3000.0);
+        rst_n = 1'b1;
+        release_at = $realtime;
+        $display("event release %0.3f", release_at);
+        if (divide != 16) write_register(3'd1, divide[7:0]);
+
+        fork
+            begin
+                @(posedge locked);
+                $display("event locked %0.3f", $realtime);
+            end
+            begin
+                #(lock_limit_us * 1e6);
+                $display("event timeout %0.3f", $realtime);
+                $finish;
+            end
+        join_any
+        disable fork;
+        if (absence_ns <= 0.0) begin
+            repeat (dwell_cycles) @(posedge ref_clk);
+            #(REF_PERIOD_PS / 2.0);
+            $display("event settled %0.3f band %0d coarse %0d fine %0d vctrl %0.5f phase_error_ps %0.2f timing_error_ps %0.2f",
+                     $realtime, band, coarse, $countones(fine), vctrl, phase_error_ps, timing_error_ps);
+            $finish;
+        end
+
+        // absence and return
+        repeat (dwell_cycles) @(posedge ref_clk);
+        #(REF_PERIOD_PS / 4.0);
+        stopped = 1'b1;
+        stop_at = $realtime;
+        $display("event stop %0.3f", stop_at);
+        #(absence_ns * 1000.0 + REF_PERIOD_PS * 0.75 + return_ps);
+        back_at = $realtime;
+        $display("event return %0.3f vctrl %0.5f locked %0d", back_at, vctrl, locked);
+        stopped = 1'b0;
+        fork
+            begin
+                @(posedge locked);
+                $display("event relocked %0.3f", $realtime);
+            end
+            begin
+                #(lock_limit_us * 1e6);
+                $display("event timeout %0.3f", $realtime);
+            end
+        join_any
+        disable fork;
+        $finish;
+    end
+
+    // state trace
+    always @(state) $display("event state %0d %0.3f", state, $realtime);
+    always @(posedge miss) $display("event miss %0.3f", $realtime);
+
+endmodule

@@ -1,0 +1,107 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+CASE = """  lock_time_us = 11.957
+  locked: state 4 band 6 n 16 coarse 18 fine 10 steps 13 cal_fail 0 inj_en 1 vctrl 0.8904
+  miss: after lock: lock or TRACK lost in 3 of 320 cycles at 14.1 us
+  miss: N not taken at 14.2 us
+checks_failed = 2
+logic_tb.sv:456: $finish called at 18152000000 (1fs)
+"""
+
+
+def test_case_count_and_misses():
+    failed, misses = logic.parse_case(CASE)
+    assert failed == 2
+    assert misses == ["after lock: lock or TRACK lost in 3 of 320 cycles at 14.1 us", "N not taken at 14.2 us"]
+
+
+def test_clean_case():
+    assert logic.parse_case("  lock_time_us = 12.0\nchecks_failed = 0\n") == (0, [])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "  lock_time_us = 12.0\n",
+    "checks_failed = 0\nchecks_failed = 0\n",
+    "checks_failed = none\n",
+    "checks_failed = -1\n",
+    "checks_failed = 1\n  miss: one\n  miss: two\n",
+])
+def test_case_output_that_must_fail(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_case(text)
+
+
+def test_codes_of_the_calibrated_lock():
+    codes = logic.parse_codes(CASE)
+    assert codes == {"band": 6, "coarse": 18, "fine": 10, "steps": 13, "vctrl": pytest.approx(0.8904)}
+
+
+@pytest.mark.parametrize("text", [
+    "checks_failed = 0\n",
+    "  locked: state 4 band 6 n 16 coarse 16 fine 16 steps 16 cal_fail 1 inj_en 0 vctrl 0.8904\n",
+    "  locked: state 4 band 6 n 16 coarse 18 fine ten steps 13 cal_fail 0 inj_en 1 vctrl 0.8904\n",
+])
+def test_codes_that_must_fail(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_codes(text)
+
+
+def test_carry_starts_known():
+    # aligned at tap 18, fine 10, 13 steps a tap: 49 steps above tap 15's start, 16 below tap 20's
+    assert logic.carry_starts(18, 10, 13) == [(15, 29, 1), (20, 3, -1)]
+
+
+def test_carry_starts_other_side():
+    # with the aligned fine code high, one tap below is enough upward and three above downward
+    assert logic.carry_starts(5, 30, 16) == [(4, 29, 1), (8, 3, -1)]
+
+
+def test_carry_starts_margin():
+    # 18 + 13 = 31 and 18 - 13 = 5 stay within the tap plus margin, so both starts are two taps away
+    assert logic.carry_starts(16, 18, 13) == [(14, 29, 1), (18, 3, -1)]
+    # 24 + 13 = 37 clears the margin by one step, so one tap is enough upward
+    assert logic.carry_starts(16, 24, 13) == [(15, 29, 1), (19, 3, -1)]
+
+
+def test_carry_starts_at_the_ends():
+    assert logic.carry_starts(0, 10, 13) == [(2, 3, -1)]
+    assert logic.carry_starts(31, 30, 16) == [(30, 29, 1)]
+
+
+@pytest.mark.parametrize("codes", [(18, 10, 0), (18, 40, 13), (32, 10, 13), (-1, 10, 13)])
+def test_carry_starts_out_of_range(codes):
+    with pytest.raises(ValueError):
+        logic.carry_starts(*codes)
+
+
+def test_start_phase():
+    assert logic.start_phase(16, 1e9, 0.576e-9) == pytest.approx(16 - 23.424)
+    assert logic.start_phase(12, 0.75e9, 0.5e-9) == pytest.approx(12 - 23.5 * 0.75)
+
+
+def test_params_file(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# fitted at tt\nvdd = 1.8\ndivider_delay_s = 5.76e-10\n")
+    assert logic.read_params(path) == {"vdd": 1.8, "divider_delay_s": pytest.approx(5.76e-10)}
+
+
+@pytest.mark.parametrize("text", ["vdd 1.8\n", "vdd = fast\n"])
+def test_params_file_garbled(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises((logic.BenchError, ValueError)):
+        logic.read_params(path)
+
+
+def test_params_file_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        logic.read_params(tmp_path / "none.txt")

@@ -1,0 +1,385 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import fit  # noqa: E402
+import sim  # noqa: E402
+
+loop = fit.model_loop()
+
+CASES = ROOT / "tests" / "cases"
+
+
+def ideal_params(**changes):
+    """A loop whose ring is exactly linear in band 0 (1 GHz at 0.9 V, 500 MHz/V)."""
+    params = {
+        "vdd": 1.8, "filter_r_ohm": 13000.0, "filter_c1_f": 1.0, "filter_c2_f": 1e-18,
+        "icp_up_a": 30e-6, "icp_dn_a": 30e-6, "preset_v": 0.9, "preset_r_ohm": 5000.0,
+        "pfd_reset_s": 0.0, "near_early_s": 230e-12, "near_late_s": 230e-12,
+        "divider_delay_s": 500e-12, "null_to_out_s": 500e-12, "null_period_s": 1e-9,
+        "null_slope_v_per_s": 8e9, "detector_offset_v": 0.0,
+        "line_c00_f00_s": 1.4e-9, "line_c31_f00_s": 4.0e-9, "line_c00_f32_s": 1.6e-9,
+        "ring_pole_s": 0.0, "ring_mid_v": 0.9, "ring_shape_swing_v": 0.25,
+        "ring_f_b00_mid_hz": 1.0e9, "ring_f_b01_mid_hz": 0.95e9, "ring_f_b02_mid_hz": 0.9e9,
+        "ring_f_b04_mid_hz": 0.8e9, "ring_f_b08_mid_hz": 0.65e9, "ring_f_b15_mid_hz": 0.45e9,
+        "ring_f_b00_low_hz": 0.875e9, "ring_f_b00_high_hz": 1.125e9,
+        "ring_f_b15_low_hz": 0.40e9, "ring_f_b15_high_hz": 0.50e9,
+    }
+    params.update(changes)
+    return params
+
+
+# model/loop.py
+
+def hand_loop():
+    # K (1 + s tau) / s^2 crossing at 1/tau = 2 pi x 1 MHz, where |G| = K sqrt(2) tau^2 = 1
+    tau = 1 / (2 * math.pi * 1e6)
+    gain = 1 / (math.sqrt(2) * tau ** 2)
+    divide, kvco, icp = 16, 500e6, 30e-6
+    c1 = icp * kvco / (divide * gain)
+    return ideal_params(filter_r_ohm=tau / c1, filter_c1_f=c1), divide, kvco
+
+
+def test_crossover_and_margin_of_a_second_order_loop():
+    params, divide, kvco = hand_loop()
+    crossover, margin, bandwidth = loop.margins(params, divide, kvco)
+    # zero at the crossover gives 45 degrees, less the half-period lag of 2 pi x 1 MHz x 8 ns
+    lag = math.degrees(2 * math.pi * 1e6 * 8e-9)
+    assert crossover == pytest.approx(1e6, rel=1e-3)
+    assert margin == pytest.approx(45 - lag, abs=0.05)
+    # without the lag: wn = 5.283e6 rad/s, zeta = 0.420, so -3 dB at 1.465 MHz; the lag adds peaking
+    assert 1.46e6 < bandwidth < 1.7e6
+
+
+def test_ring_pole_costs_margin():
+    params, divide, kvco = hand_loop()
+    base = loop.margins(params, divide, kvco)[1]
+    params["ring_pole_s"] = 4e-9
+    lagged = loop.margins(params, divide, kvco)[1]
+    assert base - lagged == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e6 * 4e-9)), abs=0.2)
+
+
+def test_gain_scales_crossover():
+    params, divide, kvco = hand_loop()
+    single = loop.margins(params, divide, kvco)[0]
+    double = loop.margins(params, divide, 2 * kvco)[0]
+    assert double > 1.6 * single
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_n_in_both_orders(order):
+    rows = [
+        {"divide": 12, "crossover": 2.2e6, "margin": 57.0, "bandwidth": 4.1e6},
+        {"divide": 18, "crossover": 1.1e6, "margin": 60.0, "bandwidth": 2.9e6},
+        {"divide": 16, "crossover": 1.9e6, "margin": 52.5, "bandwidth": 3.3e6},
+    ][::order]
+    worst = loop.worst(rows)
+    assert (worst["pm_deg"], worst["pm_divide"]) == (52.5, 16)
+    assert (worst["bw_min_hz"], worst["bw_min_divide"]) == (1.1e6, 18)
+    assert (worst["bw_max_hz"], worst["bw_max_divide"]) == (4.1e6, 12)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        loop.worst([])
+
+
+def test_missing_parameter_fails():
+    params, divide, kvco = hand_loop()
+    del params["filter_c2_f"]
+    with pytest.raises(ValueError, match="filter_c2_f"):
+        loop.margins(params, divide, kvco)
+
+
+def test_garbled_parameter_fails():
+    params, divide, kvco = hand_loop()
+    params["icp_up_a"] = float("nan")
+    with pytest.raises(ValueError):
+        loop.margins(params, divide, kvco)
+
+
+def test_ring_is_linear_and_locks_where_expected():
+    ring = loop.Ring(ideal_params())
+    assert ring.frequency(0, 0.9) == pytest.approx(1e9)
+    assert ring.frequency(0, 1.0) == pytest.approx(1.05e9)
+    assert ring.kvco(0, 0.7) == pytest.approx(500e6)
+    assert ring.lock_voltage(0, 0.95e9) == pytest.approx(0.8, abs=1e-6)
+    # bits add period: band 3 is band 1 and band 2 together, bent by the band 15 point
+    steps = [1 / 0.95e9 - 1e-9, 1 / 0.9e9 - 1e-9]
+    assert ring.period(3) > ring.period(2) > ring.period(1) > ring.period(0)
+    assert ring.period(3) == pytest.approx(1e-9 + sum(steps) + ring.bend * sum(steps) ** 2)
+
+
+def test_lock_point_takes_the_band_nearest_the_preset():
+    ring = loop.Ring(ideal_params())
+    band, vctrl, kvco = loop.lock_point(ring, 16)
+    assert (band, vctrl) == (0, pytest.approx(0.9))
+
+
+def test_lock_point_out_of_range_fails():
+    ring = loop.Ring(ideal_params())
+    with pytest.raises(ValueError):
+        loop.lock_point(ring, 31)
+
+
+# model/fit.py
+
+FILTER_LOG = """\
+Circuit: lowland-clock model fit: loop filter
+dc_current_a = 1.2e-15
+filter_r_ohm = 15300.5
+filter_c1_f = 3.52e-11
+filter_c2_f = 1.53e-12
+filter_ctotal_f = 3.673e-11
+"""
+
+
+def test_filter_elements_are_read():
+    values = fit.filter_from_log(FILTER_LOG)
+    assert values == {"filter_r_ohm": 15300.5, "filter_c1_f": 3.52e-11, "filter_c2_f": 1.53e-12}
+
+
+def test_filter_without_its_ac_result_fails():
+    text = "\n".join(line for line in FILTER_LOG.splitlines() if not line.startswith("filter_c2_f"))
+    with pytest.raises(RuntimeError, match="filter_c2_f"):
+        fit.filter_from_log(text)
+
+
+def test_filter_unparsed_value_fails():
+    with pytest.raises(RuntimeError):
+        fit.filter_from_log(FILTER_LOG.replace("15300.5", "15300.5ohm"))
+
+
+def test_filter_that_conducts_at_dc_fails():
+    with pytest.raises(RuntimeError, match="dc"):
+        fit.filter_from_log(FILTER_LOG.replace("1.2e-15", "2e-6"))
+
+
+def test_filter_whose_parts_disagree_with_the_total_fails():
+    with pytest.raises(RuntimeError):
+        fit.filter_from_log(FILTER_LOG.replace("3.673e-11", "7.3e-11"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_near_edge_in_both_orders(order):
+    distance = np.array([100e-12, 150e-12, 200e-12, 250e-12, 300e-12])[::order]
+    nears = np.array([True, True, True, False, False])[::order]
+    assert fit.near_edge(distance, nears) == pytest.approx(225e-12)
+
+
+def test_near_edge_not_monotonic_fails():
+    with pytest.raises(RuntimeError):
+        fit.near_edge(np.array([1e-10, 2e-10, 3e-10, 4e-10]), np.array([True, False, True, False]))
+
+
+def test_near_edge_outside_the_sweep_fails():
+    with pytest.raises(RuntimeError):
+        fit.near_edge(np.array([1e-10, 2e-10]), np.array([True, True]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_injection_null_and_share(order):
+    errors = np.array([-200, -100, -60, -30, 0, 30, 60, 100, 200]) * 1e-12
+    corrections = 0.5 * (errors - 20e-12)
+    result = fit.injection_from_points(errors[::order], corrections[::order])
+    assert result["inject_null_s"] == pytest.approx(20e-12)
+    assert result["inject_delta"] == pytest.approx(0.5)
+    assert result["inject_e0_s"] == pytest.approx(-200e-12)
+    assert result["inject_c8_s"] == pytest.approx(90e-12)
+
+
+def test_injection_null_ignores_the_far_turn():
+    # the correction turns back down beyond 150 ps, which is not a second null
+    errors = np.array([-200, -100, -60, -30, 0, 30, 60, 100, 200]) * 1e-12
+    corrections = np.array([-60, -70, -40, -20, -5, 10, 20, 15, -30]) * 1e-12
+    result = fit.injection_from_points(errors, corrections)
+    assert result["inject_null_s"] == pytest.approx(10e-12)
+    assert result["inject_delta"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_injection_pushing_away_fails():
+    errors = np.array([-200, -100, -60, -30, 0, 30, 60, 100, 200]) * 1e-12
+    with pytest.raises(RuntimeError):
+        fit.injection_from_points(errors, -0.5 * errors)
+
+
+def test_injection_with_a_missing_point_fails():
+    with pytest.raises(RuntimeError):
+        fit.injection_from_points([-1e-10, 0, 1e-10], [-5e-11, 0.0])
+
+
+def test_settling_time_of_a_known_exponential():
+    # frequency settles from 1.5 GHz to 1.4 GHz with 4 ns; edges by integrating the phase
+    time = np.linspace(0, 24e-9, 240001)
+    frequency = 1.4e9 + 0.1e9 * np.exp(-time / 4e-9)
+    phase = np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    edges = np.interp(np.arange(1, math.floor(phase[-1])), phase, time)
+    assert fit.settling_time(edges, 0.0, 24e-9) == pytest.approx(4e-9, rel=0.05)
+
+
+def test_settling_time_without_a_step_fails():
+    edges = np.arange(1, 30) * 1e-9
+    with pytest.raises(RuntimeError):
+        fit.settling_time(edges, 0.0, 30e-9)
+
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    fit.write_params(path, {"filter_r_ohm": 13002.3, "icp_up_a": 3.02e-5}, "a comment")
+    assert path.read_text().startswith("# a comment\n")
+    assert fit.read_params(path) == {"filter_r_ohm": 13002.3, "icp_up_a": 3.02e-5}
+
+
+def test_params_garbled_line_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("filter_r_ohm = 13k\n")
+    with pytest.raises(ValueError):
+        fit.read_params(path)
+    path.write_text("filter_r_ohm 13000\n")
+    with pytest.raises(ValueError):
+        fit.read_params(path)
+
+
+def test_params_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        fit.read_params(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_recorded_parameter_sets(corner):
+    path = CASES / f"model_params_{corner}.txt"
+    assert path.read_text().startswith("# ")
+    params = fit.read_params(path)
+    rows, worst = loop.analyse(params)
+    assert len(rows) == 7
+    assert 0 < worst["pm_deg"] < 90
+
+
+def pfd_table(reset=300e-12, early=200e-12, late=260e-12, drop=None):
+    vdd, step = 1.8, 1e-12
+    start, period = 2e-9, fit.PFD_PERIOD
+    time = np.arange(0, start + len(fit.PFD_OFFSETS) * period, step)
+    ref, fb, up, near = (np.zeros_like(time) for _ in range(4))
+    level = 0.0
+    for index, offset in enumerate(fit.PFD_OFFSETS):
+        at = start + index * period
+        if index != drop:
+            ref[(time >= at) & (time < at + period / 2)] = vdd
+        fb[(time >= at + offset) & (time < at + offset + period / 2)] = vdd
+        later = at + max(offset, 0.0)
+        up[(time >= at) & (time < later + reset)] = vdd
+        level = vdd if -early < offset < late else 0.0
+        near[time >= later + 100e-12] = level
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(near)": near}
+
+
+def test_pfd_reset_and_near_window():
+    result = fit.pfd_from_table(pfd_table(), 1.8)
+    assert result["pfd_reset_s"] == pytest.approx(300e-12, abs=2e-12)
+    # 30 ps steps from 100 ps: early keeps 190 and drops 220, late keeps 250 and drops 280
+    assert result["near_early_s"] == pytest.approx(205e-12, abs=1e-12)
+    assert result["near_late_s"] == pytest.approx(265e-12, abs=1e-12)
+
+
+def test_pfd_missing_reference_edge_fails():
+    with pytest.raises(RuntimeError):
+        fit.pfd_from_table(pfd_table(drop=5), 1.8)
+
+
+def detector_table(flip):
+    vdd, start, period = 1.8, 2e-9, 4e-9
+    time = np.arange(0, start + len(fit.DETECTOR_STEPS) * period, 10e-12)
+    late = np.zeros_like(time)
+    for index, step in enumerate(fit.DETECTOR_STEPS):
+        at = start + index * period + 0.2e-9
+        late[(time >= at) & (time < at + period)] = vdd * flip(step)
+    return {"time": time, "v(late)": late}, vdd, start, period
+
+
+def test_detector_offset():
+    data = detector_table(lambda step: step > 7e-3)
+    assert fit.detector_from_table(*data)["detector_offset_v"] == pytest.approx(7.5e-3)
+    data = detector_table(lambda step: step > -12e-3)
+    assert fit.detector_from_table(*data)["detector_offset_v"] == pytest.approx(-12.5e-3)
+
+
+def test_detector_that_never_changes_fails():
+    with pytest.raises(RuntimeError):
+        fit.detector_from_table(*detector_table(lambda step: True))
+
+
+def test_detector_not_monotonic_fails():
+    with pytest.raises(RuntimeError):
+        fit.detector_from_table(*detector_table(lambda step: step > 0 and abs(step - 20e-3) > 1e-4))
+
+
+# model/bench.py
+
+LOCK_LOG = """\
+event state 0 0.000
+event release 83000.000
+event state 1 1105000.000
+event locked 12033000.000
+event stop 13061000.000
+event return 113076000.000 vctrl 0.90062 locked 0
+event relocked 114580000.000
+"""
+
+
+def test_lock_and_relock_times():
+    found = bench.events(LOCK_LOG)
+    assert bench.lock_time_us(found) == pytest.approx(11.95)
+    assert bench.relock_time_us(found) == pytest.approx(1.504)
+
+
+def test_no_lock_gives_no_figure():
+    found = bench.events(LOCK_LOG.replace("event locked", "event timeout"))
+    assert bench.lock_time_us(found) is None
+    found = bench.events(LOCK_LOG.replace("event relocked", "event timeout"))
+    assert bench.relock_time_us(found) is None
+
+
+def test_garbled_event_fails():
+    with pytest.raises(RuntimeError):
+        bench.events("event locked soon\n")
+
+
+# model/sim.py and pll_model.sv
+
+def test_step_decays_as_a_first_order_loop(tmp_path):
+    # a delayed reference makes fb early, so DN is on for the whole error e while the
+    # ring runs slow by Kvco Icp R = 195 MHz; the error shrinks by 1 - 0.195 a cycle
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    response = sim.step_response(ideal_params(), 16, 200.0, 10, tmp_path, band=0)
+    expected = [-200.0 * (1 - 0.195) ** k for k in range(10)]
+    assert response == pytest.approx(expected, abs=1.0)
+
+
+def test_step_the_other_way_is_the_up_pulse_map(tmp_path):
+    # an early reference makes UP, which with no divider delay also pulls in the fb edge
+    # that ends it, so even the first edge shows e / (1 + 0.195)
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    response = sim.step_response(ideal_params(divider_delay_s=0.0), 16, -200.0, 6, tmp_path, band=0)
+    expected = [200.0 / 1.195 ** (k + 1) for k in range(6)]
+    assert response == pytest.approx(expected, abs=1.0)
+
+
+def test_model_without_a_parameter_fails(tmp_path):
+    params = ideal_params()
+    del params["filter_r_ohm"]
+    with pytest.raises(RuntimeError):
+        sim.step_response(params, 16, 200.0, 4, tmp_path, band=0)
+
+
+def test_edges_without_fb_fail():
+    with pytest.raises(RuntimeError):
+        sim.edge_errors("ref 16000.0\nref 32000.0\n")
