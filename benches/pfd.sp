@@ -1,7 +1,7 @@
 pfd testbench
 .include ../circuits/pfd.spice
 
-.param error=0 keep=1000 comeback=1
+.param error=0 keep=1000 comeback=1 fast=0
 .param period=16n edge=50p start=2n
 
 vdd vdd 0 {vdd}
@@ -9,9 +9,10 @@ vdrive drive 0 {vdd}
 
 * reference and feedback sources
 * the reference stops after keep edges, and vrefback brings it back at comeback
+* fb runs fast percent above the reference rate
 vrefgo refsource refback pulse({vdd} 0 {start} {edge} {edge} {period/2-edge} {period} {keep})
 vrefback refback 0 pulse(0 {-vdd} {comeback} {edge} {edge} {period/2-edge} {period})
-vfbsource fbsource 0 pulse({vdd} 0 {start+error} {edge} {edge} {period/2-edge} {period})
+vfbsource fbsource 0 pulse({vdd} 0 {start+error} {edge} {edge} {period/(1+fast/100)/2-edge} {period/(1+fast/100)})
 
 * kit inverters as drivers
 xrefp ref refsource drive drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -109,19 +110,66 @@ foreach offset 100p 300p
   set near_$offset = "$&near_high"
 end
 
-* reference lost after three edges, back 15 ns after an fb edge
+* fb fast with the reference present, several slips each
+foreach rate 12 33
+  alterparam fast=$rate
+  reset
+  tran $&resolution 480n 0 20p
+  meas tran miss_slip max v(miss) from=20n to=480n > /dev/null
+  let fb_high = v(fb) gt $half
+  let ref_high = v(ref) gt $half
+  let points = length(fb_high)
+  let fb_rises = mean((fb_high[1,points-1] - fb_high[0,points-2]) gt 0.5)*(points-1)
+  let ref_rises = mean((ref_high[1,points-1] - ref_high[0,points-2]) gt 0.5)*(points-1)
+  let slips = floor(fb_rises - ref_rises + 0.5)
+  set slips_$rate = "$&slips"
+  let set_miss = miss_slip gt $half
+  set miss_$rate = "$&set_miss"
+end
+
+* fb 12% fast, the reference edge before a slip 30 ps behind, level with and 30 ps ahead of an fb edge
+* the tenth reference edge falls at 146 ns and the eleventh fb edge at 144.857 ns plus the error
+alterparam fast=12
+setplot const
+let race_miss = 0
+foreach offset 1.113n 1.143n 1.173n
+  alterparam error=$offset
+  reset
+  tran $&resolution 200n 0 20p
+  meas tran miss_race max v(miss) from=20n to=200n > /dev/null
+  let race_high = miss_race gt $half
+  set race_high = "$&race_high"
+  setplot const
+  let race_miss = race_miss + $race_high
+end
+let race_set = race_miss gt 0
+set miss_race = "$&race_set"
+alterparam fast=0
 alterparam error=0
-alterparam keep=3
-alterparam comeback=97n
-reset
-tran $&resolution 135n 0 20p
-meas tran miss_first max v(miss) from=51n to=65n > /dev/null
-meas tran miss_lost min v(miss) from=68n to=97n > /dev/null
-meas tran miss_back max v(miss) from=99n to=135n > /dev/null
-let stop_miss = (miss_lost gt $half) and (miss_first lt $half)
-set miss_stop = "$&stop_miss"
-let lead_miss = miss_back gt $half
-set miss_lead = "$&lead_miss"
+
+* reference lost after three edges, back before an fb edge and after one
+* fb edges fall at 2 ns plus multiples of 16 ns, so the reference returns 1 ns ahead of one and 1 ns behind one
+foreach back 129n 131n
+  alterparam error=0
+  alterparam keep=3
+  alterparam comeback=$back
+  reset
+  tran $&resolution 180n 0 20p
+  meas tran fb_period trig v(fb) val=$half rise=2 targ v(fb) val=$half rise=3 > /dev/null
+  meas tran ref_last when v(ref)=$half rise=3 > /dev/null
+  meas tran miss_at when v(miss)=$half rise=1 > /dev/null
+  meas tran miss_held min v(miss) from=84n to=129n > /dev/null
+  meas tran miss_gone when v(miss)=$half fall=1 td=100n > /dev/null
+  meas tran miss_after max v(miss) from=147n to=180n > /dev/null
+  let delay = (miss_at - ref_last - fb_period)/fb_period
+  set delay_$back = "$&delay"
+  let held = miss_held gt $half
+  set held_$back = "$&held"
+  let clear = (miss_gone - $back)*1e9
+  set clear_$back = "$&clear"
+  let after = miss_after gt $half
+  set after_$back = "$&after"
+end
 
 echo "up_min_ps = $up_min_ps"
 echo "dn_min_ps = $dn_min_ps"
@@ -134,8 +182,18 @@ echo "transfer_m200_ps = $transfer_-200p"
 echo "near_100ps = $near_100p"
 echo "near_300ps = $near_300p"
 echo "miss_lock = $miss_lock"
-echo "miss_lead = $miss_lead"
-echo "miss_stop = $miss_stop"
+echo "miss_fast12 = $miss_12"
+echo "slips_fast12 = $slips_12"
+echo "miss_fast33 = $miss_33"
+echo "slips_fast33 = $slips_33"
+echo "miss_race = $miss_race"
+echo "miss_delay_cycles = $delay_129n"
+echo "miss_held = $held_129n"
+echo "miss_clear_lead_ns = $clear_129n"
+echo "miss_after_lead = $after_129n"
+echo "miss_delay_cycles_lag = $delay_131n"
+echo "miss_clear_lag_ns = $clear_131n"
+echo "miss_after_lag = $after_131n"
 echo "power_mw = $power_mw"
 .endc
 .end

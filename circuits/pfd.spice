@@ -92,8 +92,9 @@ xmn40 near_3 near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.12
 xmp41 near near_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input load
 xmn41 near near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input load
 
-* missing reference flop
-* the flop samples dn gated off by up, so a reference edge just ahead of the fb edge counts as present even though its reset has not cleared dn yet.
+* missing reference flops
+* both flops sample dn gated off by up, so a reference edge just ahead of the fb edge counts as present even though its reset has not cleared dn yet.
+* miss needs dn and not up at two successive fb edges, because a cycle slip with fb ahead gives it at one edge only while fb runs under twice the reference rate.
 xmp45 miss_s q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, dn unless up
 xmp46 miss_d qb_dn miss_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, dn unless up
 xmn45 miss_d q_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
@@ -102,23 +103,47 @@ xmp47 dummy_s q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmp48 dummy qb_up dummy_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror load on the other side
 xmn47 dummy q_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load on the other side
 xmn48 dummy qb_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load on the other side
-xmp53 miss_1s miss_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp54 miss_1 fb miss_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmn54 miss_1 miss_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp55 miss_2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmn55 miss_2 miss_1 miss_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmn56 miss_2s fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp57 miss_3 miss_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flips the keeper
-xmn57 miss_3 fb miss_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmn58 miss_3s miss_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp59 miss miss_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input load
-xmn59 miss miss_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input load
-xmp60 miss_3 miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
-xmn60 miss_3 miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+
+* first sighting
+xmp53 seen_1s miss_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp54 seen_1 fb seen_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn54 seen_1 miss_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp55 seen_2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn55 seen_2 seen_1 seen_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn56 seen_2s fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp57 seen_3 seen_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flips the keeper
+xmn57 seen_3 fb seen_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn58 seen_3s seen_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp59 seen seen_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the keeper only
+xmn59 seen seen_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the keeper only
+xmp60 seen_3 seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+xmn60 seen_3 seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+
+* second sighting
+* its input moves just after the fb edge that flips the first flop, several gates after the sampling stage has settled, so the new sighting is taken at the next edge.
+xmp61 miss_n miss_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmn61 miss_n miss_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmp62 twice_s miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, seen and still dn unless up
+xmp63 twice_d seen_3 twice_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, seen and still dn unless up
+xmn62 twice_d miss_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, seen and still dn unless up
+xmn63 twice_d seen_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, seen and still dn unless up
+xmp64 miss_1s twice_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp65 miss_1 fb miss_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn65 miss_1 twice_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp66 miss_2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn66 miss_2 miss_1 miss_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn67 miss_2s fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp68 miss_3 miss_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flips the keeper
+xmn68 miss_3 fb miss_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn69 miss_3s miss_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp70 miss miss_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input load
+xmn70 miss miss_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input load
+xmp71 miss_3 miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+xmn71 miss_3 miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
 
 * ref load twin
-xmp51 vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the miss flop clock on fb
-xmn51 vss ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the miss flop clock on fb
+xmp51 vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches the two miss flop clocks on fb
+xmn51 vss ref vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches the two miss flop clocks on fb
 
 * wire load
 cw1 arm_up_s vss 2f
@@ -166,11 +191,21 @@ cw42 miss_s vss 2f
 cw43 miss_d vss 2f
 cw44 dummy_s vss 2f
 cw45 dummy vss 2f
-cw46 miss_1s vss 2f
-cw47 miss_1 vss 2f
-cw48 miss_2 vss 2f
-cw49 miss_2s vss 2f
-cw50 miss_3 vss 2f
-cw51 miss_3s vss 2f
-cw52 miss vss 2f
+cw46 seen_1s vss 2f
+cw47 seen_1 vss 2f
+cw48 seen_2 vss 2f
+cw49 seen_2s vss 2f
+cw50 seen_3 vss 2f
+cw51 seen_3s vss 2f
+cw52 seen vss 2f
+cw53 miss_n vss 2f
+cw54 twice_s vss 2f
+cw55 twice_d vss 2f
+cw56 miss_1s vss 2f
+cw57 miss_1 vss 2f
+cw58 miss_2 vss 2f
+cw59 miss_2s vss 2f
+cw60 miss_3 vss 2f
+cw61 miss_3s vss 2f
+cw62 miss vss 2f
 .ends pfd

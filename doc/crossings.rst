@@ -1,0 +1,326 @@
+Corner crossings
+================
+
+The three sign-off corners pair the slow process with a hot die and low supply,
+and the fast process with a cold die and high supply, while the resistors and
+capacitors follow the process. The specification's ranges (1.71 to 1.89 V, −40 to
+125 °C) also allow a slow cold die, a fast hot die at low supply, and the kit's
+resistor and capacitor corners against typical transistors. Before the corners
+count as closed, every block's own testbench runs once at these four crossings,
+outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - −40 °C
+     - high
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 125 °C
+     - low
+   * - tt_rc_high
+     - tt
+     - 1.80 V
+     - 27 °C
+     - high
+   * - tt_rc_low
+     - tt
+     - 1.80 V
+     - 27 °C
+     - low
+
+``make crossings`` runs them. The configuration ``benches/crossings.toml``
+includes ``signoff/pll.toml``, so it uses the same benches and cells, and adds the
+four crossings as corners. It lives outside ``signoff/`` because CI runs every
+configuration there. Each block runs with ``signoff sim`` at all four crossings,
+two at a time, into its own folder ``build/crossings/BLOCK``. The pulse generator
+and the detector run last.
+
+Every figure below is from the schematic (ngspice 45, sky130A models), from the
+``make crossings`` run on the cells listed under Revisions. None is from the model
+or an extracted layout. The budgets are the plan's, for the typical corner unless
+the plan names another.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 11 44 20 14
+
+   * - Block
+     - Crossing
+     - Figures
+     - Budget
+     - Works
+   * - bias
+     - ss_cold
+     - unit 8.76 uA, 0.082 mW, start 0.28 us
+     - 20 uA branches (two units), 0.15 mW
+     - yes
+   * -
+     - ff_hot
+     - unit 10.46 uA, 0.097 mW, start 0.18 us, 0.29 uA powered down
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - unit 8.91 uA, 0.088 mW, start 0.30 us
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - unit 11.84 uA, 0.116 mW, start 0.15 us
+     -
+     - yes
+   * - pfd
+     - ss_cold
+     - reset 341 ps, output pair skew 25.8 ps, transfer 210.6 ps at 200 ps,
+       `near` 1 at 100 ps and 0 at 300 ps, `miss` 0 in lock, with fb 12% and
+       33% fast (4 and 10 slips) and with a reference edge within 30 ps of an
+       fb edge before a slip, `miss` 2.02 fb cycles after the first missing
+       reference edge and cleared by the first fb edge after its return,
+       0.039 mW
+     - reset 150 ps or more at ff, `near` under about 200 ps, 0.1 mW
+     - yes
+   * -
+     - ff_hot
+     - reset 250 ps, skew 11.0 ps, transfer 207.0 ps, `near` and `miss` as at
+       ss_cold, `miss` after 2.01 cycles, 0.050 mW
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - reset 260 ps, skew 5.0 ps, transfer 206.4 ps, `near` and `miss` as at
+       ss_cold, `miss` after 2.01 cycles, 0.046 mW
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - reset 260 ps, skew 5.0 ps, transfer 206.3 ps, `near` and `miss` as at
+       ss_cold, `miss` after 2.01 cycles, 0.047 mW
+     -
+     - yes
+   * - chargepump
+     - ss_cold
+     - Icp 26.1 uA up, 26.3 uA down, mismatch 1.38% from 0.4 V to VDD − 0.4 V,
+       Icp·R/VDD 0.219, charge 116% of Icp times the pulse width, 0.126 mW
+     - Icp 30 uA, mismatch 5% or less, 0.3 mW
+     - yes
+   * -
+     - ff_hot
+     - Icp 31.4 and 31.2 uA, mismatch 1.22%, Icp·R/VDD 0.217, charge 101%,
+       0.164 mW
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - Icp 26.6 and 26.5 uA, mismatch 1.05%, Icp·R/VDD 0.219, charge 109%,
+       0.146 mW
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - Icp 35.5 and 35.4 uA, mismatch 1.37%, Icp·R/VDD 0.218, charge 107%,
+       0.192 mW
+     -
+     - yes
+   * - loopfilter
+     - ss_cold
+     - R 14.27 kΩ, C1 33.5 pF, C2 1.46 pF, zero 333 kHz
+     - R 13 kΩ, C1 30 pF, C2 1.3 pF
+     - yes
+   * -
+     - ff_hot
+     - R 11.85 kΩ, C1 26.7 pF, C2 1.15 pF, zero 504 kHz
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - R 14.80 kΩ, C1 33.5 pF, C2 1.46 pF, zero 321 kHz
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - R 11.09 kΩ, C1 26.7 pF, C2 1.15 pF, zero 539 kHz
+     -
+     - yes
+   * - ring
+     - ss_cold
+     - 362 to 1576 MHz, overlap 68.9%, band step 10.9%, Kvco 561 MHz/V at
+       1 GHz (band 3), 0.71 mW
+     - 0.70 to 1.20 GHz, Kvco 350 to 650 MHz/V, band step 9% or less, 1.0 mW
+     - no, band step
+   * -
+     - ff_hot
+     - 585 to 1618 MHz, overlap 84.6%, band step 5.1%, Kvco 482 MHz/V (band 7),
+       1.03 mW
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - 367 to 1678 MHz, overlap 74.7%, band step 10.4%, Kvco 555 MHz/V
+       (band 4), 0.97 mW
+     -
+     - no, band step
+   * -
+     - tt_rc_low
+     - 634 to 1885 MHz, overlap 83.7%, band step 5.7%, Kvco 525 MHz/V
+       (band 10), 1.10 mW
+     -
+     - yes
+   * - delayline
+     - ss_cold
+     - range 3.63 ns, tap 117 ps, fine step 7.99 ps, fine span 2.13 taps,
+       longest delay 5.50 ns rising and 6.30 ns falling, 0.170 mW
+     - range 2.0 ns or more at ff, fine step 9 ps or less at ss, fine span two
+       taps or more
+     - yes
+   * -
+     - ff_hot
+     - range 2.41 ns, tap 78 ps, fine step 6.13 ps, fine span 2.48 taps,
+       0.197 mW
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - range 2.61 ns, tap 84 ps, fine step 6.58 ps, fine span 2.45 taps,
+       0.197 mW
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - as at tt_rc_high, since the line holds no kit resistor or capacitor
+     -
+     - yes
+   * - divider
+     - ss_cold
+     - every N from 12 to 18 right at 1.2 GHz, 0.114 mW
+     - toggles 1.4 GHz at ss, 0.8 mW
+     - yes, at 1.2 GHz
+   * -
+     - ff_hot
+     - every N right at 1.2 GHz, 0.127 mW
+     -
+     - yes, at 1.2 GHz
+   * -
+     - tt_rc_high
+     - every N right at 1.2 GHz, 0.133 mW
+     -
+     - yes, at 1.2 GHz
+   * -
+     - tt_rc_low
+     - as at tt_rc_high
+     -
+     - yes, at 1.2 GHz
+   * - outbuf
+     - ss_cold
+     - rise 96 ps, fall 63 ps, duty 50.3% from 47.6% in, delay 257 ps, 0.47 mW
+     - 1.0 mW
+     - yes
+   * -
+     - ff_hot
+     - rise 70 ps, fall 65 ps, duty 50.1% from 51.2% in, delay 193 ps, 0.50 mW
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - rise 73 ps, fall 60 ps, duty 49.8% from 50.0% in, delay 201 ps, 0.53 mW
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - as at tt_rc_high
+     -
+     - yes
+   * - pulsegen
+     - ss_cold
+     - width 329.4 ps at the switch gate, sample 261 ps ahead of the centre,
+       0.027 mW
+     - width 200 to 330 ps
+     - yes, 0.6 ps inside
+   * -
+     - ff_hot
+     - width 224.7 ps, sample 181 ps ahead, 0.031 mW
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - width 241.4 ps, sample 192 ps ahead, 0.032 mW
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - as at tt_rc_high
+     -
+     - yes
+   * - bbpd
+     - ss_cold
+     - offset 0.07 mV, sample 81.8 ps ahead of the crossing at the null, clock
+       to output 823 ps
+     - offset under 20 mV and 1 ps
+     - yes
+   * -
+     - ff_hot
+     - offset −0.23 mV, 70.7 ps ahead, clock to output 328 ps
+     -
+     - yes
+   * -
+     - tt_rc_high
+     - offset −0.10 mV, 68.4 ps ahead, clock to output 458 ps
+     -
+     - yes
+   * -
+     - tt_rc_low
+     - as at tt_rc_high
+     -
+     - yes
+
+Findings
+--------
+
+The ring's largest band step, between bands 0 and 1, is 10.9% at ss_cold and
+10.4% at tt_rc_high against the plan's 9%. At the sign-off corners the same bench
+gives 7.8%, 8.6% and 6.6% at tt, ss and ff (``signoff sim signoff/pll.toml ring
+--corner tt,ss,ff`` on the same cells). At typical transistors the step moves from
+5.7% with the passives low to 10.4% with them high, so it follows the band bank's
+MIM capacitors and the ring current that res_high_po sets through the bias, and
+the cold die adds about 2 points over ss. The specification's rows still hold
+there (range, and overlap of 68.9% or more), so the miss is against the plan's
+budget alone. The band-0 unit capacitor (6.3 fF, sized for under 8% at tt) is the
+likely place to trim.
+
+The pulse generator's width at ss_cold (329.4 ps) sits 0.6 ps inside the plan's
+330 ps, against 301.4 ps at ss (``signoff sim signoff/pll.toml pulsegen bbpd
+--corner tt,ss,ff`` on the same cells), because the width delay is slowest on a
+cold slow die. The detector's clock to output grows from 544 ps at ss to 823 ps
+at ss_cold.
+
+The divider's bench runs at 1.2 GHz, so the plan's 1.4 GHz at ss is not tried at
+any crossing. The ring's power at 1 GHz (1.10 mW at tt_rc_low and 1.03 mW at
+ff_hot) and the charge pump's current (26.1 to 35.5 uA) move with res_high_po,
+as the V/R bias intends. Icp·R over the supply stays within 0.217 to 0.219, with
+R from the loop filter's bench at the same crossing. The phase detector's skew
+between each output and its complement grows to 25.8 ps at ss_cold, against 3.0
+to 8.3 ps at the sign-off corners (pfd bench at tt, ss and ff on the same cell).
+A copy of the ss_cold deck that prints each edge pair puts it at the start of
+each pulse, with the pulse ends matched within 0.2 ps. There upb and dnb fall
+late, most likely because their transmission gate passes the rising flop output
+slowly on a cold slow die.
+
+Revisions
+---------
+
+The pfd cell ran with its two missing-reference flops. The bias, charge pump, loop
+filter, ring, delay line, divider and output buffer ran as committed at be28ec9,
+and their cells are the same at f025672. The pulse generator and the detector ran
+last, as committed at f025672 (the retimed pulse generator).
