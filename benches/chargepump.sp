@@ -25,7 +25,8 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-xpheld up upb dn dnb vdd 0 nbias pbias vcheld vdd 0 chargepump
+vlow low 0 0
+xpheld up upb dn dnb vdd 0 low nbias pbias vcheld vdd 0 chargepump
 xfheld vcheld 0 loopfilter
 xlheld vcheld 0 ringload
 
@@ -38,7 +39,7 @@ vrise2 rise2 0 pulse(0 {vdd} 20n 50p 50p 200p 16n 26)
 * up pulses alone
 xdus fall ups vdd 0 driver
 xdubs rise upbs vdd 0 driver
-xpstep ups upbs 0 vdd vdd 0 nbias pbias vcs vdd 0 chargepump
+xpstep ups upbs 0 vdd vdd 0 0 nbias pbias vcs vdd 0 chargepump
 xfstep vcs 0 loopfilter
 xlstep vcs 0 ringload
 
@@ -48,7 +49,7 @@ xdubl rise upbl vdd 0 driver
 xddl fall dnl vdd 0 driver
 xddbl rise dnbl vdd 0 driver
 vsupply vdd vddl 0
-xplock upl upbl dnl dnbl vdd 0 nbias pbias vcl vddl 0 chargepump
+xplock upl upbl dnl dnbl vdd 0 0 nbias pbias vcl vddl 0 chargepump
 xflock vcl 0 loopfilter
 xllock vcl 0 ringload
 
@@ -57,7 +58,7 @@ xdua fall2 upa vdd 0 driver
 xduba rise2 upba vdd 0 driver
 xdda fall dna vdd 0 driver
 xddba rise dnba vdd 0 driver
-xplead upa upba dna dnba vdd 0 nbias pbias vca vdd 0 chargepump
+xplead upa upba dna dnba vdd 0 0 nbias pbias vca vdd 0 chargepump
 xflead vca 0 loopfilter
 xllead vca 0 ringload
 
@@ -65,7 +66,7 @@ xllead vca 0 ringload
 vpreset presetin 0 pwl(0 {vdd} 5u {vdd} 5.0001u 0)
 xdpre presetin presetb vdd 0 driver
 xdpreb presetb preset vdd 0 driver
-xpslow 0 vdd vdd 0 0 preset nbias pbias vcx vdd 0 chargepump
+xpslow 0 vdd vdd 0 0 preset 0 nbias pbias vcx vdd 0 chargepump
 xfslow vcx 0 loopfilter
 xlslow vcx 0 ringload
 
@@ -116,7 +117,44 @@ op
 let current = i(vsense)*1e6
 set dn_high = $&current
 
+* the same with pump_low high
+alter vlow dc = $supply
+alter vdn dc = 0
+alter vdnb dc = $supply
+alter vup dc = $supply
+alter vupb dc = 0
+alter vset dc = 0.4
+op
+let current = -i(vsense)*1e6
+set reduced_up_low = $&current
+alter vset dc = 0.9
+op
+let current = -i(vsense)*1e6
+set reduced_up_mid = $&current
+alter vset dc = $vhigh
+op
+let current = -i(vsense)*1e6
+set reduced_up_high = $&current
+
+alter vup dc = 0
+alter vupb dc = $supply
+alter vdn dc = $supply
+alter vdnb dc = 0
+alter vset dc = 0.4
+op
+let current = i(vsense)*1e6
+set reduced_dn_low = $&current
+alter vset dc = 0.9
+op
+let current = i(vsense)*1e6
+set reduced_dn_mid = $&current
+alter vset dc = $vhigh
+op
+let current = i(vsense)*1e6
+set reduced_dn_high = $&current
+
 * capacitance at vctrl, filter and ring load included
+alter vlow dc = 0
 alter vdn dc = 0
 alter vdnb dc = $supply
 alter vset dc = 0.9
@@ -135,6 +173,17 @@ let m_low = 200*abs(icp_up_low_ua - icp_dn_low_ua)/(icp_up_low_ua + icp_dn_low_u
 let m_mid = 200*abs(icp_up_ua - icp_dn_ua)/(icp_up_ua + icp_dn_ua)
 let m_high = 200*abs(icp_up_high_ua - icp_dn_high_ua)/(icp_up_high_ua + icp_dn_high_ua)
 let mismatch_pct = max(max(m_low, m_mid), m_high)
+let reduced_icp_up_low_ua = $reduced_up_low
+let reduced_icp_dn_low_ua = $reduced_dn_low
+let reduced_icp_up_ua = $reduced_up_mid
+let reduced_icp_dn_ua = $reduced_dn_mid
+let reduced_icp_up_high_ua = $reduced_up_high
+let reduced_icp_dn_high_ua = $reduced_dn_high
+let r_low = 200*abs(reduced_icp_up_low_ua - reduced_icp_dn_low_ua)/(reduced_icp_up_low_ua + reduced_icp_dn_low_ua)
+let r_mid = 200*abs(reduced_icp_up_ua - reduced_icp_dn_ua)/(reduced_icp_up_ua + reduced_icp_dn_ua)
+let r_high = 200*abs(reduced_icp_up_high_ua - reduced_icp_dn_high_ua)/(reduced_icp_up_high_ua + reduced_icp_dn_high_ua)
+let reduced_mismatch_pct = max(max(r_low, r_mid), r_high)
+let reduced_ratio = (reduced_icp_up_ua + reduced_icp_dn_ua)/(icp_up_ua + icp_dn_ua)
 let ctotal_pf = ctotal*1e12
 echo "icp_up_low_ua = $&icp_up_low_ua"
 echo "icp_dn_low_ua = $&icp_dn_low_ua"
@@ -143,6 +192,14 @@ echo "icp_dn_ua = $&icp_dn_ua"
 echo "icp_up_high_ua = $&icp_up_high_ua"
 echo "icp_dn_high_ua = $&icp_dn_high_ua"
 echo "mismatch_pct = $&mismatch_pct"
+echo "reduced_icp_up_low_ua = $&reduced_icp_up_low_ua"
+echo "reduced_icp_dn_low_ua = $&reduced_icp_dn_low_ua"
+echo "reduced_icp_up_ua = $&reduced_icp_up_ua"
+echo "reduced_icp_dn_ua = $&reduced_icp_dn_ua"
+echo "reduced_icp_up_high_ua = $&reduced_icp_up_high_ua"
+echo "reduced_icp_dn_high_ua = $&reduced_icp_dn_high_ua"
+echo "reduced_mismatch_pct = $&reduced_mismatch_pct"
+echo "reduced_ratio = $&reduced_ratio"
 echo "ctotal_pf = $&ctotal_pf"
 
 * pulse charge and supply over 16 cycles, once the filter ripple has settled

@@ -167,6 +167,8 @@ def main():
                 bench.run(f"nwrite_16_to_{divide}", image, [arg, "case=nwrite", f"to={divide}"])
         if selected("refused"):
             bench.run("refused_n", image, [arg, "case=refused"])
+        if selected("pumplow"):
+            bench.run("pump_setting", image, [arg, "case=pumplow"])
         if selected("reflost"):
             bench.run("reflost_2us", image, [arg, "case=reflost", "gap=2000", "phases=4"])
             bench.run("reflost_100us", image, [arg, "case=reflost", "gap=100000", "phases=2"])

@@ -1,4 +1,4 @@
-.subckt chargepump up upb dn dnb en preset nbias pbias vctrl vdd vss
+.subckt chargepump up upb dn dnb en preset pump_low nbias pbias vctrl vdd vss
 
 * enable, cleared by preset
 xpbn presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
@@ -33,15 +33,29 @@ xdrpb dnr on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * current sources
 * Both currents come from one pbias unit. The sink is a cascode with its bottom device at the
 * same drain voltage as the reference, because sink current in this kit moves 5% over the vctrl range.
+* Every leg keeps the finger width of its reference, because 3 um fingers against 4 um moved the up
+* current by 9% and the dn current by 2.5% at tt.
 xref nref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
 xrefc nref nbias xr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt under nbias, 0.2 V on the bottom device
-xrefm xr nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low density, short knee
-xcpm xc nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy for the p side
+xrefm xr nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ low density, short knee, 2 um fingers like the sink legs
+xcpm xc nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copy for the p side
 xcpc ploc nbias xc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same cascode
 xploc ploc ploc vdd vdd sky130_fd_pr__pfet_01v8 w=15.7 l=2 nf=4 ad=2.277 as=3.415 pd=16.86 ps=25.29 $ 2% narrow, the source sits at lower vsd
-xsrc sp ploc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 30 uA
-xsnk xs nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 30 uA
+xsrc sp ploc vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 22.5 uA, nine of the twelve 4 um fingers
+xsrcq sp ploq vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 7.5 uA, the other three, off with pump_low
+xsnk xs nref vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 22.5 uA, nine of the twelve 2 um fingers
 xsnkc sn nbias xs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ holds xs at the reference's drain
+xsnkq xs nrefq vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 7.5 uA, the other three, off with pump_low
+
+* quarter legs
+* pump_low pulls the quarter legs' gates to their rails instead of breaking the current path, so the
+* remaining legs keep the headroom and mirror error that the up and dn match was trimmed for.
+xlowbn lowb pump_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+xlowbp lowb pump_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic
+xploqs ploq pump_low ploc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no dc current, settles the 0.2 pF gate in ns
+xploqu ploq lowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the quarter off
+xnrefqs nrefq lowb nref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no dc current, settles the gate in ns
+xnrefqd nrefq pump_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the quarter off
 
 * steering switches
 xswuv vctrl upv sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 80 mV drop at vctrl 1.4 V
@@ -98,4 +112,7 @@ cw24 pmir vss 2f
 cw25 top vss 2f
 cw26 bot vss 2f
 cw27 vctrl vss 6f
+cw28 lowb vss 2f
+cw29 ploq vss 2f
+cw30 nrefq vss 2f
 .ends chargepump

@@ -56,6 +56,10 @@ Ports
    * - ``pump_en``, ``preset``
      - out
      - charge pump enable, and the tie of vctrl to its preset divider
+   * - ``pump_low``
+     - out
+     - turns off a quarter of the charge pump's up and down current, high while
+       N is 14 or less
    * - ``inj_en``
      - out
      - injection pulse enable
@@ -120,6 +124,13 @@ RESET. Forced band and codes override the found ones at the outputs as soon as
 their control bit is set. With force band set, BAND keeps the forced band and
 goes straight to LOCK. With force codes set, LOCK goes straight to TRACK and
 TRACK holds the forced codes.
+
+Kvco/N rises toward low N at every corner, most at ff, where N = 12 to 14 lock
+in band 15 below mid-rail. A quarter of the pump current is therefore turned off
+for N of 14 or less, which holds the closed-loop bandwidth within the
+specification's limit. ``pump_low`` is registered from N on the reference
+clock, so it follows an accepted write one cycle after N, while BAND holds the
+pump off.
 
 States
 ------
@@ -280,14 +291,20 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
      - Checks
    * - cold lock
      - at N = 12, 16 and 18 with the parameters of each corner: ``locked`` within
-       20 us, calibration passed, injection on, mean timing error in the model
-       under 30 ps over 64 cycles (two fine steps and the offset of the vote
-       balance given below), lock and TRACK held for 320 cycles
+       20 us, calibration passed, injection on, ``pump_low`` high at N = 12 only,
+       mean timing error in the model under 30 ps over 64 cycles (two fine steps
+       and the offset of the vote balance given below), lock and TRACK held for
+       320 cycles
    * - N write
      - 16 to 12 and 16 to 18 in TRACK: BAND within 3 cycles with injection and
-       ``locked`` off, relock within 20 us at the new N without passing HOLD
+       ``locked`` off, relock within 20 us at the new N without passing HOLD,
+       ``pump_low`` low before the write and high after it at N = 12 only
    * - refused N
      - writes of 0, 11, 19 and 31 read back 16 and leave TRACK and lock undisturbed
+   * - pump setting
+     - with enable clear, writes of N = 15, 14, 15, 12, 18 and 13 give ``pump_low``
+       low, high, low, high, low and high two cycles later, and a refused write
+       of 11 leaves it high
    * - lost reference
      - 2 us (four return phases, at every corner) and 100 us (two, at tt):
        controls off and ``ref_lost``
@@ -304,16 +321,16 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        one tap the expected way with the fine code reloaded from the steps per
        tap, lock held throughout and the timing error within its limit
    * - reset in every state
-     - reset in each of the seven states gives the reset values at once and BAND
-       after 64 cycles
+     - reset in each of the seven states gives the reset values (``pump_low``
+       low) at once and BAND after 64 cycles
    * - reset test
      - no unknown output with the reset applied before any clock, with clocks in
        reset, and for 400 cycles after release, for the product reset and for a
-       start in TRACK
+       start in TRACK at N = 12 (``pump_low`` high from the reset)
 
 The figures below come from one run of ``signoff sim signoff/pll.toml logic
 --corner tt`` on the model parameter sets of tt, ss and ff in ``tests/cases``
-(model, fitted to schematic benches). Every case passed, and the bench took 71
+(model, fitted to schematic benches). Every case passed, and the bench took 77
 CPU seconds.
 
 .. list-table::

@@ -105,8 +105,9 @@ def main():
     rows, worst = loop.analyse(params)
     for row in rows:
         print(f"loop N = {row['divide']}: band {row['band']}, vctrl {row['vctrl']:.4f} V, "
-              f"Kvco {row['kvco'] / 1e6:.1f} MHz/V, crossover {row['crossover'] / 1e6:.3f} MHz, "
-              f"margin {row['margin']:.2f} deg, closed-loop bandwidth {row['bandwidth'] / 1e6:.3f} MHz")
+              f"Kvco {row['kvco'] / 1e6:.1f} MHz/V, Icp {row['icp'] * 1e6:.2f} uA, "
+              f"crossover {row['crossover'] / 1e6:.3f} MHz, margin {row['margin']:.2f} deg, "
+              f"closed-loop bandwidth {row['bandwidth'] / 1e6:.3f} MHz")
     print(f"pm_deg = {worst['pm_deg']:.2f}")
     print(f"bw_min_mhz = {worst['bw_min_hz'] / 1e6:.3f}")
     print(f"bw_max_mhz = {worst['bw_max_hz'] / 1e6:.3f}")

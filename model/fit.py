@@ -192,17 +192,44 @@ def segment_name(band, vctrl, vdd):
 
 # charge pump
 
+# (name, start, stop) of each pump state; up and down are taken against the idle window before them
+PUMP_WINDOWS = [("idle", 5e-9, 9e-9), ("up", 25e-9, 29e-9), ("down", 45e-9, 49e-9),
+                ("low_idle", 85e-9, 89e-9), ("low_up", 105e-9, 109e-9), ("low_down", 125e-9, 129e-9)]
+PUMP_STOP = 132e-9
+
+
 def pump(loop):
-    """Up and down currents at the preset vctrl, and the preset divider's Thevenin equivalent."""
+    """Pump currents at the preset vctrl in both settings, and the preset divider's Thevenin equivalent."""
     bench_module = transistor_loop()
     vdd = loop.vdd
-    up, down = loop.pump_current(preset_voltage(vdd))
     low, high = 0.4, vdd - 0.4
+
+    # up from 10 to 30 ns and dn from 30 to 50 ns, then both again from 90 ns with pump_low high
+    def pulses(level, starts):
+        points = [(0.0, level)]
+        for at in starts:
+            points += [(at, level), (at + 50e-12, vdd - level), (at + 20e-9, vdd - level), (at + 20.05e-9, level)]
+        return pwl(points)
+
     body = "\n".join([
         loop.supply(),
         "xbias vdda 0 pd nbias pbias bias",
-        "xcp up upb dn dnb en preset nbias pbias vctrl vdda 0 chargepump",
-        bench_module.ties({"pd": 0, "preset": 1, "en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}, vdd),
+        "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
+        bench_module.ties({"pd": 0, "preset": 0, "en": 1}, vdd),
+        f"vup up 0 {pulses(0.0, [10e-9, 90e-9])}",
+        f"vupb upb 0 {pulses(vdd, [10e-9, 90e-9])}",
+        f"vdn dn 0 {pulses(0.0, [30e-9, 110e-9])}",
+        f"vdnb dnb 0 {pulses(vdd, [30e-9, 110e-9])}",
+        f"vlow pump_low 0 pwl(0 0 60n 0 60.05n {vdd})",
+        f"vforce vctrl 0 {preset_voltage(vdd)}",
+    ])
+    currents = pump_from_table(loop.bench.run("pump", body, ["i(vforce)"], PUMP_STOP, step=50e-12))
+
+    body = "\n".join([
+        loop.supply(),
+        "xbias vdda 0 pd nbias pbias bias",
+        "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
+        bench_module.ties({"pd": 0, "preset": 1, "en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1, "pump_low": 0}, vdd),
         f"vforce vctrl 0 pwl(0 {low} 20n {low} 20.05n {high})",
     ])
     data = loop.bench.run("preset", body, ["i(vforce)"], 40e-9, step=50e-12)
@@ -213,8 +240,30 @@ def pump(loop):
     if not i_low > 0 > i_high:
         raise RuntimeError(f"the preset does not pull vctrl back: {i_low:.3g} A at {low} V, {i_high:.3g} A at {high} V")
     resistance = (high - low) / (i_low - i_high)
-    return {"icp_up_a": float(up), "icp_dn_a": float(down),
-            "preset_v": float(low + i_low * resistance), "preset_r_ohm": float(resistance)}
+    return dict(currents, preset_v=float(low + i_low * resistance), preset_r_ohm=float(resistance))
+
+
+def pump_from_table(data):
+    """Up and down currents with pump_low low, and the share of them left with pump_low high.
+
+    Current that the pump pushes into vctrl flows into vforce, so up raises i(vforce) and down lowers it.
+    """
+    time, current = data["time"], data["i(vforce)"]
+    means = {}
+    for name, start, stop in PUMP_WINDOWS:
+        inside = (time > start) & (time < stop)
+        if inside.sum() < 4:
+            raise RuntimeError(f"the pump run holds no {name} window from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+        means[name] = float(np.mean(current[inside]))
+    up, down = means["up"] - means["idle"], means["idle"] - means["down"]
+    low_up, low_down = means["low_up"] - means["low_idle"], means["low_idle"] - means["low_down"]
+    if not min(up, down, low_up, low_down) > 0:
+        raise RuntimeError(f"pump currents up {up:.3g}, down {down:.3g}, reduced up {low_up:.3g}, "
+                           f"reduced down {low_down:.3g} A are not all positive")
+    ratio = (low_up + low_down) / (up + down)
+    if not ratio < 1:
+        raise RuntimeError(f"pump_low leaves {ratio:.3f} of the current, so it cuts nothing")
+    return {"icp_up_a": up, "icp_dn_a": down, "icp_low_ratio": ratio}
 
 
 # loop filter
@@ -330,9 +379,9 @@ def pfd(loop):
         loop.supply(), f"vbench vbench 0 {vdd}", *drivers,
         "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
         "xbias vdda 0 pd nbias pbias bias",
-        "xcp up upb dn dnb en preset nbias pbias vctrl vdda 0 chargepump",
+        "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
         "xfilter vctrl 0 loopfilter",
-        transistor_loop().ties({"pd": 0, "preset": 0, "en": 1}, vdd),
+        transistor_loop().ties({"pd": 0, "preset": 0, "en": 1, "pump_low": 0}, vdd),
     ])
     data = loop.bench.run("pfd", body, ["v(ref)", "v(fb)", "v(up)", "v(near)"], stop,
                           ics=f".ic v(vctrl)={vdd / 2}")

@@ -5,7 +5,8 @@ The open-loop gain, injection disabled, is
     G(s) = Icp * Z(s) * Kvco / (N s) * exp(-s Tref / 2) / (1 + s tau_ring)
 
 with Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), Cs = C1 C2 / (C1 + C2),
-Icp the mean of the up and down currents, Kvco in Hz/V at the band and lock
+Icp the mean of the up and down currents, cut by the fitted ratio where the
+logic sets pump_low (N of 14 or less), Kvco in Hz/V at the band and lock
 voltage of each N, exp(-s Tref / 2) the PFD's sampling lag and tau_ring the
 settling of the ring's frequency after a vctrl step.
 """
@@ -19,6 +20,7 @@ REF_FREQUENCY = 62.5e6
 DIVIDES = tuple(range(12, 19))
 BANDS = range(16)
 VCTRL_MARGIN = 0.4
+PUMP_LOW_MAX_DIVIDE = 14
 
 
 class Ring:
@@ -101,12 +103,21 @@ def lock_point(ring, divide):
     return band, vctrl, ring.kvco(band, vctrl)
 
 
+def pump_current(params, divide):
+    """Mean of the up and down currents in the pump setting that the logic picks for this N."""
+    icp = 0.5 * (need(params, "icp_up_a") + need(params, "icp_dn_a"))
+    ratio = need(params, "icp_low_ratio")
+    if not 0 < ratio <= 1:
+        raise ValueError(f"icp_low_ratio {ratio} is not a cut of the pump current")
+    return icp * ratio if divide <= PUMP_LOW_MAX_DIVIDE else icp
+
+
 def open_loop(params, divide, kvco, frequency):
     """G(j 2 pi f) for an array of frequencies in Hz."""
     r = need(params, "filter_r_ohm")
     c1 = need(params, "filter_c1_f")
     c2 = need(params, "filter_c2_f")
-    icp = 0.5 * (need(params, "icp_up_a") + need(params, "icp_dn_a"))
+    icp = pump_current(params, divide)
     pole = need(params, "ring_pole_s")
     if min(r, c1, c2, icp) <= 0 or pole < 0 or kvco <= 0 or divide <= 0:
         raise ValueError("loop elements must be positive")
@@ -165,6 +176,7 @@ def analyse(params, divides=DIVIDES):
             raise ValueError(f"Kvco is not positive at N = {divide}, band {band}")
         crossover, margin, bandwidth = margins(params, divide, kvco)
         rows.append({"divide": divide, "band": band, "vctrl": vctrl, "kvco": kvco,
+                     "icp": pump_current(params, divide),
                      "crossover": crossover, "margin": margin, "bandwidth": bandwidth})
     return rows, worst(rows)
 

@@ -7,6 +7,7 @@ module pll_model (
     input  logic [4:0]  coarse,
     input  logic [31:0] fine,
     input  logic        pump_en,
+    input  logic        pump_low,
     input  logic        preset,
     input  logic        inj_en,
     input  logic        pd,
@@ -29,7 +30,7 @@ module pll_model (
 
     // fitted parameters
     real vdd, r_ohm, c1_f, c2_f;
-    real icp_up, icp_dn, preset_v, preset_r;
+    real icp_up, icp_dn, icp_low_ratio, preset_v, preset_r;
     real pfd_reset, near_early, near_late;
     real divider_delay, null_to_out, null_period, null_slope, detector_offset_v;
     real line_base, line_coarse_end, line_fine_end;
@@ -95,7 +96,7 @@ module pll_model (
 
     function automatic real pump_current();
         if (!pump_en || pd) return 0.0;
-        return (up ? icp_up : 0.0) - (dn ? icp_dn : 0.0);
+        return ((up ? icp_up : 0.0) - (dn ? icp_dn : 0.0)) * (pump_low ? icp_low_ratio : 1.0);
     endfunction
 
     function automatic real line_delay(input int coarse_code, input int fine_code);
@@ -330,6 +331,7 @@ module pll_model (
             else if (name == "filter_c2_f") c2_f = value;
             else if (name == "icp_up_a") icp_up = value;
             else if (name == "icp_dn_a") icp_dn = value;
+            else if (name == "icp_low_ratio") icp_low_ratio = value;
             else if (name == "preset_v") preset_v = value;
             else if (name == "preset_r_ohm") preset_r = value;
             else if (name == "pfd_reset_s") pfd_reset = value;
@@ -363,7 +365,7 @@ module pll_model (
             end
         end
         $fclose(handle);
-        required = '{"vdd", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "icp_up_a", "icp_dn_a",
+        required = '{"vdd", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "icp_up_a", "icp_dn_a", "icp_low_ratio",
                      "preset_v", "preset_r_ohm", "pfd_reset_s", "near_early_s", "near_late_s",
                      "divider_delay_s", "null_to_out_s", "null_period_s", "null_slope_v_per_s",
                      "detector_offset_v", "line_c00_f00_s", "line_c31_f00_s", "line_c00_f32_s",
@@ -372,6 +374,8 @@ module pll_model (
                      "ring_f_b00_low_hz", "ring_f_b00_high_hz", "ring_f_b15_low_hz", "ring_f_b15_high_hz"};
         foreach (required[k])
             if (!listed(required[k])) $fatal(1, "pll_model: %s lacks %s", file_name, required[k]);
+        if (!(icp_low_ratio > 0.0 && icp_low_ratio <= 1.0))
+            $fatal(1, "pll_model: icp_low_ratio %g is not a cut of the pump current", icp_low_ratio);
         for (int k = 0; k < inject_count; k++)
             if (!listed($sformatf("inject_e%0d_s", k)) || !listed($sformatf("inject_c%0d_s", k)))
                 $fatal(1, "pll_model: injection point %0d is incomplete", k);
@@ -458,7 +462,7 @@ module pll_model (
                 fork
                     #((next_at - now_s) * 1e12);
                     @(ref_clk);
-                    begin @(band or n or pump_en or preset or inj_en or pd); input_seen = 1'b1; end
+                    begin @(band or n or pump_en or pump_low or preset or inj_en or pd); input_seen = 1'b1; end
                 join_any
                 disable fork;
             end

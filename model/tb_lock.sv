@@ -11,18 +11,18 @@ module tb_lock;
     logic [3:0]  band;
     logic [4:0]  n, coarse;
     logic [31:0] fine;
-    logic        pump_en, preset, inj_en, pd, locked, ref_lost, cal_fail;
+    logic        pump_en, pump_low, preset, inj_en, pd, locked, ref_lost, cal_fail;
     logic [2:0]  state;
     logic        fb, near, miss, late;
     real         vctrl, ring_hz, phase_error_ps, timing_error_ps;
 
     lowland_ctrl logic_block (
         .ref_clk, .fb, .rst_n, .near, .miss, .late, .bus_wr, .bus_addr, .bus_wdata, .bus_rdata,
-        .band, .n, .coarse, .fine, .pump_en, .preset, .inj_en, .pd, .locked, .ref_lost, .cal_fail, .state
+        .band, .n, .coarse, .fine, .pump_en, .pump_low, .preset, .inj_en, .pd, .locked, .ref_lost, .cal_fail, .state
     );
 
     pll_model analog (
-        .ref_clk, .band, .n, .coarse, .fine, .pump_en, .preset, .inj_en, .pd,
+        .ref_clk, .band, .n, .coarse, .fine, .pump_en, .pump_low, .preset, .inj_en, .pd,
         .fb, .near, .miss, .late, .vctrl, .ring_hz, .phase_error_ps, .timing_error_ps
     );
 

@@ -26,6 +26,7 @@ module lowland_ctrl #(
     output logic [4:0]  coarse,
     output logic [31:0] fine,
     output logic        pump_en,
+    output logic        pump_low,
     output logic        preset,
     output logic        inj_en,
     output logic        pd,
@@ -61,6 +62,7 @@ module lowland_ctrl #(
     localparam int CAL_VOTES      = 16;
     localparam int TRACK_VOTES    = 32;
     localparam int TRACK_STEP     = 8;
+    localparam int PUMP_LOW_MAX_N = 14;
 
     localparam state_t START_STATE = START_TRACK ? TRACK : RESET;
 
@@ -617,6 +619,14 @@ module lowland_ctrl #(
     assign state    = state_now;
     assign pd       = power_down;
     assign n        = n_value;
+
+    // quarter of the pump current off at low N, where Kvco/N is highest
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            pump_low <= (START_N <= 5'(PUMP_LOW_MAX_N));
+        else
+            pump_low <= (n_value <= 5'(PUMP_LOW_MAX_N));
+    end
 
     // codes in use
     logic [3:0] band_use;

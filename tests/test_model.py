@@ -21,7 +21,7 @@ def ideal_params(**changes):
     """A loop whose ring is exactly linear in band 0 (1 GHz at 0.9 V, 500 MHz/V)."""
     params = {
         "vdd": 1.8, "filter_r_ohm": 13000.0, "filter_c1_f": 1.0, "filter_c2_f": 1e-18,
-        "icp_up_a": 30e-6, "icp_dn_a": 30e-6, "preset_v": 0.9, "preset_r_ohm": 5000.0,
+        "icp_up_a": 30e-6, "icp_dn_a": 30e-6, "icp_low_ratio": 0.75, "preset_v": 0.9, "preset_r_ohm": 5000.0,
         "pfd_reset_s": 0.0, "near_early_s": 230e-12, "near_late_s": 230e-12,
         "divider_delay_s": 500e-12, "null_to_out_s": 500e-12, "null_period_s": 1e-9,
         "null_slope_v_per_s": 8e9, "detector_offset_v": 0.0,
@@ -89,6 +89,39 @@ def test_worst_over_n_in_both_orders(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         loop.worst([])
+
+
+@pytest.mark.parametrize("divide, share", [(12, 0.75), (14, 0.75), (15, 1.0), (18, 1.0)])
+def test_pump_current_of_each_setting(divide, share):
+    params = ideal_params(icp_up_a=32e-6, icp_dn_a=28e-6)
+    assert loop.pump_current(params, divide) == pytest.approx(30e-6 * share)
+
+
+@pytest.mark.parametrize("divide, kvco_scale", [(14, 14 / 16 / 0.75), (15, 15 / 16)])
+def test_cut_pump_keeps_the_loop_gain(divide, kvco_scale):
+    # Icp Kvco / N equal to the N = 16 loop gives the same crossover, with the cut at 14 and without at 15
+    params, reference_divide, kvco = hand_loop()
+    expected = loop.margins(params, reference_divide, kvco)
+    assert loop.margins(params, divide, kvco * kvco_scale) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("divides", [(14, 15), (15, 14)])
+def test_pump_setting_by_n_in_both_orders(divides):
+    rows, _ = loop.analyse(ideal_params(), divides)
+    assert {row["divide"]: row["icp"] for row in rows} == {14: pytest.approx(22.5e-6), 15: pytest.approx(30e-6)}
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.75, 1.25, float("nan")])
+def test_pump_ratio_out_of_range_fails(ratio):
+    with pytest.raises(ValueError):
+        loop.pump_current(ideal_params(icp_low_ratio=ratio), 12)
+
+
+def test_pump_ratio_missing_fails():
+    params = ideal_params()
+    del params["icp_low_ratio"]
+    with pytest.raises(ValueError, match="icp_low_ratio"):
+        loop.pump_current(params, 16)
 
 
 def test_missing_parameter_fails():
@@ -165,6 +198,37 @@ def test_filter_that_conducts_at_dc_fails():
 def test_filter_whose_parts_disagree_with_the_total_fails():
     with pytest.raises(RuntimeError):
         fit.filter_from_log(FILTER_LOG.replace("3.673e-11", "7.3e-11"))
+
+
+def pump_table(idle=1e-9, up=30e-6, down=29e-6, low_up=22.5e-6, low_down=22e-6, stop=fit.PUMP_STOP):
+    time = np.arange(0, stop, 50e-12)
+    current = np.full_like(time, idle)
+    for (start, end), value in (((10e-9, 30e-9), up), ((30e-9, 50e-9), -down),
+                                ((90e-9, 110e-9), low_up), ((110e-9, 130e-9), -low_down)):
+        current[(time >= start) & (time < end)] += value
+    return {"time": time, "i(vforce)": current}
+
+
+def test_pump_currents_in_both_settings():
+    result = fit.pump_from_table(pump_table())
+    assert result["icp_up_a"] == pytest.approx(30e-6, rel=1e-6)
+    assert result["icp_dn_a"] == pytest.approx(29e-6, rel=1e-6)
+    assert result["icp_low_ratio"] == pytest.approx(44.5 / 59, rel=1e-6)
+
+
+def test_pump_up_and_down_swapped_fails():
+    with pytest.raises(RuntimeError):
+        fit.pump_from_table(pump_table(up=-30e-6, down=-29e-6, low_up=-22.5e-6, low_down=-22e-6))
+
+
+def test_pump_low_that_cuts_nothing_fails():
+    with pytest.raises(RuntimeError, match="cuts nothing"):
+        fit.pump_from_table(pump_table(low_up=30e-6, low_down=29e-6))
+
+
+def test_pump_run_cut_short_fails():
+    with pytest.raises(RuntimeError, match="low_down"):
+        fit.pump_from_table(pump_table(stop=120e-9))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -371,6 +435,21 @@ def test_step_the_other_way_is_the_up_pulse_map(tmp_path):
     response = sim.step_response(ideal_params(divider_delay_s=0.0), 16, -200.0, 6, tmp_path, band=0)
     expected = [200.0 / 1.195 ** (k + 1) for k in range(6)]
     assert response == pytest.approx(expected, abs=1.0)
+
+
+def test_step_at_low_n_uses_the_cut_pump(tmp_path):
+    # N = 14 runs band 0 at 875 MHz, where 0.75 of the pump slows the ring by 146.25 MHz, so the
+    # error shrinks by 1 - 146.25 / 875 a cycle (1 - 195 / 875 without the cut)
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    response = sim.step_response(ideal_params(), 14, 200.0, 8, tmp_path, band=0)
+    expected = [-200.0 * (1 - 146.25 / 875) ** k for k in range(8)]
+    assert response == pytest.approx(expected, abs=1.0)
+
+
+def test_model_with_a_ratio_above_one_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        sim.step_response(ideal_params(icp_low_ratio=1.5), 16, 200.0, 4, tmp_path, band=0)
 
 
 def test_model_without_a_parameter_fails(tmp_path):

@@ -26,6 +26,7 @@ module logic_tb #(
     logic [4:0]  coarse;
     logic [31:0] fine;
     logic        pump_en;
+    logic        pump_low;
     logic        preset;
     logic        inj_en;
     logic        pd;
@@ -62,6 +63,7 @@ module logic_tb #(
         .coarse    (coarse),
         .fine      (fine),
         .pump_en   (pump_en),
+        .pump_low  (pump_low),
         .preset    (preset),
         .inj_en    (inj_en),
         .pd        (pd),
@@ -83,6 +85,7 @@ module logic_tb #(
         .coarse  (coarse),
         .fine    (fine),
         .pump_en (pump_en),
+        .pump_low(pump_low),
         .preset  (preset),
         .inj_en  (inj_en),
         .pd      (pd),
@@ -298,6 +301,7 @@ module logic_tb #(
             check(took <= 20.0, $sformatf("lock took %0.2f us, over 20", took));
             check(cal_fail === 1'b0 && inj_en === 1'b1, "calibration failed or injection off after lock");
             check(n == 5'(value), "N not taken");
+            check(pump_low === (value <= 14), $sformatf("pump_low %b at N = %0d", pump_low, value));
             timing_check(64, "after lock");
             hold_check(320, "after lock");
         end
@@ -306,6 +310,7 @@ module logic_tb #(
             if (!$value$plusargs("to=%d", value))
                 value = 12;
             cold_lock(5'd16, ok, took);
+            check(pump_low === 1'b0, "pump_low set at N = 16");
             bus_write(3'd1, 8'(value));
             wait_state(BAND, 3, ok);
             check(ok, "an accepted N write did not go to BAND at once");
@@ -313,6 +318,7 @@ module logic_tb #(
             wait_locked(25.0, ok, took);
             check(ok && took <= 20.0, $sformatf("no relock at N = %0d within 20 us (%0.2f us)", value, took));
             check(n == 5'(value), "new N not in use");
+            check(pump_low === (value <= 14), $sformatf("pump_low %b at the new N = %0d", pump_low, value));
             check(cal_fail === 1'b0 && inj_en === 1'b1, "calibration failed or injection off after the N change");
             report_codes("relocked");
             timing_check(64, "after the N change");
@@ -356,6 +362,23 @@ module logic_tb #(
                 timing_check(64, "after relock");
                 hold_check(136, "after relock");
             end
+        end
+
+        else if (case_name == "pumplow") begin
+            int divides [6];
+            divides = '{15, 14, 15, 12, 18, 13};
+            start(5'd16);
+            bus_write(3'd0, 8'b1000);
+            check(pump_low === 1'b0, "pump_low set at the reset N of 16");
+            foreach (divides[k]) begin
+                bus_write(3'd1, 8'(divides[k]));
+                run_cycles(2);
+                check(n == 5'(divides[k]) && pump_low === (divides[k] <= 14),
+                      $sformatf("pump_low %b at N = %0d", pump_low, n));
+            end
+            bus_write(3'd1, 8'd11);
+            run_cycles(2);
+            check(n == 5'd13 && pump_low === 1'b1, "a refused N moved pump_low");
         end
 
         else if (case_name == "stuck") begin
@@ -445,7 +468,7 @@ module logic_tb #(
                 #(3.7) rst_n = 1'b0;
                 #(0.5);
                 check(state == 3'(RESET) && pump_en === 1'b0 && preset === 1'b1 && inj_en === 1'b0
-                      && locked === 1'b0 && ref_lost === 1'b0 && cal_fail === 1'b0 && pd === 1'b0,
+                      && locked === 1'b0 && ref_lost === 1'b0 && cal_fail === 1'b0 && pd === 1'b0 && pump_low === 1'b0,
                       $sformatf("controls not at reset values after a reset in state %0d", order[k]));
                 check(band == 4'd8 && n == 5'd16 && coarse == 5'd16 && fine == 32'h0000ffff,
                       $sformatf("codes not at reset values after a reset in state %0d", order[k]));

@@ -17,7 +17,7 @@ module reset_tb;
     logic [4:0]  coarse [2];
     logic [31:0] fine [2];
     logic [2:0]  state [2];
-    logic [6:0]  flags [2];
+    logic [7:0]  flags [2];
 
     // product reset and the simulation start in TRACK
     lowland_ctrl product (
@@ -25,7 +25,8 @@ module reset_tb;
         .bus_wr (bus_wr), .bus_addr (bus_addr), .bus_wdata (bus_wdata), .bus_rdata (rdata[0]),
         .band (band[0]), .n (n[0]), .coarse (coarse[0]), .fine (fine[0]),
         .pump_en (flags[0][0]), .preset (flags[0][1]), .inj_en (flags[0][2]), .pd (flags[0][3]),
-        .locked (flags[0][4]), .ref_lost (flags[0][5]), .cal_fail (flags[0][6]), .state (state[0])
+        .locked (flags[0][4]), .ref_lost (flags[0][5]), .cal_fail (flags[0][6]), .pump_low (flags[0][7]),
+        .state (state[0])
     );
 
     lowland_ctrl #(
@@ -36,7 +37,8 @@ module reset_tb;
         .bus_wr (bus_wr), .bus_addr (bus_addr), .bus_wdata (bus_wdata), .bus_rdata (rdata[1]),
         .band (band[1]), .n (n[1]), .coarse (coarse[1]), .fine (fine[1]),
         .pump_en (flags[1][0]), .preset (flags[1][1]), .inj_en (flags[1][2]), .pd (flags[1][3]),
-        .locked (flags[1][4]), .ref_lost (flags[1][5]), .cal_fail (flags[1][6]), .state (state[1])
+        .locked (flags[1][4]), .ref_lost (flags[1][5]), .cal_fail (flags[1][6]), .pump_low (flags[1][7]),
+        .state (state[1])
     );
 
     int failures;
@@ -44,7 +46,10 @@ module reset_tb;
 
     task automatic sample_outputs(input string when);
         for (int k = 0; k < 2; k++)
-            if ($isunknown({rdata[k], band[k], n[k], coarse[k], fine[k], state[k], flags[k]})) begin
+            // each output is tested on its own, because Icarus 13 finds some wide concatenations of
+            // known vectors unknown
+            if ($isunknown(rdata[k]) || $isunknown(band[k]) || $isunknown(n[k]) || $isunknown(coarse[k])
+                    || $isunknown(fine[k]) || $isunknown(state[k]) || $isunknown(flags[k])) begin
                 unknown_samples++;
                 if (unknown_samples <= 5)
                     $display("  miss: unknown output on instance %0d %s at %0.1f ns", k, when, $realtime);
@@ -83,9 +88,9 @@ module reset_tb;
             bus_addr = 3'(address);
             #1 sample_outputs("in reset before any clock");
         end
-        if (state[0] != 3'd0 || flags[0] != 7'b0000010)
+        if (state[0] != 3'd0 || flags[0] != 8'b00000010)
             begin failures++; $display("  miss: product reset state %0d flags %b", state[0], flags[0]); end
-        if (state[1] != 3'd4 || flags[1] != 7'b0010101 || coarse[1] != 5'd21 || fine[1] != 32'h1ff || n[1] != 5'd12)
+        if (state[1] != 3'd4 || flags[1] != 8'b10010101 || coarse[1] != 5'd21 || fine[1] != 32'h1ff || n[1] != 5'd12)
             begin failures++; $display("  miss: TRACK start state %0d flags %b", state[1], flags[1]); end
 
         // clocks in reset, then released

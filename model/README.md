@@ -12,7 +12,7 @@ block on transistors at the corner of the run.
 | block | model |
 |---|---|
 | ring | f(band, vctrl) = s(vctrl) / T(band). T(band) adds the period step of each set bit to band 0's period, bent by a square term that meets band 15. s is quadratic within 0.25 V of VDD/2 and straight beyond, with its slope and curvature fitted at bands 0, 8 and 15 and interpolated between them |
-| pump and filter | R in series with C1, C2 shunt, driven by Iup, −Idn or their difference; the preset is a Thevenin source on vctrl. The exact two-pole solution gives vctrl and its time integral over each step |
+| pump and filter | R in series with C1, C2 shunt, driven by Iup, −Idn or their difference, scaled by the fitted ratio while `pump_low` is high; the preset is a Thevenin source on vctrl. The exact two-pole solution gives vctrl and its time integral over each step |
 | ring phase | the frequency is linearised at the start of each step, which ends before vctrl moves 2 mV |
 | divider | an fb edge a divider delay after the ring phase passes each multiple of N |
 | PFD | tri-state; the second edge sets `near` when fb less ref lies inside the fitted window and starts the reset; `miss` is set by DN and not UP at two successive fb edges |
@@ -28,7 +28,7 @@ The ring's frequency settles after a vctrl step with a time constant of 3.8 to
 
 | port | direction | meaning |
 |---|---|---|
-| ref_clk, band, n, coarse, fine, pump_en, preset, inj_en, pd | in | as on the control logic |
+| ref_clk, band, n, coarse, fine, pump_en, pump_low, preset, inj_en, pd | in | as on the control logic |
 | fb, near, miss, late | out | as on the pfd, divider and bbpd cells |
 | vctrl | out, real | control voltage, V |
 | ring_hz | out, real | ring frequency, Hz |
@@ -46,7 +46,8 @@ parameter or an unreadable line stops the model.
 | name | measured by |
 |---|---|
 | filter_r_ohm, filter_c1_f, filter_c2_f | `.op` and `.ac` of the loopfilter cell (1 kHz, 400 kHz, 10 GHz) |
-| icp_up_a, icp_dn_a | `pump_current` of the loop bench at VDD/2 |
+| icp_up_a, icp_dn_a | charge pump with vctrl held at VDD/2, 20 ns up and down pulses against the idle current, `pump_low` low |
+| icp_low_ratio | the same run with `pump_low` high: the sum of up and down over the sum with `pump_low` low |
 | preset_v, preset_r_ohm | charge pump in preset, vctrl forced to 0.4 V and VDD − 0.4 V |
 | pfd_reset_s, near_early_s, near_late_s | pfd driving the charge pump: up pulse width at zero error, and the error at which `near` drops, 30 ps steps |
 | ring_f_bBB_mid_hz, _low_hz, _high_hz, ring_pole_s | one transient over the bands at VDD/2, then bands 0, 8 and 15 at ±0.25 V |
@@ -62,12 +63,12 @@ parameter or an unreadable line stops the model.
 | `bench.py` | the `model` bench: fits, prints the parameters, the margins over N = 12 to 18, cold lock at N = 12, 16 and 18, and relock after 2 us and 100 us absences at eight return phases |
 | `tb_lock.sv` | `lowland_ctrl` closed around the model |
 | `tb_step.sv`, `sim.py` | the model alone, started in lock with injection disabled, for the phase-step comparison with the transistor loop |
-| `loop.py` | phase margin, least crossover and largest closed-loop bandwidth |
+| `loop.py` | phase margin, least crossover and largest closed-loop bandwidth, each N with the pump setting that the logic gives it |
 
 ## Results
 
 The figures below come from the model, fitted to the schematic cells, in the
-runs `signoff sim signoff/pll.toml model --corner C --out build/model/C` at
+runs `signoff sim signoff/pll.toml model --corner C --out build/pump/model-C` at
 each corner. `tests/cases/model_params_C.txt` holds the parameters of the same
 runs.
 
@@ -75,20 +76,26 @@ runs.
 |---|---|---|---|---|
 | lock_time_us (worst of N = 12, 16, 18) | 12.89 (N = 18) | 12.38 (N = 18) | 13.23 (N = 12) | 20 or less at ss |
 | relock_time_us (2 and 100 us absences, eight return phases) | 1.50 | 1.81 | 1.50 | 3 or less |
-| pm_deg (least over N = 12 to 18) | 57.2 (N = 14) | 58.9 (N = 12) | 53.0 (N = 12) | 50 or more |
-| bw_min_mhz (least crossover) | 1.85 (N = 18) | 1.34 (N = 16) | 2.44 (N = 18) | 1 or more |
-| bw_max_mhz (largest closed-loop bandwidth) | 3.97 (N = 14) | 2.96 (N = 12) | 6.32 (N = 12) | 5 or less |
+| pm_deg (least over N = 12 to 18) | 57.6 (N = 15) | 60.3 (N = 15) | 56.3 (N = 15) | 50 or more |
+| bw_min_mhz (least crossover) | 1.68 (N = 13) | 1.10 (N = 14) | 2.10 (N = 14) | 1 or more |
+| bw_max_mhz (largest closed-loop bandwidth) | 3.82 (N = 15) | 2.36 (N = 15) | 4.62 (N = 15) | 5 or less |
 | filter R, C1, C2 (kΩ, pF, pF) | 13.00, 30.00, 1.30 | 15.57, 33.50, 1.46 | 10.86, 26.66, 1.15 | |
-| Icp up, down (uA) | 30.3, 30.1 | 24.2, 24.0 | 37.7, 37.7 | |
-| injection null (ps), delta | 13.0, 0.52 | 29.2, 0.33 | 3.6, 0.66 | |
-| cpu_min | 4.13 | 4.47 | 4.70 | |
+| Icp up, down (uA) | 30.2, 30.1 | 24.2, 24.0 | 37.7, 37.6 | |
+| icp_low_ratio | 0.753 | 0.755 | 0.752 | |
+| injection null (ps), delta | 10.2, 0.55 | 29.2, 0.33 | 3.6, 0.66 | |
+| cpu_min | 4.41 | 3.59 | 4.36 | |
 
-At ff, N = 12 locks in band 15 at 0.66 V, where Kvco is 631 MHz/V, so Kvco/N is
-52.6 MHz/V against 39.9 at N = 16 and the closed-loop bandwidth reaches
-6.32 MHz. A pump current scaled by min(N, 16)/16 holds every N at the N = 16
-loop: `loop.py` then gives 4.60 MHz at ff, a least crossover of 1.26 MHz at ss
-and at least 56.3°. A single cut of the pump current cannot hold both bandwidth
-rows with 10% to spare (0.8 gives 4.87 MHz at ff and 1.09 MHz at ss).
+Kvco/N is highest at low N. At ff, N = 12 locks in band 15 at 0.66 V, where
+Kvco is 631 MHz/V, so Kvco/N is 52.6 MHz/V against 39.9 at N = 16. With the
+full pump current at every N, `loop.py` gives a closed-loop bandwidth of
+6.30 MHz there on the parameters above. The logic therefore sets `pump_low` for
+N of 14 or less, which turns off a quarter of the pump current, and N = 12 at ff
+falls to 4.50 MHz. The cut costs crossover where the ring is slow, so the least
+crossover at ss (1.10 MHz at N = 14) is the figure nearest its limit. A single
+cut for every N cannot hold both bandwidth rows with 10% to spare (0.8 gives
+4.86 MHz at ff and 1.09 MHz at ss).
 
 With C2 ten times too large (`tests/faults/c2_ten_times.patch`), the fit reads
-12.8 pF and the margin falls to 23.9° at tt.
+12.8 pF and the margin falls to 24.2° at tt, in the run `signoff sim
+signoff/pll.toml model --corner tt --out build/pump/model-c2fault-tt` with the
+patch applied.
