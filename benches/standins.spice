@@ -26,8 +26,8 @@ arst [dup ddn] rst sb_reset
 aout [dup dupb ddn ddnb one zero] [up upb dn dnb near miss] sb_dac
 .ends pfd
 
-.subckt chargepump up upb dn dnb en preset nbias pbias vctrl vdd vss
-bpump vss vctrl i = 30u*(v(en)>0.9)*((v(up)>0.9) - (v(dn)>0.9))
+.subckt chargepump up upb dn dnb en preset pump_low nbias pbias vctrl vdd vss
+bpump vss vctrl i = 30u*(1 - 0.25*(v(pump_low)>0.9))*(v(en)>0.9)*((v(up)>0.9) - (v(dn)>0.9))
 bpreset vctrl vss i = (v(preset)>0.9)*(v(vctrl)-0.9)/10k
 .ends chargepump
 

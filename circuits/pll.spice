@@ -3,12 +3,12 @@
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16
 + fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ en preset inj_en pd vdd vss
++ en preset pump_low inj_en pd vdd vss
 
 * frequency loop
 xbias vdd vss pd nbias pbias bias
 xpfd ref fb up upb dn dnb near miss vdd vss pfd
-xcp up upb dn dnb en preset nbias pbias vctrl vdd vss chargepump
+xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdd vss chargepump
 xfilter vctrl vss loopfilter
 xring vctrl nbias band3 band2 band1 band0 inj tap a b vdd vss ring
 xbuf tap out vdd vss outbuf

@@ -5,6 +5,7 @@ Usage: python3 doc/plots.py [RING_RUN_FOLDER] [LOOP_RUN_FOLDER]
 The defaults are the folders that `signoff sim signoff/pll.toml ring|loop --corner tt` leaves.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -20,7 +21,6 @@ from lowland import measure  # noqa: E402
 
 RING_RUN = ROOT / "build/signoff/pll.sim.ring/spec/ring/tt"
 LOOP_RUN = ROOT / "build/signoff/pll.sim.loop/spec/loop/tt"
-REF_PERIOD = 16e-9
 
 
 def tuning(folder, target):
@@ -38,21 +38,57 @@ def tuning(folder, target):
     figure.savefig(target)
 
 
-def lock(folder, target):
-    data = measure.read_wrdata(folder / "loop.txt")
+def locked_errors(data):
+    """Reference edges from the first that fb follows within 400 ps, and the error at each."""
     time = data["time"]
     ref = measure.crossings(time, data["v(ref)"], 0.9, "rise")
     fb = measure.crossings(time, data["v(fb)"], 0.9, "rise")
-    pairs = [(edge, fb[np.argmin(abs(fb - edge))] - edge) for edge in ref]
-    pairs = np.array([(edge, error) for edge, error in pairs if abs(error) < REF_PERIOD / 2])
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    upper.plot(pairs[:, 0] * 1e6, pairs[:, 1] * 1e12, ".-", ms=3)
+    errors = np.array([fb[np.argmin(abs(fb - edge))] - edge for edge in ref])
+    first = np.flatnonzero(np.abs(errors) < 0.4e-9)[0]
+    return ref[first:], errors[first:]
+
+
+def printed_list(log, name, required=True):
+    for line in log.read_text().splitlines():
+        if line.startswith(name + ":"):
+            return np.array([float(word) for word in line.split(":", 1)[1].split()])
+    if required:
+        raise ValueError(f"{log} has no {name} line")
+    return None
+
+
+def lock(folder, target):
+    data = measure.read_wrdata(folder / "lock.txt")
+    time = data["time"]
+    ref, errors = locked_errors(data)
+
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 7), dpi=90)
+    upper.plot(ref * 1e6, errors * 1e12, ".-", ms=3)
+    window = re.search(r"window from ([0-9.]+) us", (folder / "command.log").read_text())
+    if not window:
+        raise ValueError(f"{folder / 'command.log'} does not say where the lock window starts")
+    start = float(window.group(1))
+    upper.axvspan(start, start + 16 * 0.016, color="0.9", zorder=0, label="lock window")
     upper.set_ylabel("t(fb) - t(ref) (ps)")
-    upper.set_title("Lock from preset codes, injection on, schematic at tt")
+    upper.set_title("Lock from preset codes, injection on (run lock, schematic at tt)")
+    upper.legend(loc="upper right")
     upper.grid(alpha=0.3)
-    lower.plot(time * 1e6, data["v(vctrl)"], lw=0.8)
-    lower.set_xlabel("time (us)")
-    lower.set_ylabel("vctrl (V)")
+
+    middle.plot(time * 1e6, data["v(vctrl)"], lw=0.8)
+    middle.set_xlim(upper.get_xlim())
+    middle.set_xlabel("time (us)")
+    middle.set_ylabel("vctrl (V)")
+    middle.grid(alpha=0.3)
+
+    response = printed_list(folder / "command.log", "step_response_ps")
+    model = printed_list(folder / "command.log", "model_response_ps", required=False)
+    cycles = np.arange(len(response))
+    lower.plot(cycles, response, "o-", ms=3, label="transistors (run step)")
+    if model is not None:
+        lower.plot(cycles, model, "s--", ms=3, label="model, fitted in the same bench run")
+    lower.set_xlabel("reference cycle after a 200 ps step, injection off")
+    lower.set_ylabel("phase error (ps)")
+    lower.legend(loc="upper right")
     lower.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)

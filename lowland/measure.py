@@ -72,6 +72,39 @@ def lock_error(ref_edges, fb_edges, cycles=16):
     return float(np.abs(error).max() * 1e12), float(drift * 1e12)
 
 
+def phase_errors(ref_edges, fb_edges):
+    ref, fb = _edges(ref_edges), _edges(fb_edges)
+    if len(ref) < 2 or len(fb) < 2:
+        raise ValueError(f"need two or more edges of ref and fb, got {len(ref)} and {len(fb)}")
+
+    period = (ref[-1] - ref[0]) / (len(ref) - 1)
+    error = _nearest(fb, ref) - ref
+    if np.any(np.abs(error) > period / 2):
+        raise ValueError("a reference edge has no fb edge within half a period")
+    return error
+
+
+def step_response(errors, step_index):
+    errors = np.asarray(errors, dtype=float)
+    step_index = _whole(step_index, "step_index", 1)
+    if errors.ndim != 1 or not np.isfinite(errors).all():
+        raise ValueError("phase errors must be a finite list")
+    if len(errors) < step_index + 2:
+        raise ValueError(f"need two or more errors after edge {step_index}, got {len(errors) - step_index}")
+    return errors[step_index:] - errors[:step_index].mean()
+
+
+def model_error_pct(measured, model, step):
+    measured, model = np.asarray(measured, dtype=float), np.asarray(model, dtype=float)
+    if measured.ndim != 1 or measured.shape != model.shape or len(measured) < 10:
+        raise ValueError(f"need ten or more cycles of response from both, got {measured.shape} and {model.shape}")
+    if not (np.isfinite(measured).all() and np.isfinite(model).all()):
+        raise ValueError("responses must be finite")
+    if not step or not np.isfinite(step):
+        raise ValueError(f"the step must be finite and not zero, not {step!r}")
+    return float(np.abs(measured - model).max() / abs(step) * 100)
+
+
 def spur_dbc(out_edges, ref_edges, n, cycles=16):
     n = _whole(n, "n", 1)
     cycles = _whole(cycles, "cycles", 1)

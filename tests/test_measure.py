@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from lowland.measure import crossings, lock_error, mean_power_mw, read_wrdata, spur_dbc, timing_error_ps
+from lowland.measure import (crossings, lock_error, mean_power_mw, model_error_pct, phase_errors, read_wrdata,
+                             spur_dbc, step_response, timing_error_ps)
 
 T_REF = 16e-9
 PS = 1e-12
@@ -279,3 +280,77 @@ def test_mean_power_refuses_garbled_current():
         mean_power_mw(time, np.ones(100), 1.8, 0, 50e-9)
     with pytest.raises(ValueError):
         mean_power_mw(time, np.where(time > 20e-9, np.nan, 1.0), 1.8, 0, 50e-9)
+
+
+# phase_errors, step_response and model_error_pct
+
+def stepped_loop(pole, step=200 * PS, before=3, after=12, offset=4 * PS):
+    ref = 50e-9 + np.arange(before + after) * T_REF
+    error = np.full(len(ref), offset)
+    error[before:] += step * pole ** np.arange(after)
+    return ref, ref + error
+
+
+def test_phase_errors_of_a_step():
+    ref, fb = stepped_loop(0.5)
+    error = phase_errors(ref, fb)
+    assert error[:3] == pytest.approx([4 * PS] * 3)
+    assert error[3:6] == pytest.approx([204 * PS, 104 * PS, 54 * PS])
+
+
+def test_phase_errors_sign_follows_fb():
+    ref, fb = stepped_loop(0.5, step=-200 * PS)
+    assert phase_errors(ref, fb)[3] == pytest.approx(-196 * PS)
+
+
+def test_phase_errors_refuses():
+    ref, fb = stepped_loop(0.5)
+    with pytest.raises(ValueError):
+        phase_errors(ref, fb[:-3])
+    with pytest.raises(ValueError):
+        phase_errors(ref[::-1], fb)
+    with pytest.raises(ValueError):
+        phase_errors(ref[:1], fb)
+    with pytest.raises(ValueError):
+        phase_errors(ref, np.where(np.arange(len(fb)) == 4, np.nan, fb))
+
+
+def test_step_response_of_a_first_order_decay():
+    ref, fb = stepped_loop(0.8)
+    response = step_response(phase_errors(ref, fb), 3)
+    assert response == pytest.approx(200 * PS * 0.8 ** np.arange(12))
+    assert response[1] / response[0] == pytest.approx(0.8)
+
+
+def test_step_response_refuses():
+    with pytest.raises(ValueError):
+        step_response([0.0, 0.0, 1.0], 2)
+    with pytest.raises(ValueError):
+        step_response([0.0, 1.0, np.nan, 0.5], 1)
+    with pytest.raises(ValueError):
+        step_response([0.0, 1.0, 0.5], 0)
+    with pytest.raises(ValueError):
+        step_response("garbled", 1)
+
+
+@pytest.mark.parametrize("first, second", [(0.8, 0.7), (0.7, 0.8)])
+def test_model_error_of_two_decays(first, second):
+    step = 200 * PS
+    cycles = np.arange(12)
+    measured, model = step * first ** cycles, step * second ** cycles
+    expected = max(abs(first ** k - second ** k) for k in cycles) * 100
+    assert model_error_pct(measured, model, step) == pytest.approx(expected)
+    assert model_error_pct(measured, model, -step) == pytest.approx(expected)
+    assert model_error_pct(measured, measured, step) == 0
+
+
+def test_model_error_refuses():
+    response = 200 * PS * 0.8 ** np.arange(12)
+    with pytest.raises(ValueError):
+        model_error_pct(response, response[:-1], 200 * PS)
+    with pytest.raises(ValueError):
+        model_error_pct(response[:9], response[:9], 200 * PS)
+    with pytest.raises(ValueError):
+        model_error_pct(response, np.where(np.arange(12) == 5, np.nan, response), 200 * PS)
+    with pytest.raises(ValueError):
+        model_error_pct(response, response, 0.0)
