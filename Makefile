@@ -1,15 +1,23 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
-BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd divider outbuf
+BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd divider outbuf inject
 
-.PHONY: deps loop test signoff benches $(BLOCK_BENCHES) loop-standin plots clean
+.PHONY: deps loop test signoff benches $(BLOCK_BENCHES) loop-standin plots crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+.PHONY: model
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+.PHONY: logic
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out build/logic/tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -27,6 +35,14 @@ loop-standin: deps
 
 plots: deps
 	$(PYTHON) doc/plots.py
+
+CROSSINGS := ss_cold,ff_hot,tt_rc_high,tt_rc_low
+CROSSING_BENCHES := bias pfd chargepump loopfilter ring delayline divider outbuf pulsegen bbpd
+
+crossings:
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
