@@ -1,16 +1,19 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first loop's design, by readers
-who had only the specification and the plan. Each row below is a fault they could
-show with a concrete case. Rows R1 to R9 come from the first review and were fixed
-in the plan before any circuit was drawn. Rows S1 to S6 come from a second reading
-of the plan and the specification, in which nothing was simulated. Severity is
-high where the fault breaks a binding row or leaves the loop unable to lock, and
-medium where it costs margin or gives a wrong figure. Every figure in the last
-column is from the schematic. The ring and loop figures come from one
-``signoff run signoff/pll.toml``, the block figures from each block's testbench
-run with ``signoff sim`` at the corners named.
+The plan was reviewed three times, by readers who had only the specification,
+the plan and, for the last review, the first loop's figures. Each row below is a
+fault they could show with a concrete case. Rows R1 to R9 come from the first
+review and were fixed in the plan before any circuit was drawn. Rows S1 to S6
+come from a second reading of the plan and the specification, and rows R10 to
+R13 from a review of the logic, the model and the corner plan after the first
+loop. Nothing was simulated in the reviews. Severity is high where the fault
+breaks a binding row or leaves the loop unable to lock, and medium where it
+costs margin or gives a wrong figure. The loop, model, inject, ring and logic
+figures in the last column come from one ``signoff run signoff/pll.toml`` on a
+clean clone (loop, inject and ring from the schematic, model rows from the model
+fitted to the schematic in the same bench run). The block figures come from each
+block's testbench run with ``signoff sim`` at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +32,9 @@ run with ``signoff sim`` at the corners named.
      - A fixed bias leg carries about 80% of each stage's current. The loop filter
        is sized from the measured Kvco.
      - ring bench: Kvco at the 1 GHz band 546, 401 and 645 MHz/V at tt, ss and
-       ff; model rows phase_margin, bandwidth_low and bandwidth_high, pending
+       ff; model rows phase_margin 57.6, 60.3 and 56.3°, bandwidth_low 1.68,
+       1.10 and 2.10 MHz and bandwidth_high 3.82, 2.36 and 4.62 MHz at tt, ss
+       and ff
    * - R2
      - A detector on node b through a buffer nulls at b = VDD/2, half a stage
        delay after a and b cross, where the switch does nothing. Calibration parks
@@ -37,9 +42,10 @@ run with ``signoff sim`` at the corners named.
      - high
      - The detector is one sense-amplifier flip-flop with a and b on its inputs,
        so its null is a = b at every N and corner.
-     - loop bench timing_error_ps (4.6, 20.5 and 26.4 ps at tt, ss and ff) and
-       spur_dbc, still open: the injection's own null lies 32 to 47 ps after
-       a = b
+     - inject bench (row null_gap): the detector nulls 4.5, 0.2 and 3.3 ps from
+       the injection's null at tt, ss and ff, against fine steps of 6.4, 7.7 and
+       6.2 ps; loop bench spur_dbc −32.97, −32.06 and −34.08 dBc at tt, ss and
+       ff with the logic tracking
    * - R3
      - Inside the pulse the detector sees only the residual error, so its offset
        is magnified by 1/(1 − δ) and a timing error measured in the pulse cannot
@@ -47,8 +53,10 @@ run with ``signoff sim`` at the corners named.
      - high
      - The detector samples a − b at the pulse centre from a half-width replica,
        and the timing error is measured on a cycle whose pulse is blanked.
-     - loop bench timing_error_ps on the blanked cycle; bbpd bench offset over
-       mismatch samples
+     - loop bench timing_error_ps on the blanked cycle, 18.2, 49.1 and 12.1 ps
+       at tt, ss and ff; inject bench blanked detector null 2.8 ps from the
+       injection's null at tt; bbpd offset sigma 25.3 mV over 8 samples at tt,
+       listed as bbpd-offset
    * - R4
      - A 1 ns start error is more than half a ring period, so injection captures
        the ring one cycle off and the pump takes 4 to 8 us to unwind it.
@@ -56,8 +64,10 @@ run with ``signoff sim`` at the corners named.
      - The loop bench starts from 200 ps. In the product, injection waits for
        `near` to be high for 16 cycles. The model takes the error modulo one
        ring period.
-     - loop bench lock_error_ps (11.8, 46.1 and 20.6 ps), though its start error
-       is still 293 to 349 ps rather than 200 ps; logic bench case, pending
+     - loop bench initial_error_ps 243.2, 235.9 and 229.6 ps (listed as loop-
+       start-error) and lock_error_ps 17.1, 25.6 and 3.1 ps at tt, ss and ff;
+       logic bench cold-lock cases, in which injection waits for near; the model
+       takes the error modulo one ring period
    * - R5
      - 16 taps and 16 fine steps cannot give 2.0 ns at ff, 10 ps steps at ss and a
        fine span over one tap together, because ss is about twice as slow as ff.
@@ -65,34 +75,92 @@ run with ``signoff sim`` at the corners named.
      - 32 coarse taps and 32 thermometer fine loads, fine span of two taps or more,
        fine at mid during the coarse search.
      - delayline bench: range 2.23 ns at ff, fine step 7.8 ps at ss, fine span
-       2.36 taps or more; logic bench carry case, pending
+       2.36 taps or more; logic bench cases carry_up and carry_down
    * - R6
      - RELOCK enabled injection after one good frequency window while the phase
        could still be two ring periods off, so `locked` rose early.
      - medium
      - Injection waits for `near` for 16 cycles after the count.
-     - logic bench relock cases and model row relock_time, still pending
+     - logic bench reflost cases at four return phases; model row relock_time
+       1.50, 1.81 and 1.50 us at tt, ss and ff, worst of eight return phases
+       after a 2 us and a 100 us absence
    * - R7
      - HOLD could not be entered with the reference stopped, because the state
        machine runs on the reference, and the pump drove vctrl to a rail.
      - medium
      - A flop on fb samples DN and clears the pump and injection enables without
        a clock.
-     - pfd bench `miss` cases; logic bench missing-reference case, still pending
+     - pfd bench: miss 2.01 to 2.02 fb cycles after the first missing reference
+       edge at tt, ss and ff; logic bench reflost cases, with preset high and
+       the pump off through the loss
    * - R8
      - A beta multiplier makes Icp·R vary from 0.79 to 1.31 over corners, which
        drops the margin to 43 to 49° and lifts the bandwidth to 5.95 MHz.
      - medium
      - V/R bias on res_high_po, so Icp·R follows only the supply.
      - chargepump bench: Icp 30.3, 24.3 and 37.7 uA at tt, ss and ff, Icp·R over
-       VDD within 1%; model rows, pending
+       VDD within 1%; model rows as in R1
    * - R9
      - The loop bench repeated the whole fit and ran 4.5 us, about 33 minutes a
        corner.
      - medium
      - The bench measures only what its presets need and runs a short settle.
-     - loop bench cpu_min: 31.2, 31.0 and 35.7 minutes, still over the 20 of the
-       plan
+     - loop bench CPU minutes (presets, lock run, step run, whole bench): 8.7,
+       32.6, 17.7 and 62.7; 9.1, 26.6, 15.3 and 54.6; 11.5, 40.1, 21.1 and 76.8
+       (the fit adds 3.6 to 4.1) at tt, ss and ff, over the plan's budget and
+       listed as loop-runtime
+   * - R10
+     - The `miss` flop set whenever two fb edges came with no reference edge
+       between them, which is any cycle slip with fb ahead. A trial band in BAND
+       or an N write in TRACK then read as a lost reference and sent the loop to
+       HOLD and RELOCK on codes never found. The pfd cell at tt with fb 12% fast
+       and the reference present set `miss` once a slip.
+     - high
+     - A second flop on fb in the pfd cell. `miss` needs DN and not UP at two
+       successive fb edges, which no slip gives while fb runs under twice the
+       reference rate. The logic ignores `miss` in RESET and BAND, and an
+       accepted N write goes to BAND at once.
+     - pfd bench at tt, ss, ff and the four crossings: no miss with fb 12% and
+       33% fast (4 and 10 slips) or with a reference edge within 30 ps of an fb
+       edge before a slip, and miss 2.01 to 2.02 fb cycles after the first
+       missing reference edge; logic bench N-write cases, and in every case
+       ref_lost never rises in RESET or BAND
+   * - R11
+     - Reading the loop filter's R and C from the netlist's geometry gives the
+       nominal 13 kOhm at every corner, while res_high_po moves about −16% at ff
+       and +18% at ss. The model would then print 5.29 MHz at ff against a real
+       4.36 MHz. A comparison with injection on hides the error.
+     - high
+     - The fit measures R, C1 and C2 at the corner with a short .op and .ac of
+       the loopfilter cell, so a changed capacitor moves the model, and the
+       model comparison steps the reference phase with injection off.
+     - model bench: R, C1 and C2 measured at the corner (13.0 kOhm, 30.0 pF and
+       1.30 pF at tt, 15.6 kOhm, 33.5 pF and 1.46 pF at ss, 10.9 kOhm, 26.7 pF
+       and 1.15 pF at ff); the C2 fault gives 24.2, 26.6 and 24.2° at tt, ss and
+       ff; loop bench model_error_pct 19.4, 15.3 and 16.0 % with injection off
+       at tt, ss and ff
+   * - R12
+     - Kvco/f falls along a band, and at ff N = 12 locks in band 15 near
+       0.66 V, where Kvco/N is about 30% above that at N = 16. With R at its ff
+       value the closed-loop bandwidth passes 5 MHz.
+     - high
+     - The margin and bandwidth are taken at each N's own band and lock voltage.
+       The pump current is cut to three quarters for N of 14 or less, because no
+       single current keeps 10% of margin on both bandwidth rows.
+     - model bench over N = 12 to 18 at each N's band and lock voltage:
+       bandwidth_high 3.82, 2.36 and 4.62 MHz and bandwidth_low 1.68, 1.10 and
+       2.10 MHz at tt, ss and ff with the cut pump current (6.32 MHz at ff
+       before the cut); chargepump bench ratio 0.752 to 0.754
+   * - R13
+     - The loop bench could not fit in 30 CPU minutes a corner even as two runs:
+       28 measured cycles on transistors, the presets and a settling run that
+       keeps the delay line's 388 devices come to 38 to 43 minutes.
+     - medium
+     - Presets are measured once, then the lock run and the step run go side by
+       side as separate single-thread ngspice processes, each held to 30 CPU
+       minutes and the bench to 40.
+     - loop bench CPU minutes of each run, as in R9; the bench is over its 40
+       minutes at every corner, listed as loop-runtime
    * - S1
      - After an accepted change to N = 12 in TRACK, the old band cannot reach
        750 MHz. TRACK has no exit for lost lock, the fast fb looks like a missing
@@ -100,7 +168,9 @@ run with ``signoff sim`` at the corners named.
      - high
      - An accepted N write, lost lock with the reference present, and a timeout in
        LOCK or RELOCK must return to BAND with injection off, then CAL.
-     - logic bench, not built yet
+     - logic bench cases nwrite_16_to_12 and nwrite_16_to_18: BAND within three
+       cycles with injection and locked off, relock at the new N, HOLD never
+       entered
    * - S2
      - The missing-reference flop, clocked through the logic's clock tree, can
        sample the DN pulse that its own fb edge started. A returning reference
@@ -109,8 +179,9 @@ run with ``signoff sim`` at the corners named.
      - The flop is placed in the pfd cell and clocked directly by fb. Its input is
        DN and not UP, so the fb edge's own DN pulse and the PFD's reset pulse
        never reach it.
-     - pfd bench at tt, ss and ff: `miss` stays low in lock and with fb 15 ns
-       ahead, and rises with the reference stopped
+     - pfd bench at tt, ss and ff: two flops on fb, both clocked directly by fb;
+       miss low in lock and with fb 12% and 33% fast, and high with the
+       reference stopped
    * - S3
      - In a long loss vctrl floats on about 31 pF and leaks toward a rail (32 mV/ms
        at 1 nA). Relock from a rail takes about 3.4 us, over the 3 us limit.
@@ -118,8 +189,9 @@ run with ``signoff sim`` at the corners named.
      - In HOLD, `miss` must assert the pump's preset so that vctrl sits at its
        preset, and relock_time is taken as the worst over return phases from
        there.
-     - chargepump bench: hold drift 0.0012 mV/us at ss; logic and model, not
-       built yet
+     - logic bench reflost cases at tt, ss and ff: preset high and the pump off
+       through a 2 us and a 100 us loss; model row relock_time as in R6;
+       chargepump bench hold drift 0.0012 mV/us at ss
    * - S4
      - A code change while the reference edge is inside the line can give the edge
        the new tap and the old fine code (a 130 ps jump at ss), or a glitch pulse
@@ -127,19 +199,22 @@ run with ``signoff sim`` at the corners named.
      - medium
      - Codes are registered at the delay line on the reference's falling edge,
        after the rising edge has left the last tap.
-     - delayline bench: longest delay 5.13 ns at ss; dref is gated by ref, so a
-       code change after the falling edge gives no extra edge; register in the
-       logic, not built yet
+     - the codes are registered on the falling edge of ref_clk, checked in every
+       logic bench case; in the transistor loop the logic moved the fine code
+       from 16 to 18, 22 to 24 and 21 to 23 at tt, ss and ff without losing lock
    * - S5
      - A binary coarse search at ss with N = 18 can end at tap 31 although a
        crossing lay beside tap 17, leaving about 100 ps of tracking range.
      - medium
      - Start at tap 16 and step one tap at a time toward the first sign change.
-     - logic bench, not built yet
+     - logic bench cold-lock cases at N = 12, 16 and 18 with each corner's
+       parameters, and the fault cal_wrong_way
    * - S6
      - With the reference gone the state machine and registers freeze, so `locked`
        stays high and a relock measured to `locked` reads about zero.
      - high
      - `miss` forces `locked` low and ref_lost high without a clock, and relock is
        timed to the next rising edge of `locked`.
-     - logic bench and model row relock_time, not built yet
+     - logic bench reflost cases: locked low and ref_lost high 100 ns into the
+       loss with no reference edge; model row relock_time, timed to the next
+       rise of locked

@@ -103,6 +103,15 @@ Time step too small
    trap integration at the default reltol. The pfd testbench runs at
    reltol = 1e-4.
 
+miss on every cycle slip
+   The single flop on fb set `miss` whenever two fb edges came with no
+   reference edge between them, which is any cycle slip with fb ahead. With fb
+   12% fast and the reference present, `miss` rose once a slip. A second flop
+   on fb now needs DN and not UP at two successive fb edges, which no slip gives
+   while fb runs under twice the reference rate. The pfd testbench shows no
+   `miss` with fb 12% and 33% fast at tt, ss and ff, and `miss` 2.01 to 2.02 fb
+   cycles after the first missing reference edge.
+
 Charge pump
 -----------
 
@@ -127,6 +136,12 @@ Switching glitches
    nodes jumped. The steering gates are skewed so that each pair makes before it
    breaks, and the down switches are low-Vt so that short pulses keep their
    width at ss.
+
+Finger width of the switched quarter
+   The first split of the sources into a 3/4 and a 1/4 leg used 3 um fingers
+   against the references' 4 um, which changed the mirror ratio and gave 11.9%
+   mismatch at tt. Every leg now keeps its reference's finger width, and the
+   mismatch is 1.2% or less at full current and 1.9% or less at three quarters.
 
 Delay line
 ----------
@@ -174,15 +189,47 @@ Detector null and injection null apart
    (47 ps at ss, 32 ps at ff), while the detector nulls at a = b. With the codes
    aimed at a = b, the pump and the injection pull toward points about 40 ps
    apart, so the static error creeps (lock_drift_ps 7.08 at tt) and the spur is
-   -30.8 dBc at ss. Not fixed yet: the sample instant or the switch must be
-   trimmed so that the two nulls meet.
+   -30.8 dBc at ss. The pulse generator was retimed (see the pulse generator's
+   notes), and the loop bench now aims the preset code at the injection's null.
 
 Start error larger than set
    The loop started 293 to 349 ps off instead of 200 ps, because the ring
    drifts by about 40 ps a reference cycle between the pre-roll and the run once
    the reference toggles, and the reference buffer's delay was taken as a fixed
-   150 ps. Not fixed in this run: the first reference edge must be set against
-   the first fb edge, with the buffer delay measured at the corner.
+   150 ps. The pre-roll now runs the same deck as the loop, with the reference
+   edges as a PWL source, and the first reference edge is set against its fb
+   edge with the reference path's delay measured there.
+
+pfd left holding DN after the pre-roll
+   The pre-roll's reference edges can pair with the following fb edges and
+   leave the pfd holding DN, so the pump ran before the first reference edge of
+   the run, pulled vctrl down 20 mV and left a slow tail. The pre-roll now
+   probes UP and DN, and one reference edge is added to clear a held DN.
+
+Start error from the clearing edge
+   That added edge reaches the ring through the detector before the first fb
+   edge, so the loop starts 230 to 243 ps off rather than 200 ps. Forcing the
+   pfd's state with .ic, so that no clearing edge is needed, is the next fix.
+   It has not been run.
+
+Logic lines undefined at the operating point
+   Until the first d_cosim event the DAC bridges drive VDD/2, so vctrl moved up
+   to 6.9 mV off its preset during the pre-roll at ss. Setting the bridges'
+   undefined level to a rail is the fix. It has not been run.
+
+Wide d_cosim vectors
+   The Verilator shim reads bit i of an output with a shift on an int, so a
+   54-bit output vector garbled the codes. The logic has two output vectors of
+   at most 32 bits, ordered from the generated header.
+
+Reset that needs an edge
+   The verilated asynchronous reset never acted with rst_n low from time zero.
+   The bench's run input starts high and falls at 0.2 ns.
+
+Line drivers double the cost
+   The 200 devices of the logic's two-stage line drivers took a time point of
+   the whole loop from 26 to 58 ms (a 30 ns excerpt at ff). The loop bench is
+   over its CPU budget for that reason. One inverter a line is the next step.
 
 Stand-ins that keep their state
    The XSPICE stand-ins keep their digital state from one analysis to the next,

@@ -20,42 +20,71 @@ whether the pulse lies early or late against the ring.
 
 Every block is a hand-written SPICE subcircuit of kit devices in `circuits/`,
 with the reason for each size beside the device, junction areas and estimated
-wire loads. `circuits/pll.spice` wires them into the loop. The control logic,
-the real-number model, the duty-cycle corrector and the drawn ring are not built
-yet; `signoff/pending` lists them with every row that is not met.
+wire loads. `circuits/pll.spice` wires them into the loop. The control logic in
+`rtl/` is synthesisable SystemVerilog: it searches the band, waits for lock,
+calibrates the injection delay, tracks drift and relocks on its stored codes
+(`doc/logic.rst`). The real-number model in `model/` closes both loops around
+that logic with parameters fitted to the blocks at each corner. The duty-cycle
+corrector, the drawn ring, the jitter estimate and the logic's flow are not
+built yet; `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
 The figures below come from one `signoff run signoff/pll.toml` on these
-sources, all schematic (ngspice 45, sky130A models). None is from a model or
-an extracted layout yet. Loop figures are from the closed transistor loop with
-injection on, started from preset band, vctrl and delay codes.
+sources (ngspice 45, sky130A models, Icarus Verilog 13, Verilator for the
+logic in the transistor loop). The source column says whether a figure comes
+from the schematic or from the model fitted to the schematic in the same
+bench run. None is from an extracted layout yet.
 
-| row | figure | tt | ss | ff | limit | state |
-|---|---|---|---|---|---|---|
-| range_low | ring.fmin_mhz | 478.7 | 349.6 | 656.7 | 750 or less | met |
-| range_high | ring.fmax_mhz | 1772 | 1318 | 2326 | 1125 or more | met |
-| band_overlap | ring.overlap_pct | 79.4 | 73.7 | 85.3 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | 11.8 | 46.1 | 20.6 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | 7.08 | 0.95 | 1.55 | 5 or less | open |
-| spur | loop.spur_dbc | -33.3 | -30.8 | -33.9 | -32 or less | open |
-| timing_error | loop.timing_error_ps | 4.6 | 20.5 | 26.4 | printed | stretch |
-| power | loop.power_mw | 1.89 | | | 10 or less at tt | met, analog blocks only |
+| row | figure | source | tt | ss | ff | limit | state |
+|---|---|---|---|---|---|---|---|
+| range_low | ring.fmin_mhz | schematic | 478.7 | 349.6 | 656.7 | 750 or less | met |
+| range_high | ring.fmax_mhz | schematic | 1772 | 1318 | 2326 | 1125 or more | met |
+| band_overlap | ring.overlap_pct | schematic | 79.4 | 73.7 | 85.3 | 10 or more | met |
+| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 17.11 | 25.61 | 3.10 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | schematic, run lock | 1.16 | 4.99 | 0.53 | 5 or less | met |
+| spur | loop.spur_dbc | schematic, run lock | −32.97 | −32.06 | −34.08 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | schematic, run lock | −32.97 | −32.06 | −34.08 | −35 or less | stretch, missed |
+| timing_error | loop.timing_error_ps | schematic, run lock | 18.20 | 49.11 | 12.07 | printed | stretch |
+| power | loop.power_mw | schematic, run lock | 2.230 | | | 10 or less at tt | met, analog blocks only |
+| model_agreement | loop.model_error_pct | model against schematic, run step | 19.39 | 15.31 | 15.97 | 20 or less | met |
+| lock_time | model.lock_time_us | model | 12.89 | 12.38 | 13.23 | 20 or less | met |
+| relock_time | model.relock_time_us | model | 1.504 | 1.808 | 1.504 | 3 or less | met |
+| phase_margin | model.pm_deg | model | 57.56 | 60.34 | 56.28 | 50 or more | met |
+| bandwidth_low | model.bw_min_mhz | model | 1.675 | 1.097 | 2.101 | 1 or more | met |
+| bandwidth_high | model.bw_max_mhz | model | 3.822 | 2.364 | 4.623 | 5 or less | met |
+| logic_bench | logic.failures | RTL around the model | 0 | | | 0 | met |
+| null_gap (project) | inject.null_gap_steps | schematic | 0.70 | 0.02 | 0.54 | 1 or less | met |
+| jitter, duty, flow rows | | | | | | | not built |
 
-The loop's presets at tt were band 6, vctrl 0.893 V (Kvco 553 MHz/V), Icp 30.3 uA
-up and 30.1 uA down, and delay code 12/17. The loop bench took 31.2, 31.0 and
-35.7 CPU minutes at tt, ss and ff, against the plan's 20. The delay line alone
-is 388 devices and every time point of the whole loop costs about 20 ms, so the
-settling window is 0.45 us and the three corners run side by side under
-`signoff`. Rows not listed here (the model's, the corrector's and the logic's)
-are not built and stand in `signoff/pending`.
+The loop bench measures its presets at the corner, then runs two whole-loop
+transient runs on transistors side by side. Run lock starts 200 ps from the
+reference (230 to 243 ps in fact, listed in `signoff/pending`) with injection
+on and the control logic in TRACK through d_cosim, settles for 8 cycles, and
+measures lock, drift, spur and power over 16 cycles and the timing error on one
+blanked cycle. Run step starts aligned with injection off, steps the reference
+phase 200 ps early and compares 10 cycles of response with the model fitted in
+the same bench run. The serializer's 100 fF loads `out` in both. The loop's
+presets at tt were band 6, vctrl 0.893 V (Kvco 553 MHz/V), Icp 30.3 uA up and
+30.1 uA down, and delay code 16/16, which the logic moved to 16/18 while
+tracking. The bench took 62.7, 54.6 and 76.8 CPU minutes at tt, ss and ff
+under the sign-off's load, against a plan of 40, and the lock run at ff alone
+took 40.1, so the run time stays on the pending list. Note that lock_drift and
+spur hold at ss by 0.01 ps and 0.06 dB.
+
+The model rows come from the `model` bench, which fits every block at the corner
+and closes both loops around the logic in Icarus: lock time is the worst over
+N = 12, 16 and 18, relock the worst over eight return phases after a 2 us and a
+100 us absence, and margin and bandwidth the worst over N = 12 to 18. For N of
+14 or less the logic cuts the pump current to three quarters, which holds the
+widest closed-loop bandwidth at ff (N = 12) to 4.62 MHz.
 
 ![Ring tuning at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
 
 Both plots are drawn by `doc/plots.py` from the ring and loop runs at tt of the
-same sign-off run.
+same sign-off run (schematic).
 
 ## Use
 
@@ -64,14 +93,18 @@ root:
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages, then runs the whole transistor loop at tt, locked with injection on (`signoff sim signoff/pll.toml loop --corner tt`) |
+| `make loop` | installs the Python packages, then runs the whole transistor loop at tt, locked with injection on and the control logic tracking (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make test` | installs the Python packages and runs the measurement tests (`python3 -m pytest -q tests`) |
 
 Other targets: `make ring` and the other block names run one block bench at tt
-(`CORNER=ss` for another corner), `make signoff` runs the whole sign-off,
-`make loop-standin` closes the loop on the behavioural stand-ins in
-`benches/standins.spice`, and `make plots` redraws the figures in `doc/` from
-the last ring and loop runs at tt.
+(`CORNER=ss` for another corner), `make inject` the injection null sweep,
+`make model` the model bench, `make logic` the logic's self-checking bench,
+`make signoff` the whole sign-off, `make crossings` every block bench at the
+corner crossings (`doc/crossings.rst`), and `make plots` redraws the figures in
+`doc/` from the last ring and loop runs at tt. `make loop-standin` closes the
+loop on the behavioural stand-ins in `benches/standins.spice`. With the logic in
+the loop it stops at 240 ns with a time step too small, which is listed in
+`signoff/pending`.
 
 The project needs the `signoff` command, which runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Its
@@ -93,8 +126,10 @@ prints `signoff/pending`.
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and `pll.spice`, the loop |
-| `benches/` | a deck for each block, `ring.sp` for the tuning rows, `loop.py` for the closed loop, and the behavioural stand-ins |
-| `lowland/` | the loop's measurements (lock error, spur, timing error, power) |
+| `benches/` | a deck for each block, `ring.sp` for the tuning rows, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection null, `logic.py` for the logic bench, the crossings configuration and the behavioural stand-ins |
+| `rtl/` | the control logic and its testbenches |
+| `model/` | the real-number model, its fit, the loop's margin and bandwidth, and the model bench |
+| `lowland/` | the loop's and the injection's measurements (lock error, spur, timing error, power, model comparison, nulls and gain) |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design failures, plots and their generator |
+| `doc/` | the design review, the design failures, the logic's reference, the crossings, plots and their generator |
