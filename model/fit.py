@@ -29,26 +29,23 @@ SLOW_PERIOD = 1.2e-9
 SERIALIZER = "xser out 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93 $ 100 fF serializer input at tt"
 
 
-def transistor_loop():
-    """benches/loop.py, loaded under its own name because model/loop.py shares the file name."""
-    name = "lowland_loop_bench"
+def load_module(name, path):
+    """A project script loaded under its own name, because benches/loop.py and
+    model/loop.py share the file name."""
     if name not in sys.modules:
-        spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "loop.py")
+        spec = importlib.util.spec_from_file_location(name, path)
         module = importlib.util.module_from_spec(spec)
         sys.modules[name] = module
         spec.loader.exec_module(module)
     return sys.modules[name]
+
+
+def transistor_loop():
+    return load_module("lowland_loop_bench", ROOT / "benches" / "loop.py")
 
 
 def model_loop():
-    """model/loop.py, under its own name for the same reason."""
-    name = "lowland_model_loop"
-    if name not in sys.modules:
-        spec = importlib.util.spec_from_file_location(name, ROOT / "model" / "loop.py")
-        module = importlib.util.module_from_spec(spec)
-        sys.modules[name] = module
-        spec.loader.exec_module(module)
-    return sys.modules[name]
+    return load_module("lowland_model_loop", ROOT / "model" / "loop.py")
 
 
 def preset_voltage(vdd):
