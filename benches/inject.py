@@ -7,7 +7,6 @@ later edges that one injected pulse adds, beyond what the same pulse blanked add
 """
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -226,18 +225,11 @@ class Sweep:
 
 
 def decision(data, vdd):
-    """The detector's vote on its one sample: 1 when late is high 1.2 ns after sample rises.
-
-    None means late is still between the logic levels, so the sample fell on the null.
-    """
-    time = data["time"]
-    rises = crossings(time, data["v(sample)"], vdd / 2, "rise")
-    if len(rises) != 1 or rises[0] + 1.2e-9 > time[-1]:
-        raise RuntimeError(f"expected one sample edge with 1.2 ns after it, found {len(rises)}")
-    level = np.interp(rises[0] + 1.2e-9, time, data["v(late)"])
-    if 0.2 * vdd < level < 0.8 * vdd:
-        return None
-    return int(level > vdd / 2)
+    """The detector's vote on its one sample (see lowland.injection.vote)."""
+    try:
+        return injection.vote(data["time"], data["v(sample)"], data["v(late)"], vdd)
+    except ValueError as error:
+        raise RuntimeError(str(error)) from None
 
 
 def measure_injection(workdir, header, cells, vdd, temp):
@@ -364,19 +356,7 @@ def main():
     parser.add_argument("--dir", default="build/inject/bench", help="run folder when run by hand")
     args = parser.parse_args()
 
-    if "SIGNOFF_NETLIST" in os.environ:
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells, _ = loop.split_subckts(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    else:
-        workdir = ROOT / args.dir
-        header = f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt"
-        vdd, temp = 1.8, 27
-        cells = {}
-        for block in BLOCKS:
-            cells.update(loop.split_subckts((ROOT / "circuits" / f"{block}.spice").read_text())[0])
+    workdir, header, cells, vdd, temp = loop.corner_setup(args.dir, BLOCKS)
 
     figures = measure(workdir, header, cells, vdd, temp)
     for error, shift in figures.pop("sweep"):

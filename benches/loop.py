@@ -40,14 +40,19 @@ STEP = 200e-12
 VCTRL_LOW = 0.4
 SETTLE = 0.128e-6
 CYCLES = 16
-STEP_AFTER = 2
+STEP_AFTER = 1
 STEP_CYCLES = 10
 
-# preroll: two reference edges, then the ring runs alone
-PREROLL_EDGES = [4e-9, 20e-9]
-PREROLL_SETTLE = 16e-9
-PREROLL_FB = 38e-9
-PREROLL_STOP = 58e-9
+# preroll: the ring runs from its initial state with the pump and injection off. The first has one
+# reference edge, for the reference path's delay and the fb edges; the later ones have one edge at
+# the fb edge before the one the runs are set against, so that their last fb cycle carries the
+# detector's sample as a locked cycle does. At most PREROLLS bring that cycle within FREQ_TOLERANCE.
+PREROLL_EDGE = 4e-9
+PREROLL_QUIET = 14e-9
+PREROLL_FB = 30e-9
+PREROLL_STOP = 48e-9
+PREROLLS = 5
+FREQ_TOLERANCE = 0.25e6
 
 
 # logic outputs by wrapper port, most significant bit first
@@ -61,14 +66,13 @@ LOGIC_WATCH = ["locked", "state2", "state1", "state0"]
 LOGIC_LINES = [line for port in LOGIC_PORTS.values() for line in port if line not in LOGIC_WATCH]
 LOGIC_INPUTS = ["ref", "fb", "near", "miss", "late", "run", "blank"]
 LOGIC_SOURCES = ["benches/ctrl_cosim.sv", "rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv"]
+# the logic's reset starts at 0.2 ns and its levels are out 0.3 ns later
+HOLD_LINES = 1e-9
 
 LINE_DRIVER = """.subckt linedriver in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, one gate load
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for mobility
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the route and up to 24 switch gates
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nfet for mobility
-cw1 mid vss 2f
-cw2 out vss 10f $ about 100 um of route from the logic
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the route and up to 24 switch gates
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nfet for mobility
+cw out vss 10f $ about 100 um of route from the logic
 .ends linedriver
 """
 
@@ -175,7 +179,8 @@ def ties(values, vdd):
     return "\n".join(tie(net, level, vdd) for net, level in values.items())
 
 
-def code_ties(band, coarse, fine, divide, vdd):
+def code_levels(band, coarse, fine, divide):
+    """The level of every code and control line for the given codes, pump and injection off."""
     values = {}
     for bit in range(4):
         values[f"band{bit}"] = (band >> bit) & 1
@@ -187,7 +192,11 @@ def code_ties(band, coarse, fine, divide, vdd):
     values["pd"] = 0
     values["preset"] = 0
     values["pump_low"] = int(divide <= 14)
-    return ties(values, vdd)
+    return values
+
+
+def code_ties(band, coarse, fine, divide, vdd):
+    return ties(code_levels(band, coarse, fine, divide), vdd)
 
 
 def reference(vdd, delay, stop_edges=None):
@@ -242,73 +251,6 @@ class Loop:
 
     def supply(self):
         return f"vdda vdda 0 {self.vdd}\n"
-
-    # ring, buffer with the serializer load, divider and detector at fixed vctrl
-    def ring_runs(self, name, band, points, stop=40e-9):
-        body = "\n".join([
-            self.supply(), reference(self.vdd, 0, stop_edges=True),
-            "xbias vdda 0 pd nbias pbias bias",
-            "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 ring",
-            "xbuf tap out vdda 0 outbuf",
-            serializer_load("out"),
-            "xdiv out n4 n3 n2 n1 n0 fb vdda 0 divider",
-            "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
-            "xdet sample a b late vdda 0 bbpd",
-            code_ties(band, 16, 0, DIVIDE, self.vdd),
-            ties({"inj": 0, "sample": 0}, self.vdd),
-            f"vforce vctrl 0 {points[0]}",
-        ])
-        ics = ".ic v(a)=0 v(b)={}".format(self.vdd)
-        tables = self.bench.run(name, body, ["v(out)", "v(fb)", "v(a)", "v(b)"], stop, ics=ics,
-                                variants=[[f"vforce dc={vctrl}"] for vctrl in points])
-        results = []
-        for vctrl, data in zip(points, tables):
-            edges = measure.crossings(data["time"], data["v(out)"], self.vdd / 2, "rise")
-            edges = edges[edges > stop / 3]
-            if len(edges) < 10:
-                raise RuntimeError(f"ring does not run in {name} at vctrl = {vctrl}")
-            results.append((len(edges) - 1) / (edges[-1] - edges[0]))
-        return results
-
-    def pick_band(self):
-        band = 0
-        for bit in (3, 2, 1, 0):
-            trial = band | (1 << bit)
-            [freq] = self.ring_runs(f"band{trial:02d}", trial, [0.5 * self.vdd])
-            if freq > RING_TARGET:
-                band = trial
-        return band
-
-    def predict_vctrl(self, band):
-        """vctrl for 1 GHz and Kvco there, from three points in the band."""
-        points = [0.5 * self.vdd - 0.2, 0.5 * self.vdd, 0.5 * self.vdd + 0.2]
-        freqs = self.ring_runs("vctrl", band, points, stop=64e-9)
-        fit = np.polyfit(points, freqs, 2)
-        roots = [r.real for r in np.roots(fit - np.array([0, 0, RING_TARGET]))
-                 if abs(r.imag) < 1e-9 and VCTRL_LOW <= r.real <= self.vdd - 0.4]
-        if not roots:
-            raise RuntimeError(f"band {band} cannot reach 1 GHz: {freqs}")
-        vctrl = min(roots, key=lambda r: abs(r - 0.5 * self.vdd))
-        return vctrl, np.polyval(np.polyder(fit), vctrl)
-
-    def pump_current(self, vctrl):
-        body = "\n".join([
-            self.supply(),
-            "xbias vdda 0 pd nbias pbias bias",
-            "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
-            ties({"pd": 0, "preset": 0, "en": 1, "pump_low": 0}, self.vdd),
-            f"vup up 0 pwl(0 0 10n 0 10.05n {self.vdd} 30n {self.vdd} 30.05n 0)",
-            f"vupb upb 0 pwl(0 {self.vdd} 10n {self.vdd} 10.05n 0 30n 0 30.05n {self.vdd})",
-            f"vdn dn 0 pwl(0 0 50n 0 50.05n {self.vdd})",
-            f"vdnb dnb 0 pwl(0 {self.vdd} 50n {self.vdd} 50.05n 0)",
-            f"vforce vctrl 0 {vctrl}",
-        ])
-        data = self.bench.run("pump", body, ["i(vforce)"], 70e-9, step=50e-12)
-        time, current = data["time"], data["i(vforce)"]
-        base = np.mean(current[(time > 5e-9) & (time < 9e-9)])
-        up = np.mean(current[(time > 25e-9) & (time < 29e-9)]) - base
-        down = base - np.mean(current[(time > 65e-9) & (time < 69e-9)])
-        return up, down
 
     def pulse_delays(self, codes):
         """Reference edge to the ungated pulse centre, for each (coarse, fine)."""
@@ -372,28 +314,54 @@ class LoopDeck:
     def __init__(self, loop, band, vctrl, coarse, fine, filter_text):
         self.loop = loop
         self.vdd = loop.vdd
-        self.band, self.coarse, self.fine = band, coarse, fine
-        self.extra = []
+        self.band, self.vctrl, self.coarse, self.fine = band, vctrl, coarse, fine
+        self.preroll_edges = [PREROLL_EDGE]
         filter_ics = " ".join(f"v(xpll.xfilter.{n})={vctrl:.4f}" for n in filter_nodes(filter_text))
-        self.ics = f".ic v(xpll.a)=0 v(xpll.b)={self.vdd} v(vctrl)={vctrl:.4f} {filter_ics}"
+        # the pfd's two flops start reset, whichever state the operating point would pick
+        pfd_ics = " ".join(f"v(xpll.xpfd.{n})={level}" for n, level in
+                           [("q_up", 0), ("q_dn", 0), ("qb_up", self.vdd), ("qb_dn", self.vdd)])
+        self.ics = f".ic v(xpll.a)=0 v(xpll.b)={self.vdd} v(vctrl)={vctrl:.4f} {filter_ics} {pfd_ics}"
 
     def drivers(self):
         lines = [LINE_DRIVER]
         lines += [f"xdrive_{line} l_{line} {line} vdda 0 linedriver" for line in LOGIC_LINES]
         return "\n".join(lines)
 
+    def levels(self):
+        """Each line's level before the release: the preset codes, pump and injection off."""
+        return dict(code_levels(self.band, self.coarse, self.fine, DIVIDE), en=0, inj_en=0)
+
     def ties(self, enable, injection):
-        # the drivers invert twice, so the logic side carries the line's own level
-        codes = code_ties(self.band, self.coarse, self.fine, DIVIDE, self.vdd)
+        # each line driver inverts, so its input is tied to the line's complement
+        levels = self.levels()
         return "\n".join([
-            re.sub(r"^vtie_(\S+) (\S+)", r"vtie_\1 l_\2", codes, flags=re.M),
-            step_source("ven", "l_en", enable, self.vdd),
-            step_source("vinj", "l_inj_en", injection, self.vdd),
+            *(tie(f"l_{line}", 1 - level, self.vdd) for line, level in levels.items()
+              if line not in ("en", "inj_en")),
+            step_source("ven", "l_en", enable, self.vdd, level=1),
+            step_source("vinj", "l_inj_en", injection, self.vdd, level=1),
         ])
 
     def logic(self, library, run, blank):
         half = self.vdd / 2
         outputs = [line for port in logic_port_order(library) for line in LOGIC_PORTS[port]]
+        lines = [line for line in outputs if line not in LOGIC_WATCH]
+        watch = [line for line in outputs if line in LOGIC_WATCH]
+        # the driven lines get the complement, which the line drivers restore. The digital nodes
+        # start at zero and the reset's levels come out one flop delay after the reset, so each line
+        # is held at that level until HOLD_LINES: up to the release the deck is then the preroll's
+        bridges = [
+            "alogic_lines [" + " ".join(f"d_{x}" for x in lines) + "] ["
+            + " ".join(f"m_{x}" for x in lines) + "] logic_lines",
+            f".model logic_lines dac_bridge(out_low={self.vdd} out_high=0 out_undef={self.vdd} "
+            "t_rise=50p t_fall=50p)",
+            "alogic_watch [" + " ".join(f"d_{x}" for x in watch) + "] ["
+            + " ".join(f"l_{x}" for x in watch) + "] logic_watch",
+            f".model logic_watch dac_bridge(out_low=0 out_high={self.vdd} out_undef={half:.3f} "
+            "t_rise=50p t_fall=50p)",
+        ]
+        levels = self.levels()
+        bridges += [f"bhold_{x} l_{x} 0 v=time<{HOLD_LINES:.3e} ? {self.vdd * (1 - levels[x])} : v(m_{x})"
+                    for x in lines]
         return "\n".join([
             # run starts high and falls at once, because the logic's reset acts on an edge
             step_source("vrun", "run", [0.2e-9] + list(run), self.vdd, level=1),
@@ -406,66 +374,101 @@ class LoopDeck:
             + " ".join(f"d_{x}" for x in outputs) + "] logic",
             # clock to output of a standard-cell flop, about 0.3 ns
             f'.model logic d_cosim(simulation="{library}" delay=300p)',
-            "alogic_out [" + " ".join(f"d_{x}" for x in outputs) + "] ["
-            + " ".join(f"l_{x}" for x in outputs) + "] logic_dac",
-            f".model logic_dac dac_bridge(out_low=0 out_high={self.vdd} out_undef={half:.3f} "
-            "t_rise=50p t_fall=50p)",
-            "bcoarse coarse_code 0 v=" + "+".join(f"{1 << i}*(v(l_coarse{i})>{half:.3f})" for i in range(5)),
-            "bfine fine_code 0 v=" + "+".join(f"(v(l_fine{i})>{half:.3f})" for i in range(32)),
+            *bridges,
+            "bcoarse coarse_code 0 v=" + "+".join(f"{1 << i}*(v(coarse{i})>{half:.3f})" for i in range(5)),
+            "bfine fine_code 0 v=" + "+".join(f"(v(fine{i})>{half:.3f})" for i in range(32)),
         ])
 
     def body(self, edges, enable, injection, library=None):
         control = self.ties(enable, injection) if library is None else \
             self.logic(library, enable, injection)
         return "\n".join([
-            self.loop.supply(), reference_edges(self.vdd, PREROLL_EDGES + self.extra + list(edges)), pll_instance(),
+            self.loop.supply(), reference_edges(self.vdd, self.preroll_edges + list(edges)), pll_instance(),
             serializer_load("out"), self.drivers(), control,
         ])
 
     def preroll(self, name, library=None):
-        """Pump and injection off: the ring's frequency at its real loads, the
-        reference path delay, the fb edge the runs are placed against and the
-        state the pfd is left in."""
+        """Pump and injection off: the ring's frequency over the last fb cycle, the
+        reference path delay, the fb edge the runs are placed against and the state
+        the pfd is left in."""
         probes = ["v(ref)", "v(fb)", "v(out)", "v(xpll.a)", "v(xpll.b)", "v(vctrl)", "v(xpll.up)", "v(xpll.dn)"]
         data = self.loop.bench.run(name, self.body([], [], [], library), probes, PREROLL_STOP, ics=self.ics)
-        time, half = data["time"], self.vdd / 2
-        ref = measure.crossings(time, data["v(ref)"], half, "rise")
-        fb = measure.crossings(time, data["v(fb)"], half, "rise")
-        out = measure.crossings(time, data["v(out)"], half, "rise")
-        out = out[out > PREROLL_SETTLE]
+        return preroll_figures(name, data, self.vdd, self.preroll_edges, self.preroll_edges != [PREROLL_EDGE])
+
+    def align(self, preroll):
+        """The preroll edge for this deck: the reference at the pfd on the fb edge before the one
+        that the runs are set against, from a preroll at nearly the same frequency."""
+        self.preroll_edges = [preroll["fb_before"] - preroll["ref_delay"] - EDGE / 2]
+
+
+def preroll_figures(name, data, vdd, edges, aligned=False):
+    """The figures of one preroll. The first has its edge at PREROLL_EDGE and the runs are set against
+    the first fb edge after PREROLL_FB; an aligned one has its edge on an fb edge and the runs are set
+    against the fb edge after that."""
+    time, half = data["time"], vdd / 2
+    ref = measure.crossings(time, data["v(ref)"], half, "rise")
+    fb = measure.crossings(time, data["v(fb)"], half, "rise")
+    if len(ref) != len(edges):
+        raise RuntimeError(f"{name}: expected {len(edges)} reference edges, found {len(ref)}")
+    if aligned:
+        if len(fb) == 0 or np.min(np.abs(fb - ref[0])) > 1e-9:
+            raise RuntimeError(f"{name}: no fb edge within 1 ns of the reference edge")
+        before = float(fb[np.argmin(np.abs(fb - ref[0]))])
+        late = fb[fb > before]
+    else:
         late = fb[fb > PREROLL_FB]
-        edges = len(PREROLL_EDGES) + len(self.extra)
-        if len(ref) != edges or len(late) == 0 or len(out) < 20:
-            raise RuntimeError(f"{name}: expected {edges} reference edges, an fb edge after "
-                               f"{PREROLL_FB * 1e9:.0f} ns and a running ring")
-        cross = measure.crossings(time, data["v(xpll.a)"] - data["v(xpll.b)"], 0.0, "fall")
-        offsets = [edge - cross[cross < edge][-1] for edge in fb[fb > PREROLL_SETTLE]]
-        before = late[0] - 1e-9
-        return {
-            "freq": (len(out) - 1) / (out[-1] - out[0]),
-            "ref_delay": ref[0] - (PREROLL_EDGES[0] + EDGE / 2),
-            "fb": late[0],
-            "fb_before": fb[fb < late[0]][-1],
-            "offset": float(np.mean(offsets)),
-            "up_held": np.interp(before, time, data["v(xpll.up)"]) > half,
-            "dn_held": np.interp(before, time, data["v(xpll.dn)"]) > half,
-            "vctrl_drift": float(np.interp(time[-1], time, data["v(vctrl)"])
-                                 - np.interp(PREROLL_SETTLE, time, data["v(vctrl)"])),
-        }
+        before = float(fb[fb < late[0]][-1]) if len(late) and np.any(fb < late[0]) else 0.0
+        if before < PREROLL_QUIET:
+            raise RuntimeError(f"{name}: no fb edge between {PREROLL_QUIET * 1e9:.0f} and "
+                               f"{PREROLL_FB * 1e9:.0f} ns")
+    if len(late) == 0:
+        raise RuntimeError(f"{name}: no fb edge after the one the preroll's frequency starts from")
+    cross = measure.crossings(time, data["v(xpll.a)"] - data["v(xpll.b)"], 0.0, "fall")
+    offsets = [edge - cross[cross < edge][-1] for edge in fb[fb > PREROLL_QUIET]]
+    held = late[0] - 1e-9
+    return {
+        "freq": DIVIDE / (late[0] - before),
+        "ref_delay": ref[0] - (edges[0] + EDGE / 2),
+        "fb": late[0],
+        "fb_before": before,
+        "offset": float(np.mean(offsets)),
+        "up_held": np.interp(held, time, data["v(xpll.up)"]) > half,
+        "dn_held": np.interp(held, time, data["v(xpll.dn)"]) > half,
+        "vctrl_drift": float(np.interp(time[-1], time, data["v(vctrl)"])
+                             - np.interp(PREROLL_QUIET, time, data["v(vctrl)"])),
+    }
 
-    def clear_pfd(self, preroll):
-        """A reference edge after the last preroll fb edge when that edge left DN set.
 
-        The pfd starts in whichever state the operating point gives and pairs the
-        preroll's reference edges with the fb edges that follow, so it can be left
-        holding DN, which would pump from the release on. The runs then differ from
-        the preroll from this edge on, by the detector's kick on the ring.
-        """
-        if preroll["up_held"]:
-            raise RuntimeError("the preroll left the pfd holding UP")
-        if preroll["dn_held"]:
-            quiet = PREROLL_EDGES[-1] + REF_PERIOD / 2 + 2 * EDGE
-            self.extra = [max(preroll["fb_before"] + 0.5e-9, quiet)]
+def settle_presets(loop, band, vctrl, kvco, filter_text, aim, params, workdir):
+    """Prerolls until the last fb cycle is within FREQ_TOLERANCE of 16 ns and the pfd holds neither
+    UP nor DN at the release.
+
+    The first runs free with the codes at mid range, and its fb edges aim the pulse and place the
+    next preroll's edge; the logic, built for those codes, runs in reset in the later prerolls, as
+    in the runs, because the logic's events shorten the time steps and so move the ring's frequency.
+    The first correction goes through the fitted Kvco, later ones by the secant of the last two.
+    Returns the deck, its preroll, the codes, the logic and the prerolls' frequency errors.
+    """
+    deck = LoopDeck(loop, band, vctrl, 16, 16, filter_text)
+    pre = deck.preroll("preroll1")
+    coarse, fine, steps, target, achieved = loop.pick_codes(aim - pre["offset"], 1 / RING_TARGET, params)
+    library = build_logic(workdir, band, coarse, fine, steps)
+    errors = [pre["freq"] - RING_TARGET]
+    slope = kvco
+    for attempt in range(2, PREROLLS + 1):
+        last_vctrl = vctrl
+        vctrl = vctrl - errors[-1] / slope
+        deck = LoopDeck(loop, band, vctrl, coarse, fine, filter_text)
+        deck.align(pre)
+        pre = deck.preroll(f"preroll{attempt}", library)
+        errors.append(pre["freq"] - RING_TARGET)
+        if abs(errors[-1]) <= FREQ_TOLERANCE and not (pre["up_held"] or pre["dn_held"]):
+            return deck, pre, (coarse, fine, steps, target, achieved), library, errors
+        # the first preroll runs free and without the logic, so the secant starts from the second
+        if attempt > 2 and vctrl != last_vctrl and errors[-1] != errors[-2]:
+            slope = (errors[-1] - errors[-2]) / (vctrl - last_vctrl)
+    raise RuntimeError(f"after {PREROLLS} prerolls the ring is {errors[-1] / 1e6:.3f} MHz off, "
+                       f"UP held {pre['up_held']}, DN held {pre['dn_held']}")
 
 
 def build_logic(workdir, band, coarse, fine, steps):
@@ -526,6 +529,24 @@ def phase_errors(data, vdd, after):
     return ref, measure.phase_errors(ref, fb)
 
 
+def corner_setup(run_dir, blocks, standins=()):
+    """Run folder, kit header, cells, supply and temperature of this corner.
+
+    Under signoff they come from its environment; by hand, from the schematics at tt.
+    Blocks named in standins are left out, for their behavioural stand-ins.
+    """
+    if "SIGNOFF_NETLIST" in os.environ:
+        cells, _ = split_subckts(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(), cells,
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    header = f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    cells = {}
+    for block in blocks:
+        if block not in standins:
+            cells.update(split_subckts((ROOT / "circuits" / f"{block}.spice").read_text())[0])
+    return ROOT / run_dir, header, cells, 1.8, 27.0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standin", default="", help="blocks to run as behavioural stand-ins, or all")
@@ -540,21 +561,7 @@ def main():
     if under_signoff and standins:
         sys.exit("stand-ins are for design runs only")
 
-    if under_signoff:
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        cells, _ = split_subckts(netlist)
-    else:
-        workdir = ROOT / args.dir
-        header = f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt"
-        vdd, temp = 1.8, 27
-        cells = {}
-        for block in BLOCKS:
-            if block not in standins:
-                cells.update(split_subckts((ROOT / "circuits" / f"{block}.spice").read_text())[0])
+    workdir, header, cells, vdd, temp = corner_setup(args.dir, BLOCKS, standins)
     missing = [b for b in BLOCKS if b not in cells and b not in standins]
     if missing:
         sys.exit(f"cells missing from the netlist: {missing}")
@@ -576,27 +583,25 @@ def main():
     # every block fitted for the model; the ring fit picks the band and the injection fit gives its null
     params = fit.fit_all(loop, workers=jobs)
     params_cpu = sum(bench.cpu.values())
-    band, _, _ = fit.ring_model_lock(params, DIVIDE)
+    band, predicted, kvco = fit.ring_model_lock(params, DIVIDE)
 
-    # vctrl from the ring at its loads, then one correction through Kvco from the whole loop held open
-    predicted, kvco = loop.predict_vctrl(band)
-    first = LoopDeck(loop, band, predicted, 16, 16, filter_text).preroll("preroll1")
-    vctrl = predicted - (first["freq"] - RING_TARGET) / kvco
+    # the pulse aimed at the injection's null, where a locked pulse corrects nothing; the detector's
+    # null lies within a fine step of it (the project's null_gap row)
     null = params["inject_null_s"]
-    coarse, fine, steps, target, achieved = loop.pick_codes(null - first["offset"], 1 / RING_TARGET, params)
-    deck = LoopDeck(loop, band, vctrl, coarse, fine, filter_text)
-    library = build_logic(workdir, band, coarse, fine, steps)
-    pre = deck.preroll("preroll2", library)
-    deck.clear_pfd(pre)
+
+    # vctrl from the fitted ring, corrected from the whole loop held open
+    deck, pre, codes, library, freq_errors = settle_presets(loop, band, predicted, kvco, filter_text, null,
+                                                            params, workdir)
+    coarse, fine, steps, target, achieved = codes
+    vctrl = deck.vctrl
 
     print(f"preset_band = {band}")
     print(f"preset_kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"predicted_vctrl_v = {predicted:.4f}")
-    print(f"predicted_freq_error_mhz = {(first['freq'] - RING_TARGET) / 1e6:.3f}")
+    print("preroll_freq_errors_mhz: " + " ".join(f"{e / 1e6:.3f}" for e in freq_errors))
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_freq_error_mhz = {(pre['freq'] - RING_TARGET) / 1e6:.3f}")
     print(f"preroll_vctrl_drift_mv = {pre['vctrl_drift'] * 1e3:.3f}")
-    print(f"preroll_clearing_edges = {len(deck.extra)}")
     print(f"icp_up_ua = {params['icp_up_a'] * 1e6:.2f}")
     print(f"icp_dn_ua = {params['icp_dn_a'] * 1e6:.2f}")
     print(f"inject_null_ps = {null * 1e12:.1f}")
@@ -626,7 +631,7 @@ def main():
     step_first = pre["fb"]
     step_edges = step_first + REF_PERIOD * np.arange(STEP_AFTER + STEP_CYCLES + 1)
     step_edges[STEP_AFTER:] -= STEP
-    step_stop = step_edges[-1] + REF_PERIOD / 2
+    step_stop = step_edges[-1] + 2e-9
     step_body = deck.body(step_edges - source_shift, [step_first - 1e-9], [0.1e-9], library)
 
     # side by side as two single-thread processes

@@ -209,13 +209,27 @@ pfd left holding DN after the pre-roll
 Start error from the clearing edge
    That added edge reaches the ring through the detector before the first fb
    edge, so the loop starts 230 to 243 ps off rather than 200 ps. Forcing the
-   pfd's state with .ic, so that no clearing edge is needed, is the next fix.
-   It has not been run.
+   pfd's state with .ic, so that no clearing edge is needed, was the next fix.
+   The third attempt goes further: the pfd starts reset through .ic, and every
+   preroll after the first holds its one reference edge on the fb edge before
+   the runs' first, so the pfd ends the preroll reset and no edge is added
+   after it. With the logic in those prerolls as well (see below), the loop
+   started 200.7 and 199.6 ps off at tt and ss in design runs of the loop
+   bench.
 
-Logic lines undefined at the operating point
-   Until the first d_cosim event the DAC bridges drive VDD/2, so vctrl moved up
-   to 6.9 mV off its preset during the pre-roll at ss. Setting the bridges'
-   undefined level to a rail is the fix. It has not been run.
+Logic lines at the operating point
+   The note above took the lines for undefined until the logic's first event.
+   A counter check in ngspice showed that the bridges' digital nodes start at
+   zero, so every line sat low (band 0, N = 0, codes 0) until about 0.5 ns, and
+   with two-stage drivers the pump, preset and power-down lines were low as well.
+   Each line is now held at its preset level by a behavioural source until 1 ns,
+   after the logic's reset levels are out, so up to the release a run with the
+   logic sees the same lines as a preroll (tested in the cosim tests).
+
+pfd state picked by the operating point
+   In a design run at ff the first preroll started with the pfd reset and the
+   second, at a vctrl 4 mV away, with DN set, so the two ended in different
+   states and the run stopped. The pfd's two flops now start reset through .ic.
 
 Wide d_cosim vectors
    The Verilator shim reads bit i of an output with a shift on an int, so a
@@ -226,10 +240,70 @@ Reset that needs an edge
    The verilated asynchronous reset never acted with rst_n low from time zero.
    The bench's run input starts high and falls at 0.2 ns.
 
-Line drivers double the cost
+Line drivers and the cost of a time point
    The 200 devices of the logic's two-stage line drivers took a time point of
-   the whole loop from 26 to 58 ms (a 30 ns excerpt at ff). The loop bench is
-   over its CPU budget for that reason. One inverter a line is the next step.
+   the whole loop from 26 to 58 ms (a 30 ns excerpt at ff). Measured again on a
+   60 ns excerpt at tt with four runs side by side: tied lines 3.16 CPU minutes
+   (3059 points), one kit inverter a line 3.53 (3590), two stages 5.25 (4065).
+   The logic now drives each line through one inverter, and its bridges drive
+   the complement. A larger cap on the time step gained little: 3.30, 3.16 and
+   3.19 CPU minutes at 20, 40 and 60 ps, since the truncation error sets the
+   step, and those runs had the code lines inverted by mistake, so they indicate
+   only.
+
+Time step moves the ring's frequency
+   The logic's events shorten the median time step from 20 to 15.5 ps, and the
+   ring then runs about 0.06% faster: in a design run at tt the runs' fb edges
+   came 16.6 ps before the tied preroll's at 30 ns, so the loop started 183 ps
+   off instead of 200. At 1 GHz a 20 ps step is only 50 points a period, and the
+   trapezoidal rule's phase error is of that order. The prerolls after the first
+   now run the logic, held in reset, so that they step as the runs do.
+
+Preroll frequency from the free-running ring
+   After each sample the detector loads a and b, and the ring ran about 6 ps a
+   period slow for six periods at ss. A preroll without reference edges misses
+   this, so the locked loop settled 1.5 mV above its preset vctrl at tt and the
+   step run began with a frequency error. In that design run model_error_pct
+   read 39.4 at tt and 60.5 at ss. The later prerolls now hold one reference
+   edge on the fb edge before the runs' first, and the frequency is taken over
+   that last fb cycle, which carries one sample as a locked cycle does.
+
+Preroll too short to settle
+   With the preroll cut to 42 ns, the ring's periods still ran from 988 to
+   1003 ps up to 12 ns at ss, and the frequency was taken from 10 ns. It is now
+   taken over one fb cycle that starts after 14 ns.
+
+One correction through the fitted Kvco
+   vctrl now comes from the fitted ring model instead of three ring runs. At ss
+   the model's Kvco at the lock point was 371 MHz/V against about 560 MHz/V
+   between two prerolls, so one correction left the ring 1.4 MHz off. The
+   prerolls now repeat, by the secant of the last two, until the last fb cycle
+   is within 0.25 MHz, at most four times.
+
+Aim at the detector's null
+   The detector voted late on all 26 decisions at tt, ss and ff with the pulse
+   aimed at the injection's null, and tracking moved the fine code up by two
+   steps. In design runs with the pulse aimed instead at the detector's null,
+   taken from the fit's injection deck on a 5 ps grid (14.1, 44.1 and 11.4 ps
+   against injection nulls of 11.5, 31.7 and 3.7 ps), the votes turned early
+   after the first four at tt and seven at ss and the fine code moved down by
+   one step, so the
+   closed loop's detector null lies between the two. Each pulse then corrected
+   the ring, the spur rose to −31.70 dBc at tt and −31.52 dBc at ss, and
+   lock_drift read 13.14 ps at ss (at ff −33.21 dBc and 2.31 ps, with the votes
+   mostly early). The pulse is aimed at the injection's null
+   again. 26 votes are too few for tracking to settle (8 net votes a step), so
+   where it would settle in the transistor loop is not known.
+
+Model slower than the transistors after a phase step
+   Once the presets matched the locked cycle, the step run's response crossed
+   zero at the sixth cycle at tt, three cycles before the model's, and
+   model_error_pct read 20.77 at tt and 25.85 at ss in design runs. The first
+   three cycles agree within 2 ps, so the proportional path matches and the
+   integrating path is stronger on transistors than in the model. The earlier
+   figures (19.39, 15.31 and 15.97) came from step runs that started with the
+   ring about 1.3 MHz slow, which held the transistor response up. The cause in
+   the model is not found.
 
 Stand-ins that keep their state
    The XSPICE stand-ins keep their digital state from one analysis to the next,

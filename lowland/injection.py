@@ -78,6 +78,26 @@ def rising_zero(errors, values):
     return float(errors[i] + (errors[i + 1] - errors[i]) * -values[i] / (values[i + 1] - values[i]))
 
 
+def vote(time, sample, late, vdd, wait=1.2e-9):
+    """The detector's vote on the one sample in the record: 1 when late is high wait after sample rises.
+
+    None means late is still between 20% and 80% of the supply, so the sample fell on the null.
+    """
+    time, sample, late = _series(time, sample, late)
+    above = sample > vdd / 2
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if len(rises) != 1:
+        raise ValueError(f"expected one sample edge, found {len(rises)}")
+    i = rises[0]
+    edge = time[i] + (time[i + 1] - time[i]) * (vdd / 2 - sample[i]) / (sample[i + 1] - sample[i])
+    if edge + wait > time[-1]:
+        raise ValueError(f"the record ends less than {wait} after the sample edge")
+    level = np.interp(edge + wait, time, late)
+    if 0.2 * vdd < level < 0.8 * vdd:
+        return None
+    return int(level > vdd / 2)
+
+
 def decision_bracket(errors, decisions):
     """The pair of neighbouring errors between which the decision turns from 1 to 0.
 

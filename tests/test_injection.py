@@ -5,7 +5,7 @@ import pytest
 
 from lowland.injection import (decision_bracket, decision_null, drift, falling_crossings, fine_step, gain,
                                gap_in_steps, phase_shift, pulse_centre, rising_zero, share_removed,
-                               timing_error)
+                               timing_error, vote)
 from lowland.measure import read_wrdata
 
 PS = 1e-12
@@ -173,3 +173,33 @@ def test_gap_in_steps():
     assert gap_in_steps(11.4 * PS, 6.5 * PS) == pytest.approx(1.7538, abs=1e-4)
     with pytest.raises(ValueError):
         gap_in_steps(3 * PS, 0.0)
+
+
+# the detector's vote
+
+def vote_record(level_after, sample_at=2 * NS, latch_at=2.15 * NS, stop=5 * NS, vdd=1.8):
+    time = np.arange(0, stop, 5 * PS)
+    sample = trapezoid(time, sample_at, 0.5 * NS, 40 * PS, vdd)
+    late = np.where(time < latch_at, 0.0, level_after)
+    return time, sample, late
+
+
+@pytest.mark.parametrize("level, expected", [(1.8, 1), (0.0, 0), (0.9, None)])
+def test_vote_reads_late_after_the_sample_edge(level, expected):
+    assert vote(*vote_record(level), 1.8) == expected
+
+
+def test_vote_waits_for_the_latch():
+    # late rises 1.5 ns after the sample edge: too late for a 1.2 ns wait, in time for a 2 ns one
+    record = vote_record(1.8, latch_at=3.5 * NS)
+    assert vote(*record, 1.8) == 0
+    assert vote(*record, 1.8, wait=2 * NS) == 1
+
+
+@pytest.mark.parametrize("record", [
+    vote_record(1.8, stop=2.8 * NS),
+    (np.arange(0, 5 * NS, 5 * PS), np.zeros(1000), np.zeros(1000)),
+])
+def test_vote_fails_without_a_whole_decision(record):
+    with pytest.raises(ValueError):
+        vote(*record, 1.8)

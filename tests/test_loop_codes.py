@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,15 +26,129 @@ def test_codes_land_on_the_target_a_whole_ring_period_away(target_after, codes):
     assert abs(achieved - target) <= 3.25 * PS
 
 
-def test_pfd_is_cleared_only_when_the_preroll_left_dn_set():
-    deck = SimpleNamespace(extra=[])
-    quiet = loop.PREROLL_EDGES[-1] + 8.2e-9
-    preroll = {"up_held": False, "dn_held": False, "fb_before": quiet + 3e-9}
-    loop.LoopDeck.clear_pfd(deck, preroll)
-    assert deck.extra == []
-    loop.LoopDeck.clear_pfd(deck, dict(preroll, dn_held=True))
-    assert deck.extra == [pytest.approx(quiet + 3.5e-9)]
-    loop.LoopDeck.clear_pfd(deck, dict(preroll, dn_held=True, fb_before=quiet - 2e-9))
-    assert deck.extra == [pytest.approx(quiet)]
+def square(time, edges, width, vdd=1.8, edge=50e-12):
+    """A signal that rises at each of edges and falls width later, with linear edges."""
+    level = np.zeros_like(time)
+    for start in edges:
+        level += np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - start - width) / edge + 0.5, 0, 1)
+    return vdd * level
+
+
+def preroll_table(fb_edges, ref_edges, ring_period=1e-9, lag=60e-12, up_until=0.0, dn_from=None, stop=48e-9):
+    time = np.arange(0, stop, 5e-12)
+    phase = 2 * np.pi * time / ring_period
+    return {
+        "time": time,
+        "v(ref)": square(time, ref_edges, 8e-9),
+        "v(fb)": square(time, fb_edges, 3e-9),
+        # a falls through b a quarter period after each whole period; fb comes lag after that
+        "v(xpll.a)": 0.9 + 0.8 * np.cos(phase), "v(xpll.b)": 0.9 - 0.8 * np.cos(phase),
+        "v(out)": np.zeros_like(time),
+        "v(vctrl)": np.full_like(time, 0.9),
+        "v(xpll.up)": np.where(time < up_until, 1.8, 0.0),
+        "v(xpll.dn)": np.zeros_like(time) if dn_from is None else np.where(time > dn_from, 1.8, 0.0),
+    }
+
+
+def test_preroll_figures_of_a_known_preroll():
+    # fb edges 16.016 ns apart (a ring 1 MHz slow), the reference 150 ps behind its source edge
+    fb = [5.25e-9 + 16.016e-9 * k + 60e-12 for k in range(3)]
+    table = preroll_table(fb, [4e-9 + 50e-12 + 150e-12])
+    figures = loop.preroll_figures("known", table, 1.8, [4e-9])
+    assert figures["freq"] == pytest.approx(16 / 16.016e-9, rel=1e-5)
+    assert figures["fb"] == pytest.approx(fb[2], abs=1e-12) and figures["fb_before"] == pytest.approx(fb[1], abs=1e-12)
+    assert figures["ref_delay"] == pytest.approx(150e-12, abs=1e-12)
+    # a falls through b at a quarter past each ns: fb is 76 and 92 ps after it at the two settled edges
+    assert figures["offset"] == pytest.approx(84e-12, abs=0.5e-12)
+    assert not figures["up_held"] and not figures["dn_held"]
+    # a fast ring reads above 1 GHz, and held states show
+    fb = [5.25e-9 + 15.984e-9 * k for k in range(3)]
+    figures = loop.preroll_figures("fast", preroll_table(fb, [4.2e-9], dn_from=25e-9), 1.8, [4e-9])
+    assert figures["freq"] == pytest.approx(16 / 15.984e-9, rel=1e-5)
+    assert figures["dn_held"] and not figures["up_held"]
+
+
+@pytest.mark.parametrize("fb, ref", [
+    ([5e-9, 21e-9], [4.2e-9]),                   # no fb edge after PREROLL_FB
+    ([5e-9, 21e-9, 37e-9], []),                  # the reference edge is missing
+    ([5e-9, 21e-9, 37e-9], [4.2e-9, 30e-9]),     # one reference edge too many
+    ([32e-9], [4.2e-9]),                         # no fb edge before the one the runs are set against
+])
+def test_preroll_figures_refuse_a_garbled_preroll(fb, ref):
     with pytest.raises(RuntimeError):
-        loop.LoopDeck.clear_pfd(deck, dict(preroll, up_held=True))
+        loop.preroll_figures("garbled", preroll_table(fb, ref), 1.8, [4e-9])
+
+
+def test_aligned_preroll_counts_from_the_fb_edge_on_its_reference():
+    # the edge sits on the fb edge at 29.9 ns, before PREROLL_FB and after it alike
+    for first in (13.9e-9, 14.2e-9):
+        fb = [first + 16.02e-9 * k for k in range(3)]
+        table = preroll_table(fb, [fb[1] + 30e-12])
+        figures = loop.preroll_figures("aligned", table, 1.8, [fb[1] - 200e-12], aligned=True)
+        assert figures["fb_before"] == pytest.approx(fb[1], abs=1e-12)
+        assert figures["fb"] == pytest.approx(fb[2], abs=1e-12)
+        assert figures["freq"] == pytest.approx(16 / 16.02e-9, rel=1e-5)
+        assert figures["ref_delay"] == pytest.approx(230e-12 - loop.EDGE / 2, abs=1e-12)
+    with pytest.raises(RuntimeError):
+        loop.preroll_figures("far", preroll_table(fb, [fb[1] + 3e-9]), 1.8, [fb[1]], aligned=True)
+
+
+def test_preroll_edge_lands_on_the_fb_edge_before_the_runs():
+    deck = SimpleNamespace(preroll_edges=[loop.PREROLL_EDGE])
+    loop.LoopDeck.align(deck, {"fb_before": 21.3e-9, "ref_delay": 150e-12})
+    assert deck.preroll_edges == [pytest.approx(21.3e-9 - 150e-12 - loop.EDGE / 2)]
+
+
+class FakeDeck:
+    """A loop whose ring runs at 1 GHz + slope (vctrl - 0.9 V) and whose pfd holds DN until aligned."""
+    slope = 600e6
+    held_until_aligned = False
+    runs = []
+
+    def __init__(self, loop_, band, vctrl, coarse, fine, filter_text):
+        self.vctrl, self.coarse, self.fine, self.preroll_edges = vctrl, coarse, fine, [loop.PREROLL_EDGE]
+
+    def preroll(self, name, library=None):
+        FakeDeck.runs.append((name, self.vctrl, list(self.preroll_edges), library))
+        held = FakeDeck.held_until_aligned and self.preroll_edges == [loop.PREROLL_EDGE]
+        return {"freq": 1e9 + FakeDeck.slope * (self.vctrl - 0.9), "offset": 0.2e-9, "fb": 30e-9,
+                "fb_before": 14e-9, "ref_delay": 150e-12, "up_held": False, "dn_held": held}
+
+    align = loop.LoopDeck.align
+
+
+def settle(monkeypatch, slope, held=False, start=0.91, kvco=370e6):
+    monkeypatch.setattr(loop, "LoopDeck", FakeDeck)
+    monkeypatch.setattr(loop, "build_logic", lambda *args: "logic.so")
+    FakeDeck.slope, FakeDeck.held_until_aligned, FakeDeck.runs = slope, held, []
+    fake_loop = SimpleNamespace(pick_codes=lambda *args: (16, 16, 13, 0.0, 0.0))
+    return loop.settle_presets(fake_loop, 6, start, kvco, "", 0.0, {}, "work")
+
+
+def test_presets_reach_the_ring_target_by_the_secant(monkeypatch):
+    # the fitted Kvco (370 MHz/V) is well off the ring's 600 MHz/V, as seen at ss
+    deck, pre, codes, library, errors = settle(monkeypatch, 600e6)
+    assert abs(errors[-1]) <= loop.FREQ_TOLERANCE
+    assert errors[0] == pytest.approx(6e6)
+    # the second and third go by the fitted Kvco, the fourth by the secant of the two before
+    assert len(errors) == 4
+    assert deck.vctrl == pytest.approx(0.9, abs=1e-5)
+    # the first preroll runs without the logic, the later ones with it and on the aligned edge
+    assert [run[3] for run in FakeDeck.runs] == [None, "logic.so", "logic.so", "logic.so"]
+    assert all(run[2] == [pytest.approx(14e-9 - 150e-12 - loop.EDGE / 2)] for run in FakeDeck.runs[1:])
+    # from below as well as from above
+    deck, pre, codes, library, errors = settle(monkeypatch, 600e6, start=0.88)
+    assert errors[0] == pytest.approx(-12e6) and abs(errors[-1]) <= loop.FREQ_TOLERANCE
+
+
+def test_presets_end_with_the_pfd_reset(monkeypatch):
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, held=True)
+    assert not pre["dn_held"] and len(errors) == 2
+
+
+def test_presets_fail_on_a_ring_that_does_not_tune(monkeypatch):
+    monkeypatch.setattr(FakeDeck, "preroll", lambda self, name, library=None: {
+        "freq": 1.005e9, "offset": 0.2e-9, "fb": 30e-9, "fb_before": 14e-9, "ref_delay": 150e-12,
+        "up_held": False, "dn_held": False})
+    with pytest.raises(RuntimeError):
+        settle(monkeypatch, 0.0)

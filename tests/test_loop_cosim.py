@@ -57,20 +57,28 @@ def test_counter_bits_arrive_most_significant_first(tmp_path):
 
 def test_logic_starts_in_track_on_the_given_codes(tmp_path):
     library = loop.build_logic(tmp_path, 6, 21, 11, 19)
-    body = loop.LoopDeck.logic(SimpleNamespace(vdd=VDD), library, [1e-9], [200e-9])
+    deck = SimpleNamespace(vdd=VDD, band=6, coarse=21, fine=11)
+    deck.levels = lambda: loop.LoopDeck.levels(deck)
+    body = loop.LoopDeck.logic(deck, library, [1e-9], [200e-9])
     lines = [name for port in loop.LOGIC_PORTS.values() for name in port]
     deck = "\n".join([
         "control logic through d_cosim",
         f"vref ref 0 pulse(0 {VDD} 5n 100p 100p 7.9n 16n)",
         f"vfb fb 0 pulse(0 {VDD} 5.2n 100p 100p 7.9n 16n)",
         f"vnear near 0 {VDD}", "vmiss miss 0 0", "vlate late 0 0",
+        # the line drivers invert; ideal ones here, so that no kit is loaded
+        *(f"bdrive_{name} {name} 0 v={VDD}-v(l_{name})" for name in loop.LOGIC_LINES),
         body,
         ".control", "set wr_singlescale", "set wr_vecnames", "tran 50p 300n",
-        "wrdata logic.txt " + " ".join(f"v(l_{name})" for name in lines), ".endc", ".end", ""])
+        "wrdata logic.txt " + " ".join(f"v({name})" if name in loop.LOGIC_LINES else f"v(l_{name})"
+                                       for name in lines), ".endc", ".end", ""])
     table = ngspice(tmp_path, deck, "logic.txt")
+    table = {(key[4:-1] if key.startswith("v(l_") else key[2:-1]) if key != "time" else key: value
+             for key, value in table.items()}
+    table = {key if key == "time" else f"v({key})": value for key, value in table.items()}
 
     def code(names, time=150e-9):
-        return decode(table, [f"l_{name}" for name in names], time)
+        return decode(table, names, time)
 
     assert code([f"band{i}" for i in (3, 2, 1, 0)]) == 6
     assert code([f"n{i}" for i in (4, 3, 2, 1, 0)]) == 16
@@ -79,6 +87,14 @@ def test_logic_starts_in_track_on_the_given_codes(tmp_path):
     assert fine == [1] * 11 + [0] * 21
     assert code(["state2", "state1", "state0"]) == 4
     assert [code([name]) for name in ("en", "preset", "inj_en", "pd", "locked")] == [1, 0, 1, 0, 1]
+
+    # from the operating point on, before the logic's first event, every line holds its preset level
+    for time in (0.0, 0.4e-9, 0.9e-9):
+        assert code([f"coarse{i}" for i in (4, 3, 2, 1, 0)], time) == 21
+        assert code([f"band{i}" for i in (3, 2, 1, 0)], time) == 6
+        assert code([f"n{i}" for i in (4, 3, 2, 1, 0)], time) == 16
+        assert [code([f"fine{i}"], time) for i in range(32)] == [1] * 11 + [0] * 21
+        assert [code([name], time) for name in ("en", "preset", "inj_en", "pd", "pump_low")] == [0] * 5
 
     # held in reset, the codes are out and the pump and injection are off; blank gates injection alone
     assert code([f"coarse{i}" for i in (4, 3, 2, 1, 0)], 0.9e-9) == 21
