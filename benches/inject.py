@@ -81,6 +81,28 @@ class OpenLoop(loop.Loop):
             "xenablep inj_en enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic driver",
         ])
 
+    def pick_band(self):
+        """The highest band, by a binary search, whose ring runs above 1 GHz at mid vctrl."""
+        band = 0
+        for bit in (3, 2, 1, 0):
+            trial = band | (1 << bit)
+            [freq] = self.ring_runs(f"band{trial:02d}", trial, [0.5 * self.vdd])
+            if freq > loop.RING_TARGET:
+                band = trial
+        return band
+
+    def predict_vctrl(self, band):
+        """vctrl for 1 GHz and Kvco there, from three points in the band."""
+        points = [0.5 * self.vdd - 0.2, 0.5 * self.vdd, 0.5 * self.vdd + 0.2]
+        freqs = self.ring_runs("vctrl", band, points, stop=64e-9)
+        fit = np.polyfit(points, freqs, 2)
+        roots = [r.real for r in np.roots(fit - np.array([0, 0, loop.RING_TARGET]))
+                 if abs(r.imag) < 1e-9 and loop.VCTRL_LOW <= r.real <= self.vdd - 0.4]
+        if not roots:
+            raise RuntimeError(f"band {band} cannot reach 1 GHz: {freqs}")
+        vctrl = min(roots, key=lambda r: abs(r - 0.5 * self.vdd))
+        return vctrl, np.polyval(np.polyder(fit), vctrl)
+
     def ring_runs(self, name, band, points, stop=RING_STOP):
         # the frequency is read over the last 60% of at most RING_STOP, which is settled to well under 0.1%
         stop = min(stop, RING_STOP)

@@ -44,8 +44,8 @@ block's testbench run with ``signoff sim`` at the corners named.
        so its null is a = b at every N and corner.
      - inject bench (row null_gap): the detector nulls 4.5, 0.2 and 3.3 ps from
        the injection's null at tt, ss and ff, against fine steps of 6.4, 7.7 and
-       6.2 ps; loop bench spur_dbc −32.97, −32.06 and −34.08 dBc at tt, ss and
-       ff with the logic tracking
+       6.2 ps; loop bench spur_dbc −31.70, −31.27 and −33.26 dBc at tt, ss and
+       ff with the logic tracking (tt and ss listed as misses)
    * - R3
      - Inside the pulse the detector sees only the residual error, so its offset
        is magnified by 1/(1 − δ) and a timing error measured in the pulse cannot
@@ -53,7 +53,7 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - The detector samples a − b at the pulse centre from a half-width replica,
        and the timing error is measured on a cycle whose pulse is blanked.
-     - loop bench timing_error_ps on the blanked cycle, 18.2, 49.1 and 12.1 ps
+     - loop bench timing_error_ps on the blanked cycle, 33.5, 77.6 and 18.8 ps
        at tt, ss and ff; inject bench blanked detector null 2.8 ps from the
        injection's null at tt; bbpd offset sigma 25.3 mV over 8 samples at tt,
        listed as bbpd-offset
@@ -64,8 +64,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - The loop bench starts from 200 ps. In the product, injection waits for
        `near` to be high for 16 cycles. The model takes the error modulo one
        ring period.
-     - loop bench initial_error_ps 243.2, 235.9 and 229.6 ps (listed as loop-
-       start-error) and lock_error_ps 17.1, 25.6 and 3.1 ps at tt, ss and ff;
+     - loop bench initial_error_ps 200.7, 199.6 and 197.7 ps and lock_error_ps
+       13.4, 19.2 and 9.0 ps at tt, ss and ff;
        logic bench cold-lock cases, in which injection waits for near; the model
        takes the error modulo one ring period
    * - R5
@@ -105,10 +105,10 @@ block's testbench run with ``signoff sim`` at the corners named.
        corner.
      - medium
      - The bench measures only what its presets need and runs a short settle.
-     - loop bench CPU minutes (presets, lock run, step run, whole bench): 8.7,
-       32.6, 17.7 and 62.7; 9.1, 26.6, 15.3 and 54.6; 11.5, 40.1, 21.1 and 76.8
-       (the fit adds 3.6 to 4.1) at tt, ss and ff, over the plan's budget and
-       listed as loop-runtime
+     - loop bench CPU minutes under the sign-off's load (presets, lock run,
+       step run, whole bench): 7.2, 24.9, 11.9 and 47.3; 8.5, 20.2, 10.0 and
+       41.9; 9.3, 30.4, 14.9 and 58.3 (the fit adds 3.2 to 3.6) at tt, ss and
+       ff, over the plan's budget and listed as loop-runtime
    * - R10
      - The `miss` flop set whenever two fb edges came with no reference edge
        between them, which is any cycle slip with fb ahead. A trial band in BAND
@@ -137,8 +137,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - model bench: R, C1 and C2 measured at the corner (13.0 kOhm, 30.0 pF and
        1.30 pF at tt, 15.6 kOhm, 33.5 pF and 1.46 pF at ss, 10.9 kOhm, 26.7 pF
        and 1.15 pF at ff); the C2 fault gives 24.2, 26.6 and 24.2° at tt, ss and
-       ff; loop bench model_error_pct 19.4, 15.3 and 16.0 % with injection off
-       at tt, ss and ff
+       ff; loop bench model_error_pct 20.8, 25.6 and 16.0 % with injection off
+       at tt, ss and ff (tt and ss listed as misses)
    * - R12
      - Kvco/f falls along a band, and at ff N = 12 locks in band 15 near
        0.66 V, where Kvco/N is about 30% above that at N = 16. With R at its ff
@@ -201,7 +201,8 @@ block's testbench run with ``signoff sim`` at the corners named.
        after the rising edge has left the last tap.
      - the codes are registered on the falling edge of ref_clk, checked in every
        logic bench case; in the transistor loop the logic moved the fine code
-       from 16 to 18, 22 to 24 and 21 to 23 at tt, ss and ff without losing lock
+       from 16 to 15 at tt, from 22 up a step and back at ss and from 22 to 23
+       at ff without losing lock
    * - S5
      - A binary coarse search at ss with N = 18 can end at tap 31 although a
        crossing lay beside tap 17, leaving about 100 ps of tracking range.

@@ -249,7 +249,10 @@ Line drivers and the cost of a time point
    the complement. A larger cap on the time step gained little: 3.30, 3.16 and
    3.19 CPU minutes at 20, 40 and 60 ps, since the truncation error sets the
    step, and those runs had the code lines inverted by mistake, so they indicate
-   only.
+   only. With one inverter a line, prerolls of 48 ns and presets from the fitted
+   ring, the bench took 47.3, 41.9 and 58.3 CPU minutes at tt, ss and ff under
+   the sign-off's load, its lock run 24.9, 20.2 and 30.4: the third attempt misses
+   the plan's 40 a bench and, at ff, 30 a run (listed as loop-runtime).
 
 Time step moves the ring's frequency
    The logic's events shorten the median time step from 20 to 15.5 ps, and the
@@ -294,6 +297,16 @@ Aim at the detector's null
    mostly early). The pulse is aimed at the injection's null
    again. 26 votes are too few for tracking to settle (8 net votes a step), so
    where it would settle in the transistor loop is not known.
+
+Tracking steps inside the lock window
+   With presets that match a locked cycle and the pulse on the injection's
+   null, the detector voted early from the fifth decision at tt and the tenth
+   at ss, and tracking moved the fine code down one step at 0.342 us at tt and
+   up and back down at 0.202 and 0.378 us at ss, inside the lock window. The
+   ring's phase follows each step over a few cycles, so lock_drift read 6.26 ps
+   at ss and the spur −31.70 and −31.27 dBc at tt and ss (first attempt; ff met
+   with 3.07 ps and −33.26 dBc). The earlier figures that met both rows came
+   from presets 0.2 to 0.9 MHz off a locked cycle.
 
 Model slower than the transistors after a phase step
    Once the presets matched the locked cycle, the step run's response crossed

@@ -41,13 +41,13 @@ bench run. None is from an extracted layout yet.
 | range_low | ring.fmin_mhz | schematic | 478.7 | 349.6 | 656.7 | 750 or less | met |
 | range_high | ring.fmax_mhz | schematic | 1772 | 1318 | 2326 | 1125 or more | met |
 | band_overlap | ring.overlap_pct | schematic | 79.4 | 73.7 | 85.3 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 17.11 | 25.61 | 3.10 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | schematic, run lock | 1.16 | 4.99 | 0.53 | 5 or less | met |
-| spur | loop.spur_dbc | schematic, run lock | −32.97 | −32.06 | −34.08 | −32 or less | met |
-| spur_stretch | loop.spur_dbc | schematic, run lock | −32.97 | −32.06 | −34.08 | −35 or less | stretch, missed |
-| timing_error | loop.timing_error_ps | schematic, run lock | 18.20 | 49.11 | 12.07 | printed | stretch |
-| power | loop.power_mw | schematic, run lock | 2.230 | | | 10 or less at tt | met, analog blocks only |
-| model_agreement | loop.model_error_pct | model against schematic, run step | 19.39 | 15.31 | 15.97 | 20 or less | met |
+| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 13.41 | 19.23 | 9.02 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.62 | 6.26 | 3.07 | 5 or less | missed at ss, pending |
+| spur | loop.spur_dbc | schematic, run lock | −31.70 | −31.27 | −33.26 | −32 or less | missed at tt and ss, pending |
+| spur_stretch | loop.spur_dbc | schematic, run lock | −31.70 | −31.27 | −33.26 | −35 or less | stretch, missed |
+| timing_error | loop.timing_error_ps | schematic, run lock | 33.47 | 77.63 | 18.84 | printed | stretch |
+| power | loop.power_mw | schematic, run lock | 2.231 | | | 10 or less at tt | met, analog blocks only |
+| model_agreement | loop.model_error_pct | model against schematic, run step | 20.77 | 25.58 | 15.96 | 20 or less | missed at tt and ss, pending |
 | lock_time | model.lock_time_us | model | 12.89 | 12.38 | 13.23 | 20 or less | met |
 | relock_time | model.relock_time_us | model | 1.504 | 1.808 | 1.504 | 3 or less | met |
 | phase_margin | model.pm_deg | model | 57.56 | 60.34 | 56.28 | 50 or more | met |
@@ -57,20 +57,31 @@ bench run. None is from an extracted layout yet.
 | null_gap (project) | inject.null_gap_steps | schematic | 0.70 | 0.02 | 0.54 | 1 or less | met |
 | jitter, duty, flow rows | | | | | | | not built |
 
-The loop bench measures its presets at the corner, then runs two whole-loop
-transient runs on transistors side by side. Run lock starts 200 ps from the
-reference (230 to 243 ps in fact, listed in `signoff/pending`) with injection
-on and the control logic in TRACK through d_cosim, settles for 8 cycles, and
-measures lock, drift, spur and power over 16 cycles and the timing error on one
-blanked cycle. Run step starts aligned with injection off, steps the reference
-phase 200 ps early and compares 10 cycles of response with the model fitted in
-the same bench run. The serializer's 100 fF loads `out` in both. The loop's
-presets at tt were band 6, vctrl 0.893 V (Kvco 553 MHz/V), Icp 30.3 uA up and
-30.1 uA down, and delay code 16/16, which the logic moved to 16/18 while
-tracking. The bench took 62.7, 54.6 and 76.8 CPU minutes at tt, ss and ff
-under the sign-off's load, against a plan of 40, and the lock run at ff alone
-took 40.1, so the run time stays on the pending list. Note that lock_drift and
-spur hold at ss by 0.01 ps and 0.06 dB.
+The loop bench fits every block at the corner and sets its presets from the
+fit: the band and vctrl from the fitted ring, the delay code from the fitted
+injection null and delay line. It then runs prerolls of the whole loop with the
+pump and injection off until the last fb cycle is within 0.25 MHz of 16 ns
+(three prerolls at each corner). Every preroll after the first holds one
+reference edge on an fb edge and the control logic in reset, so that its last
+cycle carries the detector's sample and the logic's time steps as a locked
+cycle does. Two whole-loop runs on transistors then go side by side from that
+preroll. Run lock starts 200 ps from the reference (initial_error_ps 200.7,
+199.6 and 197.7 at tt, ss and ff) with injection on and the logic in TRACK
+through d_cosim, settles for 8 cycles, and measures lock, drift, spur and power
+over 16 cycles and the timing error on one blanked cycle. Run step starts
+aligned with injection off, steps the reference phase 200 ps early and compares
+10 cycles of response with the model fitted in the same bench run. The
+serializer's 100 fF loads `out` in both, and each logic line reaches its gates
+through one kit inverter. The presets at tt were band 6, vctrl 0.8957 V, Icp
+30.3 uA up and 30.1 uA down and delay code 16/16, which the logic moved to
+16/15 while tracking. Under the sign-off's load the bench took 47.3, 41.9 and
+58.3 CPU minutes at tt, ss and ff, against a plan of 40, and its lock run at ff
+30.4 against 30 (presets 7.2 to 9.3, lock runs 24.9, 20.2 and 30.4, step runs
+11.9, 10.0 and 14.9), so the run time stays on the pending list. With presets
+that match a locked cycle, spur misses at tt and ss, lock_drift at ss and the
+model comparison at tt and ss; each is listed with its figure and attempt, and
+`doc/failures.rst` says what was seen. Design runs of the loop bench at each
+corner (`signoff sim signoff/pll.toml loop`) gave the same figures.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
@@ -83,8 +94,9 @@ widest closed-loop bandwidth at ff (N = 12) to 4.62 MHz.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-Both plots are drawn by `doc/plots.py` from the ring and loop runs at tt of the
-same sign-off run (schematic).
+Both plots are drawn by `doc/plots.py` from the ring and loop runs at tt of a
+sign-off run on these ring and loop sources (schematic). The first point of the
+lock plot is the preroll's reference edge, set on an fb edge with the pump off.
 
 ## Use
 
@@ -101,10 +113,10 @@ Other targets: `make ring` and the other block names run one block bench at tt
 `make model` the model bench, `make logic` the logic's self-checking bench,
 `make signoff` the whole sign-off, `make crossings` every block bench at the
 corner crossings (`doc/crossings.rst`), and `make plots` redraws the figures in
-`doc/` from the last ring and loop runs at tt. `make loop-standin` closes the
-loop on the behavioural stand-ins in `benches/standins.spice`. With the logic in
-the loop it stops at 240 ns with a time step too small, which is listed in
-`signoff/pending`.
+`doc/` from the last ring and loop runs at tt. `make loop-standin` was meant to
+close the loop on the behavioural stand-ins in `benches/standins.spice`; it
+stops in the fit, because the stand-in ring has no settling to time, which is
+listed in `signoff/pending`.
 
 The project needs the `signoff` command, which runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Its
