@@ -106,8 +106,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - medium
      - The bench measures only what its presets need and runs a short settle.
      - loop bench CPU minutes under the sign-off's load (presets, lock run,
-       step run, whole bench): 7.2, 24.9, 11.9 and 47.3; 8.5, 20.2, 10.0 and
-       41.9; 9.3, 30.4, 14.9 and 58.3 (the fit adds 3.2 to 3.6) at tt, ss and
+       step run, whole bench): 7.6, 23.0, 11.2 and 45.1; 8.8, 19.1, 9.3 and
+       40.4; 9.5, 27.7, 13.8 and 54.8 (the fit adds 3.1 to 3.8) at tt, ss and
        ff, over the plan's budget and listed as loop-runtime
    * - R10
      - The `miss` flop set whenever two fb edges came with no reference edge

@@ -250,9 +250,10 @@ Line drivers and the cost of a time point
    3.19 CPU minutes at 20, 40 and 60 ps, since the truncation error sets the
    step, and those runs had the code lines inverted by mistake, so they indicate
    only. With one inverter a line, prerolls of 48 ns and presets from the fitted
-   ring, the bench took 47.3, 41.9 and 58.3 CPU minutes at tt, ss and ff under
-   the sign-off's load, its lock run 24.9, 20.2 and 30.4: the third attempt misses
-   the plan's 40 a bench and, at ff, 30 a run (listed as loop-runtime).
+   ring, the bench took 45.1, 40.4 and 54.8 CPU minutes at tt, ss and ff under
+   the sign-off's load, its lock run 23.0, 19.1 and 27.7 (30.4 at ff in an
+   earlier sign-off run): the third attempt misses the plan's 40 a bench
+   (listed as loop-runtime).
 
 Time step moves the ring's frequency
    The logic's events shorten the median time step from 20 to 15.5 ps, and the

@@ -74,10 +74,11 @@ aligned with injection off, steps the reference phase 200 ps early and compares
 serializer's 100 fF loads `out` in both, and each logic line reaches its gates
 through one kit inverter. The presets at tt were band 6, vctrl 0.8957 V, Icp
 30.3 uA up and 30.1 uA down and delay code 16/16, which the logic moved to
-16/15 while tracking. Under the sign-off's load the bench took 47.3, 41.9 and
-58.3 CPU minutes at tt, ss and ff, against a plan of 40, and its lock run at ff
-30.4 against 30 (presets 7.2 to 9.3, lock runs 24.9, 20.2 and 30.4, step runs
-11.9, 10.0 and 14.9), so the run time stays on the pending list. With presets
+16/15 while tracking. Under the sign-off's load the bench took 45.1, 40.4 and
+54.8 CPU minutes at tt, ss and ff, against a plan of 40 (presets 7.6 to 9.5,
+lock runs 23.0, 19.1 and 27.7 against 30, step runs 11.2, 9.3 and 13.8), so the
+run time stays on the pending list; in the sign-off run before it, on the same
+loop sources, the lock run at ff took 30.4. With presets
 that match a locked cycle, spur misses at tt and ss, lock_drift at ss and the
 model comparison at tt and ss; each is listed with its figure and attempt, and
 `doc/failures.rst` says what was seen. Design runs of the loop bench at each
@@ -123,7 +124,10 @@ typical, slow and fast corners and holds each figure to the specification. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests and the whole sign-off, and
-prints `signoff/pending`.
+prints `signoff/pending` and its own CPU and wall time. On a clean clone of
+60a06f4 with an empty HOME it passed 204 tests and ended `SIGNOFF OPEN` (spec
+13 of 21, faults 3 of 3) in 186.7 CPU minutes and 47 minutes of wall time on 8
+cores, over the plan's 150 and 45 (listed as ci-budget).
 
 ## Corners
 
