@@ -199,10 +199,9 @@ def code_ties(band, coarse, fine, divide, vdd):
     return ties(code_levels(band, coarse, fine, divide), vdd)
 
 
-def reference(vdd, delay, stop_edges=None):
+def reference(vdd, delay):
     """Reference from a 50 ohm source with 100 ps edges and two inverters."""
-    source = (f"pulse(0 {vdd} {delay:.5e} 100p 100p {REF_PERIOD/2 - 100e-12:.5e} {REF_PERIOD:.5e})"
-              if stop_edges is None else "0")
+    source = f"pulse(0 {vdd} {delay:.5e} 100p 100p {REF_PERIOD/2 - 100e-12:.5e} {REF_PERIOD:.5e})"
     return reference_buffer(vdd, source)
 
 

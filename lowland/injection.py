@@ -1,5 +1,7 @@
 import numpy as np
 
+from lowland.measure import crossings
+
 
 def falling_crossings(time, a, b):
     """Instants where a falls through b, the ring's stable injection point."""
@@ -84,12 +86,10 @@ def vote(time, sample, late, vdd, wait=1.2e-9):
     None means late is still between 20% and 80% of the supply, so the sample fell on the null.
     """
     time, sample, late = _series(time, sample, late)
-    above = sample > vdd / 2
-    rises = np.flatnonzero(~above[:-1] & above[1:])
+    rises = crossings(time, sample, vdd / 2, "rise")
     if len(rises) != 1:
         raise ValueError(f"expected one sample edge, found {len(rises)}")
-    i = rises[0]
-    edge = time[i] + (time[i + 1] - time[i]) * (vdd / 2 - sample[i]) / (sample[i + 1] - sample[i])
+    edge = rises[0]
     if edge + wait > time[-1]:
         raise ValueError(f"the record ends less than {wait} after the sample edge")
     level = np.interp(edge + wait, time, late)
