@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import sim  # noqa: E402
-from lowland import measure  # noqa: E402
+from lowland import injection, measure  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "pulsegen",
           "delayline", "bbpd", "divider", "outbuf"]
@@ -51,8 +51,14 @@ PREROLL_EDGE = 4e-9
 PREROLL_QUIET = 14e-9
 PREROLL_FB = 30e-9
 PREROLL_STOP = 48e-9
+PREROLL_TAIL = 2e-9
 PREROLLS = 5
-FREQ_TOLERANCE = 0.25e6
+# 0.1 MHz is 1.6 ps a reference cycle, under 1% of the step over the compared cycles
+FREQ_TOLERANCE = 0.1e6
+# quiet crossings for the pulse's timing: up to 8 ns before the aligned edge and 1 ns after,
+# ahead of the detector's sample at the shortest line delay
+QUIET_SPAN = 8e-9
+QUIET_AFTER = 1e-9
 
 
 # logic outputs by wrapper port, most significant bit first
@@ -287,20 +293,31 @@ class Loop:
     def pick_codes(self, target_after, period, line):
         """Delay line code that puts the pulse centre target_after the reference edge, give or take
         whole ring periods, from the line's delay at three corner codes."""
-        base, tap = line["line_c00_f00_s"], (line["line_c31_f00_s"] - line["line_c00_f00_s"]) / 31
-        step = (line["line_c00_f32_s"] - line["line_c00_f00_s"]) / 32
+        base, tap, step = line_steps(line)
         middle = base + 15.5 * tap + 16 * step
         target = target_after + period * np.round((middle - target_after) / period)
+        coarse, fine, steps, achieved = Loop.codes_for(target, line)
+        return coarse, fine, steps, target, achieved
+
+    @staticmethod
+    def codes_for(target, line):
+        """The code nearest a delay: among codes within half a fine step, the fine code nearest mid range."""
+        base, tap, step = line_steps(line)
 
         def delay(coarse, fine):
             return base + coarse * tap + fine * step
 
-        # among codes within half a fine step, keep the fine code nearest mid range
         codes = [(coarse, fine) for coarse in range(32) for fine in range(33)]
         close = [code for code in codes if abs(delay(*code) - target) <= 0.5 * step]
         coarse, fine = min(close, key=lambda code: abs(code[1] - 16)) if close else \
             min(codes, key=lambda code: abs(delay(*code) - target))
-        return coarse, fine, int(round(tap / step)), target, delay(coarse, fine)
+        return coarse, fine, int(round(tap / step)), delay(coarse, fine)
+
+
+def line_steps(line):
+    """Delay at code zero, a coarse tap and a fine step, from the line's fitted corner codes."""
+    base = line["line_c00_f00_s"]
+    return base, (line["line_c31_f00_s"] - base) / 31, (line["line_c00_f32_s"] - base) / 32
 
 
 class LoopDeck:
@@ -390,9 +407,13 @@ class LoopDeck:
         """Pump and injection off: the ring's frequency over the last fb cycle, the
         reference path delay, the fb edge the runs are placed against and the state
         the pfd is left in."""
-        probes = ["v(ref)", "v(fb)", "v(out)", "v(xpll.a)", "v(xpll.b)", "v(vctrl)", "v(xpll.up)", "v(xpll.dn)"]
-        data = self.loop.bench.run(name, self.body([], [], [], library), probes, PREROLL_STOP, ics=self.ics)
-        return preroll_figures(name, data, self.vdd, self.preroll_edges, self.preroll_edges != [PREROLL_EDGE])
+        probes = ["v(ref)", "v(fb)", "v(out)", "v(xpll.a)", "v(xpll.b)", "v(vctrl)", "v(xpll.up)", "v(xpll.dn)",
+                  "v(xpll.xpulse.raw)"]
+        # an aligned preroll needs only the fb cycle after its edge
+        aligned = self.preroll_edges != [PREROLL_EDGE]
+        stop = min(PREROLL_STOP, self.preroll_edges[0] + REF_PERIOD + PREROLL_TAIL) if aligned else PREROLL_STOP
+        data = self.loop.bench.run(name, self.body([], [], [], library), probes, stop, ics=self.ics)
+        return preroll_figures(name, data, self.vdd, self.preroll_edges, aligned)
 
     def align(self, preroll):
         """The preroll edge for this deck: the reference at the pfd on the fb edge before the one
@@ -425,7 +446,7 @@ def preroll_figures(name, data, vdd, edges, aligned=False):
     cross = measure.crossings(time, data["v(xpll.a)"] - data["v(xpll.b)"], 0.0, "fall")
     offsets = [edge - cross[cross < edge][-1] for edge in fb[fb > PREROLL_QUIET]]
     held = late[0] - 1e-9
-    return {
+    figures = {
         "freq": DIVIDE / (late[0] - before),
         "ref_delay": ref[0] - (edges[0] + EDGE / 2),
         "fb": late[0],
@@ -436,6 +457,29 @@ def preroll_figures(name, data, vdd, edges, aligned=False):
         "vctrl_drift": float(np.interp(time[-1], time, data["v(vctrl)"])
                              - np.interp(PREROLL_QUIET, time, data["v(vctrl)"])),
     }
+    if aligned:
+        figures.update(pulse_timing(name, time, data, vdd, ref[0], before, cross))
+    return figures
+
+
+def pulse_timing(name, time, data, vdd, ref, fb, cross):
+    """Where the aligned edge's ungated pulse falls on the ring, and where it would fall in lock.
+
+    The timing is the pulse centre less the crossing that the quiet ring would have made there,
+    extrapolated from the crossings before the detector's sample, because the sample slows the
+    ring. With fb on the reference the ring would be fb - ref earlier than here.
+    """
+    try:
+        centre, _ = injection.pulse_centre(time, data["v(xpll.xpulse.raw)"], vdd)
+    except ValueError as error:
+        raise RuntimeError(f"{name}: {error}") from None
+    quiet = cross[(cross > max(PREROLL_QUIET, ref - QUIET_SPAN)) & (cross < ref + QUIET_AFTER)]
+    if len(quiet) < 4:
+        raise RuntimeError(f"{name}: {len(quiet)} quiet crossings before the sample, 4 or more needed")
+    period, first = np.polyfit(np.arange(len(quiet)), quiet, 1)
+    nearest = first + period * np.round((centre - first) / period)
+    timing = centre - nearest
+    return {"pulse_delay": centre - ref, "timing": timing, "timing_in_lock": timing + (fb - ref)}
 
 
 def settle_presets(loop, band, vctrl, kvco, filter_text, aim, params, workdir):
@@ -446,6 +490,7 @@ def settle_presets(loop, band, vctrl, kvco, filter_text, aim, params, workdir):
     next preroll's edge; the logic, built for those codes, runs in reset in the later prerolls, as
     in the runs, because the logic's events shorten the time steps and so move the ring's frequency.
     The first correction goes through the fitted Kvco, later ones by the secant of the last two.
+    The codes are then moved by what the last preroll shows of the pulse's timing in lock.
     Returns the deck, its preroll, the codes, the logic and the prerolls' frequency errors.
     """
     deck = LoopDeck(loop, band, vctrl, 16, 16, filter_text)
@@ -462,12 +507,28 @@ def settle_presets(loop, band, vctrl, kvco, filter_text, aim, params, workdir):
         pre = deck.preroll(f"preroll{attempt}", library)
         errors.append(pre["freq"] - RING_TARGET)
         if abs(errors[-1]) <= FREQ_TOLERANCE and not (pre["up_held"] or pre["dn_held"]):
-            return deck, pre, (coarse, fine, steps, target, achieved), library, errors
+            break
         # the first preroll runs free and without the logic, so the secant starts from the second
         if attempt > 2 and vctrl != last_vctrl and errors[-1] != errors[-2]:
             slope = (errors[-1] - errors[-2]) / (vctrl - last_vctrl)
-    raise RuntimeError(f"after {PREROLLS} prerolls the ring is {errors[-1] / 1e6:.3f} MHz off, "
-                       f"UP held {pre['up_held']}, DN held {pre['dn_held']}")
+    else:
+        raise RuntimeError(f"after {PREROLLS} prerolls the ring is {errors[-1] / 1e6:.3f} MHz off, "
+                           f"UP held {pre['up_held']}, DN held {pre['dn_held']}")
+
+    # the first preroll's fb edges place the pulse a whole number of ring periods out, but the ring
+    # is not even over a reference period, so the last preroll's own crossing moves it onto the null.
+    # In lock fb settles where the pump nets nothing, which the fit gives as the pfd's offset
+    pre["timing_in_lock"] -= params["pfd_offset_s"]
+    shift = aim - pre["timing_in_lock"]
+    moved = loop.codes_for(achieved + shift, params)
+    if moved[:2] != (coarse, fine):
+        coarse, fine, steps, achieved = moved
+        library = build_logic(workdir, band, coarse, fine, steps)
+        edges = deck.preroll_edges
+        deck = LoopDeck(loop, band, vctrl, coarse, fine, filter_text)
+        deck.preroll_edges = edges
+    pre["aim_shift"] = shift
+    return deck, pre, (coarse, fine, steps, target + shift, achieved), library, errors
 
 
 def build_logic(workdir, band, coarse, fine, steps):
@@ -604,10 +665,14 @@ def main():
     print(f"icp_up_ua = {params['icp_up_a'] * 1e6:.2f}")
     print(f"icp_dn_ua = {params['icp_dn_a'] * 1e6:.2f}")
     print(f"inject_null_ps = {null * 1e12:.1f}")
+    print(f"pfd_offset_ps = {params['pfd_offset_s'] * 1e12:.1f}")
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine}")
     print(f"preset_steps_per_tap = {steps}")
     print(f"preset_code_error_ps = {(achieved - target) * 1e12:.1f}")
+    print(f"preroll_pulse_delay_ps = {pre['pulse_delay'] * 1e12:.1f}")
+    print(f"preroll_timing_in_lock_ps = {pre['timing_in_lock'] * 1e12:.1f}")
+    print(f"preset_aim_shift_ps = {pre['aim_shift'] * 1e12:.1f}")
     print(f"cpu_min_fit = {params_cpu:.2f}")
     print(f"cpu_min_presets = {sum(bench.cpu.values()) - params_cpu:.2f}")
 

@@ -53,12 +53,26 @@ xin2 inj enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174
 * detector's decision delay on ring edges and the injection null, both later at ss
 xer1n early lead_fall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset edge only
 xer1p early lead_fall vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ fast, the lead is set by the stages around it
-xer1c vss early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trims the lead
+xer1c vss early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trims the lead
 xsbn sample_b early vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ its share of the lead spreads most with the corner
 xsbp sample_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset edge only
 xsp1 sample_mid sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the detector clock
-xsp2 sample vss sample_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack tracks the raw edge
+xsp2 sample kill sample_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack tracks the raw edge, cut by kill
 xsn sample sample_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge edge only
+xsk sample kill vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ends sample
+
+* sample end
+* a clocked detector loads a and b and slows the ring, so sample falls 1 to 3 ns after it rises
+* instead of with dref; the detector's latch holds late until the next sample
+xke1n early_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps the lead's load
+xke1p early_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps the lead's load
+xke2n early_d early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the long gate below
+xke2p early_d early_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the long gate below
+xkn kill_b early_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall sets the sample width
+xkp kill_b early_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset before the next edge
+xkc vss kill_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate cap with xkn sets the width
+xkin kill kill_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, holds xsp2's gate at ground through the rising edge
+xkip kill kill_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast end
 
 * wire loads
 cw17 lead_fall vss 2f
@@ -81,5 +95,9 @@ cw13 early vss 2f
 cw14 sample_b vss 2f
 cw15 sample_mid vss 2f
 cw16 sample vss 2f
+cw21 kill_b vss 2f
+cw23 early_b vss 2f
+cw24 early_d vss 2f
+cw22 kill vss 2f
 
 .ends

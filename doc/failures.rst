@@ -309,6 +309,30 @@ Tracking steps inside the lock window
    with 3.07 ps and −33.26 dBc). The earlier figures that met both rows came
    from presets 0.2 to 0.9 MHz off a locked cycle.
 
+Pulse aimed a whole number of periods out
+   The codes were picked from the first preroll's fb edges, a whole number of
+   ring periods from the fb edge. The ring is not even over a reference period
+   (see the detector's load), so in lock at tt the pulse centre sat 26 ps after
+   the crossing that the quiet ring would have made, against a null of 11.5 ps,
+   and the injection pulled about 11 ps a cycle. The aim now comes from the last
+   preroll: its one reference edge fires the ungated pulse, and the pulse is
+   timed against the crossing extrapolated from the quiet crossings before the
+   detector's sample, then moved by that preroll's fb - ref. In design runs
+   (second attempt) the codes moved by -9.4, -24.4 and -2.2 ps at tt, ss and ff,
+   lock_drift read 3.80, 1.13 and 3.07 ps (met) and the spur -31.90, -31.31
+   and -33.26 dBc, so the spur still missed at tt and ss. The pulse still sat
+   14 ps late at tt, because fb settled 7 to 14 ps ahead of the reference.
+
+Offset of the pump at zero error
+   Driven through the pfd, the pump nets 0.3 fC at zero error at tt, so a locked
+   loop holds fb about 9 ps ahead of the reference and the ring moves with it.
+   The fit now drives the pump through the pfd into a held vctrl, takes the
+   charge of each comparison against the error, and gives the error at which a
+   reference period nets nothing; the aim counts it. The first version read the
+   leakage 1.5 ns after the pulses, while the pump's output still rang at up to
+   1 uA, and gave +8.4 ps at tt instead of -9.2 ps. The leakage is now read
+   after 3 ns.
+
 Model slower than the transistors after a phase step
    Once the presets matched the locked cycle, the step run's response crossed
    zero at the sixth cycle at tt, three cycles before the model's, and
@@ -318,6 +342,29 @@ Model slower than the transistors after a phase step
    figures (19.39, 15.31 and 15.97) came from step runs that started with the
    ring about 1.3 MHz slow, which held the transistor response up. The cause in
    the model is not found.
+
+   Checks made after that. The step run at ss repeated with a 10 ps time step
+   (and presets set again at that step) gave the same response within 3 ps, so
+   the difference is not the trapezoidal rule's. Bias, pbias and the band
+   switches' floating nodes stay within a few mV through the step run at tt.
+   Fitting the ring's period in each cycle to the mean vctrl of that cycle gives
+   632 MHz/V with a 10 ns lag at tt and 469 MHz/V with 10 to 20 ns at ss, while
+   the prerolls' secant gives 556 and 375 MHz/V, and with the pump held off and
+   the reference stepped as in the step run the ring's period still shortened by
+   about 0.7 ps a cycle every cycle at ss. The ring therefore speeds up in
+   a way that vctrl alone does not explain once the reference toggles every
+   cycle, which the model does not hold.
+
+   Second attempt: the pump's currents come from the pfd-driven run above
+   (slopes of 100 to 340 ps) and the model's ring follows vctrl through the
+   fitted control pole, solved exactly for each term of the filter's solution.
+   model_error_pct read 18.73 and 23.09 at tt and ss in design runs.
+   Third attempt: the slopes are taken from zero to 250 ps, the range that a
+   locked loop and the step use, where the switching charge makes the pump 4
+   to 5% steeper (31.5 and 30.8 uA up and down at tt against 30.2 and 30.3).
+   The prerolls now also bring the ring within 0.1 MHz instead of 0.25 MHz,
+   because at ff the design run began 0.249 MHz fast, 4 ps a cycle, and its
+   response ran 7 ps ahead from the first cycle.
 
 Stand-ins that keep their state
    The XSPICE stand-ins keep their digital state from one analysis to the next,
@@ -362,8 +409,20 @@ Detector load while clocked
    While `sample` is high, the detector's input pair loads a and b more and the
    ring runs 0.4 to 0.7% slow for the 8 ns that dref is high. Ending `sample`
    1 to 2 ns after it rises moved the injection's null at ss by 8 ps and left
-   a gap of 1.9 fine steps there, so it was not kept. The effect on the spur is
-   left to the loop bench.
+   a gap of 1.9 fine steps there, so it was not kept at first. In the loop
+   bench this load turned out to set the spur: at tt the out edges ran about
+   2.5 ps a period late for the six periods after the pulse and as much early
+   for the next six, a triangle of about 20 ps peak to peak over each reference
+   period, which alone gives about -32 dBc, while the injection's own step of
+   about 11 ps gives about -39.5 dBc. `sample` now falls when a slow
+   long-channel stage behind `early` turns a series pfet off and pulls it low
+   (1.77, 2.76 and 1.16 ns wide at tt, ss and ff, pulse generator bench). The
+   stage is driven through two minimum inverters and the lead's trim device was
+   shortened to L = 0.25 um, so the lead moved by 3 ps or less. The inject bench
+   then gave null gaps of 0.22, 0.71 and 0.01 fine steps at tt, ss and ff, and a
+   design run of the loop bench (still with the offset error noted under the
+   closed loop) gave spurs of -35.28 and -33.39 dBc at tt and ss against
+   -31.90 and -31.31 dBc before.
 
 Control logic
 -------------

@@ -196,7 +196,7 @@ PUMP_STOP = 132e-9
 
 
 def pump(loop):
-    """Pump currents at the preset vctrl in both settings, and the preset divider's Thevenin equivalent."""
+    """The share of the pump current left with pump_low high, and the preset divider's Thevenin equivalent."""
     bench_module = transistor_loop()
     vdd = loop.vdd
     low, high = 0.4, vdd - 0.4
@@ -220,7 +220,9 @@ def pump(loop):
         f"vlow pump_low 0 pwl(0 0 60n 0 60.05n {vdd})",
         f"vforce vctrl 0 {preset_voltage(vdd)}",
     ])
+    # up and down currents come from the pfd's run, which drives the pump with a loop's short pulses
     currents = pump_from_table(loop.bench.run("pump", body, ["i(vforce)"], PUMP_STOP, step=50e-12))
+    currents = {"icp_low_ratio": currents["icp_low_ratio"]}
 
     body = "\n".join([
         loop.supply(),
@@ -344,13 +346,16 @@ def read_figures(text, names):
 # phase-frequency detector
 
 PFD_PERIOD = 5e-9
+GAIN_RANGE = 250e-12
 PFD_OFFSETS = [0.0, 0.0] + [sign * step * 1e-12 for sign in (-1, 1) for step in range(100, 341, 30)]
 
 
 def pfd(loop):
-    """Reset width (the up pulse at zero error) and the near window on each side.
+    """Reset width (the up pulse at zero error), the near window on each side, and the pump's
+    charge for each error.
 
-    The pfd drives the real charge pump, so its outputs carry their own load.
+    The pfd drives the real charge pump into a held vctrl, so the currents are those of the
+    short pulses a loop makes, switching charge included.
     """
     vdd = loop.vdd
     edge = 100e-12
@@ -377,11 +382,10 @@ def pfd(loop):
         "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
         "xbias vdda 0 pd nbias pbias bias",
         "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
-        "xfilter vctrl 0 loopfilter",
+        f"vforce vctrl 0 {preset_voltage(vdd)}",
         transistor_loop().ties({"pd": 0, "preset": 0, "en": 1, "pump_low": 0}, vdd),
     ])
-    data = loop.bench.run("pfd", body, ["v(ref)", "v(fb)", "v(up)", "v(near)"], stop,
-                          ics=f".ic v(vctrl)={vdd / 2}")
+    data = loop.bench.run("pfd", body, ["v(ref)", "v(fb)", "v(up)", "v(near)", "i(vforce)"], stop)
     return pfd_from_table(data, vdd)
 
 
@@ -409,7 +413,43 @@ def pfd_from_table(data, vdd):
     errors, nears = np.array(errors), np.array(nears)
     early = near_edge(-errors[errors < 0], nears[errors < 0])
     late = near_edge(errors[errors > 0], nears[errors > 0])
-    return {"pfd_reset_s": float(reset), "near_early_s": early, "near_late_s": late}
+    return {"pfd_reset_s": float(reset), "near_early_s": early, "near_late_s": late,
+            **pump_gain(time, data["i(vforce)"], ref, fb)}
+
+
+def pump_gain(time, current, ref, fb):
+    """Pump currents as the pfd drives them, and the error at which a locked loop's pump nets nothing.
+
+    Each comparison's charge is taken from 1 ns before its reference edge over one period. Up
+    and down are the slopes of that charge against fb - ref on either side; the leakage, from
+    the end of each period, is counted over a whole reference period for the offset. The pump's
+    output rings for about 2 ns after its pulses, so the leakage is read only after 3 ns.
+    """
+    charges, leaks = [], []
+    for ref_at in ref:
+        window = (time >= ref_at - 1e-9) & (time < ref_at + PFD_PERIOD - 1e-9)
+        quiet = (time >= ref_at + 3e-9) & (time < ref_at + PFD_PERIOD - 1.05e-9)
+        if window.sum() < 10 or quiet.sum() < 4:
+            raise RuntimeError("the pfd run is too coarse to take the pump's charge")
+        charges.append(float(np.trapezoid(current[window], time[window])))
+        leaks.append(float(np.mean(current[quiet])))
+    # a locked loop and a 200 ps step work within a quarter ns, where the switching charge makes
+    # the pump steeper than at larger errors, so the slopes run from the zero-error point
+    charges, errors = np.array(charges), np.array(fb) - np.array(ref)
+    zero = np.arange(len(errors)) == 1
+    later = zero | ((errors > 50e-12) & (errors < GAIN_RANGE))
+    earlier = zero | ((errors < -50e-12) & (errors > -GAIN_RANGE))
+    if later.sum() < 4 or earlier.sum() < 4:
+        raise RuntimeError("the pfd run needs three errors or more on each side for the pump's gain")
+    up = float(np.polyfit(errors[later], charges[later], 1)[0])
+    down = float(np.polyfit(errors[earlier], charges[earlier], 1)[0])
+    if not (up > 0 and down > 0):
+        raise RuntimeError(f"the pump's charge does not rise with the error ({up:.3g} and {down:.3g} A)")
+    # the second comparison is at zero error, after the pfd has left its start state
+    pulses = charges[1] - leaks[1] * PFD_PERIOD
+    net = pulses + float(np.median(leaks)) * REF_PERIOD
+    offset = -net / (down if net > 0 else up)
+    return {"icp_up_a": up, "icp_dn_a": down, "pfd_offset_s": float(offset)}
 
 
 def near_edge(distance, nears):

@@ -39,7 +39,7 @@ module pll_model (
     real f_high [0:15];
     bit  measured_mid [0:15];
     bit  measured_shape [0:15];
-    real shape_swing, shape_mid;
+    real shape_swing, shape_mid, ring_pole;
     int  inject_count;
     real inject_error [0:MAX_POINTS-1];
     real inject_correction [0:MAX_POINTS-1];
@@ -49,7 +49,7 @@ module pll_model (
     real shape_slope [0:15], shape_curve [0:15];
 
     // state
-    real now_s, theta, v_c1, v_c2;
+    real now_s, theta, v_c1, v_c2, v_ring;
     real target, fb_rise_at, fb_fall_at, reset_at, pulse_at;
     real up_at, dn_at;
     logic up, dn, miss_first;
@@ -129,6 +129,9 @@ module pll_model (
     // pump and filter: exact solution of R, C1 and C2 (and the preset divider when it is on)
     // under a constant current over tau, left in solved_c1, solved_c2 and solved_area
     real solved_c1, solved_c2, solved_area;
+    // and vctrl over the step as solved_base + solved_ramp t + the sum of solved_amp[k] exp(-t / solved_tc[k])
+    real solved_base, solved_ramp, solved_amp [0:1], solved_tc [0:1];
+    int  solved_terms;
 
     function automatic void filter_step(input real tau, input real current, input logic tied,
                                         input real c1_v, input real c2_v);
@@ -143,6 +146,11 @@ module pll_model (
             d = c2_v - c1_v;
             d_end = current * r_ohm * cseries / c2_f;
             e = $exp(-tau / tf);
+            solved_base = (q + c1_f * d_end) / ctotal;
+            solved_ramp = current / ctotal;
+            solved_amp[0] = c1_f * (d - d_end) / ctotal;
+            solved_tc[0] = tf;
+            solved_terms = 1;
             area = (q * tau + 0.5 * current * tau * tau
                     + c1_f * (d_end * tau + (d - d_end) * tf * (1.0 - e))) / ctotal;
             q = q + current * tau;
@@ -172,6 +180,13 @@ module pll_model (
             coeff[0] = (x1 * u2[1] - x2 * u1[1]) / det;
             coeff[1] = (u1[0] * x2 - u2[0] * x1) / det;
             area = vfinal * tau;
+            solved_base = vfinal;
+            solved_ramp = 0.0;
+            solved_terms = 2;
+            for (int k = 0; k < 2; k++) begin
+                solved_amp[k] = coeff[k] * u1[k];
+                solved_tc[k] = -1.0 / lambda[k];
+            end
             c2_v = vfinal;
             c1_v = vfinal;
             for (int k = 0; k < 2; k++) begin
@@ -186,10 +201,39 @@ module pll_model (
         solved_area = area;
     endfunction
 
+    // the ring follows vctrl through its control pole, solved exactly for each term of vctrl,
+    // left in solved_ring and solved_ring_area
+    real solved_ring, solved_ring_area;
+
+    function automatic void ring_step(input real tau);
+        real ep, ef, gain;
+        if (ring_pole <= 0.0) begin
+            solved_ring = solved_c2;
+            solved_ring_area = solved_area;
+            return;
+        end
+        ep = $exp(-tau / ring_pole);
+        solved_ring = v_ring * ep + solved_base * (1.0 - ep) + solved_ramp * (tau - ring_pole * (1.0 - ep));
+        solved_ring_area = v_ring * ring_pole * (1.0 - ep) + solved_base * (tau - ring_pole * (1.0 - ep))
+                           + solved_ramp * (0.5 * tau * tau - ring_pole * tau + ring_pole * ring_pole * (1.0 - ep));
+        for (int k = 0; k < solved_terms; k++) begin
+            if ($abs(solved_tc[k] - ring_pole) > 1e-3 * ring_pole) begin
+                gain = solved_amp[k] * solved_tc[k] / (solved_tc[k] - ring_pole);
+                ef = $exp(-tau / solved_tc[k]);
+                solved_ring += gain * (ef - ep);
+                solved_ring_area += gain * (solved_tc[k] * (1.0 - ef) - ring_pole * (1.0 - ep));
+            end else begin
+                solved_ring += solved_amp[k] * tau / ring_pole * ep;
+                solved_ring_area += solved_amp[k] * (ring_pole * (1.0 - ep) - tau * ep);
+            end
+        end
+    endfunction
+
     // ring phase after tau with the frequency linearised at the start of the step
     function automatic real phase_after(input real tau);
         filter_step(tau, pump_current(), preset && !pd, v_c1, v_c2);
-        return theta + ring_frequency(v_c2) * tau + ring_kvco(v_c2) * (solved_area - v_c2 * tau);
+        ring_step(tau);
+        return theta + ring_frequency(v_ring) * tau + ring_kvco(v_ring) * (solved_ring_area - v_ring * tau);
     endfunction
 
     task automatic advance(input real moment);
@@ -199,16 +243,17 @@ module pll_model (
             theta = phase_after(tau);
             v_c1 = solved_c1;
             v_c2 = solved_c2;
+            v_ring = solved_ring;
         end
         now_s = moment;
         vctrl = v_c2;
-        ring_hz = ring_frequency(v_c2);
+        ring_hz = ring_frequency(v_ring);
     endtask
 
     // time at which the ring phase reaches target, if it does within horizon
     function automatic real crossing_time(input real horizon);
         real tau, f0, step, low, high, value;
-        f0 = ring_frequency(v_c2);
+        f0 = ring_frequency(v_ring);
         if (f0 <= 0.0) return NEVER;
         if (target - theta > 1.5 * f0 * horizon) return NEVER;
         low = 0.0;
@@ -281,7 +326,7 @@ module pll_model (
 
     task automatic on_pulse();
         real null_phase, offset, period, error, correction, residual, f0;
-        f0 = ring_frequency(v_c2);
+        f0 = ring_frequency(v_ring);
         if (f0 <= 0.0) return;
         period = 1.0 / f0;
         null_phase = -null_to_out / null_period;
@@ -347,6 +392,7 @@ module pll_model (
             else if (name == "line_c00_f32_s") line_fine_end = value;
             else if (name == "ring_shape_swing_v") shape_swing = value;
             else if (name == "ring_mid_v") shape_mid = value;
+            else if (name == "ring_pole_s") ring_pole = value;
             else if ($sscanf(name, "ring_f_b%d_mid_hz", index) == 1 && name == $sformatf("ring_f_b%02d_mid_hz", index)) begin
                 f_mid[index] = value;
                 measured_mid[index] = 1'b1;
@@ -369,7 +415,7 @@ module pll_model (
                      "preset_v", "preset_r_ohm", "pfd_reset_s", "near_early_s", "near_late_s",
                      "divider_delay_s", "null_to_out_s", "null_period_s", "null_slope_v_per_s",
                      "detector_offset_v", "line_c00_f00_s", "line_c31_f00_s", "line_c00_f32_s",
-                     "ring_shape_swing_v", "ring_mid_v", "ring_f_b00_mid_hz", "ring_f_b01_mid_hz", "ring_f_b02_mid_hz",
+                     "ring_shape_swing_v", "ring_mid_v", "ring_pole_s", "ring_f_b00_mid_hz", "ring_f_b01_mid_hz", "ring_f_b02_mid_hz",
                      "ring_f_b04_mid_hz", "ring_f_b08_mid_hz", "ring_f_b15_mid_hz",
                      "ring_f_b00_low_hz", "ring_f_b00_high_hz", "ring_f_b15_low_hz", "ring_f_b15_high_hz"};
         foreach (required[k])
@@ -424,6 +470,7 @@ module pll_model (
         now_s = $realtime * 1e-12;
         v_c1 = start_vctrl;
         v_c2 = start_vctrl;
+        v_ring = start_vctrl;
         theta = start_phase;
         target = NEVER;
         fb = 1'b0;
@@ -483,7 +530,7 @@ module pll_model (
             end
             if (theta >= target - 1e-12) begin : divider
                 real f0;
-                f0 = ring_frequency(v_c2);
+                f0 = ring_frequency(v_ring);
                 fb_rise_at = now_s + divider_delay;
                 fb_fall_at = fb_rise_at + 0.5 * n / ((f0 > 0.0) ? f0 : 1e9);
                 target = target + ((n >= 2) ? n : 2);

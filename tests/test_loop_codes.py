@@ -34,10 +34,15 @@ def square(time, edges, width, vdd=1.8, edge=50e-12):
     return vdd * level
 
 
-def preroll_table(fb_edges, ref_edges, ring_period=1e-9, lag=60e-12, up_until=0.0, dn_from=None, stop=48e-9):
+def preroll_table(fb_edges, ref_edges, ring_period=1e-9, lag=60e-12, up_until=0.0, dn_from=None, stop=48e-9,
+                  pulses=(), slowed_from=None):
     time = np.arange(0, stop, 5e-12)
-    phase = 2 * np.pi * time / ring_period
+    # a ring slowed by the detector's sample drifts late by 15 ps over the next 3 ns
+    drift = 0 if slowed_from is None else 15e-12 * np.clip((time - slowed_from) / 3e-9, 0, 1)
+    phase = 2 * np.pi * (time - drift) / ring_period
     return {
+        "v(xpll.xpulse.raw)": sum((square(time, [centre - 120e-12], 240e-12) for centre in pulses),
+                                  np.zeros_like(time)),
         "time": time,
         "v(ref)": square(time, ref_edges, 8e-9),
         "v(fb)": square(time, fb_edges, 3e-9),
@@ -83,14 +88,40 @@ def test_aligned_preroll_counts_from_the_fb_edge_on_its_reference():
     # the edge sits on the fb edge at 29.9 ns, before PREROLL_FB and after it alike
     for first in (13.9e-9, 14.2e-9):
         fb = [first + 16.02e-9 * k for k in range(3)]
-        table = preroll_table(fb, [fb[1] + 30e-12])
+        table = preroll_table(fb, [fb[1] + 30e-12], pulses=[fb[1] + 3e-9])
         figures = loop.preroll_figures("aligned", table, 1.8, [fb[1] - 200e-12], aligned=True)
         assert figures["fb_before"] == pytest.approx(fb[1], abs=1e-12)
         assert figures["fb"] == pytest.approx(fb[2], abs=1e-12)
         assert figures["freq"] == pytest.approx(16 / 16.02e-9, rel=1e-5)
         assert figures["ref_delay"] == pytest.approx(230e-12 - loop.EDGE / 2, abs=1e-12)
     with pytest.raises(RuntimeError):
-        loop.preroll_figures("far", preroll_table(fb, [fb[1] + 3e-9]), 1.8, [fb[1]], aligned=True)
+        loop.preroll_figures("far", preroll_table(fb, [fb[1] + 3e-9], pulses=[fb[1] + 6e-9]), 1.8, [fb[1]],
+                             aligned=True)
+
+
+def test_pulse_timing_takes_the_quiet_crossing_and_the_lock_offset():
+    # a falls through b at a quarter past each ns; the pulse centre is 20 ps after the one at 33.25 ns
+    fb = [13.9e-9 + 16.02e-9 * k for k in range(3)]
+    ref = fb[1] + 30e-12
+    table = preroll_table(fb, [ref], pulses=[33.27e-9], slowed_from=ref + 1.5e-9)
+    figures = loop.preroll_figures("timed", table, 1.8, [ref - 200e-12], aligned=True)
+    assert figures["pulse_delay"] == pytest.approx(33.27e-9 - ref, abs=0.5e-12)
+    # the slowed ring crosses 15 ps late there, which the quiet crossing leaves out
+    assert figures["timing"] == pytest.approx(20e-12, abs=0.5e-12)
+    # in lock fb sits on the reference, 30 ps earlier than here, and so does the ring
+    assert figures["timing_in_lock"] == pytest.approx(-10e-12, abs=0.5e-12)
+    # a pulse before its crossing reads negative
+    table = preroll_table(fb, [ref], pulses=[33.21e-9])
+    assert loop.preroll_figures("early", table, 1.8, [ref - 200e-12], aligned=True)["timing"] == \
+        pytest.approx(-40e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("pulses", [[], [33.27e-9, 35.27e-9]])
+def test_pulse_timing_refuses_a_missing_or_doubled_pulse(pulses):
+    fb = [13.9e-9 + 16.02e-9 * k for k in range(3)]
+    with pytest.raises(RuntimeError):
+        loop.preroll_figures("pulses", preroll_table(fb, [fb[1] + 30e-12], pulses=pulses), 1.8, [fb[1]],
+                             aligned=True)
 
 
 def test_preroll_edge_lands_on_the_fb_edge_before_the_runs():
@@ -103,6 +134,7 @@ class FakeDeck:
     """A loop whose ring runs at 1 GHz + slope (vctrl - 0.9 V) and whose pfd holds DN until aligned."""
     slope = 600e6
     held_until_aligned = False
+    timing = 0.0
     runs = []
 
     def __init__(self, loop_, band, vctrl, coarse, fine, filter_text):
@@ -112,17 +144,23 @@ class FakeDeck:
         FakeDeck.runs.append((name, self.vctrl, list(self.preroll_edges), library))
         held = FakeDeck.held_until_aligned and self.preroll_edges == [loop.PREROLL_EDGE]
         return {"freq": 1e9 + FakeDeck.slope * (self.vctrl - 0.9), "offset": 0.2e-9, "fb": 30e-9,
-                "fb_before": 14e-9, "ref_delay": 150e-12, "up_held": False, "dn_held": held}
+                "fb_before": 14e-9, "ref_delay": 150e-12, "up_held": False, "dn_held": held,
+                "timing_in_lock": FakeDeck.timing}
 
     align = loop.LoopDeck.align
 
 
-def settle(monkeypatch, slope, held=False, start=0.91, kvco=370e6):
+def settle(monkeypatch, slope, held=False, start=0.91, kvco=370e6, timing=0.0, aim=0.0, offset=0.0):
     monkeypatch.setattr(loop, "LoopDeck", FakeDeck)
-    monkeypatch.setattr(loop, "build_logic", lambda *args: "logic.so")
-    FakeDeck.slope, FakeDeck.held_until_aligned, FakeDeck.runs = slope, held, []
-    fake_loop = SimpleNamespace(pick_codes=lambda *args: (16, 16, 13, 0.0, 0.0))
-    return loop.settle_presets(fake_loop, 6, start, kvco, "", 0.0, {}, "work")
+    builds = []
+    monkeypatch.setattr(loop, "build_logic", lambda *args: builds.append(args[2:4]) or f"logic{len(builds)}.so")
+    FakeDeck.slope, FakeDeck.held_until_aligned, FakeDeck.runs, FakeDeck.timing = slope, held, [], timing
+    settle.builds = builds
+    # a line of 6.5 ps fine steps from 2 ns at fine code 16
+    fake_loop = SimpleNamespace(pick_codes=lambda *args: (16, 16, 13, 2e-9, 2e-9),
+                                codes_for=lambda target, line: (16, 16 + round((target - 2e-9) / 6.5e-12), 13,
+                                                                2e-9 + 6.5e-12 * round((target - 2e-9) / 6.5e-12)))
+    return loop.settle_presets(fake_loop, 6, start, kvco, "", aim, dict(LINE, pfd_offset_s=offset), "work")
 
 
 def test_presets_reach_the_ring_target_by_the_secant(monkeypatch):
@@ -134,7 +172,7 @@ def test_presets_reach_the_ring_target_by_the_secant(monkeypatch):
     assert len(errors) == 4
     assert deck.vctrl == pytest.approx(0.9, abs=1e-5)
     # the first preroll runs without the logic, the later ones with it and on the aligned edge
-    assert [run[3] for run in FakeDeck.runs] == [None, "logic.so", "logic.so", "logic.so"]
+    assert [run[3] for run in FakeDeck.runs] == [None, "logic1.so", "logic1.so", "logic1.so"]
     assert all(run[2] == [pytest.approx(14e-9 - 150e-12 - loop.EDGE / 2)] for run in FakeDeck.runs[1:])
     # from below as well as from above
     deck, pre, codes, library, errors = settle(monkeypatch, 600e6, start=0.88)
@@ -152,3 +190,44 @@ def test_presets_fail_on_a_ring_that_does_not_tune(monkeypatch):
         "up_held": False, "dn_held": False})
     with pytest.raises(RuntimeError):
         settle(monkeypatch, 0.0)
+
+
+def test_presets_move_the_codes_onto_the_null(monkeypatch):
+    # the last preroll shows the pulse 27 ps late of a null at 11.5 ps: four fine steps earlier
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=38.5e-12, aim=11.5e-12)
+    assert pre["aim_shift"] == pytest.approx(-27e-12)
+    assert codes[:2] == (16, 12) and (deck.coarse, deck.fine) == (16, 12)
+    assert codes[3] == pytest.approx(2e-9 - 27e-12) and codes[4] == pytest.approx(2e-9 - 26e-12)
+    assert settle.builds == [(16, 16), (16, 12)] and library == "logic2.so"
+    # the new deck keeps the last preroll's edge, so the runs stay on its fb edge
+    assert deck.preroll_edges == FakeDeck.runs[-1][2] and deck.vctrl == pytest.approx(0.9, abs=1e-5)
+    # early, the other way
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=-15e-12, aim=11.5e-12)
+    assert codes[:2] == (16, 20)
+
+
+def test_presets_take_the_pfd_offset_into_the_aim(monkeypatch):
+    # fb settles 10 ps ahead of the reference in lock, so the ring and its crossing are 10 ps
+    # earlier and a pulse read 28 ps late with fb on the reference is 38 ps late
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=28e-12, aim=11.5e-12, offset=-10e-12)
+    assert pre["timing_in_lock"] == pytest.approx(38e-12)
+    assert pre["aim_shift"] == pytest.approx(-26.5e-12) and codes[:2] == (16, 12)
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=28e-12, aim=11.5e-12, offset=10e-12)
+    assert codes[:2] == (16, 15)
+
+
+def test_presets_keep_codes_already_on_the_null(monkeypatch):
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=12e-12, aim=11.5e-12)
+    assert codes[:2] == (16, 16) and settle.builds == [(16, 16)] and library == "logic1.so"
+
+
+def test_an_aligned_preroll_stops_after_one_fb_cycle(monkeypatch):
+    stops = []
+    bench = SimpleNamespace(run=lambda name, body, probes, stop, ics="": stops.append(stop) or {})
+    deck = SimpleNamespace(loop=SimpleNamespace(bench=bench), vdd=1.8, ics="", preroll_edges=[loop.PREROLL_EDGE],
+                           body=lambda *args: "")
+    monkeypatch.setattr(loop, "preroll_figures", lambda name, data, vdd, edges, aligned: aligned)
+    assert loop.LoopDeck.preroll(deck, "free") is False
+    deck.preroll_edges = [21.3e-9]
+    assert loop.LoopDeck.preroll(deck, "aligned") is True
+    assert stops == [loop.PREROLL_STOP, pytest.approx(21.3e-9 + 16e-9 + loop.PREROLL_TAIL)]

@@ -326,11 +326,12 @@ def test_recorded_parameter_sets(corner):
     assert 0 < worst["pm_deg"] < 90
 
 
-def pfd_table(reset=300e-12, early=200e-12, late=260e-12, drop=None):
+def pfd_table(reset=300e-12, early=200e-12, late=260e-12, drop=None, up_a=32e-6, down_a=28e-6, leak=10e-9):
     vdd, step = 1.8, 1e-12
     start, period = 2e-9, fit.PFD_PERIOD
     time = np.arange(0, start + len(fit.PFD_OFFSETS) * period, step)
     ref, fb, up, near = (np.zeros_like(time) for _ in range(4))
+    current = np.full_like(time, leak)
     level = 0.0
     for index, offset in enumerate(fit.PFD_OFFSETS):
         at = start + index * period
@@ -339,9 +340,12 @@ def pfd_table(reset=300e-12, early=200e-12, late=260e-12, drop=None):
         fb[(time >= at + offset) & (time < at + offset + period / 2)] = vdd
         later = at + max(offset, 0.0)
         up[(time >= at) & (time < later + reset)] = vdd
+        # the pump pushes up from the reference edge and pulls down from the fb edge, both to the reset
+        current[(time >= at) & (time < later + reset)] += up_a
+        current[(time >= at + offset) & (time < later + reset)] -= down_a
         level = vdd if -early < offset < late else 0.0
         near[time >= later + 100e-12] = level
-    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(near)": near}
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(near)": near, "i(vforce)": current}
 
 
 def test_pfd_reset_and_near_window():
@@ -350,6 +354,29 @@ def test_pfd_reset_and_near_window():
     # 30 ps steps from 100 ps: early keeps 190 and drops 220, late keeps 250 and drops 280
     assert result["near_early_s"] == pytest.approx(205e-12, abs=1e-12)
     assert result["near_late_s"] == pytest.approx(265e-12, abs=1e-12)
+
+
+def test_pump_gain_through_the_pfd():
+    result = fit.pfd_from_table(pfd_table(), 1.8)
+    assert result["icp_up_a"] == pytest.approx(32e-6, rel=1e-3)
+    assert result["icp_dn_a"] == pytest.approx(28e-6, rel=1e-3)
+    # at zero error up nets 4 uA over the 300 ps reset, 1.2 fC, and the leak 0.16 fC a reference
+    # period, so the loop settles where down takes 1.36 fC back: fb 48.6 ps ahead
+    assert result["pfd_offset_s"] == pytest.approx(-1.36e-15 / 28e-6, rel=2e-3)
+    # a stronger down pump turns the offset the other way, against the up current
+    result = fit.pfd_from_table(pfd_table(up_a=28e-6, down_a=32e-6, leak=0.0), 1.8)
+    assert result["icp_up_a"] == pytest.approx(28e-6, rel=1e-3)
+    assert result["pfd_offset_s"] == pytest.approx(1.2e-15 / 28e-6, rel=2e-3)
+
+
+def test_pump_gain_refuses_a_pump_that_does_not_follow_the_error():
+    table = pfd_table()
+    table["i(vforce)"] = np.zeros_like(table["time"])
+    with pytest.raises(RuntimeError):
+        fit.pfd_from_table(table, 1.8)
+    del table["i(vforce)"]
+    with pytest.raises(KeyError):
+        fit.pfd_from_table(table, 1.8)
 
 
 def test_pfd_missing_reference_edge_fails():
@@ -425,6 +452,22 @@ def test_step_decays_as_a_first_order_loop(tmp_path):
     response = sim.step_response(ideal_params(), 16, 200.0, 10, tmp_path, band=0)
     expected = [-200.0 * (1 - 0.195) ** k for k in range(10)]
     assert response == pytest.approx(expected, abs=1.0)
+
+
+def test_ring_pole_spreads_each_correction_over_the_next_cycles(tmp_path):
+    # through a 16 ns pole a short DN pulse slows the ring by a share 1 - a, a = exp(-1), of its
+    # effect by the next edge and a share a^(m-1) (1 - a) in the m-th cycle after it
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    response = sim.step_response(ideal_params(ring_pole_s=16e-9), 16, 200.0, 10, tmp_path, band=0)
+    share, expected = np.exp(-1.0), [-200.0]
+    for cycle in range(9):
+        expected.append(expected[-1] - 0.195 * sum(error * share ** (cycle - index) * (1 - share)
+                                                   for index, error in enumerate(expected)))
+    assert response == pytest.approx(expected, abs=1.0)
+    # a pole well inside a cycle leaves the first-order decay
+    response = sim.step_response(ideal_params(ring_pole_s=1e-9), 16, 200.0, 10, tmp_path, band=0)
+    assert response == pytest.approx([-200.0 * (1 - 0.195) ** k for k in range(10)], abs=1.0)
 
 
 def test_step_the_other_way_is_the_up_pulse_map(tmp_path):
