@@ -32,8 +32,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - A fixed bias leg carries about 80% of each stage's current. The loop filter
        is sized from the measured Kvco.
      - ring bench: Kvco at the 1 GHz band 546, 401 and 645 MHz/V at tt, ss and
-       ff; model rows phase_margin 57.6, 60.3 and 56.3°, bandwidth_low 1.68,
-       1.10 and 2.10 MHz and bandwidth_high 3.82, 2.36 and 4.62 MHz at tt, ss
+       ff; model rows phase_margin 57.2, 60.1 and 56.4°, bandwidth_low 1.73,
+       1.14 and 2.09 MHz and bandwidth_high 3.97, 2.47 and 4.58 MHz at tt, ss
        and ff
    * - R2
      - A detector on node b through a buffer nulls at b = VDD/2, half a stage
@@ -42,10 +42,10 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - The detector is one sense-amplifier flip-flop with a and b on its inputs,
        so its null is a = b at every N and corner.
-     - inject bench (row null_gap): the detector nulls 4.5, 0.2 and 3.3 ps from
+     - inject bench (row null_gap): the detector nulls 1.4, 5.5 and 0.1 ps from
        the injection's null at tt, ss and ff, against fine steps of 6.4, 7.7 and
-       6.2 ps; loop bench spur_dbc −31.70, −31.27 and −33.26 dBc at tt, ss and
-       ff with the logic tracking (tt and ss listed as misses)
+       6.2 ps; loop bench spur_dbc −36.78, −33.39 and −41.68 dBc at tt, ss and
+       ff with the logic tracking
    * - R3
      - Inside the pulse the detector sees only the residual error, so its offset
        is magnified by 1/(1 − δ) and a timing error measured in the pulse cannot
@@ -53,8 +53,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - The detector samples a − b at the pulse centre from a half-width replica,
        and the timing error is measured on a cycle whose pulse is blanked.
-     - loop bench timing_error_ps on the blanked cycle, 33.5, 77.6 and 18.8 ps
-       at tt, ss and ff; inject bench blanked detector null 2.8 ps from the
+     - loop bench timing_error_ps on the blanked cycle, 24.1, 57.6 and 12.7 ps
+       at tt, ss and ff; inject bench blanked detector null 2.7 ps from the
        injection's null at tt; bbpd offset sigma 25.3 mV over 8 samples at tt,
        listed as bbpd-offset
    * - R4
@@ -64,8 +64,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - The loop bench starts from 200 ps. In the product, injection waits for
        `near` to be high for 16 cycles. The model takes the error modulo one
        ring period.
-     - loop bench initial_error_ps 200.7, 199.6 and 197.7 ps and lock_error_ps
-       13.4, 19.2 and 9.0 ps at tt, ss and ff;
+     - loop bench initial_error_ps 199.0, 199.1 and 198.5 ps and lock_error_ps
+       20.5, 23.6 and 17.9 ps at tt, ss and ff;
        logic bench cold-lock cases, in which injection waits for near; the model
        takes the error modulo one ring period
    * - R5
@@ -82,7 +82,7 @@ block's testbench run with ``signoff sim`` at the corners named.
      - medium
      - Injection waits for `near` for 16 cycles after the count.
      - logic bench reflost cases at four return phases; model row relock_time
-       1.50, 1.81 and 1.50 us at tt, ss and ff, worst of eight return phases
+       1.50, 1.76 and 2.02 us at tt, ss and ff, worst of eight return phases
        after a 2 us and a 100 us absence
    * - R7
      - HOLD could not be entered with the reference stopped, because the state
@@ -106,8 +106,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - medium
      - The bench measures only what its presets need and runs a short settle.
      - loop bench CPU minutes under the sign-off's load (presets, lock run,
-       step run, whole bench): 7.6, 23.0, 11.2 and 45.1; 8.8, 19.1, 9.3 and
-       40.4; 9.5, 27.7, 13.8 and 54.8 (the fit adds 3.1 to 3.8) at tt, ss and
+       step run, whole bench): 7.5, 26.2, 14.1 and 51.4; 6.7, 22.9, 11.9 and
+       44.9; 9.6, 31.8, 17.4 and 62.9 (the fit adds 3.5 to 4.0) at tt, ss and
        ff, over the plan's budget and listed as loop-runtime
    * - R10
      - The `miss` flop set whenever two fb edges came with no reference edge
@@ -136,9 +136,9 @@ block's testbench run with ``signoff sim`` at the corners named.
        model comparison steps the reference phase with injection off.
      - model bench: R, C1 and C2 measured at the corner (13.0 kOhm, 30.0 pF and
        1.30 pF at tt, 15.6 kOhm, 33.5 pF and 1.46 pF at ss, 10.9 kOhm, 26.7 pF
-       and 1.15 pF at ff); the C2 fault gives 24.2, 26.6 and 24.2° at tt, ss and
-       ff; loop bench model_error_pct 20.8, 25.6 and 16.0 % with injection off
-       at tt, ss and ff (tt and ss listed as misses)
+       and 1.15 pF at ff); the C2 fault gives 23.9, 26.3 and 24.3° at tt, ss and
+       ff; loop bench model_error_pct 16.8, 20.9 and 13.7 % with injection off
+       at tt, ss and ff (ss listed as a miss)
    * - R12
      - Kvco/f falls along a band, and at ff N = 12 locks in band 15 near
        0.66 V, where Kvco/N is about 30% above that at N = 16. With R at its ff
@@ -148,8 +148,8 @@ block's testbench run with ``signoff sim`` at the corners named.
        The pump current is cut to three quarters for N of 14 or less, because no
        single current keeps 10% of margin on both bandwidth rows.
      - model bench over N = 12 to 18 at each N's band and lock voltage:
-       bandwidth_high 3.82, 2.36 and 4.62 MHz and bandwidth_low 1.68, 1.10 and
-       2.10 MHz at tt, ss and ff with the cut pump current (6.32 MHz at ff
+       bandwidth_high 3.97, 2.47 and 4.58 MHz and bandwidth_low 1.73, 1.14 and
+       2.09 MHz at tt, ss and ff with the cut pump current (6.32 MHz at ff
        before the cut); chargepump bench ratio 0.752 to 0.754
    * - R13
      - The loop bench could not fit in 30 CPU minutes a corner even as two runs:
@@ -160,7 +160,8 @@ block's testbench run with ``signoff sim`` at the corners named.
        side as separate single-thread ngspice processes, each held to 30 CPU
        minutes and the bench to 40.
      - loop bench CPU minutes of each run, as in R9; the bench is over its 40
-       minutes at every corner, listed as loop-runtime
+       minutes at every corner and the lock run at ff over its 30, listed as
+       loop-runtime
    * - S1
      - After an accepted change to N = 12 in TRACK, the old band cannot reach
        750 MHz. TRACK has no exit for lost lock, the fast fb looks like a missing
@@ -201,8 +202,8 @@ block's testbench run with ``signoff sim`` at the corners named.
        after the rising edge has left the last tap.
      - the codes are registered on the falling edge of ref_clk, checked in every
        logic bench case; in the transistor loop the logic moved the fine code
-       from 16 to 15 at tt, from 22 up a step and back at ss and from 22 to 23
-       at ff without losing lock
+       from 13 to 14 at tt and from 20 to 22 at ff, and left it at 20 at ss,
+       without losing lock
    * - S5
      - A binary coarse search at ss with N = 18 can end at tap 31 although a
        crossing lay beside tap 17, leaving about 100 ps of tracking range.

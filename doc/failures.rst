@@ -253,7 +253,10 @@ Line drivers and the cost of a time point
    ring, the bench took 45.1, 40.4 and 54.8 CPU minutes at tt, ss and ff under
    the sign-off's load, its lock run 23.0, 19.1 and 27.7 (30.4 at ff in an
    earlier sign-off run): the third attempt misses the plan's 40 a bench
-   (listed as loop-runtime).
+   (listed as loop-runtime). In the sign-off run after the sample change below,
+   the lock runs took 26.2, 22.9 and 31.8 CPU minutes with the same number of
+   time points as before (30729 against 30667 at tt), and the cause of the 14
+   to 15% rise a point is not established.
 
 Time step moves the ring's frequency
    The logic's events shorten the median time step from 20 to 15.5 ps, and the
@@ -331,7 +334,9 @@ Offset of the pump at zero error
    reference period nets nothing; the aim counts it. The first version read the
    leakage 1.5 ns after the pulses, while the pump's output still rang at up to
    1 uA, and gave +8.4 ps at tt instead of -9.2 ps. The leakage is now read
-   after 3 ns.
+   after 3 ns. With the offset and the shorter sample (third attempt), design
+   runs gave spurs of -36.78, -33.39 and -40.01 dBc and lock_drift of 3.66, 1.49
+   and 2.72 ps at tt, ss and ff, all met.
 
 Model slower than the transistors after a phase step
    Once the presets matched the locked cycle, the step run's response crossed
@@ -343,28 +348,32 @@ Model slower than the transistors after a phase step
    ring about 1.3 MHz slow, which held the transistor response up. The cause in
    the model is not found.
 
-   Checks made after that. The step run at ss repeated with a 10 ps time step
-   (and presets set again at that step) gave the same response within 3 ps, so
-   the difference is not the trapezoidal rule's. Bias, pbias and the band
-   switches' floating nodes stay within a few mV through the step run at tt.
-   Fitting the ring's period in each cycle to the mean vctrl of that cycle gives
-   632 MHz/V with a 10 ns lag at tt and 469 MHz/V with 10 to 20 ns at ss, while
-   the prerolls' secant gives 556 and 375 MHz/V, and with the pump held off and
-   the reference stepped as in the step run the ring's period still shortened by
-   about 0.7 ps a cycle every cycle at ss. The ring therefore speeds up in
-   a way that vctrl alone does not explain once the reference toggles every
-   cycle, which the model does not hold.
+   Later runs ruled out the time step and the bias. The step run at ss repeated
+   with a 10 ps time step (and presets set again at that step) gave the same
+   response within 3.2 ps. nbias and pbias moved by under 10 uV through the step
+   run at tt, and the band switches' floating nodes showed no trend over 200 ns
+   of the open-loop run below (their 4 ns means stayed within 25 mV). Fitting the ring's period in
+   each cycle to the mean vctrl of that cycle gives 632 MHz/V with a 10 ns lag
+   at tt and 469 MHz/V with 10 to 20 ns at ss, while the prerolls' secant gives
+   556 and 375 MHz/V. With the pump held off and the reference stepped as in
+   the step run, the ring's period still shortened by about 0.8 ps every cycle
+   at ss (0.3 ps at tt). Once the reference toggles every cycle, the ring
+   therefore speeds up in a way that vctrl alone does not explain, and the
+   model does not hold this.
 
    Second attempt: the pump's currents come from the pfd-driven run above
    (slopes of 100 to 340 ps) and the model's ring follows vctrl through the
    fitted control pole, solved exactly for each term of the filter's solution.
-   model_error_pct read 18.73 and 23.09 at tt and ss in design runs.
+   model_error_pct read 18.73, 23.09 and 21.26 at tt, ss and ff in design runs.
    Third attempt: the slopes are taken from zero to 250 ps, the range that a
    locked loop and the step use, where the switching charge makes the pump 4
    to 5% steeper (31.5 and 30.8 uA up and down at tt against 30.2 and 30.3).
-   The prerolls now also bring the ring within 0.1 MHz instead of 0.25 MHz,
-   because at ff the design run began 0.249 MHz fast, 4 ps a cycle, and its
-   response ran 7 ps ahead from the first cycle.
+   In design runs model_error_pct read 16.83, 20.94 and 19.04 at tt, ss and ff,
+   so ss still misses. The prerolls now also bring the ring within 0.1 MHz
+   instead of 0.25 MHz, because at ff that design run began 0.249 MHz fast,
+   4 ps a cycle, and its response ran 9 ps ahead from the first cycle. With
+   that tolerance the sign-off run on these sources read 16.83, 20.94 and 13.65
+   at tt, ss and ff, so the third attempt misses at ss only.
 
 Stand-ins that keep their state
    The XSPICE stand-ins keep their digital state from one analysis to the next,

@@ -41,55 +41,61 @@ bench run. None is from an extracted layout yet.
 | range_low | ring.fmin_mhz | schematic | 478.7 | 349.6 | 656.7 | 750 or less | met |
 | range_high | ring.fmax_mhz | schematic | 1772 | 1318 | 2326 | 1125 or more | met |
 | band_overlap | ring.overlap_pct | schematic | 79.4 | 73.7 | 85.3 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 13.41 | 19.23 | 9.02 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.62 | 6.26 | 3.07 | 5 or less | missed at ss, pending |
-| spur | loop.spur_dbc | schematic, run lock | −31.70 | −31.27 | −33.26 | −32 or less | missed at tt and ss, pending |
-| spur_stretch | loop.spur_dbc | schematic, run lock | −31.70 | −31.27 | −33.26 | −35 or less | stretch, missed |
-| timing_error | loop.timing_error_ps | schematic, run lock | 33.47 | 77.63 | 18.84 | printed | stretch |
-| power | loop.power_mw | schematic, run lock | 2.231 | | | 10 or less at tt | met, analog blocks only |
-| model_agreement | loop.model_error_pct | model against schematic, run step | 20.77 | 25.58 | 15.96 | 20 or less | missed at tt and ss, pending |
-| lock_time | model.lock_time_us | model | 12.89 | 12.38 | 13.23 | 20 or less | met |
-| relock_time | model.relock_time_us | model | 1.504 | 1.808 | 1.504 | 3 or less | met |
-| phase_margin | model.pm_deg | model | 57.56 | 60.34 | 56.28 | 50 or more | met |
-| bandwidth_low | model.bw_min_mhz | model | 1.675 | 1.097 | 2.101 | 1 or more | met |
-| bandwidth_high | model.bw_max_mhz | model | 3.822 | 2.364 | 4.623 | 5 or less | met |
+| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 20.49 | 23.62 | 17.92 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | schematic, run lock | 3.66 | 1.49 | 3.46 | 5 or less | met |
+| spur | loop.spur_dbc | schematic, run lock | −36.78 | −33.39 | −41.68 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | schematic, run lock | −36.78 | −33.39 | −41.68 | −35 or less | stretch, missed at ss |
+| timing_error | loop.timing_error_ps | schematic, run lock | 24.09 | 57.59 | 12.73 | printed | stretch |
+| power | loop.power_mw | schematic, run lock | 2.241 | | | 10 or less at tt | met, analog blocks only |
+| model_agreement | loop.model_error_pct | model against schematic, run step | 16.83 | 20.94 | 13.65 | 20 or less | missed at ss, pending |
+| lock_time | model.lock_time_us | model | 12.89 | 12.38 | 14.19 | 20 or less | met |
+| relock_time | model.relock_time_us | model | 1.504 | 1.760 | 2.016 | 3 or less | met |
+| phase_margin | model.pm_deg | model | 57.24 | 60.14 | 56.35 | 50 or more | met |
+| bandwidth_low | model.bw_min_mhz | model | 1.725 | 1.136 | 2.085 | 1 or more | met |
+| bandwidth_high | model.bw_max_mhz | model | 3.970 | 2.469 | 4.576 | 5 or less | met |
 | logic_bench | logic.failures | RTL around the model | 0 | | | 0 | met |
-| null_gap (project) | inject.null_gap_steps | schematic | 0.70 | 0.02 | 0.54 | 1 or less | met |
+| null_gap (project) | inject.null_gap_steps | schematic | 0.22 | 0.71 | 0.01 | 1 or less | met |
 | jitter, duty, flow rows | | | | | | | not built |
 
 The loop bench fits every block at the corner and sets its presets from the
 fit: the band and vctrl from the fitted ring, the delay code from the fitted
 injection null and delay line. It then runs prerolls of the whole loop with the
-pump and injection off until the last fb cycle is within 0.25 MHz of 16 ns
+pump and injection off until the last fb cycle is within 0.1 MHz of 16 ns
 (three prerolls at each corner). Every preroll after the first holds one
 reference edge on an fb edge and the control logic in reset, so that its last
 cycle carries the detector's sample and the logic's time steps as a locked
-cycle does. Two whole-loop runs on transistors then go side by side from that
-preroll. Run lock starts 200 ps from the reference (initial_error_ps 200.7,
-199.6 and 197.7 at tt, ss and ff) with injection on and the logic in TRACK
-through d_cosim, settles for 8 cycles, and measures lock, drift, spur and power
-over 16 cycles and the timing error on one blanked cycle. Run step starts
-aligned with injection off, steps the reference phase 200 ps early and compares
-10 cycles of response with the model fitted in the same bench run. The
-serializer's 100 fF loads `out` in both, and each logic line reaches its gates
-through one kit inverter. The presets at tt were band 6, vctrl 0.8957 V, Icp
-30.3 uA up and 30.1 uA down and delay code 16/16, which the logic moved to
-16/15 while tracking. Under the sign-off's load the bench took 45.1, 40.4 and
-54.8 CPU minutes at tt, ss and ff, against a plan of 40 (presets 7.6 to 9.5,
-lock runs 23.0, 19.1 and 27.7 against 30, step runs 11.2, 9.3 and 13.8), so the
-run time stays on the pending list; in the sign-off run before it, on the same
-loop sources, the lock run at ff took 30.4. With presets
-that match a locked cycle, spur misses at tt and ss, lock_drift at ss and the
-model comparison at tt and ss; each is listed with its figure and attempt, and
+cycle does. The last preroll's own pulse, timed against the crossing that the
+quiet ring would have made, then moves the delay code onto the injection's
+null, counting the offset at which the fitted pfd and pump net no charge. Two
+whole-loop runs on transistors then go side by side from that preroll. Run
+lock starts 200 ps from the reference (initial_error_ps 199.0, 199.1 and 198.5
+at tt, ss and ff) with injection on and the logic in TRACK through d_cosim,
+settles for 8 cycles, and measures lock, drift, spur and power over 16 cycles
+and the timing error on one blanked cycle. Run step starts aligned with
+injection off, steps the reference phase 200 ps early and compares 10 cycles of
+response with the model fitted in the same bench run. The serializer's 100 fF
+loads `out` in both, and each logic line reaches its gates through one kit
+inverter. The presets at tt were band 6, vctrl 0.8934 V, Icp 31.5 uA up and
+30.8 uA down through the pfd, a pump offset of −9.1 ps and delay code 16/13,
+which the logic moved to 16/14 while tracking (20 to 22 at ff, none at ss).
+Under the sign-off's load the bench took 51.4, 44.9 and 62.9 CPU minutes at
+tt, ss and ff, against a plan of 40 (fit 3.5 to 4.0, presets 6.7 to 9.6, lock
+runs 26.2, 22.9 and 31.8 against 30, step runs 14.1, 11.9 and 17.4), so the
+run time stays on the pending list. The spur and drift rows are met at every
+corner since the detector's sample ends 1 to 3 ns after it rises; the model
+comparison misses at ss by 0.94 points, is listed with its three attempts, and
 `doc/failures.rst` says what was seen. Design runs of the loop bench at each
-corner (`signoff sim signoff/pll.toml loop`) gave the same figures.
+corner (`signoff sim signoff/pll.toml loop`) gave the same figures at tt and
+ss; the one at ff ran with the earlier 0.25 MHz tolerance.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
 N = 12, 16 and 18, relock the worst over eight return phases after a 2 us and a
-100 us absence, and margin and bandwidth the worst over N = 12 to 18. For N of
-14 or less the logic cuts the pump current to three quarters, which holds the
-widest closed-loop bandwidth at ff (N = 12) to 4.62 MHz.
+100 us absence, and margin and bandwidth the worst over N = 12 to 18. The
+pump's currents are fitted with the pfd driving it, over errors of up to
+250 ps, and the model's ring follows vctrl through its fitted control pole. For
+N of 14 or less the logic cuts the pump current to three quarters, which holds
+the widest closed-loop bandwidth at ff (N = 12) to 4.58 MHz.
 
 ![Ring tuning at tt](doc/tuning_tt.png)
 
@@ -125,9 +131,10 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests and the whole sign-off, and
 prints `signoff/pending` and its own CPU and wall time. On a clean clone of
-60a06f4 with an empty HOME it passed 204 tests and ended `SIGNOFF OPEN` (spec
-13 of 21, faults 3 of 3) in 186.7 CPU minutes and 47 minutes of wall time on 8
-cores, over the plan's 150 and 45 (listed as ci-budget).
+6d28b5b with an empty HOME it passed 214 tests and ended `SIGNOFF OPEN` (spec
+15 of 21, faults 3 of 3) in 211.4 CPU minutes and 53 minutes of wall time on 8
+cores, over the plan's 150 and 45 (listed as ci-budget). The commit after it
+changes only the README, `doc/` and the text of rows in `signoff/pending`.
 
 ## Corners
 
