@@ -244,18 +244,18 @@ Results
      - yes
    * - pulsegen
      - ss_cold
-     - width 329.4 ps at the switch gate, sample 261 ps ahead of the centre,
-       0.027 mW
+     - width 329.4 ps at the switch gate, sample 257 ps ahead of the centre and
+       1.96 ns wide, 0.036 mW
      - width 200 to 330 ps
      - yes, 0.6 ps inside
    * -
      - ff_hot
-     - width 224.7 ps, sample 181 ps ahead, 0.031 mW
+     - width 224.7 ps, sample 178 ps ahead and 2.07 ns wide, 0.050 mW
      -
      - yes
    * -
      - tt_rc_high
-     - width 241.4 ps, sample 192 ps ahead, 0.032 mW
+     - width 241.4 ps, sample 189 ps ahead and 1.77 ns wide, 0.044 mW
      -
      - yes
    * -
@@ -303,7 +303,11 @@ The pulse generator's width at ss_cold (329.4 ps) sits 0.6 ps inside the plan's
 330 ps, against 301.4 ps at ss (``signoff sim signoff/pll.toml pulsegen bbpd
 --corner tt,ss,ff`` on the same cells), because the width delay is slowest on a
 cold slow die. The detector's clock to output grows from 544 ps at ss to 823 ps
-at ss_cold.
+at ss_cold. Since `sample` ends 1 to 3 ns after it rises, the pulse generator
+alone was run again at the four crossings (its bench in the crossings
+configuration, as ``make crossings`` runs it): `sample` stays 1.96 ns wide at
+ss_cold, well past that decision, and the width is unchanged. The detector was
+not run again.
 
 The divider's bench runs at 1.2 GHz, so the plan's 1.4 GHz at ss is not tried at
 any crossing. The ring's power at 1 GHz (1.10 mW at tt_rc_low and 1.03 mW at
