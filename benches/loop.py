@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import sim  # noqa: E402
+from lowland import deck as lowland_deck  # noqa: E402
 from lowland import injection, measure  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "pulsegen",
@@ -59,6 +60,9 @@ FREQ_TOLERANCE = 0.1e6
 # ahead of the detector's sample at the shortest line delay
 QUIET_SPAN = 8e-9
 QUIET_AFTER = 1e-9
+# the runs resume from the last preroll this long before its next reference edge, after the
+# preroll's own sample and ahead of the runs' release
+RESUME_LEAD = 3e-9
 
 
 # logic outputs by wrapper port, most significant bit first
@@ -114,29 +118,38 @@ class Bench:
         self.vdd = vdd
         self.temp = temp
         self.cpu = {}
+        self.transistors = {}
+        self.sessions = []
 
-    def run(self, name, body, probes, stop, step=20e-12, ics="", variants=None):
+    def run(self, name, body, probes, stop, step=20e-12, ics="", variants=None, snapshot=None):
         """One ngspice session; each variant is a list of alter commands run in turn.
 
-        Returns one table for a plain run, else a list with one table a variant.
+        Returns one table for a plain run, else a list with one table a variant. A plain
+        run with a snapshot time also writes every node's voltage there to NAME.ic.
         """
         # xspice stand-ins keep their digital state across analyses, so they get a session a run
         if self.split and variants and len(variants) > 1:
             return [self.run(f"{name}{index}", body, probes, stop, step, ics, [alters])[0]
                     for index, alters in enumerate(variants)]
-        return self.finish(self.start(name, body, probes, stop, step, ics, variants))
+        return self.finish(self.start(name, body, probes, stop, step, ics, variants, snapshot))
 
-    def start(self, name, body, probes, stop, step=20e-12, ics="", variants=None):
+    def start(self, name, body, probes, stop, step=20e-12, ics="", variants=None, snapshot=None):
         deck = self.workdir / f"{name}.sp"
         runs = variants or [[]]
         files = [self.workdir / f"{name}{'' if variants is None else index}.txt"
                  for index in range(len(runs))]
+        if snapshot is not None:
+            files.append(self.workdir / f"{name}.ic")
         control = []
         for alters, data in zip(runs, files):
             control += [f"alter {command}" for command in alters]
-            control += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-                        f"wrdata {data.name} " + " ".join(probes), "destroy all"]
-        deck.write_text("\n".join([
+            if snapshot is not None and variants is None:
+                control += [f"stop when time > {snapshot:.5e}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                            f"wrnodev {name}.ic", "delete all", "resume"]
+            else:
+                control += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"]
+            control += [f"wrdata {data.name} " + " ".join(probes), "destroy all"]
+        text = "\n".join([
             f"lowland-clock loop bench: {name}",
             self.header,
             f".param vdd={self.vdd}",
@@ -145,16 +158,20 @@ class Bench:
             (ROOT / "circuits" / "pll.spice").read_text(),
             body,
             ics,
-            ".option method=trap",
+            # klu gives the same waveforms as the default solver in about two thirds of the time
+            ".option method=trap klu",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
             *control,
+            "rusage all",
             ".endc",
             ".end",
-        ]) + "\n")
+        ]) + "\n"
+        deck.write_text(text)
+        self.transistors[name] = lowland_deck.transistor_count(text)
         for data in files:
             data.unlink(missing_ok=True)
         log = open(self.workdir / f"{name}.log", "w")
@@ -173,8 +190,53 @@ class Bench:
         if process.returncode != 0 or not all(data.exists() for data in files) or re.search(
                 r"^\s*(Error|.*simulation\(s\) aborted)", text, re.M | re.I):
             raise RuntimeError(f"ngspice failed in {name}; see {log}")
-        tables = [measure.read_wrdata(data) for data in files]
+        try:
+            counts = lowland_deck.session_counts(text)
+        except ValueError as error:
+            raise RuntimeError(f"{name}: {error}; see {log}") from None
+        self.sessions.append(dict(counts, name=name, transistors=self.transistors[name]))
+        tables = [measure.read_wrdata(data) for data in files if data.suffix == ".txt"]
         return tables[0] if plain else tables
+
+    def count_lines(self):
+        """One line a session with its counts, and the sum of iterations times transistors."""
+        lines = [f"session {s['name']}: {s['iterations']} iterations, {s['timepoints']} time points, "
+                 f"{s['transistors']} transistors" for s in self.sessions]
+        total = sum(s["iterations"] * s["transistors"] for s in self.sessions)
+        return lines, total
+
+
+def snapshot_voltages(path):
+    """The time and the node voltages, by node name, of a wrnodev file."""
+    values, time = {}, None
+    for line in Path(path).read_text().splitlines():
+        recorded = re.fullmatch(r"\* Recorded at simulation time: (\S+)", line.strip())
+        if recorded:
+            time = float(recorded.group(1))
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except (AttributeError, ValueError):
+            raise RuntimeError(f"{path}: unreadable line {line!r}") from None
+    if not values or time is None:
+        raise RuntimeError(f"{path}: no node voltages or no time")
+    return time, values
+
+
+def free_nodes(values, body, drop=()):
+    """The nodes of values that no source in body drives, less logic nets and those matching drop."""
+    driven = {line.split()[1] for line in body.splitlines()
+              if len(line.split()) > 2 and line.split()[0][0].lower() in "vb"}
+    return {node: value for node, value in values.items()
+            if node not in driven and "#" not in node and not node.startswith(("l_", "m_", "d_"))
+            and not any(re.fullmatch(pattern, node) for pattern in drop)}
+
+
+def voltage_lines(kind, values):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
+    return "\n".join(f"{kind} " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
 
 
 def tie(net, level, vdd):
@@ -253,6 +315,7 @@ class Loop:
     def __init__(self, bench):
         self.bench = bench
         self.vdd = bench.vdd
+        self.nodeset = {}
 
     def supply(self):
         return f"vdda vdda 0 {self.vdd}\n"
@@ -337,6 +400,12 @@ class LoopDeck:
         pfd_ics = " ".join(f"v(xpll.xpfd.{n})={level}" for n, level in
                            [("q_up", 0), ("q_dn", 0), ("qb_up", self.vdd), ("qb_dn", self.vdd)])
         self.ics = f".ic v(xpll.a)=0 v(xpll.b)={self.vdd} v(vctrl)={vctrl:.4f} {filter_ics} {pfd_ics}"
+        # later sessions start their operating point from the first preroll's
+        if loop.nodeset:
+            held = set(re.findall(r"v\(([^)]+)\)", self.ics))
+            guesses = {node: value for node, value in loop.nodeset.items() if node not in held}
+            self.ics += "\n" + voltage_lines(".nodeset", guesses)
+        self.resume_time, self.resume_state = None, None
 
     def drivers(self):
         lines = [LINE_DRIVER]
@@ -395,13 +464,24 @@ class LoopDeck:
             "bfine fine_code 0 v=" + "+".join(f"(v(fine{i})>{half:.3f})" for i in range(32)),
         ])
 
-    def body(self, edges, enable, injection, library=None):
+    def body(self, edges, enable, injection, library=None, resumed=False):
+        """The deck's body; a resumed one starts at the last preroll's snapshot and holds
+        none of the preroll's edges, so its times count from there."""
         control = self.ties(enable, injection) if library is None else \
             self.logic(library, enable, injection)
+        edges = list(edges) if resumed else self.preroll_edges + list(edges)
         return "\n".join([
-            self.loop.supply(), reference_edges(self.vdd, self.preroll_edges + list(edges)), pll_instance(),
+            self.loop.supply(), reference_edges(self.vdd, edges), pll_instance(),
             serializer_load("out"), self.drivers(), control,
         ])
+
+    def resumed_ics(self, body):
+        """The last preroll's state as .ic lines for a resumed body. The delay line and its
+        code lines are left to the operating point, because the codes may have moved since."""
+        if self.resume_state is None:
+            raise RuntimeError("no preroll state to resume from")
+        state = free_nodes(self.resume_state, body, drop=(r"xpll\.xline\..*", r"(coarse|fine)\d+"))
+        return voltage_lines(".ic", state)
 
     def preroll(self, name, library=None):
         """Pump and injection off: the ring's frequency over the last fb cycle, the
@@ -412,7 +492,16 @@ class LoopDeck:
         # an aligned preroll needs only the fb cycle after its edge
         aligned = self.preroll_edges != [PREROLL_EDGE]
         stop = min(PREROLL_STOP, self.preroll_edges[0] + REF_PERIOD + PREROLL_TAIL) if aligned else PREROLL_STOP
-        data = self.loop.bench.run(name, self.body([], [], [], library), probes, stop, ics=self.ics)
+        # the first keeps its starting state for the later operating points, an aligned one
+        # its state ahead of the next reference edge, where the runs take over
+        snapshot = self.preroll_edges[0] + REF_PERIOD - RESUME_LEAD if aligned else 1e-12
+        body = self.body([], [], [], library)
+        data = self.loop.bench.run(name, body, probes, stop, ics=self.ics, snapshot=snapshot)
+        time, state = snapshot_voltages(self.loop.bench.workdir / f"{name}.ic")
+        if aligned:
+            self.resume_time, self.resume_state = time, state
+        else:
+            self.loop.nodeset = free_nodes(state, body)
         return preroll_figures(name, data, self.vdd, self.preroll_edges, aligned)
 
     def align(self, preroll):
@@ -524,9 +613,10 @@ def settle_presets(loop, band, vctrl, kvco, filter_text, aim, params, workdir):
     if moved[:2] != (coarse, fine):
         coarse, fine, steps, achieved = moved
         library = build_logic(workdir, band, coarse, fine, steps)
-        edges = deck.preroll_edges
-        deck = LoopDeck(loop, band, vctrl, coarse, fine, filter_text)
-        deck.preroll_edges = edges
+        moved_deck = LoopDeck(loop, band, vctrl, coarse, fine, filter_text)
+        moved_deck.preroll_edges = deck.preroll_edges
+        moved_deck.resume_time, moved_deck.resume_state = deck.resume_time, deck.resume_state
+        deck = moved_deck
     pre["aim_shift"] = shift
     return deck, pre, (coarse, fine, steps, target + shift, achieved), library, errors
 
@@ -685,8 +775,13 @@ def main():
     pulse = blank + achieved
     lock_stop = pulse + REF_PERIOD / 2
     edges = first_ref + REF_PERIOD * np.arange(int(round((lock_stop - first_ref) / REF_PERIOD)) + 1)
-    lock_body = deck.body(edges - source_shift, [release], [pulse - REF_PERIOD / 3, pulse + REF_PERIOD / 3],
-                          library)
+    # both runs take over from the last preroll's state, so their times count from its snapshot
+    resume = deck.resume_time
+    if release - resume < 1.5e-9:
+        raise RuntimeError(f"the release at {release * 1e9:.2f} ns comes too soon after the preroll's "
+                           f"snapshot at {resume * 1e9:.2f} ns")
+    lock_body = deck.body(edges - source_shift - resume, [release - resume],
+                          [pulse - REF_PERIOD / 3 - resume, pulse + REF_PERIOD / 3 - resume], library, resumed=True)
     lock_probes = ["v(ref)", "v(fb)", "v(out)", "v(xpll.a)", "v(xpll.b)", "v(xpll.xpulse.raw)",
                    "v(xpll.sample)", "v(late)", "v(vctrl)", "i(vdda)", "v(coarse_code)", "v(fine_code)",
                    "v(l_locked)", "v(l_state2)", "v(l_state1)", "v(l_state0)"]
@@ -696,16 +791,19 @@ def main():
     step_edges = step_first + REF_PERIOD * np.arange(STEP_AFTER + STEP_CYCLES + 1)
     step_edges[STEP_AFTER:] -= STEP
     step_stop = step_edges[-1] + 2e-9
-    step_body = deck.body(step_edges - source_shift, [step_first - 1e-9], [0.1e-9], library)
+    step_body = deck.body(step_edges - source_shift - resume, [step_first - 1e-9 - resume], [0.1e-9], library,
+                          resumed=True)
 
     # side by side as two single-thread processes
-    runs = [("lock", lock_body, lock_probes, lock_stop),
-            ("step", step_body, ["v(ref)", "v(fb)", "v(vctrl)"], step_stop)]
+    runs = [("lock", lock_body, lock_probes, lock_stop - resume),
+            ("step", step_body, ["v(ref)", "v(fb)", "v(vctrl)"], step_stop - resume)]
     if jobs == 1:
-        data, step = [bench.finish(bench.start(*run, ics=deck.ics)) for run in runs]
+        data, step = [bench.finish(bench.start(*run, ics=deck.resumed_ics(run[1]))) for run in runs]
     else:
-        started = [bench.start(*run, ics=deck.ics) for run in runs]
+        started = [bench.start(*run, ics=deck.resumed_ics(run[1])) for run in runs]
         data, step = [bench.finish(run) for run in started]
+    data["time"] = data["time"] + resume
+    step["time"] = step["time"] + resume
 
     # lock run figures
     time = data["time"]
@@ -767,6 +865,13 @@ def main():
         print(f"model_error_pct = {measure.model_error_pct(response, model, STEP):.2f}")
     print(f"cpu_min_step = {bench.cpu['step']:.2f}")
     print(f"cpu_min = {sum(bench.cpu.values()):.2f}")
+
+    # cost in ngspice's own counts, the same on any machine
+    lines, total = bench.count_lines()
+    for line in lines:
+        print(line)
+    print(f"deck_transistors = {bench.transistors['lock']}")
+    print(f"iteration_transistors_m = {total / 1e6:.1f}")
 
 
 if __name__ == "__main__":

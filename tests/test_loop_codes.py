@@ -139,9 +139,12 @@ class FakeDeck:
 
     def __init__(self, loop_, band, vctrl, coarse, fine, filter_text):
         self.vctrl, self.coarse, self.fine, self.preroll_edges = vctrl, coarse, fine, [loop.PREROLL_EDGE]
+        self.resume_time, self.resume_state = None, None
 
     def preroll(self, name, library=None):
         FakeDeck.runs.append((name, self.vctrl, list(self.preroll_edges), library))
+        if self.preroll_edges != [loop.PREROLL_EDGE]:
+            self.resume_time, self.resume_state = self.preroll_edges[0] + 13e-9, {"xpll.a": self.vctrl}
         held = FakeDeck.held_until_aligned and self.preroll_edges == [loop.PREROLL_EDGE]
         return {"freq": 1e9 + FakeDeck.slope * (self.vctrl - 0.9), "offset": 0.2e-9, "fb": 30e-9,
                 "fb_before": 14e-9, "ref_delay": 150e-12, "up_held": False, "dn_held": held,
@@ -201,6 +204,9 @@ def test_presets_move_the_codes_onto_the_null(monkeypatch):
     assert settle.builds == [(16, 16), (16, 12)] and library == "logic2.so"
     # the new deck keeps the last preroll's edge, so the runs stay on its fb edge
     assert deck.preroll_edges == FakeDeck.runs[-1][2] and deck.vctrl == pytest.approx(0.9, abs=1e-5)
+    # and the last preroll's state, from which the runs resume
+    assert deck.resume_time == pytest.approx(FakeDeck.runs[-1][2][0] + 13e-9)
+    assert deck.resume_state == {"xpll.a": deck.vctrl}
     # early, the other way
     deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=-15e-12, aim=11.5e-12)
     assert codes[:2] == (16, 20)
@@ -222,12 +228,70 @@ def test_presets_keep_codes_already_on_the_null(monkeypatch):
 
 
 def test_an_aligned_preroll_stops_after_one_fb_cycle(monkeypatch):
-    stops = []
-    bench = SimpleNamespace(run=lambda name, body, probes, stop, ics="": stops.append(stop) or {})
-    deck = SimpleNamespace(loop=SimpleNamespace(bench=bench), vdd=1.8, ics="", preroll_edges=[loop.PREROLL_EDGE],
-                           body=lambda *args: "")
+    stops, snapshots = [], []
+    bench = SimpleNamespace(run=lambda name, body, probes, stop, ics="", snapshot=None:
+                            stops.append(stop) or snapshots.append(snapshot) or {}, workdir=Path("work"))
+    deck = SimpleNamespace(loop=SimpleNamespace(bench=bench, nodeset={}), vdd=1.8, ics="",
+                           preroll_edges=[loop.PREROLL_EDGE], body=lambda *args: "vdda vdda 0 1.8",
+                           resume_time=None, resume_state=None)
     monkeypatch.setattr(loop, "preroll_figures", lambda name, data, vdd, edges, aligned: aligned)
+    monkeypatch.setattr(loop, "snapshot_voltages", lambda path: (
+        snapshots[-1] + 5e-12, {"vdda": 1.8, "xpll.a": 0.2, "l_en": 0.0, "m_en": 1.8, "xpll.x1#dbody": 0.1}))
     assert loop.LoopDeck.preroll(deck, "free") is False
+    # the free one keeps its starting state as the later sessions' guesses, sources and logic nets left out
+    assert deck.loop.nodeset == {"xpll.a": 0.2} and deck.resume_state is None
     deck.preroll_edges = [21.3e-9]
     assert loop.LoopDeck.preroll(deck, "aligned") is True
+    # the aligned one keeps its state 3 ns ahead of its next reference edge for the runs
+    assert snapshots == [1e-12, pytest.approx(21.3e-9 + 16e-9 - loop.RESUME_LEAD)]
+    assert deck.resume_time == pytest.approx(snapshots[-1] + 5e-12) and deck.resume_state["xpll.a"] == 0.2
     assert stops == [loop.PREROLL_STOP, pytest.approx(21.3e-9 + 16e-9 + loop.PREROLL_TAIL)]
+
+
+SNAPSHOT = """* Intermediate Transient Solution
+* Circuit: lowland-clock loop bench: preroll2
+* Recorded at simulation time: 3.702e-08
+.ic v(vdda) = 1.8
+.ic v(xpll.a) = 0.112833
+.ic v(xpll.b) = 1.68712
+"""
+
+
+def test_snapshot_voltages_read_time_and_nodes(tmp_path):
+    path = tmp_path / "preroll2.ic"
+    path.write_text(SNAPSHOT)
+    time, values = loop.snapshot_voltages(path)
+    assert time == pytest.approx(37.02e-9)
+    assert values == {"vdda": 1.8, "xpll.a": 0.112833, "xpll.b": 1.68712}
+
+
+@pytest.mark.parametrize("text", [SNAPSHOT.replace("= 0.112833", "= 0.11x"),
+                                  SNAPSHOT.replace("* Recorded at simulation time: 3.702e-08\n", ""),
+                                  "* Recorded at simulation time: 1e-12\n", ""])
+def test_snapshot_voltages_garbled_or_empty_fail(tmp_path, text):
+    path = tmp_path / "bad.ic"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        loop.snapshot_voltages(path)
+
+
+def test_snapshot_voltages_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        loop.snapshot_voltages(tmp_path / "none.ic")
+
+
+def test_free_nodes_leave_out_driven_and_logic_nets():
+    values = {"vdda": 1.8, "ref": 0.0, "xpll.a": 0.2, "l_en": 1.8, "m_fine3": 0.0, "d_ref": 0.0,
+              "fine3": 1.8, "xpll.xline.n4": 0.9, "xpll.x1#dbody": 0.1, "coarse_code": 16.0}
+    body = "vdda vdda 0 1.8\nbcoarse coarse_code 0 v=1*(v(coarse0)>0.9)\nxpll ref out pll\n"
+    assert loop.free_nodes(values, body) == {"ref": 0.0, "xpll.a": 0.2, "fine3": 1.8, "xpll.xline.n4": 0.9}
+    assert loop.free_nodes(values, body, drop=(r"xpll\.xline\..*", r"(coarse|fine)\d+")) == {
+        "ref": 0.0, "xpll.a": 0.2}
+
+
+def test_voltage_lines_carry_every_node_once():
+    values = {f"n{index}": index / 10 for index in range(11)}
+    text = loop.voltage_lines(".nodeset", values)
+    lines = text.splitlines()
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    assert sorted(text.split()[1:9] + lines[1].split()[1:]) == sorted(f"v(n{i})={i / 10:.6g}" for i in range(11))
