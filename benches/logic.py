@@ -141,6 +141,7 @@ def main():
 
     corners = [corner for corner in options.corners.split(",") if corner]
     codes = None
+    cold_bands = {}
     for corner in corners:
         params = ROOT / "tests" / "cases" / f"model_params_{corner}.txt"
         if not params.is_file():
@@ -152,11 +153,21 @@ def main():
         for divide in (12, 16, 18):
             if selected("cold"):
                 text = bench.run(f"cold_{corner}_n{divide}", image, [arg, "case=cold", f"n={divide}"])
-                if corner == "tt" and divide == 16:
+                if divide == 16:
                     try:
-                        codes = parse_codes(text)
+                        found = parse_codes(text)
                     except BenchError:
-                        codes = None
+                        found = None
+                    if found:
+                        cold_bands[corner] = found["band"]
+                    if corner == "tt":
+                        codes = found
+        if selected("bandloss"):
+            run_searched(bench, f"bandloss_{corner}", image, [arg, "case=bandloss", "gap=2000"], cold_bands.get(corner))
+            # the count limit alone, with miss kept from the logic
+            if corner == "tt":
+                run_searched(bench, "bandloss_tt_count_only", image, [arg, "case=bandloss", "gap=2000", "hide_miss"],
+                             cold_bands.get(corner))
         if corner != "tt":
             if selected("reflost"):
                 bench.run(f"reflost_2us_{corner}", image, [arg, "case=reflost", "gap=2000", "phases=4"])
@@ -165,6 +176,8 @@ def main():
         for divide in (12, 18):
             if selected("nwrite"):
                 bench.run(f"nwrite_16_to_{divide}", image, [arg, "case=nwrite", f"to={divide}"])
+        if selected("samen"):
+            bench.run("nwrite_same_16", image, [arg, "case=samen"])
         if selected("refused"):
             bench.run("refused_n", image, [arg, "case=refused"])
         if selected("pumplow"):
@@ -176,6 +189,11 @@ def main():
             bench.run("detector_stuck", image, [arg, "case=stuck"])
         if selected("forced"):
             bench.run("forced_codes", image, [arg, "case=forced", "band=7"])
+        if selected("release"):
+            run_searched(bench, "release_in_lock", image, [arg, "case=release", "at=lock", "band=7"],
+                         cold_bands.get(corner))
+            run_searched(bench, "release_in_track", image, [arg, "case=release", "at=track", "band=0"],
+                         cold_bands.get(corner))
         if selected("reset"):
             bench.run("reset_each_state", image, [arg, "case=reset"])
         if selected("carry"):
@@ -190,6 +208,15 @@ def main():
             print(f"error: {error}")
         return 1
     return 0
+
+
+def run_searched(bench, label, image, plusargs, band):
+    """A case that must end in the band of the undisturbed cold lock at N = 16."""
+    if band is None:
+        bench.results.append((label, 1, ["no cold band"]))
+        print(f"case {label}: fail (1): no calibrated cold lock at N = 16 to compare with")
+        return
+    bench.run(label, image, plusargs + [f"expect={band}"])
 
 
 def run_carry(bench, params, codes):

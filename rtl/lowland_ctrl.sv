@@ -66,6 +66,25 @@ module lowland_ctrl #(
 
     localparam state_t START_STATE = START_TRACK ? TRACK : RESET;
 
+    // band 0 at the preset runs at most 1.92 GHz (ff), 1,967 ring cycles in a band window. 2,304 leaves 17%
+    // for the silicon, and at N = 16 its limit of 144 fb cycles still throws away the 167 counted across a 2 us gap
+    localparam int BAND_RING_LIMIT = 2304;
+
+    // reset release
+    // the flops hold ones in reset, so a two-state simulator that starts every flop at zero (Verilator
+    // under d_cosim) still sees the reset's edge
+    logic [1:0] ref_held;
+    logic       ref_rst_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            ref_held <= '1;
+        else
+            ref_held <= {ref_held[0], 1'b0};
+    end
+
+    assign ref_rst_n = !ref_held[1];
+
     // registers
     logic       enable;
     logic       force_band;
@@ -77,14 +96,16 @@ module lowland_ctrl #(
     logic [5:0] forced_fine;
     logic [3:0] lock_windows;
     logic       n_written;
+    logic       band_released;
     logic       steps_written;
     logic [5:0] steps_wdata;
 
     wire write_n = bus_wr && bus_addr == 3'd1;
     wire n_ok    = bus_wdata >= 8'd12 && bus_wdata <= 8'd18;
+    wire n_new   = bus_wdata[4:0] != n_value;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             enable <= 1'b1;
             force_band <= 1'b0;
             force_codes <= 1'b0;
@@ -95,10 +116,12 @@ module lowland_ctrl #(
             forced_fine <= START_FINE;
             lock_windows <= 4'd2;
             n_written <= 1'b0;
+            band_released <= 1'b0;
             steps_written <= 1'b0;
             steps_wdata <= START_STEPS;
         end else begin
-            n_written <= write_n && n_ok;
+            n_written <= write_n && n_ok && n_new;
+            band_released <= bus_wr && bus_addr == 3'd0 && force_band && !bus_wdata[1];
             steps_written <= 1'b0;
             if (bus_wr) begin
                 case (bus_addr)
@@ -124,8 +147,8 @@ module lowland_ctrl #(
     logic [1:0] miss_sync;
     logic [1:0] late_sync;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             near_sync <= '0;
             miss_sync <= '0;
             late_sync <= '0;
@@ -157,17 +180,18 @@ module lowland_ctrl #(
     wire window_edge = window_restart || window_cycle == window_length - 7'd1;
 
     lowland_fbcount counter (
-        .ref_clk (ref_clk),
-        .fb      (fb),
-        .rst_n   (rst_n),
-        .request (window_edge),
-        .ready   (snapshot_ready),
-        .valid   (snapshot_valid),
-        .value   (snapshot)
+        .ref_clk   (ref_clk),
+        .fb        (fb),
+        .rst_n     (rst_n),
+        .ref_rst_n (ref_rst_n),
+        .request   (window_edge),
+        .ready     (snapshot_ready),
+        .valid     (snapshot_valid),
+        .value     (snapshot)
     );
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             window_cycle <= '0;
             window_chain <= 1'b0;
             window_stale <= 1'b0;
@@ -223,6 +247,7 @@ module lowland_ctrl #(
     logic       codes_valid;
     logic       calibration_failed;
     logic       band_counting;
+    logic       band_missed;
     logic [1:0] band_bit;
     logic [3:0] band_found;
     logic [3:0] band_trial;
@@ -256,6 +281,13 @@ module lowland_ctrl #(
         distance = value > 9'(BAND_WINDOW) ? value - 9'(BAND_WINDOW) : 9'(BAND_WINDOW) - value;
     endfunction
 
+    function automatic logic [8:0] band_count_limit(input logic [4:0] divide);
+        band_count_limit = 9'(BAND_RING_LIMIT / 12);
+        for (int k = 13; k <= 18; k++)
+            if (divide == 5'(k))
+                band_count_limit = 9'(BAND_RING_LIMIT / k);
+    endfunction
+
     function automatic logic [5:0] halfway(input logic [5:0] low, input logic [5:0] high);
         halfway = 6'(({1'b0, low} + {1'b0, high}) >> 1);
     endfunction
@@ -264,7 +296,7 @@ module lowland_ctrl #(
         from_mid = code > 6'd16 ? code - 6'd16 : 6'd16 - code;
     endfunction
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin : sequencer
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin : sequencer
         state_t            next;
         logic              enter;
         logic              failed;
@@ -283,7 +315,7 @@ module lowland_ctrl #(
         steps = '0;
         sum = '0;
         heading_up = 1'b0;
-        if (!rst_n) begin
+        if (!ref_rst_n) begin
             state_now <= START_STATE;
             cal_phase <= WALK;
             timer <= '0;
@@ -295,6 +327,7 @@ module lowland_ctrl #(
             codes_valid <= START_TRACK;
             calibration_failed <= 1'b0;
             band_counting <= 1'b0;
+            band_missed <= 1'b0;
             band_bit <= 2'd3;
             band_found <= START_BAND;
             band_trial <= START_BAND;
@@ -323,6 +356,7 @@ module lowland_ctrl #(
             enter = 1'b0;
             failed = calibration_failed;
             window_restart <= 1'b0;
+            band_missed <= band_missed || miss_seen;
             timer <= timer + 9'd1;
             step_cycle <= step_cycle + {4'd0, step_cycle != 5'd31};
             if (steps_written)
@@ -344,7 +378,13 @@ module lowland_ctrl #(
                         if (step_cycle == 5'(SETTLE_CYCLES - 1)) begin
                             window_restart <= 1'b1;
                             band_counting <= 1'b1;
+                            band_missed <= 1'b0;
                         end
+                    end else if (count_done && (band_missed || miss_seen || count > band_count_limit(n_value))) begin
+                        // a window across a lost reference has counted fb for the whole gap, so the step settles
+                        // and counts again
+                        band_counting <= 1'b0;
+                        step_cycle <= '0;
                     end else if (count_done) begin
                         result = band_found;
                         if (count > 9'(BAND_WINDOW)) begin
@@ -521,7 +561,7 @@ module lowland_ctrl #(
             if (miss_seen && (next == LOCK || next == CAL || next == TRACK || next == RELOCK)
                     && state_now != RESET && state_now != BAND)
                 next = HOLD;
-            if (n_written && state_now != RESET) begin
+            if ((n_written || band_released) && state_now != RESET) begin
                 next = BAND;
                 enter = 1'b1;
             end
@@ -588,15 +628,15 @@ module lowland_ctrl #(
     logic [1:0] toggle_sync;
     logic toggle_taken;
 
-    always_ff @(posedge miss_set or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge miss_set or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             miss_toggle <= 1'b0;
         else
             miss_toggle <= ~miss_toggle;
     end
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             toggle_sync <= '0;
             toggle_taken <= 1'b0;
         end else begin
@@ -621,8 +661,8 @@ module lowland_ctrl #(
     assign n        = n_value;
 
     // quarter of the pump current off at low N, where Kvco/N is highest
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             pump_low <= (START_N <= 5'(PUMP_LOW_MAX_N));
         else
             pump_low <= (n_value <= 5'(PUMP_LOW_MAX_N));
@@ -639,16 +679,16 @@ module lowland_ctrl #(
         fine_use = force_codes ? forced_fine : fine_code;
     end
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             band <= START_BAND;
         else
             band <= band_use;
     end
 
     // delay codes change on the falling edge, after the rising edge has left the line
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             coarse <= START_COARSE;
             for (int k = 0; k < 32; k++)
                 fine[k] <= 6'(k) < START_FINE;

@@ -4,6 +4,7 @@ module lowland_fbcount (
     input  logic       ref_clk,
     input  logic       fb,
     input  logic       rst_n,
+    input  logic       ref_rst_n,
     input  logic       request,
     output logic       ready,
     output logic       valid,
@@ -17,10 +18,22 @@ module lowland_fbcount (
     logic       request_toggle;
     logic [1:0] acknowledge_sync;
     logic       acknowledge_seen;
+    logic [1:0] fb_held;
+    logic       fb_rst_n;
+
+    // reset release, held at ones as in the reference domain
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n)
+            fb_held <= '1;
+        else
+            fb_held <= {fb_held[0], 1'b0};
+    end
+
+    assign fb_rst_n = !fb_held[1];
 
     // fb domain
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge fb or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
             edges <= '0;
             held <= '0;
             request_sync <= '0;
@@ -37,8 +50,8 @@ module lowland_fbcount (
 
     // reference domain
     // held is read only after the acknowledge has crossed, so it has been still for at least one reference cycle
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             request_toggle <= 1'b0;
             acknowledge_sync <= '0;
             acknowledge_seen <= 1'b0;

@@ -105,3 +105,18 @@ def test_params_file_garbled(tmp_path, text):
 def test_params_file_missing(tmp_path):
     with pytest.raises(FileNotFoundError):
         logic.read_params(tmp_path / "none.txt")
+
+
+def test_searched_case_without_a_cold_band(tmp_path, capsys):
+    bench = logic.Bench(tmp_path)
+    logic.run_searched(bench, "bandloss_ss", tmp_path / "none.vvp", [], None)
+    assert bench.results == [("bandloss_ss", 1, ["no cold band"])]
+    assert "case bandloss_ss: fail (1)" in capsys.readouterr().out
+
+
+def test_searched_case_passes_the_band(tmp_path, monkeypatch):
+    bench = logic.Bench(tmp_path)
+    calls = []
+    monkeypatch.setattr(bench, "run", lambda label, image, plusargs: calls.append((label, plusargs)))
+    logic.run_searched(bench, "release_in_lock", tmp_path / "logic.vvp", ["case=release"], 0)
+    assert calls == [("release_in_lock", ["case=release", "expect=0"])]

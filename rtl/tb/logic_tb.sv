@@ -39,6 +39,7 @@ module logic_tb #(
     logic        miss;
     logic        late_loop;
     logic        stuck_late;
+    logic        hide_miss;
 
     lowland_ctrl #(
         .START_TRACK  (START_TRACK),
@@ -52,7 +53,7 @@ module logic_tb #(
         .fb        (fb),
         .rst_n     (rst_n),
         .near      (near),
-        .miss      (miss),
+        .miss      (miss && !hide_miss),
         .late      (stuck_late ? 1'b1 : late_loop),
         .bus_wr    (bus_wr),
         .bus_addr  (bus_addr),
@@ -130,12 +131,34 @@ module logic_tb #(
     int code_moves_high;
     int false_ref_lost;
     int false_hold;
+    int state_changes;
+    int hold_entries;
+    int injection_drops;
 
     initial begin
         code_moves_high = 0;
         false_ref_lost = 0;
         false_hold = 0;
+        state_changes = 0;
+        hold_entries = 0;
+        injection_drops = 0;
     end
+
+    always @(state) begin
+        state_changes++;
+        if (state == 3'(HOLD) || state == 3'(RELOCK))
+            hold_entries++;
+    end
+
+    always @(negedge inj_en)
+        injection_drops++;
+
+    int band_windows;
+    initial band_windows = 0;
+
+    always @(posedge ref_clk)
+        if (state == 3'(BAND) && dut.band_counting && dut.count_done)
+            band_windows++;
 
     always @(coarse or fine)
         if (rst_n === 1'b1 && ref_clk !== 1'b0)
@@ -237,12 +260,18 @@ module logic_tb #(
               $sformatf("%s: mean timing error %0.1f ps, limit %0.0f", what, total / cycles, TIMING_LIMIT_PS));
     endtask
 
+    real released_at;
+
     task automatic start(input logic [4:0] divide);
         rst_n = 1'b0;
         bus_wr = 1'b0;
         bus_addr = 3'd0;
         bus_wdata = 8'd0;
         #(3 * REF_PERIOD + 3.0) rst_n = 1'b1;
+        released_at = $realtime;
+
+        // the bus works once the reset has passed its two synchroniser flops
+        run_cycles(2);
         if (divide != 5'd16)
             bus_write(3'd1, {3'd0, divide});
     endtask
@@ -250,6 +279,7 @@ module logic_tb #(
     task automatic cold_lock(input logic [4:0] divide, output bit ok, output real took_us);
         start(divide);
         wait_locked(25.0, ok, took_us);
+        took_us = ($realtime - released_at) / 1000.0;
         check(ok, $sformatf("no lock within 25 us at N = %0d", divide));
         if (ok) begin
             $display("  lock_time_us = %0.3f", took_us);
@@ -273,6 +303,19 @@ module logic_tb #(
         returned_at = $realtime + REF_PERIOD / 2;
     endtask
 
+    // reference stopped for a gap in BAND, where the loss must neither show nor reach HOLD
+    task automatic stop_reference(input real gap_ns, output real returned_at);
+        @(negedge ref_clk);
+        ref_was_stopped = 1'b1;
+        ref_running = 1'b0;
+        #(gap_ns / 2.0);
+        check(state == 3'(BAND) && preset === 1'b1 && pump_en === 1'b0 && inj_en === 1'b0 && ref_lost === 1'b0,
+              "BAND outputs not kept during the loss");
+        #(gap_ns / 2.0 - REF_PERIOD / 2);
+        ref_running = 1'b1;
+        returned_at = $realtime + REF_PERIOD / 2;
+    endtask
+
     // cases
     bit  ok;
     real took;
@@ -287,6 +330,7 @@ module logic_tb #(
     initial begin
         failures = 0;
         stuck_late = 1'b0;
+        hide_miss = $test$plusargs("hide_miss");
         rst_n = 1'b0;
         bus_wr = 1'b0;
         bus_addr = 3'd0;
@@ -323,6 +367,102 @@ module logic_tb #(
             report_codes("relocked");
             timing_check(64, "after the N change");
             hold_check(320, "after the N change");
+        end
+
+        else if (case_name == "samen") begin
+            int changes;
+            int injection_off;
+            cold_lock(5'd16, ok, took);
+            run_cycles(16);
+            changes = state_changes;
+            injection_off = injection_drops;
+            bus_write(3'd1, 8'd16);
+            hold_check(320, "after N = 16 written again");
+            check(state_changes == changes, $sformatf("%0d state changes after N = 16 written again",
+                                                      state_changes - changes));
+            check(injection_drops == injection_off && inj_en === 1'b1, "injection dropped after N = 16 written again");
+            check(n == 5'd16 && cal_fail === 1'b0, "N or calibration changed by the write");
+        end
+
+        else if (case_name == "release") begin
+            string moment;
+            int    expected;
+            real   released;
+            if (!$value$plusargs("band=%d", value))
+                value = 0;
+            if (!$value$plusargs("at=%s", moment))
+                moment = "lock";
+            if (!$value$plusargs("expect=%d", expected))
+                expected = -1;
+            start(5'd16);
+            bus_write(3'd2, 8'(value));
+            bus_write(3'd0, 8'b1011);
+            if (moment == "track") begin
+                wait_locked(25.0, ok, took);
+                check(ok && state == 3'(TRACK) && band == 4'(value), "no lock in the forced band");
+                run_cycles(64);
+            end else begin
+                wait_state(LOCK, 200, ok);
+                check(ok && band == 4'(value), "LOCK not reached in the forced band");
+                run_cycles(100);
+                check(state == 3'(LOCK), "LOCK left before the release");
+            end
+            report_codes("forced");
+            bus_write(3'd0, 8'b1001);
+            released = $realtime;
+            wait_state(BAND, 3, ok);
+            check(ok, "releasing the forced band did not go to BAND");
+            wait_locked(25.0, ok, took);
+            took = ($realtime - released) / 1000.0;
+            $display("  lock_time_us = %0.3f after the release", took);
+            check(ok && took <= 20.0, $sformatf("no lock within 20 us of the release (%0.2f us)", took));
+            check(band == 4'(expected), $sformatf("locked in band %0d, the cold search finds %0d", band, expected));
+            check(cal_fail === 1'b0 && inj_en === 1'b1, "calibration failed or injection off after the release");
+            report_codes("locked");
+            hold_check(64, "after the release");
+        end
+
+        else if (case_name == "bandloss") begin
+            // cycles into each step's count window at which the reference stops, the last inside the handshake
+            int  offsets [4];
+            int  expected;
+            int  relocks;
+            int  windows;
+            real gap;
+            offsets = '{32, 60, 2, 66};
+            if (!$value$plusargs("expect=%d", expected))
+                expected = -1;
+            if (!$value$plusargs("gap=%f", gap))
+                gap = 2000.0;
+            foreach (offsets[k]) begin
+                start(5'd16);
+                ref_was_stopped = 1'b0;
+                ok = 1'b0;
+                for (int cycle = 0; cycle < 1000 && !ok; cycle++) begin
+                    @(posedge ref_clk);
+                    ok = state == 3'(BAND) && dut.band_counting && dut.band_bit == 2'(3 - k);
+                end
+                check(ok, $sformatf("search step %0d not reached", k));
+                run_cycles(offsets[k]);
+                stop_reference(gap, returned);
+                relocks = hold_entries;
+                windows = band_windows;
+                wait_locked(25.0, ok, took);
+                took = ($realtime - returned) / 1000.0;
+                windows = band_windows - windows - (4 - k);
+                $display("  lock_time_us = %0.3f after a %0.0f ns loss in step %0d, band %0d, windows thrown away %0d",
+                         took, gap, k, band, windows);
+                if (offsets[k] < 64)
+                    check(windows > 0, $sformatf("loss in step %0d: the window that spans it was kept", k));
+                check(ok && took <= 20.0, $sformatf("loss in step %0d: no lock within 20 us of the return (%0.2f us)",
+                                                    k, took));
+                check(band == 4'(expected), $sformatf("loss in step %0d: band %0d, the undisturbed search finds %0d",
+                                                      k, band, expected));
+                check(cal_fail === 1'b0 && inj_en === 1'b1,
+                      $sformatf("loss in step %0d: calibration failed or injection off", k));
+                check(hold_entries == relocks, $sformatf("loss in step %0d: HOLD or RELOCK entered", k));
+                ref_was_stopped = 1'b0;
+            end
         end
 
         else if (case_name == "refused") begin

@@ -43,6 +43,13 @@ module reset_tb;
 
     int failures;
     int unknown_samples;
+    int fb_edges;
+    int band_cycle;
+
+    // fb edges after the release
+    always @(posedge fb)
+        if (rst_n === 1'b1)
+            fb_edges++;
 
     task automatic sample_outputs(input string when);
         for (int k = 0; k < 2; k++)
@@ -73,6 +80,8 @@ module reset_tb;
     initial begin
         failures = 0;
         unknown_samples = 0;
+        fb_edges = 0;
+        band_cycle = -1;
         clocks_on = 1'b0;
         rst_n = 1'b0;
         near = 1'b0;
@@ -99,11 +108,23 @@ module reset_tb;
         #3 rst_n = 1'b1;
         for (int cycle = 0; cycle < 400; cycle++) begin
             @(negedge ref_clk);
+            if (band_cycle < 0 && state[0] == 3'd1)
+                band_cycle = cycle;
             bus_addr = 3'(cycle % 8);
             near = cycle > 200;
             late = cycle[2];
             #1 sample_outputs("after reset");
         end
+
+        // the release passes two flops in each domain: BAND after 66 reference edges, 64 of them in RESET,
+        // and the fb counter two edges behind fb
+        $display("BAND after %0d reference edges, fb counter %0d after %0d fb edges",
+                 band_cycle + 1, product.counter.edges, fb_edges);
+        if (band_cycle + 1 != 66)
+            begin failures++; $display("  miss: BAND after %0d reference edges, not 66", band_cycle + 1); end
+        for (int k = 0; k < 2; k++)
+            if ((k == 0 ? product.counter.edges : tracking.counter.edges) != 9'(fb_edges - 2))
+                begin failures++; $display("  miss: fb counter of instance %0d not two edges behind fb", k); end
 
         if (unknown_samples != 0)
             failures++;
