@@ -10,6 +10,8 @@ handshake. The missing-reference input acts on the loop's controls without a
 clock, because the state machine stops with the reference. The coarse and fine
 delay codes are registered on the reference's falling edge, after the rising
 edge has left the delay line, so a code change or a carry never splits an edge.
+The reset is asserted at once and released through two flops in each clock
+domain.
 
 Ports
 -----
@@ -29,7 +31,8 @@ Ports
      - divided ring clock, clocks the band-search counter only
    * - ``rst_n``
      - in
-     - asynchronous reset, active low
+     - reset, active low, asserted asynchronously and released through two flops
+       on ``ref_clk`` and two on ``fb``
    * - ``near``, ``miss``
      - in
      - from the pfd cell: phase error under about 200 ps, and DN without UP at two
@@ -91,7 +94,8 @@ Registers
    * - 1
      - N
      - 16
-     - divide ratio; a write outside 12 to 18 is refused and leaves the old N
+     - divide ratio; a write outside 12 to 18 is refused and leaves the old N, and
+       a write of the N in use is ignored
    * - 2
      - band
      - 8
@@ -120,10 +124,12 @@ Registers
        writable for tests
 
 An accepted write to N sends the logic to BAND at once, in every state but
-RESET. Forced band and codes override the found ones at the outputs as soon as
+RESET. A write of the N already in use is not accepted, so a locked loop stays
+in TRACK. Forced band and codes override the found ones at the outputs as soon as
 their control bit is set. With force band set, BAND keeps the forced band and
 goes straight to LOCK. With force codes set, LOCK goes straight to TRACK and
-TRACK holds the forced codes.
+TRACK holds the forced codes. Clearing the force band bit while it is set sends
+the logic to BAND in every state but RESET, because no search has found a band.
 
 Kvco/N rises toward low N at every corner, most at ff, where N = 12 to 14 lock
 in band 15 below mid-rail. A quarter of the pump current is therefore turned off
@@ -150,7 +156,7 @@ States
    * - BAND
      - 1
      - binary search of the band, MSB first, vctrl preset and pump off
-     - after 4 steps, to LOCK
+     - after 4 steps, to LOCK (a window thrown away is counted again)
    * - LOCK
      - 2
      - preset released, pump on
@@ -164,7 +170,7 @@ States
    * - TRACK
      - 4
      - injection on, fine tracking, ``locked`` high
-     - to BAND on an accepted N write or a window count off by 2 or more
+     - to BAND on a window count off by 2 or more
    * - HOLD
      - 5
      - vctrl preset, pump and injection off, codes kept, ``ref_lost`` high
@@ -178,9 +184,9 @@ States
 
 LOCK, CAL, TRACK and RELOCK go to HOLD once the state machine sees the loss of
 the reference, which is after the reference has returned, since it stops with
-it. Every state but RESET goes to BAND on an accepted N write, and to RESET when
-enable is cleared. A return to BAND always passes LOCK and CAL again before
-injection is enabled.
+it. Every state but RESET goes to BAND on an accepted N write or the release of
+a forced band, and to RESET when enable is cleared. A return to BAND always
+passes LOCK and CAL again before injection is enabled.
 
 Band search
 -----------
@@ -196,6 +202,17 @@ handshake, so the search takes 5.1 us.
 The count is the difference of two snapshots of the fb-domain counter requested
 exactly one window apart. A snapshot that has not returned when the next one is
 due (fb stopped) reads as a count of zero.
+
+A window during which the reference stops counts fb for the whole absence, since
+the window is timed by the reference (166 against 57 across a 2 us loss at N =
+16 in the model at tt). A window is therefore thrown away, and the step settles
+and counts again, when ``miss`` was seen between the start of the window and its
+result, or when the count exceeds what band 0 can give at the preset. That limit
+is 2,304 ring cycles divided by N, rounded down (192 fb cycles at N = 12, 144 at
+N = 16, 128 at N = 18). Band 0 at the preset runs at 1.92 GHz at ff, the fastest
+corner, which is 1,967 ring cycles in a window, and the limit leaves 17% above
+that. The lowest code the search can try is band 1, so a window with the
+reference present stays under the limit.
 
 Calibration and tracking
 ------------------------
@@ -228,13 +245,26 @@ before with the steps per tap less 1, so the delay moves by one fine step.
 Missing reference
 -----------------
 
-``miss`` is ignored in RESET and BAND, where a trial band slips cycles by design.
-In every other state a rise of ``miss`` asserts ``preset``, clears ``pump_en`` and
+``miss`` is ignored in RESET and BAND, where a trial band slips cycles by design,
+except that a band window during which it was seen is counted again. In every
+other state a rise of ``miss`` asserts ``preset``, clears ``pump_en`` and
 ``inj_en``, forces ``locked`` low and ``ref_lost`` high, all without a reference
 edge. The rise also toggles a flop clocked by ``miss``, and the loss stays pending
 until the state machine has taken it in HOLD, so the controls stay off after
 ``miss`` falls again with the returning reference. The synthesis flow must treat
 ``miss`` as the clock of that flop and of nothing else.
+
+Reset
+-----
+
+``rst_n`` low clears every register at once, without a clock. Its release
+passes two flops on ``ref_clk`` and two on ``fb``, so the state machine and the
+bus act from the third reference edge after the release, and the fb counter
+counts from the third fb edge. A bus write in the first two reference cycles
+after the release is lost. RESET then lasts 64 cycles, and BAND follows at the
+66th reference edge. The synchroniser's flops are set, not cleared, by the reset
+and clear the registers through an inverter, so a simulator that starts every
+flop at zero (Verilator) still sees the reset's edge.
 
 Simulation start in TRACK
 -------------------------
@@ -270,7 +300,10 @@ it in TRACK. Their defaults are the product's reset.
      - fine steps per tap for the carry
 
 The N, band, coarse and fine defaults also set the product's reset values in
-RESET, so they must stay at 16, 8, 16 and 16 outside simulation.
+RESET, so they must stay at 16, 8, 16 and 16 outside simulation. The outputs take
+these levels as soon as the reset is asserted. After the release they hold
+through the synchroniser's two reference cycles, and tracking starts at the
+third reference edge.
 
 Verification
 ------------
@@ -299,6 +332,9 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
      - 16 to 12 and 16 to 18 in TRACK: BAND within 3 cycles with injection and
        ``locked`` off, relock within 20 us at the new N without passing HOLD,
        ``pump_low`` low before the write and high after it at N = 12 only
+   * - same N
+     - locked at N = 16, a write of 16: no state change, and TRACK, ``locked`` and
+       injection held for 320 cycles
    * - refused N
      - writes of 0, 11, 19 and 31 read back 16 and leave TRACK and lock undisturbed
    * - pump setting
@@ -310,11 +346,25 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        controls off and ``ref_lost``
        high 100 ns into the loss and at its end, relock within 3 us of the return,
        band and codes kept
+   * - lost reference in BAND
+     - at N = 16 with the parameters of each corner, the reference stopped for
+       2 us in each of the four search steps (32, 60 and 2 cycles into the count
+       window, and 66 cycles in, during the count's handshake): BAND outputs kept
+       and ``ref_lost`` low during the loss, at least one window thrown away when
+       the loss falls inside a window, no HOLD or RELOCK, lock within 20 us of the
+       return in the band of the undisturbed cold lock at N = 16, calibration
+       passed, injection on. At tt the case runs a second time with ``miss``
+       hidden from the logic, so that the count limit alone must catch the loss
    * - stuck detector
      - ``late`` held high: ``cal_fail`` set, injection off, lock held
    * - forced codes
      - forced band and codes at the outputs and in the read-back, kept through
        lock, released when the control bits clear
+   * - forced band released
+     - at tt, band 7 forced and released 100 cycles into LOCK, and band 0 forced,
+       locked and released in TRACK: BAND within 3 cycles, lock within 20 us of
+       the release in the band of the cold lock at N = 16, calibration passed,
+       injection on
    * - carry
      - started in TRACK by the parameters above, a few fine steps short of the
        end of a tap, upward and downward: at least one carry, every tap change
@@ -322,16 +372,18 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        tap, lock held throughout and the timing error within its limit
    * - reset in every state
      - reset in each of the seven states gives the reset values (``pump_low``
-       low) at once and BAND after 64 cycles
+       low) at once and BAND within 80 cycles of the release
    * - reset test
      - no unknown output with the reset applied before any clock, with clocks in
        reset, and for 400 cycles after release, for the product reset and for a
-       start in TRACK at N = 12 (``pump_low`` high from the reset)
+       start in TRACK at N = 12 (``pump_low`` high from the reset); BAND at the
+       66th reference edge after the release, and the fb counter of each
+       instance two edges behind the fb edges since the release
 
-The figures below come from one run of ``signoff sim signoff/pll.toml logic
---corner tt`` on the model parameter sets of tt, ss and ff in ``tests/cases``
-(model, fitted to schematic benches). Every case passed, and the bench took 77
-CPU seconds.
+The figures below come from one run of ``signoff sim signoff/pll.toml logic``
+on the model parameter sets of tt, ss and ff in ``tests/cases`` (model, fitted
+to schematic benches). The bench took 113 CPU seconds, and every case passed but
+the lost reference in BAND at ff, which is described below.
 
 .. list-table::
    :header-rows: 1
@@ -341,18 +393,43 @@ CPU seconds.
      - tt
      - ss
      - ff
-   * - cold lock at N = 12, 16, 18 (us)
-     - 11.9, 12.0, 12.9
-     - 11.6, 12.0, 11.3
-     - 13.2, 12.9, 12.8
+   * - cold lock at N = 12, 16, 18, from the reset's release (us)
+     - 12.0, 12.0, 12.4
+     - 11.7, 11.7, 12.3
+     - 13.3, 12.9, 12.9
+   * - band of the cold lock at N = 16
+     - 6
+     - 2
+     - 12
    * - relock after 2 us, worst of four return phases (us)
      - 1.52
-     - 1.82
+     - 1.81
      - 1.52
    * - relock after 100 us, worst of two return phases (us)
      - 1.52
      -
      -
+   * - lock after a 2 us loss in BAND, from the return, worst of four steps (us)
+     - 11.5
+     - 11.6
+     - 11.9
+   * - band after a 2 us loss in BAND, in each of the four steps
+     - 6
+     - 2
+     - 13
+   * - lock after the release of a forced band, in LOCK and in TRACK (us)
+     - 11.0, 10.9
+     -
+     -
+
+At ff and N = 16 the target lies between bands 12 and 13, which count 65 or 66
+and 63 in a window against 64. With a resolution of one fb cycle, the choice
+between them depends on the phase of fb at the start of the window, so the loss
+cases choose band 13 where the undisturbed cold lock chose band 12, and they
+fail the check of the band.
+Cold locks with no loss, started with the ring's phase moved by 3, 7 and 11
+cycles (``+phase0``), chose bands 12, 13 and 13. Every loss case at ff locked
+calibrated in band 13 within 12 us of the return.
 
 In TRACK with injection on, the model's vote balance sits about 20 ps before
 the a/b null (three fine steps at tt), while CAL, with injection off, lands
