@@ -15,6 +15,7 @@ CORNERS = ("tt", "ss", "ff")
 TOP_FINE = 29
 BOTTOM_FINE = 3
 TRACK_MARGIN = 4
+SEARCH_PHASES = (3, 7, 11)
 
 
 class BenchError(RuntimeError):
@@ -159,9 +160,18 @@ def main():
                     except BenchError:
                         found = None
                     if found:
-                        cold_bands[corner] = found["band"]
+                        cold_bands.setdefault(corner, set()).add(found["band"])
                     if corner == "tt":
                         codes = found
+        # a target between two bands gives either, by where fb stands when the count starts
+        if selected("cold") and (selected("bandloss") or selected("release")):
+            for phase in SEARCH_PHASES:
+                text = bench.run(f"cold_{corner}_n16_phase{phase}", image,
+                                 [arg, "case=cold", "n=16", f"phase0={phase}"])
+                try:
+                    cold_bands.setdefault(corner, set()).add(parse_codes(text)["band"])
+                except BenchError:
+                    pass
         if selected("bandloss"):
             run_searched(bench, f"bandloss_{corner}", image, [arg, "case=bandloss", "gap=2000"], cold_bands.get(corner))
             # the count limit alone, with miss kept from the logic
@@ -210,13 +220,20 @@ def main():
     return 0
 
 
-def run_searched(bench, label, image, plusargs, band):
-    """A case that must end in the band of the undisturbed cold lock at N = 16."""
-    if band is None:
+def run_searched(bench, label, image, plusargs, bands):
+    """A case that must end in a band that an undisturbed cold search at N = 16 ends in."""
+    if not bands:
         bench.results.append((label, 1, ["no cold band"]))
         print(f"case {label}: fail (1): no calibrated cold lock at N = 16 to compare with")
         return
-    bench.run(label, image, plusargs + [f"expect={band}"])
+    bench.run(label, image, plusargs + [f"bands={band_mask(bands)}"])
+
+
+def band_mask(bands):
+    """One bit a band, as the testbench reads it."""
+    if any(not 0 <= band <= 15 for band in bands):
+        raise ValueError(f"bands out of range: {sorted(bands)}")
+    return sum(1 << band for band in set(bands))
 
 
 def run_carry(bench, params, codes):

@@ -118,5 +118,19 @@ def test_searched_case_passes_the_band(tmp_path, monkeypatch):
     bench = logic.Bench(tmp_path)
     calls = []
     monkeypatch.setattr(bench, "run", lambda label, image, plusargs: calls.append((label, plusargs)))
-    logic.run_searched(bench, "release_in_lock", tmp_path / "logic.vvp", ["case=release"], 0)
-    assert calls == [("release_in_lock", ["case=release", "expect=0"])]
+    logic.run_searched(bench, "release_in_lock", tmp_path / "logic.vvp", ["case=release"], {0})
+    logic.run_searched(bench, "bandloss_ff", tmp_path / "logic.vvp", ["case=bandloss"], {13, 12})
+    assert calls == [("release_in_lock", ["case=release", "bands=1"]),
+                     ("bandloss_ff", ["case=bandloss", f"bands={(1 << 12) | (1 << 13)}"])]
+
+
+def test_band_mask_sets_one_bit_a_band():
+    assert logic.band_mask({12, 13}) == (1 << 12) | (1 << 13)
+    assert logic.band_mask([6]) == 64 and logic.band_mask([6, 6]) == 64
+
+
+def test_band_mask_out_of_range_fails():
+    with pytest.raises(ValueError):
+        logic.band_mask({16})
+    with pytest.raises(ValueError):
+        logic.band_mask({-1, 3})

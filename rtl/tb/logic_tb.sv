@@ -386,14 +386,14 @@ module logic_tb #(
 
         else if (case_name == "release") begin
             string moment;
-            int    expected;
+            int    bands;
             real   released;
             if (!$value$plusargs("band=%d", value))
                 value = 0;
             if (!$value$plusargs("at=%s", moment))
                 moment = "lock";
-            if (!$value$plusargs("expect=%d", expected))
-                expected = -1;
+            if (!$value$plusargs("bands=%d", bands))
+                bands = 0;
             start(5'd16);
             bus_write(3'd2, 8'(value));
             bus_write(3'd0, 8'b1011);
@@ -416,7 +416,7 @@ module logic_tb #(
             took = ($realtime - released) / 1000.0;
             $display("  lock_time_us = %0.3f after the release", took);
             check(ok && took <= 20.0, $sformatf("no lock within 20 us of the release (%0.2f us)", took));
-            check(band == 4'(expected), $sformatf("locked in band %0d, the cold search finds %0d", band, expected));
+            check(bands[band], $sformatf("locked in band %0d, outside the cold searches' bands (mask %0h)", band, bands));
             check(cal_fail === 1'b0 && inj_en === 1'b1, "calibration failed or injection off after the release");
             report_codes("locked");
             hold_check(64, "after the release");
@@ -425,13 +425,13 @@ module logic_tb #(
         else if (case_name == "bandloss") begin
             // cycles into each step's count window at which the reference stops, the last inside the handshake
             int  offsets [4];
-            int  expected;
+            int  bands;
             int  relocks;
             int  windows;
             real gap;
             offsets = '{32, 60, 2, 66};
-            if (!$value$plusargs("expect=%d", expected))
-                expected = -1;
+            if (!$value$plusargs("bands=%d", bands))
+                bands = 0;
             if (!$value$plusargs("gap=%f", gap))
                 gap = 2000.0;
             foreach (offsets[k]) begin
@@ -456,8 +456,8 @@ module logic_tb #(
                     check(windows > 0, $sformatf("loss in step %0d: the window that spans it was kept", k));
                 check(ok && took <= 20.0, $sformatf("loss in step %0d: no lock within 20 us of the return (%0.2f us)",
                                                     k, took));
-                check(band == 4'(expected), $sformatf("loss in step %0d: band %0d, the undisturbed search finds %0d",
-                                                      k, band, expected));
+                check(bands[band], $sformatf("loss in step %0d: band %0d, outside the undisturbed searches' bands (mask %0h)",
+                                             k, band, bands));
                 check(cal_fail === 1'b0 && inj_en === 1'b1,
                       $sformatf("loss in step %0d: calibration failed or injection off", k));
                 check(hold_entries == relocks, $sformatf("loss in step %0d: HOLD or RELOCK entered", k));
