@@ -15,6 +15,10 @@ loop: deps
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
+.PHONY: model-params
+model-params: deps
+	$(PYTHON) model/params.py
+
 .PHONY: logic
 logic:
 	signoff sim $(CONFIG) logic --corner tt --out build/logic/tt

@@ -27,7 +27,9 @@ aout [dup dupb ddn ddnb one zero] [up upb dn dnb near miss] sb_dac
 .ends pfd
 
 .subckt chargepump up upb dn dnb en preset pump_low nbias pbias vctrl vdd vss
-bpump vss vctrl i = 30u*(1 - 0.25*(v(pump_low)>0.9))*(v(en)>0.9)*((v(up)>0.9) - (v(dn)>0.9))
+* the current falls to zero over the last 0.2 V to each rail, as the cell's does
+bpump vss vctrl i = 30u*(1 - 0.25*(v(pump_low)>0.9))*(v(en)>0.9)*((v(up)>0.9)*min(1, max(0, (v(vdd)-v(vctrl))/0.2))
++ - (v(dn)>0.9)*min(1, max(0, (v(vctrl)-v(vss))/0.2)))
 bpreset vctrl vss i = (v(preset)>0.9)*(v(vctrl)-0.9)/10k
 .ends chargepump
 

@@ -38,17 +38,18 @@ def compile_lock_bench(workdir):
     return binary
 
 
-def run_lock(binary, params_file, log, divide=16, absence_ns=0.0, return_ps=0.0):
+def run_lock(binary, params_file, log, divide=16, absence_ns=0.0, phases=RETURN_PHASES):
+    """One lock bench run: cold lock, then phases absences of absence_ns if it is set. Returns its log."""
     arguments = ["vvp", "-n", str(binary), f"+params={params_file}", f"+divide={divide}",
                  f"+limit_us={LIMIT_US}"]
     if absence_ns:
-        arguments += [f"+absence_ns={absence_ns}", f"+return_ps={return_ps}"]
+        arguments += [f"+absence_ns={absence_ns}", f"+phases={phases}"]
     with open(log, "w") as output:
         result = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT)
     text = Path(log).read_text()
     if result.returncode != 0 or "$finish called" not in text:
         raise RuntimeError(f"the lock bench failed; see {log}")
-    return events(text)
+    return text
 
 
 def events(text):
@@ -74,6 +75,52 @@ def relock_time_us(found):
     if "relocked" not in found or "return" not in found:
         return None
     return (found["relocked"] - found["return"]) * 1e-6
+
+
+def relocks(text):
+    """(absence in ns, return phase in ps, relock time in us or None) for every return in a log.
+
+    A return that a timeout or the end of the log leaves without a rise of `locked` gives None.
+    """
+    found, pending = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 3 or words[0] != "event" or words[1] not in ("return", "relocked", "timeout"):
+            continue
+        try:
+            at = float(words[2])
+            if words[1] == "return":
+                if pending:
+                    found.append(pending[:2] + (None,))
+                fields = dict(zip(words[3::2], words[4::2]))
+                pending = (float(fields["absence_ns"]), float(fields["return_ps"]), at)
+            elif pending and words[1] == "relocked":
+                found.append(pending[:2] + ((at - pending[2]) * 1e-6,))
+                pending = None
+            elif pending:
+                found.append(pending[:2] + (None,))
+                pending = None
+        except (KeyError, ValueError):
+            raise RuntimeError(f"unreadable event line: {line!r}") from None
+    if pending:
+        found.append(pending[:2] + (None,))
+    return found
+
+
+def worst(values):
+    """Largest (value, label), or None when any value is missing or there are none."""
+    if not values or any(value is None for value, _ in values):
+        return None
+    return max(values, key=lambda item: item[0])
+
+
+def fit_points(folder):
+    """Time points that each ngspice session of the fit wrote, from its data files."""
+    points = {}
+    for data in sorted(Path(folder).glob("*.txt")):
+        with open(data) as table:
+            points[data.stem] = sum(1 for _ in table) - 1
+    return points
 
 
 def main():
@@ -102,56 +149,66 @@ def main():
         print(f"fit_{name} = {value:.6g}")
 
     # loop gain over N
-    rows, worst = loop.analyse(params)
+    rows, least = loop.analyse(params)
     for row in rows:
         print(f"loop N = {row['divide']}: band {row['band']}, vctrl {row['vctrl']:.4f} V, "
               f"Kvco {row['kvco'] / 1e6:.1f} MHz/V, Icp {row['icp'] * 1e6:.2f} uA, "
               f"crossover {row['crossover'] / 1e6:.3f} MHz, margin {row['margin']:.2f} deg, "
               f"closed-loop bandwidth {row['bandwidth'] / 1e6:.3f} MHz")
-    print(f"pm_deg = {worst['pm_deg']:.2f}")
-    print(f"bw_min_mhz = {worst['bw_min_hz'] / 1e6:.3f}")
-    print(f"bw_max_mhz = {worst['bw_max_hz'] / 1e6:.3f}")
+    print(f"pm_deg = {least['pm_deg']:.2f}")
+    print(f"bw_min_mhz = {least['bw_min_hz'] / 1e6:.3f}")
+    print(f"bw_max_mhz = {least['bw_max_hz'] / 1e6:.3f}")
 
-    # lock and relock around the logic
+    points = fit_points(workdir / "fit")
+    print("fit time points: " + ", ".join(f"{name} {count}" for name, count in points.items())
+          + f"; {sum(points.values())} in all")
+    fitted = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # lock and relock around the logic, the long absences first to share the workers evenly
     binary = compile_lock_bench(workdir)
-    jobs = [("lock", divide, 0.0, 0.0) for divide in LOCK_DIVIDES]
-    jobs += [("relock", 16, absence, index * REF_PERIOD_PS / RETURN_PHASES)
-             for absence in ABSENCES_NS for index in range(RETURN_PHASES)]
+    jobs = [(divide, absence) for absence in sorted(ABSENCES_NS, reverse=True) for divide in LOCK_DIVIDES]
 
     def one(job):
-        kind, divide, absence, phase = job
-        log = workdir / f"{kind}_n{divide}_a{absence:.0f}_p{phase:.0f}.log"
-        return job, run_lock(binary, params_file, log, divide, absence, phase), log
+        divide, absence = job
+        log = workdir / f"lock_n{divide}_a{absence:.0f}.log"
+        return job, run_lock(binary, params_file, log, divide, absence)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(one, jobs))
+        results = dict(pool.map(one, jobs))
 
-    locks, relocks, failures = [], [], []
-    for (kind, divide, absence, phase), found, log in results:
-        if kind == "lock":
-            value = lock_time_us(found)
-            label = f"lock N = {divide}"
-            (locks if value is not None else failures).append((value, label))
-            settled = [line for line in log.read_text().splitlines() if line.startswith("event settled")]
-            if settled:
-                print(f"{label}, {settled[0][len('event '):]}")
-        else:
-            value = relock_time_us(found)
-            label = f"relock after {absence / 1000:.0f} us, return {phase:.0f} ps"
-            (relocks if value is not None else failures).append((value, label))
+    locks, returns = [], []
+    for divide in LOCK_DIVIDES:
+        label = f"lock N = {divide}"
+        runs = [results[(divide, absence)] for absence in ABSENCES_NS]
+        times = [lock_time_us(events(text)) for text in runs]
+        value = None if None in times else max(times)
+        locks.append((value, label))
+        settled = [line for line in runs[0].splitlines() if line.startswith("event settled")]
+        if settled:
+            print(f"{label}, {settled[0][len('event '):]}")
         print(f"{label}: " + (f"{value:.3f} us" if value is not None else f"no lock within {LIMIT_US} us"))
+        for text, absence in zip(runs, ABSENCES_NS):
+            found = relocks(text)
+            for index in range(RETURN_PHASES):
+                phase = index * REF_PERIOD_PS / RETURN_PHASES
+                value = next((time for length, shift, time in found
+                              if length == absence and abs(shift - phase) < 0.5), None)
+                label = f"relock N = {divide} after {absence / 1000:.0f} us, return {phase:.0f} ps"
+                returns.append((value, label))
+                print(f"{label}: " + (f"{value:.3f} us" if value is not None else f"no lock within {LIMIT_US} us"))
 
     # a run that never locks leaves its figure unprinted, so its row fails
+    failures = [label for value, label in locks + returns if value is None]
     if failures:
-        print("not locked: " + "; ".join(label for _, label in failures))
-    if locks and not any("lock N" in label for _, label in failures):
-        value, label = max(locks)
-        print(f"worst lock: {label}")
-        print(f"lock_time_us = {value:.3f}")
-    if relocks and not any("relock" in label for _, label in failures):
-        value, label = max(relocks)
-        print(f"worst relock: {label}")
-        print(f"relock_time_us = {value:.3f}")
+        print("not locked: " + "; ".join(failures))
+    for name, values in (("lock_time_us", locks), ("relock_time_us", returns)):
+        found = worst(values)
+        if found:
+            print(f"worst {name[:-8]}: {found[1]}")
+            print(f"{name} = {found[0]:.3f}")
+
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min_icarus = {(done.ru_utime + done.ru_stime - fitted.ru_utime - fitted.ru_stime) / 60:.2f}")
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.2f}")

@@ -192,37 +192,69 @@ def segment_name(band, vctrl, vdd):
 # (name, start, stop) of each pump state; up and down are taken against the idle window before them
 PUMP_WINDOWS = [("idle", 5e-9, 9e-9), ("up", 25e-9, 29e-9), ("down", 45e-9, 49e-9),
                 ("low_idle", 85e-9, 89e-9), ("low_up", 105e-9, 109e-9), ("low_down", 125e-9, 129e-9)]
-PUMP_STOP = 132e-9
+
+# output range: after the windows, UP and then DN is held with vctrl forced at each offset from its rail.
+# pump_low stays high, which scales the current but not where it stops.
+RANGE_START = 132e-9
+RANGE_OFFSETS = (0.2, 0.05, 0.0)
+RANGE_RAMP = 2e-9
+RANGE_STEP = 50e-12
+RANGE_DWELL = 2.5e-9
+RANGE_AVERAGED = 0.5e-9
+RANGE_STOPPED = 1e-9
+
+
+def range_levels(vdd):
+    """(side, vctrl, end) of every forced level of the range segment, UP held first."""
+    levels, at = [], RANGE_START
+    for side in ("up", "down"):
+        at += RANGE_RAMP
+        for offset in RANGE_OFFSETS:
+            at += RANGE_STEP + RANGE_DWELL
+            levels.append((side, vdd - offset if side == "up" else offset, at))
+    return levels
+
+
+PUMP_STOP = range_levels(1.0)[-1][2]
 
 
 def pump(loop):
-    """The share of the pump current left with pump_low high, and the preset divider's Thevenin equivalent."""
+    """The share of the pump current left with pump_low high, the pump's output range, and the preset
+    divider's Thevenin equivalent."""
     bench_module = transistor_loop()
     vdd = loop.vdd
     low, high = 0.4, vdd - 0.4
+    levels = range_levels(vdd)
+    turn = levels[len(RANGE_OFFSETS) - 1][2]
 
-    # up from 10 to 30 ns and dn from 30 to 50 ns, then both again from 90 ns with pump_low high
-    def pulses(level, starts):
+    # up from 10 to 30 ns and dn from 30 to 50 ns, then both again from 90 ns with pump_low high,
+    # then up and dn held in turn for the range
+    def pulses(level, spans):
         points = [(0.0, level)]
-        for at in starts:
-            points += [(at, level), (at + 50e-12, vdd - level), (at + 20e-9, vdd - level), (at + 20.05e-9, level)]
+        for start, stop in spans:
+            points += [(start, level), (start + 50e-12, vdd - level), (stop, vdd - level), (stop + 50e-12, level)]
         return pwl(points)
 
+    ups = [(10e-9, 30e-9), (90e-9, 110e-9), (RANGE_START, turn)]
+    downs = [(30e-9, 50e-9), (110e-9, 130e-9), (turn + 50e-12, PUMP_STOP)]
+    force = [(0.0, preset_voltage(vdd)), (RANGE_START, preset_voltage(vdd))]
+    for _, level, end in levels:
+        force += [(end - RANGE_DWELL, level), (end, level)]
     body = "\n".join([
         loop.supply(),
         "xbias vdda 0 pd nbias pbias bias",
         "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
         bench_module.ties({"pd": 0, "preset": 0, "en": 1}, vdd),
-        f"vup up 0 {pulses(0.0, [10e-9, 90e-9])}",
-        f"vupb upb 0 {pulses(vdd, [10e-9, 90e-9])}",
-        f"vdn dn 0 {pulses(0.0, [30e-9, 110e-9])}",
-        f"vdnb dnb 0 {pulses(vdd, [30e-9, 110e-9])}",
+        f"vup up 0 {pulses(0.0, ups)}",
+        f"vupb upb 0 {pulses(vdd, ups)}",
+        f"vdn dn 0 {pulses(0.0, downs)}",
+        f"vdnb dnb 0 {pulses(vdd, downs)}",
         f"vlow pump_low 0 pwl(0 0 60n 0 60.05n {vdd})",
-        f"vforce vctrl 0 {preset_voltage(vdd)}",
+        f"vforce vctrl 0 {pwl(force)}",
     ])
+    data = loop.bench.run("pump", body, ["i(vforce)"], PUMP_STOP, step=50e-12)
     # up and down currents come from the pfd's run, which drives the pump with a loop's short pulses
-    currents = pump_from_table(loop.bench.run("pump", body, ["i(vforce)"], PUMP_STOP, step=50e-12))
-    currents = {"icp_low_ratio": currents["icp_low_ratio"]}
+    currents = {"icp_low_ratio": pump_from_table(data)["icp_low_ratio"], **pump_range_from_table(data, vdd)}
 
     body = "\n".join([
         loop.supply(),
@@ -239,7 +271,42 @@ def pump(loop):
     if not i_low > 0 > i_high:
         raise RuntimeError(f"the preset does not pull vctrl back: {i_low:.3g} A at {low} V, {i_high:.3g} A at {high} V")
     resistance = (high - low) / (i_low - i_high)
-    return dict(currents, preset_v=float(low + i_low * resistance), preset_r_ohm=float(resistance))
+    preset_v = float(low + i_low * resistance)
+    if not currents["vctrl_min_v"] < preset_v < currents["vctrl_max_v"]:
+        raise RuntimeError(f"the preset voltage {preset_v:.3f} V lies outside the pump's range")
+    return dict(currents, preset_v=preset_v, preset_r_ohm=float(resistance))
+
+
+def pump_range_from_table(data, vdd):
+    """How far the pump drives vctrl with UP held and with DN held: where its current falls to zero.
+
+    The current at each forced level is averaged over the end of its dwell, and the limit is
+    interpolated between the last level where the pump still drives and the first where it has
+    stopped (1 nA or less). Each side's levels must bracket its limit.
+    """
+    time, current = data["time"], data["i(vforce)"]
+    sides = {"up": [], "down": []}
+    for side, level, end in range_levels(vdd):
+        inside = (time > end - RANGE_AVERAGED) & (time <= end)
+        if inside.sum() < 4:
+            raise RuntimeError(f"the pump run holds no range window at {level:.3f} V, ending {end * 1e9:.2f} ns")
+        # drive towards the rail is positive on both sides
+        push = float(np.mean(current[inside]))
+        sides[side].append((level, push if side == "up" else -push))
+    limits = {}
+    for side, points in sides.items():
+        pushes = [push for _, push in points]
+        if not pushes[0] > RANGE_STOPPED:
+            raise RuntimeError(f"the pump does not drive vctrl {side} at {points[0][0]:.3f} V "
+                               f"({pushes[0]:.3g} A), so its limit lies outside the measured levels")
+        stopped = next((index for index, push in enumerate(pushes) if push <= RANGE_STOPPED), None)
+        if stopped is None:
+            raise RuntimeError(f"the pump still drives vctrl {side} at the rail ({pushes[-1]:.3g} A)")
+        (v1, p1), (v2, p2) = points[stopped - 1], points[stopped]
+        limits[side] = v1 + (v2 - v1) * p1 / (p1 - p2) if p2 < 0 else v2
+    if not 0 <= limits["down"] < limits["up"] <= vdd:
+        raise RuntimeError(f"the pump's range {limits['down']:.3f} to {limits['up']:.3f} V is not inside the supply")
+    return {"vctrl_min_v": float(limits["down"]), "vctrl_max_v": float(limits["up"])}
 
 
 def pump_from_table(data):

@@ -25,13 +25,15 @@ module pll_model (
     localparam real TICK_MIN = 1e-9;
     localparam real TICK_MAX = 500e-9;
     localparam real TICK_VOLTS = 2e-3;
+    // a filter this close to its rest point is taken as at rest, which its exponentials never quite reach
+    localparam real REST_VOLTS = 1e-12;
     localparam real DUE = 1e-15;
     localparam real NEVER = 1e9;
 
     // fitted parameters
     real vdd, r_ohm, c1_f, c2_f;
-    real icp_up, icp_dn, icp_low_ratio, preset_v, preset_r;
-    real pfd_reset, near_early, near_late;
+    real icp_up, icp_dn, icp_low_ratio, preset_v, preset_r, vctrl_min, vctrl_max;
+    real pfd_reset, pfd_offset, near_early, near_late, overlap_current;
     real divider_delay, null_to_out, null_period, null_slope, detector_offset_v;
     real line_base, line_coarse_end, line_fine_end;
     real f_mid [0:15];
@@ -53,6 +55,7 @@ module pll_model (
     real target, fb_rise_at, fb_fall_at, reset_at, pulse_at;
     real up_at, dn_at;
     logic up, dn, miss_first;
+    int  held;
 
     // equations
 
@@ -84,19 +87,45 @@ module pll_model (
         return (value < 0.05) ? 0.05 : value;
     endfunction
 
+    // every real a function reads costs Icarus a lookup, so f and Kvco are kept for the last vctrl
+    real  known_v, known_f, known_kvco;
+    logic [3:0] known_band;
+    logic known_pd;
+
+    function automatic void ring_at(input real v);
+        real period, value;
+        if (v == known_v && band === known_band && pd === known_pd) return;
+        known_v = v;
+        known_band = band;
+        known_pd = pd;
+        if (pd) begin
+            known_f = 0.0;
+            known_kvco = 0.0;
+            return;
+        end
+        period = band_period(band);
+        value = shape(band, v);
+        known_f = value / period;
+        known_kvco = (value <= 0.05) ? 0.0 : shape_slope_at(band, v) / period;
+    endfunction
+
     function automatic real ring_frequency(input real v);
-        if (pd) return 0.0;
-        return shape(band, v) / band_period(band);
+        ring_at(v);
+        return known_f;
     endfunction
 
     function automatic real ring_kvco(input real v);
-        if (pd || shape(band, v) <= 0.05) return 0.0;
-        return shape_slope_at(band, v) / band_period(band);
+        ring_at(v);
+        return known_kvco;
     endfunction
 
+    // while UP and DN overlap the pump nets the charge that puts its balance at the fitted offset
     function automatic real pump_current();
+        real current;
         if (!pump_en || pd) return 0.0;
-        return ((up ? icp_up : 0.0) - (dn ? icp_dn : 0.0)) * (pump_low ? icp_low_ratio : 1.0);
+        if (up && dn) current = overlap_current;
+        else current = (up ? icp_up : 0.0) - (dn ? icp_dn : 0.0);
+        return current * (pump_low ? icp_low_ratio : 1.0);
     endfunction
 
     function automatic real line_delay(input int coarse_code, input int fine_code);
@@ -138,7 +167,23 @@ module pll_model (
         real area;
         real ctotal, cseries, tf, q, d, d_end, e, a11, a12, a21, a22, b1, g;
         real lambda [0:1], u1 [0:1], u2 [0:1], coeff [0:1], vfinal, det, trace, root, x1, x2;
-        if (!tied) begin
+        if (held != 0) begin : at_limit
+            // the pump supplies only what keeps vctrl at its limit, and C1 follows through R
+            c2_v = (held > 0) ? vctrl_max : vctrl_min;
+            area = c2_v * tau;
+            solved_base = c2_v;
+            solved_ramp = 0.0;
+            solved_terms = 0;
+            c1_v = c2_v + (c1_v - c2_v) * $exp(-tau / (r_ohm * c1_f));
+        end else if (current == 0.0 && $abs(c1_v - c2_v) < REST_VOLTS
+                     && (!tied || $abs(c2_v - preset_v) < REST_VOLTS)) begin : at_rest
+            if (tied) c2_v = preset_v;
+            c1_v = c2_v;
+            area = c2_v * tau;
+            solved_base = c2_v;
+            solved_ramp = 0.0;
+            solved_terms = 0;
+        end else if (!tied) begin
             ctotal = c1_f + c2_f;
             cseries = c1_f * c2_f / ctotal;
             tf = r_ohm * cseries;
@@ -207,6 +252,11 @@ module pll_model (
 
     function automatic void ring_step(input real tau);
         real ep, ef, gain;
+        if (solved_terms == 0 && solved_ramp == 0.0 && $abs(v_ring - solved_base) < REST_VOLTS) begin
+            solved_ring = solved_base;
+            solved_ring_area = solved_base * tau;
+            return;
+        end
         if (ring_pole <= 0.0) begin
             solved_ring = solved_c2;
             solved_ring_area = solved_area;
@@ -250,12 +300,24 @@ module pll_model (
         ring_hz = ring_frequency(v_ring);
     endtask
 
+    // the ring phase runs straight while vctrl and the ring stand still
+    function automatic bit steady();
+        if ($abs(v_ring - v_c2) >= REST_VOLTS) return 1'b0;
+        if (held != 0) return 1'b1;
+        return pump_current() == 0.0 && $abs(v_c1 - v_c2) < REST_VOLTS
+               && (!(preset && !pd) || $abs(v_c2 - preset_v) < REST_VOLTS);
+    endfunction
+
     // time at which the ring phase reaches target, if it does within horizon
     function automatic real crossing_time(input real horizon);
         real tau, f0, step, low, high, value;
         f0 = ring_frequency(v_ring);
         if (f0 <= 0.0) return NEVER;
         if (target - theta > 1.5 * f0 * horizon) return NEVER;
+        if (steady()) begin
+            tau = (target - theta) / f0;
+            return (tau > horizon) ? NEVER : now_s + tau + 2e-15;
+        end
         low = 0.0;
         high = horizon;
         if (phase_after(high) < target) return NEVER;
@@ -277,6 +339,7 @@ module pll_model (
     // the ring frequency is linearised over each step, so steps end before vctrl moves far
     function automatic real tick();
         real rate;
+        if (held != 0) return TICK_MAX;
         rate = pump_current() / c2_f - (v_c2 - v_c1) / (r_ohm * c2_f);
         if (preset && !pd) rate += (preset_v - v_c2) / (preset_r * c2_f);
         if (rate < 0.0) rate = -rate;
@@ -284,6 +347,58 @@ module pll_model (
         if (rate * TICK_MIN > TICK_VOLTS) return TICK_MIN;
         return TICK_VOLTS / rate;
     endfunction
+
+    // vctrl at the ends of the pump's range: the step ends where vctrl reaches a limit, and vctrl is
+    // held there for as long as the pump drives it outward
+    function automatic real voltage_at(input real tau);
+        real value;
+        value = solved_base + solved_ramp * tau;
+        for (int k = 0; k < solved_terms; k++) value += solved_amp[k] * $exp(-tau / solved_tc[k]);
+        return value;
+    endfunction
+
+    function automatic bit outside(input real value);
+        return value > vctrl_max || value < vctrl_min;
+    endfunction
+
+    function automatic real limit_time(input real horizon);
+        real low, high, middle, reach;
+        if (held != 0 || horizon <= 0.0) return NEVER;
+        reach = $abs(v_c2 - v_c1) + $abs(pump_current()) * (horizon / (c1_f + c2_f) + r_ohm);
+        if (preset && !pd) reach += $abs(preset_v - v_c2);
+        if (v_c2 + reach < vctrl_max && v_c2 - reach > vctrl_min) return NEVER;
+        filter_step(horizon, pump_current(), preset && !pd, v_c1, v_c2);
+        if (!outside(solved_c2)) return NEVER;
+        low = 0.0;
+        high = horizon;
+        for (int iteration = 0; iteration < 50; iteration++) begin
+            middle = 0.5 * (low + high);
+            if (outside(voltage_at(middle))) high = middle; else low = middle;
+        end
+        return now_s + high + 2e-15;
+    endfunction
+
+    // current into C2 with vctrl at value
+    function automatic real inflow(input real value);
+        real current;
+        current = pump_current() + (v_c1 - value) / r_ohm;
+        if (preset && !pd) current += (preset_v - value) / preset_r;
+        return current;
+    endfunction
+
+    task automatic update_hold();
+        if (v_c2 > vctrl_max) v_c2 = vctrl_max;
+        if (v_c2 < vctrl_min) v_c2 = vctrl_min;
+        held = 0;
+        if (v_c2 >= vctrl_max - 1e-9 && inflow(vctrl_max) > 0.0) begin
+            held = 1;
+            v_c2 = vctrl_max;
+        end else if (v_c2 <= vctrl_min + 1e-9 && inflow(vctrl_min) < 0.0) begin
+            held = -1;
+            v_c2 = vctrl_min;
+        end
+        vctrl = v_c2;
+    endtask
 
     // events
 
@@ -351,7 +466,7 @@ module pll_model (
     endfunction
 
     task automatic read_params();
-        string file_name, line, name;
+        string file_name, line, name, text, rest;
         real value;
         int handle, index, code;
         string required [$];
@@ -367,7 +482,9 @@ module pll_model (
             line = "";
             code = $fgets(line, handle);
             if (code == 0 || line.len() == 0 || line.substr(0, 0) == "#" || line == "\n") continue;
-            if ($sscanf(line, "%s = %f", name, value) != 2)
+            text = "";
+            rest = "";
+            if ($sscanf(line, "%s = %s %s", name, text, rest) != 2 || $sscanf(text, "%f%s", value, rest) != 1)
                 $fatal(1, "pll_model: unreadable line in %s: %s", file_name, line);
             seen.push_back(name);
             if (name == "vdd") vdd = value;
@@ -379,7 +496,10 @@ module pll_model (
             else if (name == "icp_low_ratio") icp_low_ratio = value;
             else if (name == "preset_v") preset_v = value;
             else if (name == "preset_r_ohm") preset_r = value;
+            else if (name == "vctrl_min_v") vctrl_min = value;
+            else if (name == "vctrl_max_v") vctrl_max = value;
             else if (name == "pfd_reset_s") pfd_reset = value;
+            else if (name == "pfd_offset_s") pfd_offset = value;
             else if (name == "near_early_s") near_early = value;
             else if (name == "near_late_s") near_late = value;
             else if (name == "divider_delay_s") divider_delay = value;
@@ -412,7 +532,8 @@ module pll_model (
         end
         $fclose(handle);
         required = '{"vdd", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "icp_up_a", "icp_dn_a", "icp_low_ratio",
-                     "preset_v", "preset_r_ohm", "pfd_reset_s", "near_early_s", "near_late_s",
+                     "preset_v", "preset_r_ohm", "vctrl_min_v", "vctrl_max_v",
+                     "pfd_reset_s", "pfd_offset_s", "near_early_s", "near_late_s",
                      "divider_delay_s", "null_to_out_s", "null_period_s", "null_slope_v_per_s",
                      "detector_offset_v", "line_c00_f00_s", "line_c31_f00_s", "line_c00_f32_s",
                      "ring_shape_swing_v", "ring_mid_v", "ring_pole_s", "ring_f_b00_mid_hz", "ring_f_b01_mid_hz", "ring_f_b02_mid_hz",
@@ -422,6 +543,12 @@ module pll_model (
             if (!listed(required[k])) $fatal(1, "pll_model: %s lacks %s", file_name, required[k]);
         if (!(icp_low_ratio > 0.0 && icp_low_ratio <= 1.0))
             $fatal(1, "pll_model: icp_low_ratio %g is not a cut of the pump current", icp_low_ratio);
+        if (!(vctrl_min >= 0.0 && vctrl_min < preset_v && preset_v < vctrl_max && vctrl_max <= vdd))
+            $fatal(1, "pll_model: the pump's range %g to %g V does not hold the preset %g V inside the supply",
+                   vctrl_min, vctrl_max, preset_v);
+        if (pfd_offset != 0.0 && !(pfd_reset > 0.0))
+            $fatal(1, "pll_model: a pfd offset needs a reset width to carry its charge");
+        overlap_current = (pfd_reset > 0.0) ? -pfd_offset * ((pfd_offset < 0.0) ? icp_dn : icp_up) / pfd_reset : 0.0;
         for (int k = 0; k < inject_count; k++)
             if (!listed($sformatf("inject_e%0d_s", k)) || !listed($sformatf("inject_c%0d_s", k)))
                 $fatal(1, "pll_model: injection point %0d is incomplete", k);
@@ -467,6 +594,8 @@ module pll_model (
         build_ring();
         if (!$value$plusargs("vctrl0=%f", start_vctrl)) start_vctrl = preset_v;
         if (!$value$plusargs("phase0=%f", start_phase)) start_phase = 0.0;
+        if (start_vctrl < vctrl_min || start_vctrl > vctrl_max)
+            $fatal(1, "pll_model: vctrl0 %g V lies outside the pump's range", start_vctrl);
         now_s = $realtime * 1e-12;
         v_c1 = start_vctrl;
         v_c2 = start_vctrl;
@@ -487,16 +616,23 @@ module pll_model (
         ref_level = ref_clk;
         phase_error_ps = 0.0;
         timing_error_ps = 0.0;
+        held = 0;
         vctrl = v_c2;
 
         forever begin
             if (target >= NEVER && !$isunknown(n) && n >= 2) target = n;
+            update_hold();
             horizon = tick();
             next_at = now_s + horizon;
             if (fb_rise_at < next_at) next_at = fb_rise_at;
             if (fb_fall_at < next_at) next_at = fb_fall_at;
             if (reset_at < next_at) next_at = reset_at;
             if (pulse_at < next_at) next_at = pulse_at;
+            begin : limit
+                real at;
+                at = limit_time(next_at - now_s);
+                if (at < next_at) next_at = at;
+            end
             begin : crossing
                 real at;
                 at = crossing_time(next_at - now_s);

@@ -26,6 +26,13 @@ def step_response(params, divide, step_ps, cycles, workdir, band=None):
     reference edge, and the settled error before the step is subtracted, so a
     positive step starts the list near -step_ps.
     """
+    errors = phase_errors(params, divide, step_ps, cycles, workdir, band)
+    settled = np.mean(errors[SETTLE_CYCLES - MEAN_CYCLES:SETTLE_CYCLES])
+    return [float(value - settled) for value in errors[SETTLE_CYCLES:]]
+
+
+def phase_errors(params, divide, step_ps, cycles, workdir, band=None):
+    """fb less ref (ps) at every reference edge of the step bench, the SETTLE_CYCLES before the step included."""
     if cycles < 1 or divide < 2:
         raise ValueError("cycles must be at least 1 and divide at least 2")
     workdir = Path(workdir)
@@ -62,8 +69,7 @@ def step_response(params, divide, step_ps, cycles, workdir, band=None):
     errors = edge_errors(result.stdout)
     if len(errors) != SETTLE_CYCLES + cycles:
         raise RuntimeError(f"{len(errors)} reference edges in the step bench, expected {SETTLE_CYCLES + cycles}")
-    settled = np.mean(errors[SETTLE_CYCLES - MEAN_CYCLES:SETTLE_CYCLES])
-    return [float(value - settled) for value in errors[SETTLE_CYCLES:]]
+    return [float(value) for value in errors]
 
 
 def edge_errors(text):

@@ -26,7 +26,7 @@ module tb_lock;
         .fb, .near, .miss, .late, .vctrl, .ring_hz, .phase_error_ps, .timing_error_ps
     );
 
-    int  divide, lock_limit_us, dwell_cycles;
+    int  divide, lock_limit_us, dwell_cycles, phases;
     real absence_ns, return_ps, stop_at;
     bit  stopped;
 
@@ -60,12 +60,13 @@ module tb_lock;
     endtask
 
     initial begin
-        real release_at, back_at;
+        real release_at;
         if (!$value$plusargs("divide=%d", divide)) divide = 16;
         if (!$value$plusargs("absence_ns=%f", absence_ns)) absence_ns = 0.0;
         if (!$value$plusargs("return_ps=%f", return_ps)) return_ps = 0.0;
         if (!$value$plusargs("limit_us=%d", lock_limit_us)) lock_limit_us = 60;
         if (!$value$plusargs("dwell=%d", dwell_cycles)) dwell_cycles = 64;
+        if (!$value$plusargs("phases=%d", phases)) phases = 1;
         bus_wr = 1'b0;
         bus_addr = 3'd0;
         bus_wdata = 8'd0;
@@ -88,35 +89,40 @@ module tb_lock;
             end
         join_any
         disable fork;
-        if (absence_ns <= 0.0) begin
-            repeat (dwell_cycles) @(posedge ref_clk);
-            #(REF_PERIOD_PS / 2.0);
-            $display("event settled %0.3f band %0d coarse %0d fine %0d vctrl %0.5f phase_error_ps %0.2f timing_error_ps %0.2f",
-                     $realtime, band, coarse, $countones(fine), vctrl, phase_error_ps, timing_error_ps);
-            $finish;
-        end
-
-        // absence and return
         repeat (dwell_cycles) @(posedge ref_clk);
-        #(REF_PERIOD_PS / 4.0);
-        stopped = 1'b1;
-        stop_at = $realtime;
-        $display("event stop %0.3f", stop_at);
-        #(absence_ns * 1000.0 + REF_PERIOD_PS * 0.75 + return_ps);
-        back_at = $realtime;
-        $display("event return %0.3f vctrl %0.5f locked %0d", back_at, vctrl, locked);
-        stopped = 1'b0;
-        fork
-            begin
-                @(posedge locked);
-                $display("event relocked %0.3f", $realtime);
-            end
-            begin
-                #(lock_limit_us * 1e6);
-                $display("event timeout %0.3f", $realtime);
-            end
-        join_any
-        disable fork;
+        #(REF_PERIOD_PS / 2.0);
+        $display("event settled %0.3f band %0d coarse %0d fine %0d vctrl %0.5f phase_error_ps %0.2f timing_error_ps %0.2f",
+                 $realtime, band, coarse, $countones(fine), vctrl, phase_error_ps, timing_error_ps);
+        if (absence_ns <= 0.0) $finish;
+
+        // absences, each returning a further share of a period later, from lock each time
+        for (int phase = 0; phase < phases; phase++) begin
+            real back_at, shift_ps;
+            shift_ps = return_ps + phase * REF_PERIOD_PS / phases;
+            if (phase > 0) repeat (dwell_cycles) @(posedge ref_clk);
+            @(posedge ref_clk);
+            #(REF_PERIOD_PS / 4.0);
+            stopped = 1'b1;
+            stop_at = $realtime;
+            $display("event stop %0.3f", stop_at);
+            #(absence_ns * 1000.0 + REF_PERIOD_PS * 0.75 + shift_ps);
+            back_at = $realtime;
+            $display("event return %0.3f absence_ns %0.1f return_ps %0.1f vctrl %0.5f locked %0d",
+                     back_at, absence_ns, shift_ps, vctrl, locked);
+            stopped = 1'b0;
+            fork
+                begin
+                    @(posedge locked);
+                    $display("event relocked %0.3f", $realtime);
+                end
+                begin
+                    #(lock_limit_us * 1e6);
+                    $display("event timeout %0.3f", $realtime);
+                    $finish;
+                end
+            join_any
+            disable fork;
+        end
         $finish;
     end
 
