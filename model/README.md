@@ -3,16 +3,18 @@
 `pll_model.sv` holds every analog block of lowland-clock as the control logic
 sees it. It is event driven: the ring is carried as a phase in ring cycles, the
 pump and filter are solved in closed form between events, and only the divided
-clock's edges are generated, so a 100 us absence of the reference costs a few
-seconds of Icarus time. Its parameters come from `fit.py`, which measures each
-block on transistors at the corner of the run.
+clock's edges are generated. While vctrl and the ring stand still the ring's
+phase runs straight and each divider edge is computed directly, so a 100 us
+absence of the reference costs about 3 s of Icarus CPU. Its parameters come
+from `fit.py`, which measures each block on transistors at the corner of the
+run.
 
 ## Blocks
 
 | block | model |
 |---|---|
 | ring | f(band, vctrl) = s(vctrl) / T(band). T(band) adds the period step of each set bit to band 0's period, bent by a square term that meets band 15. s is quadratic within 0.25 V of VDD/2 and straight beyond, with its slope and curvature fitted at bands 0, 8 and 15 and interpolated between them |
-| pump and filter | R in series with C1, C2 shunt, driven by Iup, −Idn or their difference, scaled by the fitted ratio while `pump_low` is high; the preset is a Thevenin source on vctrl. The exact two-pole solution gives vctrl and its time integral over each step |
+| pump and filter | R in series with C1, C2 shunt, driven by Iup alone, −Idn alone, or the offset current while UP and DN overlap, all scaled by the fitted ratio while `pump_low` is high; the preset is a Thevenin source on vctrl. The exact two-pole solution gives vctrl and its time integral over each step. vctrl is held inside the pump's measured range |
 | ring phase | the frequency is linearised at the start of each step, which ends before vctrl moves 2 mV |
 | divider | an fb edge a divider delay after the ring phase passes each multiple of N |
 | PFD | tri-state; the second edge sets `near` when fb less ref lies inside the fitted window and starts the reset; `miss` is set by DN and not UP at two successive fb edges |
@@ -21,8 +23,36 @@ block on transistors at the corner of the run.
 | detector | `late` is high when a − b at the pulse centre, after the correction, exceeds the fitted offset, so a pulse early on the ring gives 1 |
 
 The ring's frequency settles after a vctrl step with a time constant of 3.8 to
-4.8 ns (a pole near 35 MHz inside the ring). `loop.py` counts it in the margin;
-`pll_model.sv` does not.
+4.8 ns (a pole near 35 MHz inside the ring). `pll_model.sv` passes vctrl
+through this pole before the ring's frequency, and `loop.py` counts it in the
+margin.
+
+### Pump offset
+
+In lock the transistor pump nets no charge at a phase error `pfd_offset_s`
+(fb less ref), not at zero: the switching charge of its short pulses and its
+leakage over a reference period are not balanced. The model carries this as a
+current during the overlap of UP and DN, which lasts `pfd_reset_s` at every
+comparison. The overlap current is −`pfd_offset_s` × Idn / `pfd_reset_s` when
+the offset is negative (fb early) and −`pfd_offset_s` × Iup / `pfd_reset_s`
+when it is positive, so a comparison at zero error delivers the charge that the
+fit measured and the loop settles with fb at `pfd_offset_s` from ref. The
+slopes on either side of the balance stay Iup and Idn. The leakage is carried
+in this charge rather than spread over the period, and `pump_low` scales it
+with the rest of the current. An offset with a zero reset width stops the
+model.
+
+### Output range
+
+vctrl is held between `vctrl_min_v` and `vctrl_max_v`, the voltages at which
+the pump's current with DN or UP held falls to zero. When vctrl reaches a limit
+while the pump still drives outward, it stays there and the pump supplies only
+the current that C1 draws through R (and the preset divider, when it is on).
+C1 therefore charges to the limit and no further, and vctrl leaves the limit as
+soon as the pump's drive turns inward. A step ends where vctrl reaches a limit,
+found by bisection on the exact solution. A parameter set whose range is
+missing, unreadable, outside the supply, or does not hold `preset_v`, and a
+`+vctrl0` outside the range, stop the model.
 
 ## Ports
 
@@ -36,7 +66,8 @@ The ring's frequency settles after a vctrl step with a time constant of 3.8 to
 | timing_error_ps | out, real | pulse centre less the a/b crossing at the last pulse, before its correction |
 
 Plusargs: `+params=FILE` (required), `+vctrl0=V` and `+phase0=CYCLES` (start
-state, default the preset voltage and zero).
+state, default the preset voltage and zero). `+vctrl0` must lie inside the
+pump's range.
 
 ## Parameters
 
@@ -46,56 +77,74 @@ parameter or an unreadable line stops the model.
 | name | measured by |
 |---|---|
 | filter_r_ohm, filter_c1_f, filter_c2_f | `.op` and `.ac` of the loopfilter cell (1 kHz, 400 kHz, 10 GHz) |
-| icp_up_a, icp_dn_a | charge pump with vctrl held at VDD/2, 20 ns up and down pulses against the idle current, `pump_low` low |
-| icp_low_ratio | the same run with `pump_low` high: the sum of up and down over the sum with `pump_low` low |
+| icp_up_a, icp_dn_a, pfd_offset_s | pfd driving the charge pump into vctrl held at VDD/2, errors of 0 and ±100 to ±340 ps: the slope of each comparison's charge against the error within 250 ps on either side, and the error at which the charge at zero error and a period's leakage net zero |
+| icp_low_ratio | charge pump with vctrl held at VDD/2, 20 ns up and down pulses against the idle current: the sum of up and down with `pump_low` high over the sum with it low |
+| vctrl_max_v, vctrl_min_v | the same run, then UP held and then DN held with vctrl forced 0.2, 0.05 and 0 V from the rail for 2.5 ns each: where the current falls to zero, interpolated between the levels |
 | preset_v, preset_r_ohm | charge pump in preset, vctrl forced to 0.4 V and VDD − 0.4 V |
-| pfd_reset_s, near_early_s, near_late_s | pfd driving the charge pump: up pulse width at zero error, and the error at which `near` drops, 30 ps steps |
+| pfd_reset_s, near_early_s, near_late_s | the pfd run: up pulse width at zero error, and the error at which `near` drops, 30 ps steps |
 | ring_f_bBB_mid_hz, _low_hz, _high_hz, ring_pole_s | one transient over the bands at VDD/2, then bands 0, 8 and 15 at ±0.25 V |
 | divider_delay_s, null_to_out_s, null_period_s, null_slope_v_per_s | the same transient |
 | line_c00_f00_s, line_c31_f00_s, line_c00_f32_s | `pulse_delays` of the loop bench |
 | detector_offset_v | bbpd sampled by the pulse generator over static a − b in 5 mV steps |
 | inject_eK_s, inject_cK_s, inject_null_s, inject_delta | single pulses on the ring at the 1 GHz band, as the inject bench takes them: error against the quiet ring, correction less the blanked pulse's own lag |
 
+The forced levels of the range run have not fully settled after 2.5 ns,
+because the pump's replica buffer follows each step slowly, so the upper limit
+reads low. At tt the fit gives 0.001 and 1.785 V, where a dc sweep of the cell
+with UP or DN held, run once while the measurement was designed and not part
+of any bench, gives 0.000 and 1.800 V. The range adds 19 ns to the pump's run,
+3,129 time points against 2,696.
+
 ## Benches
 
 | file | use |
 |---|---|
-| `bench.py` | the `model` bench: fits, prints the parameters, the margins over N = 12 to 18, cold lock at N = 12, 16 and 18, and relock after 2 us and 100 us absences at eight return phases |
-| `tb_lock.sv` | `lowland_ctrl` closed around the model |
+| `bench.py` | the `model` bench: fits, prints the parameters, the margins over N = 12 to 18, the fit's time points, then cold lock and relock at N = 12, 16 and 18 and the Icarus CPU time |
+| `tb_lock.sv` | `lowland_ctrl` closed around the model: cold lock, then `+phases` absences of `+absence_ns`, each returning a further share of a period later, from lock each time |
 | `tb_step.sv`, `sim.py` | the model alone, started in lock with injection disabled, for the phase-step comparison with the transistor loop |
 | `loop.py` | phase margin, least crossover and largest closed-loop bandwidth, each N with the pump setting that the logic gives it |
+| `params.py` | `make model-params`: runs the `model` bench at tt, ss and ff in turn and writes `tests/cases/model_params_C.txt` from each run, headed by the command and the sources' commit |
+
+`bench.py` runs six Icarus jobs, two at a time: for each N, a cold lock followed
+by eight absences of 2 us, and a cold lock followed by eight absences of 100 us.
+Relock is timed from the reference's return to the next rise of `locked`, and
+the return phases step by an eighth of a reference period. A relock that does
+not come within 60 us ends its job, and the bench then prints no relock figure.
 
 ## Results
 
-The figures below come from the model, fitted to the schematic cells, in the
-runs `signoff sim signoff/pll.toml model --corner C --out build/pump/model-C` at
-each corner. `tests/cases/model_params_C.txt` holds the parameters of the same
-runs.
+The figures below come from the model fitted to the schematic cells, in the
+runs `signoff sim signoff/pll.toml model --corner C --out build/model-params/C`
+that `make model-params` made at each corner from commit 18f2b51.
+`tests/cases/model_params_C.txt` holds the parameters of the same runs.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_time_us (worst of N = 12, 16, 18) | 12.89 (N = 18) | 12.38 (N = 18) | 13.23 (N = 12) | 20 or less at ss |
-| relock_time_us (2 and 100 us absences, eight return phases) | 1.50 | 1.81 | 1.50 | 3 or less |
-| pm_deg (least over N = 12 to 18) | 57.6 (N = 15) | 60.3 (N = 15) | 56.3 (N = 15) | 50 or more |
-| bw_min_mhz (least crossover) | 1.68 (N = 13) | 1.10 (N = 14) | 2.10 (N = 14) | 1 or more |
-| bw_max_mhz (largest closed-loop bandwidth) | 3.82 (N = 15) | 2.36 (N = 15) | 4.62 (N = 15) | 5 or less |
+| lock_time_us (worst of N = 12, 16, 18) | 12.89 (N = 18) | 12.37 (N = 18) | 13.89 (N = 18) | 20 or less at ss |
+| relock_time_us (N = 12, 16, 18, 2 and 100 us absences, eight return phases) | 2.02 (N = 12, 2 us) | 1.86 (N = 18, 100 us) | 2.02 (N = 18, 100 us) | 3 or less |
+| pm_deg (least over N = 12 to 18) | 57.2 (N = 15) | 60.1 (N = 15) | 56.3 (N = 15) | 50 or more |
+| bw_min_mhz (least crossover) | 1.73 (N = 13) | 1.14 (N = 14) | 2.09 (N = 14) | 1 or more |
+| bw_max_mhz (largest closed-loop bandwidth) | 3.97 (N = 15) | 2.47 (N = 15) | 4.58 (N = 15) | 5 or less |
 | filter R, C1, C2 (kΩ, pF, pF) | 13.00, 30.00, 1.30 | 15.57, 33.50, 1.46 | 10.86, 26.66, 1.15 | |
-| Icp up, down (uA) | 30.2, 30.1 | 24.2, 24.0 | 37.7, 37.6 | |
+| Icp up, down (uA) | 31.5, 30.8 | 25.3, 24.7 | 39.0, 35.6 | |
 | icp_low_ratio | 0.753 | 0.755 | 0.752 | |
-| injection null (ps), delta | 10.2, 0.55 | 29.2, 0.33 | 3.6, 0.66 | |
-| cpu_min | 4.41 | 3.59 | 4.36 | |
+| pfd_offset_s (ps) | −9.1 | −0.1 | −13.7 | |
+| vctrl_min_v, vctrl_max_v (V) | 0.001, 1.785 | 0.004, 1.692 | 0.001, 1.879 | |
+| ring_pole_s (ns) | 4.23 | 4.81 | 3.76 | |
+| injection null (ps), delta | 10.8, 0.58 | 32.2, 0.34 | 3.7, 0.65 | |
+| cpu_min, of which Icarus | 4.45, 1.30 | 4.41, 1.32 | 5.05, 1.13 | |
 
 Kvco/N is highest at low N. At ff, N = 12 locks in band 15 at 0.66 V, where
 Kvco is 631 MHz/V, so Kvco/N is 52.6 MHz/V against 39.9 at N = 16. With the
 full pump current at every N, `loop.py` gives a closed-loop bandwidth of
-6.30 MHz there on the parameters above. The logic therefore sets `pump_low` for
+6.24 MHz there on the parameters above. The logic therefore sets `pump_low` for
 N of 14 or less, which turns off a quarter of the pump current, and N = 12 at ff
-falls to 4.50 MHz. The cut costs crossover where the ring is slow, so the least
-crossover at ss (1.10 MHz at N = 14) is the figure nearest its limit. A single
+falls to 4.46 MHz. The cut costs crossover where the ring is slow, so the least
+crossover at ss (1.14 MHz at N = 14) is the figure nearest its limit. A single
 cut for every N cannot hold both bandwidth rows with 10% to spare (0.8 gives
-4.86 MHz at ff and 1.09 MHz at ss).
+4.81 MHz at ff and 1.13 MHz at ss).
 
 With C2 ten times too large (`tests/faults/c2_ten_times.patch`), the fit reads
-12.8 pF and the margin falls to 24.2° at tt, in the run `signoff sim
-signoff/pll.toml model --corner tt --out build/pump/model-c2fault-tt` with the
-patch applied.
+12.8 pF and the margin falls to 23.9° at tt, and relock misses too (3.04 us), in
+the run `signoff sim signoff/pll.toml model --corner tt --out
+build/model-c2fault-tt` from commit 18f2b51 with the patch applied.
