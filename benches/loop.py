@@ -826,6 +826,7 @@ def main():
                         for t in sample)
     print("run lock: whole loop on transistors, 200 ps start error, injection on, "
           f"window from {window[0] * 1e6:.3f} us")
+    print(f"runs resume at {resume * 1e9:.4f} ns, the time zero of lock.txt and step.txt")
     print(f"initial_error_ps = {initial * 1e12:.1f}")
     print(f"lock_error_ps = {lock_error:.2f}")
     print(f"lock_drift_ps = {drift:.2f}")

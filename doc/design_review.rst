@@ -7,7 +7,8 @@ fault they could show with a concrete case. Rows R1 to R9 come from the first
 review and were fixed in the plan before any circuit was drawn. Rows S1 to S6
 come from a second reading of the plan and the specification, and rows R10 to
 R13 from a review of the logic, the model and the corner plan after the first
-loop. Nothing was simulated in the reviews. Severity is high where the fault
+loop. Rows R14 to R26 come from a review of the landed logic, model and loop
+and of the plan for the layout. Nothing was simulated in the reviews. Severity is high where the fault
 breaks a binding row or leaves the loop unable to lock, and medium where it
 costs margin or gives a wrong figure. The loop, model, inject, ring and logic
 figures in the last column come from one ``signoff run signoff/pll.toml`` on a
@@ -220,3 +221,104 @@ block's testbench run with ``signoff sim`` at the corners named.
      - logic bench reflost cases: locked low and ref_lost high 100 ns into the
        loss with no reference edge; model row relock_time, timed to the next
        rise of locked
+   * - R14
+     - Releasing a forced band in LOCK kept band 0, which no search wrote, and
+       the model locked with vctrl at 0.155 V (tt) and 0.019 V (ff), with
+       `locked` and injection on.
+     - high
+     - Releasing a forced band returns to BAND.
+     - logic bench release_in_lock (band 7 forced) and release_in_track (band 0
+       forced): both back in band 6 at tt, 11.0 and 10.9 us after the release
+   * - R15
+     - A reference lost during BAND: the window across the gap counted 167
+       against 57 and was taken, giving band 9 for band 6 at tt and lock 23.3 us
+       after the return at ss.
+     - high
+     - A window that saw `miss`, or whose count exceeds 2304/N fb cycles (band 0
+       at the preset with 17% margin), is thrown away and counted again.
+     - logic bench bandloss cases at tt, ss and ff, the reference lost for 2 us
+       in each of the four search steps, and bandloss_tt_count_only with `miss`
+       hidden: every loss ends in a band that an undisturbed search ends in and
+       locks within 11.9 us of the return
+   * - R16
+     - The model let vctrl reach 2.13 V at ss and −0.2 V at tt and ff, which hid
+       R14 and R15.
+     - high
+     - The fit measures the pump's output range at the corner, and the model
+       holds vctrl inside it.
+     - model test with the pump held on (unequal limits, both directions);
+       fitted range 0.001 to 1.785 V at tt, 0.004 to 1.692 V at ss, 0.001 to
+       1.879 V at ff
+   * - R17
+     - Band 0 reaches 1318 MHz at ss on a schematic with 2 fF a node, and an
+       extracted ring runs at 0.45 to 0.8 of a bare schematic.
+     - high
+     - Not yet repaired. The ring's wire estimates and headroom come with its
+       layout.
+     - listed in the pending list under the drawn ring
+   * - R18
+     - The detector's sample lengthens the next ring cycles by about 21 ps a
+       reference period at ss, a spur near −34 dBc by itself.
+     - high
+     - Not yet repaired.
+     - loop row spur at every corner (met, −33.40 dBc at ss in a design run);
+       listed in the pending list
+   * - R19
+     - With the pump disabled the ring's period at ss shortens by about 0.8 ps a
+       cycle once the reference toggles (model_agreement 20.94% at ss).
+     - medium
+     - Not yet repaired.
+     - loop row model_agreement; listed in the pending list
+   * - R20
+     - δ is 0.36, 0.59 and 0.69 at ss, tt and ff with a minimum standard nfet
+       switch.
+     - medium
+     - Not yet repaired.
+     - inject bench δ; listed in the pending list
+   * - R21
+     - The timing error is measured from where a and b cross, while the loop
+       locks on the injection's null, 31.7 ps later at ss.
+     - medium
+     - Not yet repaired.
+     - listed in the pending list
+   * - R22
+     - The loop bench spent about 230,000 Newton iterations a corner on a
+       906-transistor deck, 159 of CI's 211 CPU minutes.
+     - high
+     - The loop bench counts every session, solves with KLU, starts later
+       operating points from the first preroll's state and resumes both runs
+       from the last preroll's state. The delay line of 16 taps with 6-bit fine
+       loads is not built yet.
+     - loop bench counts: 246.0, 195.9 and 302.7 million iteration-transistors
+       at tt, ss and ff in design runs, against 100; listed in the pending list
+   * - R23
+     - With a 4-bit coarse code a calibration from tap 16 starts at tap 0.
+     - high
+     - CAL starts at tap 8 with fine at 32, with the 16-tap line.
+     - not built until the 16-tap line is in; listed in the pending list
+   * - R24
+     - Untrimmed binary fine loads make the 31 to 32 step 3.5 to 6.4 times the
+       mean.
+     - medium
+     - Each bit's capacitor trimmed with its wire estimate in place.
+     - not built until the 16-tap line is in; listed in the pending list
+   * - R25
+     - The detector's lead is trimmed in N = 16's band only, while the ring's
+       edge rate moves 1.5 to 2 times between N = 12 and 18.
+     - medium
+     - Not yet repaired.
+     - listed in the pending list
+   * - R26
+     - The divider is checked at 1.2 GHz, while band 0 reaches 1318 MHz at ss
+       and 1576 MHz at ss and −40 °C.
+     - medium
+     - {DIVIDER}
+     - {DIVIDER_COVER}
+   * - —
+     - Reset was released without a synchroniser in the reference and fb
+       domains, and a write of the N in use cost an 11 us relock.
+     - medium
+     - Two flops release reset in each domain; a write of the N in use is
+       ignored.
+     - reset test (BAND at the 66th reference edge, the fb counter two edges
+       behind); logic bench nwrite_same_16

@@ -375,6 +375,26 @@ Model slower than the transistors after a phase step
    that tolerance the sign-off run on these sources read 16.83, 20.94 and 13.65
    at tt, ss and ff, so the third attempt misses at ss only.
 
+Loop bench over its count
+   The loop bench at tt ran 13 ngspice sessions on a 906-transistor deck, 51.7
+   CPU minutes before any change. The first cut needs no circuit change: every
+   session solves with KLU, which gave the same crossings within 1e-17 s on a
+   preroll deck without the logic in 57 to 73% of the CPU time; later
+   sessions start their operating point from the first preroll's state as
+   .nodeset (17 iterations instead of about 2,500); and the lock and step runs
+   resume from the last preroll's state, taken 3 ns before its next reference
+   edge, instead of running the preroll again from time zero. In design runs
+   the bench then took 32.7, 27.9 and 43.7 CPU minutes and 246.0, 195.9 and
+   302.7 million iteration-transistors at tt, ss and ff, against 100 million.
+   The lock run alone is half of it. Any XSPICE instance in a deck, even one
+   adc_bridge on a DC node, raised the time points of a 12 ns preroll from 616
+   to 1,011, with about 200 rejected time points at the ring's edges, and
+   trtol, itl4, noconvlimit and gear integration changed none of the counts.
+   That cause is not found, and the logic's bridges cost the whole-loop runs
+   about 60% more time points. The first version of the resumed runs stopped
+   for good at the snapshot, because ngspice's stop condition stays true and
+   stops the resumed analysis again at once; it is now deleted before resume.
+
 Stand-ins that keep their state
    The XSPICE stand-ins keep their digital state from one analysis to the next,
    so a second transient in the same ngspice session never started the
@@ -460,6 +480,24 @@ Tracking settles off the calibrated point
    6 ps of it, because the injection's own null lies about 15 ps after the
    crossing at tt. The logic bench therefore holds the timing error after lock
    to 30 ps rather than the 15 ps of the plan's budget.
+
+Reset released on no edge in the transistor loop
+   The first reset synchroniser cleared its two flops with the reset. Verilator
+   starts every flop at zero, so in the d_cosim wrapper the reset never saw an
+   edge and the preset levels came out only at the first reference edge. The
+   synchroniser flops are now set by the reset, and the levels come out 0.3 ns
+   after it as before. The logic acts two reference cycles after the release.
+
+A lost reference that moved the band search to ff's other band
+   The first case for a reference lost during BAND required the band of one
+   undisturbed cold lock. At ff with N = 16 it failed four times, choosing band
+   13 where that lock chose 12. The target lies between the two bands (band 12
+   counts 65 or 66 over a window and band 13 counts 63, against 64), so the
+   search ends in either by where fb stands when the count starts. Cold locks
+   started at ring phases 0, 3, 7 and 11 chose 12, 12, 13 and 13. The case now
+   accepts any band that an undisturbed cold lock from one of those four phases
+   ends in, and every one of the four losses then locked within 11.9 us of the
+   return.
 
 Real-number model
 -----------------

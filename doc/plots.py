@@ -57,8 +57,17 @@ def printed_list(log, name, required=True):
     return None
 
 
+def resume_time(log):
+    """Where the runs take over from the preroll, which is time zero in their tables."""
+    match = re.search(r"^runs resume at ([0-9.]+) ns", log.read_text(), re.M)
+    if not match:
+        raise ValueError(f"{log} does not say where the runs resume")
+    return float(match.group(1)) * 1e-9
+
+
 def lock(folder, target):
     data = measure.read_wrdata(folder / "lock.txt")
+    data["time"] = data["time"] + resume_time(folder / "command.log")
     time = data["time"]
     ref, errors = locked_errors(data)
 
