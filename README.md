@@ -25,8 +25,10 @@ wire loads. `circuits/pll.spice` wires them into the loop. The control logic in
 calibrates the injection delay, tracks drift and relocks on its stored codes
 (`doc/logic.rst`). The real-number model in `model/` closes both loops around
 that logic with parameters fitted to the blocks at each corner. The duty-cycle
-corrector, the drawn ring, the jitter estimate and the logic's flow are not
-built yet; `signoff/pending` lists them with every row that is not met.
+corrector, the drawn ring, the jitter estimate, the logic's flow and the
+16-tap delay line are not built yet; `signoff/pending` lists them with every
+row that is not met and every repair of the last design review that is still
+open.
 
 ## Results
 
@@ -67,26 +69,18 @@ cycle carries the detector's sample and the logic's time steps as a locked
 cycle does. The last preroll's own pulse, timed against the crossing that the
 quiet ring would have made, then moves the delay code onto the injection's
 null, counting the offset at which the fitted pfd and pump net no charge. Two
-whole-loop runs on transistors then go side by side from that preroll. Run
-lock starts 200 ps from the reference (initial_error_ps 199.0, 199.1 and 198.5
-at tt, ss and ff) with injection on and the logic in TRACK through d_cosim,
-settles for 8 cycles, and measures lock, drift, spur and power over 16 cycles
-and the timing error on one blanked cycle. Run step starts aligned with
-injection off, steps the reference phase 200 ps early and compares 10 cycles of
-response with the model fitted in the same bench run. The serializer's 100 fF
-loads `out` in both, and each logic line reaches its gates through one kit
-inverter. The presets at tt were band 6, vctrl 0.8934 V, Icp 31.5 uA up and
-30.8 uA down through the pfd, a pump offset of −9.1 ps and delay code 16/13,
-which the logic moved to 16/14 while tracking (20 to 22 at ff, none at ss).
-Under the sign-off's load the bench took 51.4, 44.9 and 62.9 CPU minutes at
-tt, ss and ff, against a plan of 40 (fit 3.5 to 4.0, presets 6.7 to 9.6, lock
-runs 26.2, 22.9 and 31.8 against 30, step runs 14.1, 11.9 and 17.4), so the
-run time stays on the pending list. The spur and drift rows are met at every
-corner since the detector's sample ends 1 to 3 ns after it rises; the model
-comparison misses at ss by 0.94 points, is listed with its three attempts, and
-`doc/failures.rst` says what was seen. Design runs of the loop bench at each
-corner (`signoff sim signoff/pll.toml loop`) gave the same figures at tt and
-ss; the one at ff ran with the earlier 0.25 MHz tolerance.
+whole-loop runs on transistors then go side by side, each resuming from the
+last preroll's node voltages 3 ns before its next reference edge. Run lock
+starts 200 ps from the reference with injection on and the logic in TRACK
+through d_cosim, settles for 8 cycles, and measures lock, drift, spur and power
+over 16 cycles and the timing error on one blanked cycle. Run step starts
+aligned with injection off, steps the reference phase 200 ps early and compares
+10 cycles of response with the model fitted in the same bench run. The
+serializer's 100 fF loads `out` in both, and each logic line reaches its gates
+through one kit inverter. The presets at tt were band 6, vctrl 0.8934 V, Icp
+31.5 uA up and 30.8 uA down through the pfd, a pump offset of −9.1 ps and delay
+code 16/14. The model comparison still misses at ss, is listed with its three
+attempts, and `doc/failures.rst` says what was seen.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
@@ -117,10 +111,12 @@ root:
 
 Other targets: `make ring` and the other block names run one block bench at tt
 (`CORNER=ss` for another corner), `make inject` the injection null sweep,
-`make model` the model bench, `make logic` the logic's self-checking bench,
-`make signoff` the whole sign-off, `make crossings` every block bench at the
-corner crossings (`doc/crossings.rst`), and `make plots` redraws the figures in
-`doc/` from the last ring and loop runs at tt. `make loop-standin` was meant to
+`make model` the model bench, `make model-params` the parameter sets that the
+logic bench reads (the model bench's fit at tt, ss and ff), `make logic` the
+logic's self-checking bench, `make signoff` the whole sign-off, `make crossings`
+every block bench at the corner crossings (`doc/crossings.rst`), and
+`make plots` redraws the figures in `doc/` from the last ring and loop runs at
+tt. `make loop-standin` was meant to
 close the loop on the behavioural stand-ins in `benches/standins.spice`; it
 stops in the fit, because the stand-in ring has no settling to time, which is
 listed in `signoff/pending`.
@@ -151,8 +147,8 @@ changes only the README, `doc/` and the text of rows in `signoff/pending`.
 | `circuits/` | one subcircuit a block, and `pll.spice`, the loop |
 | `benches/` | a deck for each block, `ring.sp` for the tuning rows, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection null, `logic.py` for the logic bench, the crossings configuration and the behavioural stand-ins |
 | `rtl/` | the control logic and its testbenches |
-| `model/` | the real-number model, its fit, the loop's margin and bandwidth, and the model bench |
-| `lowland/` | the loop's and the injection's measurements (lock error, spur, timing error, power, model comparison, nulls and gain) |
+| `model/` | the real-number model, its fit, the loop's margin and bandwidth, the model bench and the generator of the parameter sets in `tests/cases/` |
+| `lowland/` | the loop's and the injection's measurements (lock error, spur, timing error, power, model comparison, nulls and gain) and a deck's transistor and iteration counts |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, the design failures, the logic's reference, the crossings, plots and their generator |
