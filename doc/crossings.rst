@@ -204,24 +204,28 @@ Results
      - yes
    * - divider
      - ss_cold
-     - every N from 12 to 18 right at 1.2 GHz, 0.114 mW
-     - toggles 1.4 GHz at ss, 0.8 mW
-     - yes, at 1.2 GHz
+     - every N from 12 to 18 right at 1735 MHz (band 0 1577 MHz), highest
+       2051 MHz, 0.146 mW
+     - every N right at 1.1 times band 0's top, 0.8 mW
+     - yes
    * -
      - ff_hot
-     - every N right at 1.2 GHz, 0.127 mW
+     - every N right at 1784 MHz (band 0 1622 MHz), highest 2920 MHz,
+       0.163 mW
      -
-     - yes, at 1.2 GHz
+     - yes
    * -
      - tt_rc_high
-     - every N right at 1.2 GHz, 0.133 mW
+     - every N right at 1851 MHz (band 0 1683 MHz), highest 2861 MHz,
+       0.170 mW
      -
-     - yes, at 1.2 GHz
+     - yes
    * -
      - tt_rc_low
-     - as at tt_rc_high
+     - every N right at 2076 MHz (band 0 1887 MHz), highest 2831 MHz,
+       0.170 mW
      -
-     - yes, at 1.2 GHz
+     - yes
    * - outbuf
      - ss_cold
      - rise 96 ps, fall 63 ps, duty 50.3% from 47.6% in, delay 257 ps, 0.47 mW
@@ -309,8 +313,15 @@ configuration, as ``make crossings`` runs it): `sample` stays 1.96 ns wide at
 ss_cold, well past that decision, and the width is unchanged. The detector was
 not run again.
 
-The divider's bench runs at 1.2 GHz, so the plan's 1.4 GHz at ss is not tried at
-any crossing. The ring's power at 1 GHz (1.10 mW at tt_rc_low and 1.03 mW at
+The divider's bench measures band 0's top in its own deck and checks every ratio
+at 1.1 times that rate, then bisects for the highest rate at which every ratio
+still counts right (steps of 0.1 times band 0, up to 1.9). The divider before its
+resizing divided N = 13, 15 and 17 by one less at 1735 MHz at ss_cold, and
+counted right only up to 1617 MHz there, because the modulus from the second cell
+reached the first cell after the next input edge. The resized divider counts
+right up to 1.3 times band 0 at ss_cold, its worst case.
+
+The ring's power at 1 GHz (1.10 mW at tt_rc_low and 1.03 mW at
 ff_hot) and the charge pump's current (26.1 to 35.5 uA) move with res_high_po,
 as the V/R bias intends. Icp·R over the supply stays within 0.217 to 0.219, with
 R from the loop filter's bench at the same crossing. The phase detector's skew
@@ -326,5 +337,6 @@ Revisions
 
 The pfd cell ran with its two missing-reference flops. The bias, charge pump, loop
 filter, ring, delay line, divider and output buffer ran as committed at be28ec9,
-and their cells are the same at f025672. The pulse generator and the detector ran
-last, as committed at f025672 (the retimed pulse generator).
+and their cells are the same at f025672. The divider ran again, one crossing at
+a time, with its bench and cell as committed at 22ce430. The pulse generator and
+the detector ran last, as committed at f025672 (the retimed pulse generator).
