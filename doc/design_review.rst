@@ -267,8 +267,11 @@ block's testbench run with ``signoff sim`` at the corners named.
      - With the pump disabled the ring's period at ss shortens by about 0.8 ps a
        cycle once the reference toggles (model_agreement 20.94% at ss).
      - medium
-     - Not yet repaired.
-     - loop row model_agreement; listed in the pending list
+     - Not yet repaired. model_agreement is met at every corner in design runs
+       after the divider's change (14.74, 18.24 and 10.49%), which does not name
+       the path.
+     - loop row model_agreement; the pump's switch gates are listed in the
+       pending list
    * - R20
      - δ is 0.36, 0.59 and 0.69 at ss, tt and ff with a minimum standard nfet
        switch.
@@ -312,8 +315,12 @@ block's testbench run with ``signoff sim`` at the corners named.
      - The divider is checked at 1.2 GHz, while band 0 reaches 1318 MHz at ss
        and 1576 MHz at ss and −40 °C.
      - medium
-     - {DIVIDER}
-     - {DIVIDER_COVER}
+     - Cells 0 and 1 take the modulus from the next cell's y node instead of its
+       output and an inverter, and cell 0's a-flop is wider; the divider bench
+       checks every ratio at 1.1 times band 0's top, which it measures itself.
+     - divider bench at tt, ss and ff (1952, 1453 and 2562 MHz, every ratio
+       right, highest rate 1.6, 1.8 and 1.5 times band 0) and at the four
+       crossings (doc/crossings.rst)
    * - —
      - Reset was released without a synchroniser in the reference and fb
        domains, and a write of the N in use cost an 11 us relock.

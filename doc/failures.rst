@@ -43,6 +43,24 @@ Charge sharing at ff, 125 °C, 1.71 V
    dynamic node while the clock was high and started a false edge. The
    program-bit device now sits next to that node in every stack.
 
+Odd ratios lost at ss and -40 °C
+   The divider bench at 1.1 times band 0's top gave 12, 14 and 16 for N = 13,
+   15 and 17 at ss and -40 °C (1735 MHz), and the first divider counted right
+   only up to 1617 MHz there. At ff its highest rate was 1.2 times band 0. The
+   swallow pulse came too late: the path from the input edge through a0 and m1,
+   the inverter to mb1 and the stack of three into mx0 took longer than one
+   input period, and cell 0's x node was only just high at the clock edge.
+   Cells 0 and 1 now take the modulus from the next cell's y node, which holds
+   the same level without the inverter, and cell 0's a-flop is wider. Every
+   ratio then counts right at 1.1 times band 0 at tt, ss, ff and the four
+   crossings, up to 1.3 (ss, -40 °C) to 1.8 times band 0.
+
+Skewed bench clock at high rates
+   The bench's first clock source, an inverter behind an RC, was high for only
+   37% of the period at 2.18 GHz at ss and -40 °C, which made the divider look
+   slower than it is. The bench now drives the buffer with symmetric ramps as
+   slow as the ring's tap.
+
 Ring
 ----
 
