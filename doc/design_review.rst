@@ -228,7 +228,7 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - Releasing a forced band returns to BAND.
      - logic bench release_in_lock (band 7 forced) and release_in_track (band 0
-       forced): both back in band 6 at tt, 11.0 and 10.9 us after the release
+       forced): both back in band 6 at tt, 10.95 and 11.96 us after the release
    * - R15
      - A reference lost during BAND: the window across the gap counted 167
        against 57 and was taken, giving band 9 for band 6 at tt and lock 23.3 us
@@ -239,7 +239,7 @@ block's testbench run with ``signoff sim`` at the corners named.
      - logic bench bandloss cases at tt, ss and ff, the reference lost for 2 us
        in each of the four search steps, and bandloss_tt_count_only with `miss`
        hidden: every loss ends in a band that an undisturbed search ends in and
-       locks within 11.9 us of the return
+       locks within 12.94 us of the return
    * - R16
      - The model let vctrl reach 2.13 V at ss and −0.2 V at tt and ff, which hid
        R14 and R15.
@@ -261,15 +261,14 @@ block's testbench run with ``signoff sim`` at the corners named.
        reference period at ss, a spur near −34 dBc by itself.
      - high
      - Not yet repaired.
-     - loop row spur at every corner (met, −33.40 dBc at ss in a design run);
-       listed in the pending list
+     - loop row spur at every corner (met, −33.89 dBc at ss); listed in the
+       pending list
    * - R19
      - With the pump disabled the ring's period at ss shortens by about 0.8 ps a
        cycle once the reference toggles (model_agreement 20.94% at ss).
      - medium
-     - Not yet repaired. model_agreement is met at every corner in design runs
-       after the divider's change (14.74, 18.24 and 10.49%), which does not name
-       the path.
+     - Not yet repaired. model_agreement is met at every corner since the
+       divider's repair (14.74, 18.24 and 10.49%), which does not name the path.
      - loop row model_agreement; the pump's switch gates are listed in the
        pending list
    * - R20
@@ -292,8 +291,9 @@ block's testbench run with ``signoff sim`` at the corners named.
        operating points from the first preroll's state and resumes both runs
        from the last preroll's state. The delay line of 16 taps with 6-bit fine
        loads is not built yet.
-     - loop bench counts: 246.0, 195.9 and 302.7 million iteration-transistors
-       at tt, ss and ff in design runs, against 100; listed in the pending list
+     - loop bench counts: 244.0, 198.6 and 299.5 million iteration-transistors
+       at tt, ss and ff, against 100, and a 904-transistor deck; CI 146.8 CPU
+       minutes; listed in the pending list
    * - R23
      - With a 4-bit coarse code a calibration from tap 16 starts at tap 0.
      - high

@@ -514,8 +514,8 @@ A lost reference that moved the band search to ff's other band
    search ends in either by where fb stands when the count starts. Cold locks
    started at ring phases 0, 3, 7 and 11 chose 12, 12, 13 and 13. The case now
    accepts any band that an undisturbed cold lock from one of those four phases
-   ends in, and every one of the four losses then locked within 11.9 us of the
-   return.
+   ends in, and every one of the four losses at ff then locked in band 13
+   within 12.94 us of the return (logic bench of the sign-off run on cb0dadf).
 
 Real-number model
 -----------------

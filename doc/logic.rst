@@ -352,8 +352,8 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        window, and 66 cycles in, during the count's handshake): BAND outputs kept
        and ``ref_lost`` low during the loss, at least one window thrown away when
        the loss falls inside a window, no HOLD or RELOCK, lock within 20 us of the
-       return in the band of the undisturbed cold lock at N = 16, calibration
-       passed, injection on. At tt the case runs a second time with ``miss``
+       return in a band that an undisturbed cold lock at N = 16 chose from one of
+       four ring phases, calibration passed, injection on. At tt the case runs a second time with ``miss``
        hidden from the logic, so that the count limit alone must catch the loss
    * - stuck detector
      - ``late`` held high: ``cal_fail`` set, injection off, lock held
@@ -363,8 +363,8 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
    * - forced band released
      - at tt, band 7 forced and released 100 cycles into LOCK, and band 0 forced,
        locked and released in TRACK: BAND within 3 cycles, lock within 20 us of
-       the release in the band of the cold lock at N = 16, calibration passed,
-       injection on
+       the release in a band that a cold lock at N = 16 chose, calibration
+       passed, injection on
    * - carry
      - started in TRACK by the parameters above, a few fine steps short of the
        end of a tap, upward and downward: at least one carry, every tap change
@@ -380,10 +380,10 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        66th reference edge after the release, and the fb counter of each
        instance two edges behind the fb edges since the release
 
-The figures below come from one run of ``signoff sim signoff/pll.toml logic``
-on the model parameter sets of tt, ss and ff in ``tests/cases`` (model, fitted
-to schematic benches). The bench took 113 CPU seconds, and every case passed but
-the lost reference in BAND at ff, which is described below.
+The figures below come from the logic bench of one ``signoff run
+signoff/pll.toml`` (``.ci/run`` on a clean clone of cb0dadf), on the model
+parameter sets of tt, ss and ff in ``tests/cases`` (model, fitted to schematic
+benches). The bench took 79 CPU seconds, and every case passed.
 
 .. list-table::
    :header-rows: 1
@@ -394,17 +394,17 @@ the lost reference in BAND at ff, which is described below.
      - ss
      - ff
    * - cold lock at N = 12, 16, 18, from the reset's release (us)
-     - 12.0, 12.0, 12.4
+     - 12.3, 13.0, 12.4
      - 11.7, 11.7, 12.3
-     - 13.3, 12.9, 12.9
-   * - band of the cold lock at N = 16
-     - 6
-     - 2
-     - 12
+     - 13.3, 12.9, 13.9
+   * - band of the cold lock at N = 16, from ring phases 0, 3, 7 and 11
+     - 6, 6, 6, 6
+     - 2, 2, 2, 2
+     - 12, 12, 13, 13
    * - relock after 2 us, worst of four return phases (us)
      - 1.52
-     - 1.81
-     - 1.52
+     - 1.79
+     - 2.03
    * - relock after 100 us, worst of two return phases (us)
      - 1.52
      -
@@ -412,24 +412,22 @@ the lost reference in BAND at ff, which is described below.
    * - lock after a 2 us loss in BAND, from the return, worst of four steps (us)
      - 11.5
      - 11.6
-     - 11.9
+     - 12.9
    * - band after a 2 us loss in BAND, in each of the four steps
      - 6
      - 2
      - 13
    * - lock after the release of a forced band, in LOCK and in TRACK (us)
-     - 11.0, 10.9
+     - 10.95, 11.96
      -
      -
 
 At ff and N = 16 the target lies between bands 12 and 13, which count 65 or 66
 and 63 in a window against 64. With a resolution of one fb cycle, the choice
-between them depends on the phase of fb at the start of the window, so the loss
-cases choose band 13 where the undisturbed cold lock chose band 12, and they
-fail the check of the band.
-Cold locks with no loss, started with the ring's phase moved by 3, 7 and 11
-cycles (``+phase0``), chose bands 12, 13 and 13. Every loss case at ff locked
-calibrated in band 13 within 12 us of the return.
+between them depends on the phase of fb at the start of the window, so an
+undisturbed cold lock chooses either. The bench therefore runs the cold lock at
+N = 16 from four ring phases (``+phase0``) and accepts, after a loss in BAND or
+the release of a forced band, any band that one of those cold locks chose.
 
 In TRACK with injection on, the model's vote balance sits about 20 ps before
 the a/b null (three fine steps at tt), while CAL, with injection off, lands

@@ -32,31 +32,33 @@ open.
 
 ## Results
 
-The figures below come from one `signoff run signoff/pll.toml` on these
-sources (ngspice 45, sky130A models, Icarus Verilog 13, Verilator for the
-logic in the transistor loop). The source column says whether a figure comes
-from the schematic or from the model fitted to the schematic in the same
-bench run. None is from an extracted layout yet.
+The figures below come from one `signoff run signoff/pll.toml`, made by
+`.ci/run` on a clean clone of cb0dadf (ngspice 45, sky130A models, Icarus
+Verilog 13, Verilator for the logic in the transistor loop). The source column
+says whether a figure comes from the schematic or from the model fitted to the
+schematic in the same bench run. None is from an extracted layout yet.
 
 | row | figure | source | tt | ss | ff | limit | state |
 |---|---|---|---|---|---|---|---|
 | range_low | ring.fmin_mhz | schematic | 478.7 | 349.6 | 656.7 | 750 or less | met |
 | range_high | ring.fmax_mhz | schematic | 1772 | 1318 | 2326 | 1125 or more | met |
 | band_overlap | ring.overlap_pct | schematic | 79.4 | 73.7 | 85.3 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 20.49 | 23.62 | 17.92 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | schematic, run lock | 3.66 | 1.49 | 3.46 | 5 or less | met |
-| spur | loop.spur_dbc | schematic, run lock | −36.78 | −33.39 | −41.68 | −32 or less | met |
-| spur_stretch | loop.spur_dbc | schematic, run lock | −36.78 | −33.39 | −41.68 | −35 or less | stretch, missed at ss |
-| timing_error | loop.timing_error_ps | schematic, run lock | 24.09 | 57.59 | 12.73 | printed | stretch |
-| power | loop.power_mw | schematic, run lock | 2.241 | | | 10 or less at tt | met, analog blocks only |
-| model_agreement | loop.model_error_pct | model against schematic, run step | 16.83 | 20.94 | 13.65 | 20 or less | missed at ss, pending |
-| lock_time | model.lock_time_us | model | 12.89 | 12.38 | 14.19 | 20 or less | met |
-| relock_time | model.relock_time_us | model | 1.504 | 1.760 | 2.016 | 3 or less | met |
-| phase_margin | model.pm_deg | model | 57.24 | 60.14 | 56.35 | 50 or more | met |
-| bandwidth_low | model.bw_min_mhz | model | 1.725 | 1.136 | 2.085 | 1 or more | met |
-| bandwidth_high | model.bw_max_mhz | model | 3.970 | 2.469 | 4.576 | 5 or less | met |
+| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 22.49 | 21.28 | 17.92 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.31 | 0.58 | 4.40 | 5 or less | met |
+| spur | loop.spur_dbc | schematic, run lock | −38.67 | −33.89 | −45.15 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | schematic, run lock | −38.67 | −33.89 | −45.15 | −35 or less | stretch, missed at ss |
+| timing_error | loop.timing_error_ps | schematic, run lock | 23.10 | 56.89 | 7.54 | printed | stretch |
+| power | loop.power_mw | schematic, run lock | 2.30 | | | 10 or less at tt | met, analog blocks only |
+| model_agreement | loop.model_error_pct | model against schematic, run step | 14.74 | 18.24 | 10.49 | 20 or less | met |
+| lock_time | model.lock_time_us | model | 11.68 | 12.01 | 12.88 | 20 or less | met |
+| relock_time | model.relock_time_us | model | 1.504 | 1.776 | 2.016 | 3 or less | met |
+| phase_margin | model.pm_deg | model | 57.11 | 60.11 | 56.33 | 50 or more | met |
+| bandwidth_low | model.bw_min_mhz | model | 1.728 | 1.138 | 2.087 | 1 or more | met |
+| bandwidth_high | model.bw_max_mhz | model | 3.981 | 2.471 | 4.581 | 5 or less | met |
 | logic_bench | logic.failures | RTL around the model | 0 | | | 0 | met |
-| null_gap (project) | inject.null_gap_steps | schematic | 0.22 | 0.71 | 0.01 | 1 or less | met |
+| null_gap (project) | inject.null_gap_steps | schematic | 0.11 | 0.69 | 0.34 | 1 or less | met |
+| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 244.0 | 198.6 | 299.5 | 100 or less | missed, pending |
+| loop_deck (project) | loop.deck_transistors | schematic | 904 | 904 | 904 | 650 or less | missed, pending |
 | jitter, duty, flow rows | | | | | | | not built |
 
 The loop bench fits every block at the corner and sets its presets from the
@@ -77,10 +79,13 @@ over 16 cycles and the timing error on one blanked cycle. Run step starts
 aligned with injection off, steps the reference phase 200 ps early and compares
 10 cycles of response with the model fitted in the same bench run. The
 serializer's 100 fF loads `out` in both, and each logic line reaches its gates
-through one kit inverter. The presets at tt were band 6, vctrl 0.8934 V, Icp
+through one kit inverter. The presets at tt were band 6, vctrl 0.8932 V, Icp
 31.5 uA up and 30.8 uA down through the pfd, a pump offset of −9.1 ps and delay
-code 16/14. The model comparison still misses at ss, is listed with its three
-attempts, and `doc/failures.rst` says what was seen.
+code 16/10, which the logic moved to 16/12 while tracking (18 to 20 at ff, 15 to
+16 at ss). The model comparison, which missed at ss after three attempts, is
+met at every corner in this run. A design run of the same bench before the
+divider's repair still gave 21.12% at ss, and what moved it is not
+established, so the repair of the pump's floating switch gates stays listed.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
@@ -95,9 +100,9 @@ the widest closed-loop bandwidth at ff (N = 12) to 4.58 MHz.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-Both plots are drawn by `doc/plots.py` from the ring and loop runs at tt of a
-sign-off run on these ring and loop sources (schematic). The first point of the
-lock plot is the preroll's reference edge, set on an fb edge with the pump off.
+Both plots are drawn by `doc/plots.py` from the ring and loop runs at tt of the
+sign-off run above (schematic). The lock plot starts where run lock resumes
+from the last preroll, 3 ns before its first reference edge.
 
 ## Use
 
@@ -127,10 +132,41 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests and the whole sign-off, and
 prints `signoff/pending` and its own CPU and wall time. On a clean clone of
-6d28b5b with an empty HOME it passed 214 tests and ended `SIGNOFF OPEN` (spec
-15 of 21, faults 3 of 3) in 211.4 CPU minutes and 53 minutes of wall time on 8
-cores, over the plan's 150 and 45 (listed as ci-budget). The commit after it
-changes only the README, `doc/` and the text of rows in `signoff/pending`.
+cb0dadf with an empty HOME it passed 279 tests and ended `SIGNOFF OPEN`
+(faults 3 of 3) in 146.8 CPU minutes and 42 minutes of wall time on six of
+the machine's eight cores, against 140, while a second clean clone ran on the
+other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with the
+same figures, and took 144.4 CPU minutes and 78 minutes of wall time, within
+the 90 minutes that two cores allow. The CPU time is listed as ci-budget. The commit after it changes only the README, `doc/` and
+the text of rows in `signoff/pending`.
+
+## Cost
+
+The loop bench counts its cost in ngspice's own figures, which are the same on
+every machine: the Newton iterations of every session, operating points
+included, and its time points, from `rusage all`, times the transistors of the
+session's deck. It prints one line a session and the sum at the corner
+(`loop.iteration_transistors_m`), and the whole-loop deck's transistors
+(`loop.deck_transistors`). In the sign-off run above:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock run, iterations / time points | 141,152 / 37,053 | 109,828 / 28,867 | 169,960 / 43,173 |
+| step run, iterations / time points | 61,373 / 16,080 | 47,670 / 12,535 | 74,654 / 18,957 |
+| lock run, million iteration-transistors | 127.6 | 99.3 | 153.6 |
+| step run | 55.5 | 43.1 | 67.5 |
+| three prerolls | 30.4 | 27.1 | 44.7 |
+| block fits (eight sessions) | 30.5 | 29.1 | 33.7 |
+| sum, against 100 | 244.0 | 198.6 | 299.5 |
+| CPU minutes of the bench | 32.1 | 26.0 | 40.6 |
+
+Every session solves with KLU, which takes about two thirds of the default
+solver's time on these decks. The sessions after the first preroll start
+their operating point from its state, and the lock and step runs resume from
+the last preroll's state instead of running the preroll again. The deck still
+holds the 32-tap delay line, and the logic's XSPICE bridges add about 60% to
+the time points of every whole-loop run (`doc/failures.rst`), so the count is
+over its budget and listed.
 
 ## Corners
 
