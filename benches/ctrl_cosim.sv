@@ -1,16 +1,16 @@
 `timescale 1ns / 1ps
 
 // vectors instead of ports, because the verilated model reorders ports. The d_cosim shim
-// shifts a 32-bit int, so no vector may be wider than 32 bits and the outputs take two.
+// shifts a 32-bit int, so no vector may be wider than 32 bits.
 module ctrl_cosim #(
     parameter int START_BAND   = 8,
-    parameter int START_COARSE = 16,
-    parameter int START_FINE   = 16,
-    parameter int START_STEPS  = 16
+    parameter int START_COARSE = 8,
+    parameter int START_FINE   = 32,
+    parameter int START_STEPS  = 31
 ) (
     input  logic [6:0]  in,
-    output logic [31:0] fine_out,
-    output logic [22:0] control_out
+    output logic [5:0]  fine_out,
+    output logic [21:0] control_out
 );
 
     logic ref_clk, fb, near_in, miss, late, run, blank;
@@ -18,8 +18,8 @@ module ctrl_cosim #(
 
     logic [3:0]  band;
     logic [4:0]  n;
-    logic [4:0]  coarse;
-    logic [31:0] fine;
+    logic [3:0]  coarse;
+    logic [5:0]  fine;
     logic        pump_en, pump_low, preset, inj_en, pd, locked;
     logic [2:0]  state;
 
@@ -27,7 +27,7 @@ module ctrl_cosim #(
     lowland_ctrl #(
         .START_TRACK (1'b1),
         .START_BAND  (4'(START_BAND)),
-        .START_COARSE(5'(START_COARSE)),
+        .START_COARSE(4'(START_COARSE)),
         .START_FINE  (6'(START_FINE)),
         .START_STEPS (6'(START_STEPS))
     ) ctrl (

@@ -12,9 +12,9 @@ MODEL = "model/pll_model.sv"
 BENCH = "rtl/tb/logic_tb.sv"
 RESET_BENCH = "rtl/tb/reset_tb.sv"
 CORNERS = ("tt", "ss", "ff")
-TOP_FINE = 29
+TOP_FINE = 60
 BOTTOM_FINE = 3
-TRACK_MARGIN = 4
+TRACK_MARGIN = 6
 SEARCH_PHASES = (3, 7, 11)
 
 
@@ -52,14 +52,14 @@ def carry_starts(coarse, fine, steps):
     as it takes for the aligned code to lie beyond that end by TRACK_MARGIN steps,
     because tracking with injection on settles a few steps off the calibrated code.
     """
-    if not 1 <= steps <= 32 or not 0 <= fine <= 32 or not 0 <= coarse <= 31:
+    if not 1 <= steps <= 63 or not 0 <= fine <= 63 or not 0 <= coarse <= 15:
         raise ValueError(f"codes out of range: coarse {coarse}, fine {fine}, steps {steps}")
     starts = []
-    taps = next(k for k in range(1, 40) if fine + k * steps > 32 + TRACK_MARGIN)
+    taps = next(k for k in range(1, 80) if fine + k * steps > 63 + TRACK_MARGIN)
     if coarse - taps >= 0 and fine + taps * steps - TOP_FINE <= 3 * steps:
         starts.append((coarse - taps, TOP_FINE, 1))
-    taps = next(k for k in range(1, 40) if fine - k * steps < -TRACK_MARGIN)
-    if coarse + taps <= 31 and BOTTOM_FINE - (fine - taps * steps) <= 3 * steps:
+    taps = next(k for k in range(1, 80) if fine - k * steps < -TRACK_MARGIN)
+    if coarse + taps <= 15 and BOTTOM_FINE - (fine - taps * steps) <= 3 * steps:
         starts.append((coarse + taps, BOTTOM_FINE, -1))
     return starts
 

@@ -52,10 +52,10 @@ Ports
    * - ``n[4:0]``
      - out
      - divide ratio
-   * - ``coarse[4:0]``, ``fine[31:0]``
+   * - ``coarse[3:0]``, ``fine[5:0]``
      - out
-     - delay line tap and thermometer fine loads (``fine[k]`` is 1 for k below the
-       code, code 0 to 32), changed on the falling edge of ``ref_clk``
+     - delay line tap (0 to 15) and binary fine code (0 to 63), changed on the
+       falling edge of ``ref_clk``
    * - ``pump_en``, ``preset``
      - out
      - charge pump enable, and the tie of vctrl to its preset divider
@@ -102,12 +102,12 @@ Registers
      - write: forced band; read: band in use
    * - 3
      - coarse
-     - 16
-     - write: forced tap; read: tap in use
+     - 8
+     - write: forced tap (bits 3 to 0); read: tap in use
    * - 4
      - fine
-     - 16
-     - write: forced fine code (values over 32 are taken as 32); read: code in use
+     - 32
+     - write: forced fine code (values over 63 are taken as 63); read: code in use
    * - 5
      - status
      - 0x00
@@ -119,9 +119,9 @@ Registers
        waits for ``near`` (1 to 15, a write of 0 is taken as 1)
    * - 7
      - steps per tap
-     - 16
+     - 31
      - fine steps worth one coarse tap, used by the carry; written by CAL, and
-       writable for tests
+       writable for tests (values over 63 are taken as 63)
 
 An accepted write to N sends the logic to BAND at once, in every state but
 RESET. A write of the N already in use is not accepted, so a locked loop stays
@@ -225,21 +225,32 @@ high when sampled before the crossing and low after it, and the model's detector
 follows the same sense. Around the other crossing, where a rises, the same rule
 walks away, so calibration cannot settle there.
 
-CAL starts at tap 16 with the fine code at mid range (16) and takes 16 votes a
-step, after 3 cycles for the new code to reach a decision. The first vote sets
-the direction, and the tap moves one at a time until the majority vote changes
-sign. A binary search at that tap then finds the smallest fine code whose vote
-is no longer late, and a second search does the same at the tap before it. The
+CAL starts at tap 8, the middle of the line, with the fine code at mid range
+(32), and takes 16 votes a step, after 3 cycles for the new code to reach a
+decision. The first vote sets the direction, and the tap moves one at a time
+until the majority vote changes sign. The null then lies between code 32 of the
+last two taps. A binary search at the tap where the sign changed finds the
+smallest fine code whose vote is no longer late, and a second search does the
+same at the tap before it. The search covers codes 0 to 32 at the later of the
+two taps and 33 to 63 at the earlier, so each takes 6 votes or fewer. The
 difference of the two fine codes is the number of fine steps in one tap. Of the
-two aligned codes, the one whose fine code lies nearer mid range is kept. If the
-walk reaches tap 0 or 31 without a sign change, or a fine search finds no sign
-change, ``cal_fail`` is set, the codes go back to mid range, and the loop goes on
-to TRACK locked without injection.
+two aligned codes, the one whose fine code lies nearer mid range is kept, so the
+steps per tap are measured on the pair of taps across which tracking carries
+from the kept code toward the other tap. CAL takes 3.6 to 4.6 us in the model
+runs below.
+
+A search that ends at code 0 of the later tap, or finds no code up to 63 at the
+earlier, has no aligned code at that tap. Both taps have one whenever the fine
+span is two taps or more. If only one has, its code is kept and the steps per
+tap keep their value (the reset value, a written value or the last
+measurement). If the walk reaches tap 0 or 15 without a sign change, or neither
+tap has an aligned code, ``cal_fail`` is set, the codes go back to tap 8 and
+fine code 32, and the loop goes on to TRACK locked without injection.
 
 In TRACK each vote adds +1 (late) or −1 to a sum. When the sum reaches +8 or −8
 the fine code moves one step and the sum starts again, and after 32 votes
-without a step the sum is cleared. A step beyond fine code 32 moves to the next
-tap with the fine code 33 less the steps per tap, and a step below 0 to the tap
+without a step the sum is cleared. A step beyond fine code 63 moves to the next
+tap with the fine code 64 less the steps per tap, and a step below 0 to the tap
 before with the steps per tap less 1, so the delay moves by one fine step.
 
 Missing reference
@@ -290,20 +301,20 @@ it in TRACK. Their defaults are the product's reset.
      - 8
      - band in use (also the reset value of the forced band)
    * - ``START_COARSE``
-     - 16
-     - tap in use
+     - 8
+     - tap in use, 0 to 15
    * - ``START_FINE``
-     - 16
-     - fine code in use, 0 to 32
+     - 32
+     - fine code in use, 0 to 63
    * - ``START_STEPS``
-     - 16
+     - 31
      - fine steps per tap for the carry
 
-The N, band, coarse and fine defaults also set the product's reset values in
-RESET, so they must stay at 16, 8, 16 and 16 outside simulation. The outputs take
-these levels as soon as the reset is asserted. After the release they hold
-through the synchroniser's two reference cycles, and tracking starts at the
-third reference edge.
+The N, band, coarse, fine and steps defaults also set the product's reset
+values in RESET, so they must stay at 16, 8, 8, 32 and 31 outside simulation.
+The outputs take these levels as soon as the reset is asserted. After the
+release they hold through the synchroniser's two reference cycles, and tracking
+starts at the third reference edge.
 
 Verification
 ------------
@@ -352,19 +363,21 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        window, and 66 cycles in, during the count's handshake): BAND outputs kept
        and ``ref_lost`` low during the loss, at least one window thrown away when
        the loss falls inside a window, no HOLD or RELOCK, lock within 20 us of the
-       return in the band of the undisturbed cold lock at N = 16, calibration
-       passed, injection on. At tt the case runs a second time with ``miss``
-       hidden from the logic, so that the count limit alone must catch the loss
+       return in a band that an undisturbed cold lock at N = 16 also chose,
+       calibration passed, injection on. At tt the case runs a second time with
+       ``miss`` hidden from the logic, so that the count limit alone must catch
+       the loss
    * - stuck detector
      - ``late`` held high: ``cal_fail`` set, injection off, lock held
    * - forced codes
-     - forced band and codes at the outputs and in the read-back, kept through
-       lock, released when the control bits clear
+     - forced band, tap 11 and fine code 41 at the outputs and in the read-back,
+       a forced fine code of 200 taken as 63, kept through lock, released when
+       the control bits clear
    * - forced band released
      - at tt, band 7 forced and released 100 cycles into LOCK, and band 0 forced,
        locked and released in TRACK: BAND within 3 cycles, lock within 20 us of
-       the release in the band of the cold lock at N = 16, calibration passed,
-       injection on
+       the release in a band that an undisturbed cold lock at N = 16 also chose,
+       calibration passed, injection on
    * - carry
      - started in TRACK by the parameters above, a few fine steps short of the
        end of a tap, upward and downward: at least one carry, every tap change
@@ -380,10 +393,17 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        66th reference edge after the release, and the fb counter of each
        instance two edges behind the fb edges since the release
 
+The undisturbed cold locks at N = 16 that set the accepted bands are the one
+from the reset and three more with the ring's phase moved by 3, 7 and 11 cycles
+(``+phase0``), because a target between two bands gives either.
+
 The figures below come from one run of ``signoff sim signoff/pll.toml logic``
 on the model parameter sets of tt, ss and ff in ``tests/cases`` (model, fitted
-to schematic benches). The bench took 113 CPU seconds, and every case passed but
-the lost reference in BAND at ff, which is described below.
+to schematic benches). The delay line's two end values in these sets are scaled
+from the fit of the 32-tap line (twice its tap and three quarters of its fine
+step), which gives a fine span of 1.82 taps at tt, 1.76 at ss and 1.96 at ff,
+short of the two taps that the line must give. The bench took 160 CPU seconds,
+and every case passed.
 
 .. list-table::
    :header-rows: 1
@@ -394,13 +414,21 @@ the lost reference in BAND at ff, which is described below.
      - ss
      - ff
    * - cold lock at N = 12, 16, 18, from the reset's release (us)
-     - 12.0, 12.0, 12.4
-     - 11.7, 11.7, 12.3
-     - 13.3, 12.9, 12.9
-   * - band of the cold lock at N = 16
-     - 6
-     - 2
-     - 12
+     - 12.0, 11.7, 11.8
+     - 12.0, 11.7, 11.7
+     - 12.0, 12.3, 12.0
+   * - CAL at N = 12, 16, 18, from the cases run again with ``+trace`` (us)
+     - 4.0, 3.6, 4.3
+     - 4.0, 3.6, 3.6
+     - 4.6, 4.3, 4.0
+   * - fine steps per tap from CAL at N = 12, 16, 18 (scaled line)
+     - 35, 35, 34 (34.6)
+     - none, 36, none (35.9)
+     - 32, 32, 32 (32.2)
+   * - band of the cold lock at N = 16, from the reset and the three phases
+     - 6, 6, 6, 6
+     - 2, 2, 2, 2
+     - 12, 12, 13, 13
    * - relock after 2 us, worst of four return phases (us)
      - 1.52
      - 1.81
@@ -410,31 +438,31 @@ the lost reference in BAND at ff, which is described below.
      -
      -
    * - lock after a 2 us loss in BAND, from the return, worst of four steps (us)
-     - 11.5
-     - 11.6
-     - 11.9
+     - 11.2
+     - 11.2
+     - 11.3
    * - band after a 2 us loss in BAND, in each of the four steps
      - 6
      - 2
      - 13
    * - lock after the release of a forced band, in LOCK and in TRACK (us)
-     - 11.0, 10.9
+     - 10.6, 10.6
      -
      -
+
+At ss and N = 12 and 18 one tap of the measured pair had no aligned code, so
+the steps per tap kept the reset value of 31. With a fine span of two taps or
+more both taps always have one.
 
 At ff and N = 16 the target lies between bands 12 and 13, which count 65 or 66
 and 63 in a window against 64. With a resolution of one fb cycle, the choice
-between them depends on the phase of fb at the start of the window, so the loss
-cases choose band 13 where the undisturbed cold lock chose band 12, and they
-fail the check of the band.
-Cold locks with no loss, started with the ring's phase moved by 3, 7 and 11
-cycles (``+phase0``), chose bands 12, 13 and 13. Every loss case at ff locked
-calibrated in band 13 within 12 us of the return.
+between them depends on the phase of fb at the start of the window, and every
+loss case at ff chose band 13.
 
-In TRACK with injection on, the model's vote balance sits about 20 ps before
-the a/b null (three fine steps at tt), while CAL, with injection off, lands
-within about 6 ps of it, because the injection's own null lies about 15 ps
-after the crossing. The carry cases start at least four steps beyond the end of
+In TRACK with injection on, the model's vote balance sits 15 to 20 ps before
+the a/b null (three or four fine steps at tt), while CAL, with injection off,
+lands within about 6 ps of it, because the injection's own null lies about 15 ps
+after the crossing. The carry cases start at least six steps beyond the end of
 a tap for that reason.
 
 The deliberate test bug ``tests/faults/cal_wrong_way.patch`` makes the coarse

@@ -4,8 +4,8 @@ module pll_model (
     input  logic        ref_clk,
     input  logic [3:0]  band,
     input  logic [4:0]  n,
-    input  logic [4:0]  coarse,
-    input  logic [31:0] fine,
+    input  logic [3:0]  coarse,
+    input  logic [5:0]  fine,
     input  logic        pump_en,
     input  logic        pump_low,
     input  logic        preset,
@@ -100,8 +100,8 @@ module pll_model (
     endfunction
 
     function automatic real line_delay(input int coarse_code, input int fine_code);
-        return line_base + coarse_code * (line_coarse_end - line_base) / 31.0
-               + fine_code * (line_fine_end - line_base) / 32.0;
+        return line_base + coarse_code * (line_coarse_end - line_base) / 15.0
+               + fine_code * (line_fine_end - line_base) / 63.0;
     endfunction
 
     // correction of one pulse at a timing error, from the fitted table; it falls
@@ -304,7 +304,7 @@ module pll_model (
             up_at = now_s;
         end
         pfd_compare();
-        fine_code = $countones(fine);
+        fine_code = fine;
         if (!pd) pulse_at = now_s + line_delay(coarse, fine_code);
     endtask
 
@@ -388,8 +388,8 @@ module pll_model (
             else if (name == "null_slope_v_per_s") null_slope = value;
             else if (name == "detector_offset_v") detector_offset_v = value;
             else if (name == "line_c00_f00_s") line_base = value;
-            else if (name == "line_c31_f00_s") line_coarse_end = value;
-            else if (name == "line_c00_f32_s") line_fine_end = value;
+            else if (name == "line_c15_f00_s") line_coarse_end = value;
+            else if (name == "line_c00_f63_s") line_fine_end = value;
             else if (name == "ring_shape_swing_v") shape_swing = value;
             else if (name == "ring_mid_v") shape_mid = value;
             else if (name == "ring_pole_s") ring_pole = value;
@@ -414,7 +414,7 @@ module pll_model (
         required = '{"vdd", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "icp_up_a", "icp_dn_a", "icp_low_ratio",
                      "preset_v", "preset_r_ohm", "pfd_reset_s", "near_early_s", "near_late_s",
                      "divider_delay_s", "null_to_out_s", "null_period_s", "null_slope_v_per_s",
-                     "detector_offset_v", "line_c00_f00_s", "line_c31_f00_s", "line_c00_f32_s",
+                     "detector_offset_v", "line_c00_f00_s", "line_c15_f00_s", "line_c00_f63_s",
                      "ring_shape_swing_v", "ring_mid_v", "ring_pole_s", "ring_f_b00_mid_hz", "ring_f_b01_mid_hz", "ring_f_b02_mid_hz",
                      "ring_f_b04_mid_hz", "ring_f_b08_mid_hz", "ring_f_b15_mid_hz",
                      "ring_f_b00_low_hz", "ring_f_b00_high_hz", "ring_f_b15_low_hz", "ring_f_b15_high_hz"};

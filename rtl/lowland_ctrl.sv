@@ -4,9 +4,9 @@ module lowland_ctrl #(
     parameter bit       START_TRACK  = 1'b0,
     parameter bit [4:0] START_N      = 5'd16,
     parameter bit [3:0] START_BAND   = 4'd8,
-    parameter bit [4:0] START_COARSE = 5'd16,
-    parameter bit [5:0] START_FINE   = 6'd16,
-    parameter bit [5:0] START_STEPS  = 6'd16
+    parameter bit [3:0] START_COARSE = 4'd8,
+    parameter bit [5:0] START_FINE   = 6'd32,
+    parameter bit [5:0] START_STEPS  = 6'd31
 ) (
     input  logic        ref_clk,
     input  logic        fb,
@@ -23,8 +23,8 @@ module lowland_ctrl #(
     output logic [7:0]  bus_rdata,
     output logic [3:0]  band,
     output logic [4:0]  n,
-    output logic [4:0]  coarse,
-    output logic [31:0] fine,
+    output logic [3:0]  coarse,
+    output logic [5:0]  fine,
     output logic        pump_en,
     output logic        pump_low,
     output logic        preset,
@@ -92,7 +92,7 @@ module lowland_ctrl #(
     logic       inj_allowed;
     logic [4:0] n_value;
     logic [3:0] forced_band;
-    logic [4:0] forced_coarse;
+    logic [3:0] forced_coarse;
     logic [5:0] forced_fine;
     logic [3:0] lock_windows;
     logic       n_written;
@@ -128,11 +128,11 @@ module lowland_ctrl #(
                     3'd0: {inj_allowed, force_codes, force_band, enable} <= bus_wdata[3:0];
                     3'd1: if (n_ok) n_value <= bus_wdata[4:0];
                     3'd2: forced_band <= bus_wdata[3:0];
-                    3'd3: forced_coarse <= bus_wdata[4:0];
-                    3'd4: forced_fine <= bus_wdata > 8'd32 ? 6'd32 : bus_wdata[5:0];
+                    3'd3: forced_coarse <= bus_wdata[3:0];
+                    3'd4: forced_fine <= bus_wdata > 8'd63 ? 6'd63 : bus_wdata[5:0];
                     3'd6: lock_windows <= bus_wdata[3:0] == 4'd0 ? 4'd1 : bus_wdata[3:0];
                     3'd7: begin
-                        steps_wdata <= bus_wdata[5:0];
+                        steps_wdata <= bus_wdata > 8'd63 ? 6'd63 : bus_wdata[5:0];
                         steps_written <= 1'b1;
                     end
                     default: ;
@@ -255,23 +255,23 @@ module lowland_ctrl #(
     logic [8:0] slow_count;
     logic       have_fast;
     logic       have_slow;
-    logic [4:0] coarse_code;
+    logic [3:0] coarse_code;
     logic [5:0] fine_code;
     logic [5:0] steps_per_tap;
     logic       first_vote;
     logic       first_late;
     logic       walk_up;
-    logic [5:0] search_low;
-    logic [5:0] search_high;
-    logic [5:0] fine_here;
+    logic [6:0] search_low;
+    logic [6:0] search_high;
+    logic [6:0] fine_here;
     logic       pump_on;
     logic       preset_on;
     logic       inject_on;
     logic       locked_on;
     logic       power_down;
 
-    // the carry reloads fine with the measured steps per tap, kept within 1 to 32
-    wire [5:0] carry_steps = steps_per_tap == 6'd0 ? 6'd1 : (steps_per_tap > 6'd32 ? 6'd32 : steps_per_tap);
+    // the carry reloads fine with the measured steps per tap, at least 1
+    wire [5:0] carry_steps = steps_per_tap == 6'd0 ? 6'd1 : steps_per_tap;
     wire       count_right = count == 9'(LOCK_WINDOW);
     wire       count_lost  = count < 9'(LOCK_WINDOW - 1) || count > 9'(LOCK_WINDOW + 1);
     wire [4:0] late_votes  = votes + {4'd0, late_seen};
@@ -288,12 +288,12 @@ module lowland_ctrl #(
                 band_count_limit = 9'(BAND_RING_LIMIT / k);
     endfunction
 
-    function automatic logic [5:0] halfway(input logic [5:0] low, input logic [5:0] high);
-        halfway = 6'(({1'b0, low} + {1'b0, high}) >> 1);
+    function automatic logic [5:0] halfway(input logic [6:0] low, input logic [6:0] high);
+        halfway = 6'((low + high) >> 1);
     endfunction
 
     function automatic logic [5:0] from_mid(input logic [5:0] code);
-        from_mid = code > 6'd16 ? code - 6'd16 : 6'd16 - code;
+        from_mid = code > 6'd32 ? code - 6'd32 : 6'd32 - code;
     endfunction
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin : sequencer
@@ -301,9 +301,10 @@ module lowland_ctrl #(
         logic              enter;
         logic              failed;
         logic [3:0]        result;
-        logic [5:0]        low;
-        logic [5:0]        high;
-        logic [6:0]        steps;
+        logic [6:0]        low;
+        logic [6:0]        high;
+        logic              here_found;
+        logic              next_found;
         logic signed [5:0] sum;
         logic              heading_up;
         next = RESET;
@@ -312,7 +313,8 @@ module lowland_ctrl #(
         result = '0;
         low = '0;
         high = '0;
-        steps = '0;
+        here_found = 1'b0;
+        next_found = 1'b0;
         sum = '0;
         heading_up = 1'b0;
         if (!ref_rst_n) begin
@@ -428,7 +430,7 @@ module lowland_ctrl #(
                         next = BAND;
                 end
 
-                // coarse walk from tap 16 toward the first sign change, then a fine search there and at the tap before it
+                // coarse walk from tap 8 toward the first sign change, then a fine search there and at the tap before it
                 CAL: begin
                     if (count_done && count_lost) begin
                         next = BAND;
@@ -445,59 +447,59 @@ module lowland_ctrl #(
                                         first_vote <= 1'b0;
                                         first_late <= first_vote ? vote_late : first_late;
                                         walk_up <= heading_up;
-                                        if (heading_up ? coarse_code == 5'd31 : coarse_code == 5'd0) begin
+                                        if (heading_up ? coarse_code == 4'd15 : coarse_code == 4'd0) begin
                                             failed = 1'b1;
                                             next = TRACK;
                                         end else if (heading_up) begin
-                                            coarse_code <= coarse_code + 5'd1;
+                                            coarse_code <= coarse_code + 4'd1;
                                         end else begin
-                                            coarse_code <= coarse_code - 5'd1;
+                                            coarse_code <= coarse_code - 4'd1;
                                         end
                                     end else begin
                                         cal_phase <= FINE_HERE;
-                                        search_low <= 6'd0;
-                                        search_high <= 6'd33;
-                                        fine_code <= 6'd16;
+                                        search_low <= vote_late ? 7'd33 : 7'd0;
+                                        search_high <= vote_late ? 7'd64 : 7'd32;
+                                        fine_code <= vote_late ? 6'd48 : 6'd16;
                                     end
                                 end
 
-                                // smallest fine code whose vote is no longer late
+                                // smallest fine code whose vote is no longer late, from 0 to 32 at the later tap and from
+                                // 33 to 64 at the earlier, as the walk's votes at code 32 bound it
                                 default: begin
                                     low = search_low;
                                     high = search_high;
                                     if (vote_late)
-                                        low = fine_code + 6'd1;
+                                        low = {1'b0, fine_code} + 7'd1;
                                     else
-                                        high = fine_code;
+                                        high = {1'b0, fine_code};
                                     search_low <= low;
                                     search_high <= high;
                                     fine_code <= halfway(low, high);
-                                    if (low == high) begin
-                                        if (low > 6'd32) begin
+                                    if (low == high && cal_phase == FINE_HERE) begin
+                                        fine_here <= low;
+                                        coarse_code <= walk_up ? coarse_code - 4'd1 : coarse_code + 4'd1;
+                                        cal_phase <= FINE_NEXT;
+                                        search_low <= walk_up ? 7'd33 : 7'd0;
+                                        search_high <= walk_up ? 7'd64 : 7'd32;
+                                        fine_code <= walk_up ? 6'd48 : 6'd16;
+                                    end else if (low == high) begin
+                                        // a search that ends at code 0 of the later tap or at 64 of the earlier has
+                                        // no aligned code there. With a fine span under two taps one of the two can
+                                        // miss, so the other is kept and the steps per tap are left as they were
+                                        here_found = walk_up ? fine_here != 7'd0 : fine_here != 7'd64;
+                                        next_found = walk_up ? low != 7'd64 : low != 7'd0;
+                                        if (here_found && next_found)
+                                            steps_per_tap <= walk_up ? 6'(low - fine_here) : 6'(fine_here - low);
+                                        if (!here_found && !next_found) begin
                                             failed = 1'b1;
-                                            next = TRACK;
-                                        end else if (cal_phase == FINE_HERE) begin
-                                            fine_here <= low;
-                                            coarse_code <= walk_up ? coarse_code - 5'd1 : coarse_code + 5'd1;
-                                            cal_phase <= FINE_NEXT;
-                                            search_low <= 6'd0;
-                                            search_high <= 6'd33;
-                                            fine_code <= 6'd16;
+                                        end else if (here_found && (!next_found
+                                                     || from_mid(fine_here[5:0]) < from_mid(low[5:0]))) begin
+                                            coarse_code <= walk_up ? coarse_code + 4'd1 : coarse_code - 4'd1;
+                                            fine_code <= fine_here[5:0];
                                         end else begin
-                                            steps = walk_up ? {1'b0, low} - {1'b0, fine_here} : {1'b0, fine_here} - {1'b0, low};
-                                            if (steps == 7'd0 || steps[6]) begin
-                                                failed = 1'b1;
-                                            end else begin
-                                                steps_per_tap <= steps[5:0];
-                                                if (from_mid(fine_here) < from_mid(low)) begin
-                                                    coarse_code <= walk_up ? coarse_code + 5'd1 : coarse_code - 5'd1;
-                                                    fine_code <= fine_here;
-                                                end else begin
-                                                    fine_code <= low;
-                                                end
-                                            end
-                                            next = TRACK;
+                                            fine_code <= low[5:0];
                                         end
+                                        next = TRACK;
                                     end
                                 end
                             endcase
@@ -514,17 +516,17 @@ module lowland_ctrl #(
                         vote_sum <= sum;
                         votes <= votes + 5'd1;
                         if (sum >= 6'(TRACK_STEP)) begin
-                            if (fine_code < 6'd32) begin
+                            if (fine_code < 6'd63) begin
                                 fine_code <= fine_code + 6'd1;
-                            end else if (coarse_code < 5'd31) begin
-                                coarse_code <= coarse_code + 5'd1;
-                                fine_code <= 6'd33 - carry_steps;
+                            end else if (coarse_code < 4'd15) begin
+                                coarse_code <= coarse_code + 4'd1;
+                                fine_code <= 6'(7'd64 - {1'b0, carry_steps});
                             end
                         end else if (sum <= -6'(TRACK_STEP)) begin
                             if (fine_code > 6'd0) begin
                                 fine_code <= fine_code - 6'd1;
-                            end else if (coarse_code > 5'd0) begin
-                                coarse_code <= coarse_code - 5'd1;
+                            end else if (coarse_code > 4'd0) begin
+                                coarse_code <= coarse_code - 4'd1;
                                 fine_code <= carry_steps - 6'd1;
                             end
                         end
@@ -595,14 +597,14 @@ module lowland_ctrl #(
                         cal_phase <= WALK;
                         failed = 1'b0;
                         first_vote <= 1'b1;
-                        coarse_code <= 5'd16;
-                        fine_code <= 6'd16;
+                        coarse_code <= 4'd8;
+                        fine_code <= 6'd32;
                     end
                     TRACK: begin
                         codes_valid <= 1'b1;
                         if (failed && state_now == CAL) begin
-                            coarse_code <= 5'd16;
-                            fine_code <= 6'd16;
+                            coarse_code <= 4'd8;
+                            fine_code <= 6'd32;
                         end
                     end
                     default: ;
@@ -670,7 +672,7 @@ module lowland_ctrl #(
 
     // codes in use
     logic [3:0] band_use;
-    logic [4:0] coarse_use;
+    logic [3:0] coarse_use;
     logic [5:0] fine_use;
 
     always_comb begin
@@ -690,12 +692,10 @@ module lowland_ctrl #(
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             coarse <= START_COARSE;
-            for (int k = 0; k < 32; k++)
-                fine[k] <= 6'(k) < START_FINE;
+            fine <= START_FINE;
         end else begin
             coarse <= coarse_use;
-            for (int k = 0; k < 32; k++)
-                fine[k] <= 6'(k) < fine_use;
+            fine <= fine_use;
         end
     end
 
@@ -705,7 +705,7 @@ module lowland_ctrl #(
             3'd0: bus_rdata = {4'd0, inj_allowed, force_codes, force_band, enable};
             3'd1: bus_rdata = {3'd0, n_value};
             3'd2: bus_rdata = {4'd0, band_use};
-            3'd3: bus_rdata = {3'd0, coarse_use};
+            3'd3: bus_rdata = {4'd0, coarse_use};
             3'd4: bus_rdata = {2'd0, fine_use};
             3'd5: bus_rdata = {2'd0, ref_lost, cal_fail, locked, state_now};
             3'd6: bus_rdata = {4'd0, lock_windows};

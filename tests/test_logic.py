@@ -9,7 +9,7 @@ logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
 CASE = """  lock_time_us = 11.957
-  locked: state 4 band 6 n 16 coarse 18 fine 10 steps 13 cal_fail 0 inj_en 1 vctrl 0.8904
+  locked: state 4 band 6 n 16 coarse 8 fine 24 steps 35 cal_fail 0 inj_en 1 vctrl 0.8904
   miss: after lock: lock or TRACK lost in 3 of 320 cycles at 14.1 us
   miss: N not taken at 14.2 us
 checks_failed = 2
@@ -42,13 +42,13 @@ def test_case_output_that_must_fail(text):
 
 def test_codes_of_the_calibrated_lock():
     codes = logic.parse_codes(CASE)
-    assert codes == {"band": 6, "coarse": 18, "fine": 10, "steps": 13, "vctrl": pytest.approx(0.8904)}
+    assert codes == {"band": 6, "coarse": 8, "fine": 24, "steps": 35, "vctrl": pytest.approx(0.8904)}
 
 
 @pytest.mark.parametrize("text", [
     "checks_failed = 0\n",
-    "  locked: state 4 band 6 n 16 coarse 16 fine 16 steps 16 cal_fail 1 inj_en 0 vctrl 0.8904\n",
-    "  locked: state 4 band 6 n 16 coarse 18 fine ten steps 13 cal_fail 0 inj_en 1 vctrl 0.8904\n",
+    "  locked: state 4 band 6 n 16 coarse 8 fine 32 steps 31 cal_fail 1 inj_en 0 vctrl 0.8904\n",
+    "  locked: state 4 band 6 n 16 coarse 8 fine ten steps 35 cal_fail 0 inj_en 1 vctrl 0.8904\n",
 ])
 def test_codes_that_must_fail(text):
     with pytest.raises(logic.BenchError):
@@ -56,28 +56,28 @@ def test_codes_that_must_fail(text):
 
 
 def test_carry_starts_known():
-    # aligned at tap 18, fine 10, 13 steps a tap: 49 steps above tap 15's start, 16 below tap 20's
-    assert logic.carry_starts(18, 10, 13) == [(15, 29, 1), (20, 3, -1)]
+    # aligned at tap 8, fine 24, 35 steps a tap: code 94 at tap 6 and -11 at tap 9
+    assert logic.carry_starts(8, 24, 35) == [(6, 60, 1), (9, 3, -1)]
 
 
 def test_carry_starts_other_side():
     # with the aligned fine code high, one tap below is enough upward and three above downward
-    assert logic.carry_starts(5, 30, 16) == [(4, 29, 1), (8, 3, -1)]
+    assert logic.carry_starts(5, 60, 32) == [(4, 60, 1), (8, 3, -1)]
 
 
 def test_carry_starts_margin():
-    # 18 + 13 = 31 and 18 - 13 = 5 stay within the tap plus margin, so both starts are two taps away
-    assert logic.carry_starts(16, 18, 13) == [(14, 29, 1), (18, 3, -1)]
-    # 24 + 13 = 37 clears the margin by one step, so one tap is enough upward
-    assert logic.carry_starts(16, 24, 13) == [(15, 29, 1), (19, 3, -1)]
+    # 36 + 33 = 69 and 36 - 33 = 3 stay within the tap plus margin, so both starts are two taps away
+    assert logic.carry_starts(8, 36, 33) == [(6, 60, 1), (10, 3, -1)]
+    # 37 + 33 = 70 clears the margin by one step, so one tap is enough upward
+    assert logic.carry_starts(8, 37, 33) == [(7, 60, 1), (10, 3, -1)]
 
 
 def test_carry_starts_at_the_ends():
-    assert logic.carry_starts(0, 10, 13) == [(2, 3, -1)]
-    assert logic.carry_starts(31, 30, 16) == [(30, 29, 1)]
+    assert logic.carry_starts(0, 24, 35) == [(1, 3, -1)]
+    assert logic.carry_starts(15, 60, 32) == [(14, 60, 1)]
 
 
-@pytest.mark.parametrize("codes", [(18, 10, 0), (18, 40, 13), (32, 10, 13), (-1, 10, 13)])
+@pytest.mark.parametrize("codes", [(8, 24, 0), (8, 24, 64), (8, 64, 35), (16, 24, 35), (-1, 24, 35)])
 def test_carry_starts_out_of_range(codes):
     with pytest.raises(ValueError):
         logic.carry_starts(*codes)

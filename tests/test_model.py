@@ -25,7 +25,7 @@ def ideal_params(**changes):
         "pfd_reset_s": 0.0, "near_early_s": 230e-12, "near_late_s": 230e-12,
         "divider_delay_s": 500e-12, "null_to_out_s": 500e-12, "null_period_s": 1e-9,
         "null_slope_v_per_s": 8e9, "detector_offset_v": 0.0,
-        "line_c00_f00_s": 1.4e-9, "line_c31_f00_s": 4.0e-9, "line_c00_f32_s": 1.6e-9,
+        "line_c00_f00_s": 1.4e-9, "line_c15_f00_s": 4.0e-9, "line_c00_f63_s": 1.6e-9,
         "ring_pole_s": 0.0, "ring_mid_v": 0.9, "ring_shape_swing_v": 0.25,
         "ring_f_b00_mid_hz": 1.0e9, "ring_f_b01_mid_hz": 0.95e9, "ring_f_b02_mid_hz": 0.9e9,
         "ring_f_b04_mid_hz": 0.8e9, "ring_f_b08_mid_hz": 0.65e9, "ring_f_b15_mid_hz": 0.45e9,

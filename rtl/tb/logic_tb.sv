@@ -4,9 +4,9 @@ module logic_tb #(
     parameter bit       START_TRACK  = 1'b0,
     parameter bit [4:0] START_N      = 5'd16,
     parameter bit [3:0] START_BAND   = 4'd8,
-    parameter bit [4:0] START_COARSE = 5'd16,
-    parameter bit [5:0] START_FINE   = 6'd16,
-    parameter bit [5:0] START_STEPS  = 6'd16
+    parameter bit [3:0] START_COARSE = 4'd8,
+    parameter bit [5:0] START_FINE   = 6'd32,
+    parameter bit [5:0] START_STEPS  = 6'd31
 );
 
     localparam real REF_PERIOD = 16.0;
@@ -23,8 +23,8 @@ module logic_tb #(
     logic [7:0]  bus_rdata;
     logic [3:0]  band;
     logic [4:0]  n;
-    logic [4:0]  coarse;
-    logic [31:0] fine;
+    logic [3:0]  coarse;
+    logic [5:0]  fine;
     logic        pump_en;
     logic        pump_low;
     logic        preset;
@@ -178,7 +178,7 @@ module logic_tb #(
 
     always @(state)
         if (trace)
-            $display("  %0.3f us: state %0d band %0d coarse %0d fine %0d", $realtime / 1000.0, state, band, coarse, $countones(fine));
+            $display("  %0.3f us: state %0d band %0d coarse %0d fine %0d", $realtime / 1000.0, state, band, coarse, fine);
 
     always @(posedge dut.count_done)
         if (trace)
@@ -238,7 +238,7 @@ module logic_tb #(
 
     task automatic report_codes(input string what);
         $display("  %s: state %0d band %0d n %0d coarse %0d fine %0d steps %0d cal_fail %0d inj_en %0d vctrl %0.4f",
-                 what, state, band, n, coarse, $countones(fine), dut.steps_per_tap, cal_fail, inj_en, vctrl);
+                 what, state, band, n, coarse, fine, dut.steps_per_tap, cal_fail, inj_en, vctrl);
     endtask
 
     // pulse against the a/b null in the model, over a span after lock
@@ -323,7 +323,7 @@ module logic_tb #(
     int  value;
     logic [7:0] data;
     logic [3:0] band_before;
-    logic [4:0] coarse_before;
+    logic [3:0] coarse_before;
     int  fine_before;
     real phases [4];
 
@@ -489,14 +489,14 @@ module logic_tb #(
             for (int k = 0; k < phase_count && k < 4; k++) begin
                 band_before = band;
                 coarse_before = coarse;
-                fine_before = $countones(fine);
+                fine_before = fine;
                 lose_reference(gap, phases[k], returned);
                 wait_locked(8.0, ok, took);
                 took = ($realtime - returned) / 1000.0;
                 $display("  relock_time_us = %0.3f (gap %0.0f ns, phase %0.1f ns)", took, gap, phases[k]);
                 check(ok && took <= 3.0, $sformatf("no relock within 3 us after a %0.0f ns loss, phase %0.1f ns", gap, phases[k]));
                 check(band == band_before, "band changed over the loss");
-                check(coarse == coarse_before && ($countones(fine) - fine_before) >= -3 && ($countones(fine) - fine_before) <= 3,
+                check(coarse == coarse_before && int'(fine) - fine_before >= -3 && int'(fine) - fine_before <= 3,
                       "delay codes moved over the loss");
                 ref_was_stopped = 1'b0;
                 timing_check(64, "after relock");
@@ -535,21 +535,27 @@ module logic_tb #(
                 value = 8;
             start(5'd16);
             bus_write(3'd2, 8'(value));
-            bus_write(3'd3, 8'd20);
-            bus_write(3'd4, 8'd7);
+            bus_write(3'd3, 8'd11);
+            bus_write(3'd4, 8'd200);
             bus_write(3'd0, 8'b1111);
             run_cycles(2);
-            check(band == 4'(value) && coarse == 5'd20 && fine == 32'h7f, "forced band or codes not at the outputs");
+            check(band == 4'(value) && coarse == 4'd11 && fine == 6'd63, "forced band or codes not at the outputs");
+            bus_read(3'd4, data);
+            check(data == 8'd63, $sformatf("a forced fine code of 200 reads back %0d, not 63", data));
+            bus_write(3'd4, 8'd41);
+            run_cycles(2);
             bus_read(3'd2, data);
             check(data == 8'(value), "band in use does not read back the forced band");
+            bus_read(3'd3, data);
+            check(data == 8'd11, "coarse in use does not read back the forced code");
             bus_read(3'd4, data);
-            check(data == 8'd7, "fine in use does not read back the forced code");
+            check(data == 8'd41, "fine in use does not read back the forced code");
             wait_locked(25.0, ok, took);
             check(ok, "no lock with forced band and codes");
-            check(band == 4'(value) && coarse == 5'd20 && fine == 32'h7f, "forced band or codes overridden");
+            check(band == 4'(value) && coarse == 4'd11 && fine == 6'd41, "forced band or codes overridden");
             bus_write(3'd0, 8'b1001);
             run_cycles(2);
-            check(coarse == dut.coarse_code && $countones(fine) == int'(dut.fine_code), "codes still forced after release");
+            check(coarse == dut.coarse_code && fine == dut.fine_code, "codes still forced after release");
         end
 
         else if (case_name == "carry") begin
@@ -559,7 +565,7 @@ module logic_tb #(
             int reload;
             if (!$value$plusargs("expect=%d", expected))
                 expected = 1;
-            reload = expected > 0 ? 33 - int'(START_STEPS) : int'(START_STEPS) - 1;
+            reload = expected > 0 ? 64 - int'(START_STEPS) : int'(START_STEPS) - 1;
             carries = 0;
             wrong = 0;
             rst_n = 1'b0;
@@ -571,11 +577,11 @@ module logic_tb #(
             repeat (1200) begin
                 @(posedge ref_clk);
                 if (coarse != coarse_before) begin
-                    if (int'(coarse) - int'(coarse_before) == expected && $countones(fine) == reload)
+                    if (int'(coarse) - int'(coarse_before) == expected && int'(fine) == reload)
                         carries++;
                     else
                         wrong++;
-                    $display("  carry from tap %0d to %0d, fine %0d", coarse_before, coarse, $countones(fine));
+                    $display("  carry from tap %0d to %0d, fine %0d", coarse_before, coarse, fine);
                     coarse_before = coarse;
                 end
                 if (locked !== 1'b1 || state != 3'(TRACK))
@@ -610,7 +616,7 @@ module logic_tb #(
                 check(state == 3'(RESET) && pump_en === 1'b0 && preset === 1'b1 && inj_en === 1'b0
                       && locked === 1'b0 && ref_lost === 1'b0 && cal_fail === 1'b0 && pd === 1'b0 && pump_low === 1'b0,
                       $sformatf("controls not at reset values after a reset in state %0d", order[k]));
-                check(band == 4'd8 && n == 5'd16 && coarse == 5'd16 && fine == 32'h0000ffff,
+                check(band == 4'd8 && n == 5'd16 && coarse == 4'd8 && fine == 6'd32,
                       $sformatf("codes not at reset values after a reset in state %0d", order[k]));
                 ref_running = 1'b1;
                 #(2 * REF_PERIOD) rst_n = 1'b1;

@@ -14,8 +14,8 @@ module reset_tb;
     logic [7:0]  rdata [2];
     logic [3:0]  band [2];
     logic [4:0]  n [2];
-    logic [4:0]  coarse [2];
-    logic [31:0] fine [2];
+    logic [3:0]  coarse [2];
+    logic [5:0]  fine [2];
     logic [2:0]  state [2];
     logic [7:0]  flags [2];
 
@@ -31,7 +31,7 @@ module reset_tb;
 
     lowland_ctrl #(
         .START_TRACK (1'b1), .START_N (5'd12), .START_BAND (4'd11),
-        .START_COARSE (5'd21), .START_FINE (6'd9), .START_STEPS (6'd13)
+        .START_COARSE (4'd11), .START_FINE (6'd9), .START_STEPS (6'd27)
     ) tracking (
         .ref_clk (ref_clk), .fb (fb), .rst_n (rst_n), .near (near), .miss (miss), .late (late),
         .bus_wr (bus_wr), .bus_addr (bus_addr), .bus_wdata (bus_wdata), .bus_rdata (rdata[1]),
@@ -99,7 +99,7 @@ module reset_tb;
         end
         if (state[0] != 3'd0 || flags[0] != 8'b00000010)
             begin failures++; $display("  miss: product reset state %0d flags %b", state[0], flags[0]); end
-        if (state[1] != 3'd4 || flags[1] != 8'b10010101 || coarse[1] != 5'd21 || fine[1] != 32'h1ff || n[1] != 5'd12)
+        if (state[1] != 3'd4 || flags[1] != 8'b10010101 || coarse[1] != 4'd11 || fine[1] != 6'd9 || n[1] != 5'd12)
             begin failures++; $display("  miss: TRACK start state %0d flags %b", state[1], flags[1]); end
 
         // clocks in reset, then released
