@@ -30,7 +30,7 @@ BLANKED = [-75e-12, 12.5e-12, 100e-12]
 BISECTIONS = 3
 OFFSETS = {"m50": -50e-12, "m20": -20e-12, "p20": 20e-12, "p50": 50e-12}
 GAIN_SPAN = 25e-12
-FINE_CODES = (0, 32)
+FINE_CODES = (0, 63)
 
 # the phase shift is read on the second crossing after the pulse, since the first still carries the pulse's own transient
 SETTLED = 2
@@ -161,10 +161,9 @@ class OpenLoop(loop.Loop):
         return ic_lines(values)
 
     def sweep_body(self, band, vctrl):
-        line = ("xline ref " + " ".join(f"coarse{i}" for i in (4, 3, 2, 1, 0)) + " "
-                + " ".join(f"fine{i}" for i in range(31, -1, -1)) + " dref vdda 0 delayline")
         return "\n".join([
-            self.supply(), loop.reference_buffer(self.vdd, f"pwl({source_points(self.vdd, [])})"), line, self.loads(),
+            self.supply(), loop.reference_buffer(self.vdd, f"pwl({source_points(self.vdd, [])})"),
+            loop.line_instance(), self.loads(),
             loop.code_ties(band, 0, 0, 16, self.vdd),
             f"vforce vctrl 0 {vctrl}",
             ".option klu",
@@ -239,7 +238,7 @@ class Sweep:
         for edge, fine, on in cases:
             alters = [f"@vrefsrc[pwl] = [ {source_points(self.vdd, [] if edge is None else [edge])} ]",
                       f"venable dc={0 if on else self.vdd}"]
-            alters += [f"vtie_fine{bit} dc={self.vdd * (bit < fine)}" for bit in range(32)]
+            alters += [f"vtie_fine{bit} dc={self.vdd * ((fine >> bit) & 1)}" for bit in range(loop.FINE_BITS)]
             variants.append(alters)
         self.runs += len(variants)
         return self.bench.run(name, self.body, self.probes, stop, step=STEP, ics=self.state,

@@ -25,11 +25,17 @@ from lowland import injection, measure  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "pulsegen",
           "delayline", "bbpd", "divider", "outbuf"]
+COARSE_BITS = 4
+FINE_BITS = 6
+TAPS = 1 << COARSE_BITS
+FINE_STEPS = (1 << FINE_BITS) - 1
+FINE_MID = 1 << (FINE_BITS - 1)
+
 PLL_PORTS = (["ref", "out", "fb", "vctrl", "near", "miss", "late"]
              + [f"band{i}" for i in (3, 2, 1, 0)]
              + [f"n{i}" for i in (4, 3, 2, 1, 0)]
-             + [f"coarse{i}" for i in (4, 3, 2, 1, 0)]
-             + [f"fine{i}" for i in range(31, -1, -1)]
+             + [f"coarse{i}" for i in range(COARSE_BITS - 1, -1, -1)]
+             + [f"fine{i}" for i in range(FINE_BITS - 1, -1, -1)]
              + ["en", "preset", "pump_low", "inj_en", "pd", "vdda", "0"])
 
 REF_PERIOD = 16e-9
@@ -67,9 +73,9 @@ RESUME_LEAD = 3e-9
 
 # logic outputs by wrapper port, most significant bit first
 LOGIC_PORTS = {
-    "fine_out": [f"fine{i}" for i in range(31, -1, -1)],
+    "fine_out": [f"fine{i}" for i in range(FINE_BITS - 1, -1, -1)],
     "control_out": ([f"band{i}" for i in (3, 2, 1, 0)] + [f"n{i}" for i in (4, 3, 2, 1, 0)]
-                    + [f"coarse{i}" for i in (4, 3, 2, 1, 0)] + ["en", "pump_low", "preset", "inj_en", "pd"]
+                    + [f"coarse{i}" for i in range(COARSE_BITS - 1, -1, -1)] + ["en", "pump_low", "preset", "inj_en", "pd"]
                     + ["locked", "state2", "state1", "state0"]),
 }
 LOGIC_WATCH = ["locked", "state2", "state1", "state0"]
@@ -254,9 +260,10 @@ def code_levels(band, coarse, fine, divide):
         values[f"band{bit}"] = (band >> bit) & 1
     for bit in range(5):
         values[f"n{bit}"] = (divide >> bit) & 1
+    for bit in range(COARSE_BITS):
         values[f"coarse{bit}"] = (coarse >> bit) & 1
-    for bit in range(32):
-        values[f"fine{bit}"] = int(bit < fine)
+    for bit in range(FINE_BITS):
+        values[f"fine{bit}"] = (fine >> bit) & 1
     values["pd"] = 0
     values["preset"] = 0
     values["pump_low"] = int(divide <= 14)
@@ -265,6 +272,16 @@ def code_levels(band, coarse, fine, divide):
 
 def code_ties(band, coarse, fine, divide, vdd):
     return ties(code_levels(band, coarse, fine, divide), vdd)
+
+
+def code_lines():
+    """The delay line's code lines, most significant first."""
+    return ([f"coarse{i}" for i in range(COARSE_BITS - 1, -1, -1)]
+            + [f"fine{i}" for i in range(FINE_BITS - 1, -1, -1)])
+
+
+def line_instance(name="xline"):
+    return f"{name} ref " + " ".join(code_lines()) + " dref vdda 0 delayline"
 
 
 def reference(vdd, delay):
@@ -326,8 +343,7 @@ class Loop:
             self.supply(), reference(self.vdd, 2e-9),
             "xbias vdda 0 pd nbias pbias bias",
             "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 ring",
-            "xline ref " + " ".join(f"coarse{i}" for i in (4, 3, 2, 1, 0)) + " "
-            + " ".join(f"fine{i}" for i in range(31, -1, -1)) + " dref vdda 0 delayline",
+            line_instance(),
             "xpulse dref inj_en inj sample vdda 0 pulsegen",
             "xdet sample a b late vdda 0 bbpd",
             "xbuf tap out vdda 0 outbuf",
@@ -338,8 +354,8 @@ class Loop:
         ])
         variants = []
         for coarse, fine in codes:
-            variants.append([f"vtie_coarse{bit} dc={self.vdd * ((coarse >> bit) & 1)}" for bit in range(5)]
-                            + [f"vtie_fine{bit} dc={self.vdd * (bit < fine)}" for bit in range(32)])
+            levels = code_levels(0, coarse, fine, DIVIDE)
+            variants.append([f"vtie_{line} dc={self.vdd * levels[line]}" for line in code_lines()])
         tables = self.bench.run("line", body, ["v(ref)", "v(xpulse.raw)"], 9e-9, step=10e-12,
                                 variants=variants)
         delays = []
@@ -357,7 +373,7 @@ class Loop:
         """Delay line code that puts the pulse centre target_after the reference edge, give or take
         whole ring periods, from the line's delay at three corner codes."""
         base, tap, step = line_steps(line)
-        middle = base + 15.5 * tap + 16 * step
+        middle = base + (TAPS - 1) / 2 * tap + FINE_MID * step
         target = target_after + period * np.round((middle - target_after) / period)
         coarse, fine, steps, achieved = Loop.codes_for(target, line)
         return coarse, fine, steps, target, achieved
@@ -370,9 +386,9 @@ class Loop:
         def delay(coarse, fine):
             return base + coarse * tap + fine * step
 
-        codes = [(coarse, fine) for coarse in range(32) for fine in range(33)]
+        codes = [(coarse, fine) for coarse in range(TAPS) for fine in range(FINE_STEPS + 1)]
         close = [code for code in codes if abs(delay(*code) - target) <= 0.5 * step]
-        coarse, fine = min(close, key=lambda code: abs(code[1] - 16)) if close else \
+        coarse, fine = min(close, key=lambda code: abs(code[1] - FINE_MID)) if close else \
             min(codes, key=lambda code: abs(delay(*code) - target))
         return coarse, fine, int(round(tap / step)), delay(coarse, fine)
 
@@ -380,7 +396,8 @@ class Loop:
 def line_steps(line):
     """Delay at code zero, a coarse tap and a fine step, from the line's fitted corner codes."""
     base = line["line_c00_f00_s"]
-    return base, (line["line_c31_f00_s"] - base) / 31, (line["line_c00_f32_s"] - base) / 32
+    return (base, (line[f"line_c{TAPS - 1}_f00_s"] - base) / (TAPS - 1),
+            (line[f"line_c00_f{FINE_STEPS}_s"] - base) / FINE_STEPS)
 
 
 class LoopDeck:
@@ -460,8 +477,8 @@ class LoopDeck:
             # clock to output of a standard-cell flop, about 0.3 ns
             f'.model logic d_cosim(simulation="{library}" delay=300p)',
             *bridges,
-            "bcoarse coarse_code 0 v=" + "+".join(f"{1 << i}*(v(coarse{i})>{half:.3f})" for i in range(5)),
-            "bfine fine_code 0 v=" + "+".join(f"(v(fine{i})>{half:.3f})" for i in range(32)),
+            "bcoarse coarse_code 0 v=" + "+".join(f"{1 << i}*(v(coarse{i})>{half:.3f})" for i in range(COARSE_BITS)),
+            "bfine fine_code 0 v=" + "+".join(f"{1 << i}*(v(fine{i})>{half:.3f})" for i in range(FINE_BITS)),
         ])
 
     def body(self, edges, enable, injection, library=None, resumed=False):
@@ -582,7 +599,7 @@ def settle_presets(loop, band, vctrl, kvco, filter_text, aim, params, workdir):
     The codes are then moved by what the last preroll shows of the pulse's timing in lock.
     Returns the deck, its preroll, the codes, the logic and the prerolls' frequency errors.
     """
-    deck = LoopDeck(loop, band, vctrl, 16, 16, filter_text)
+    deck = LoopDeck(loop, band, vctrl, TAPS // 2, FINE_MID, filter_text)
     pre = deck.preroll("preroll1")
     coarse, fine, steps, target, achieved = loop.pick_codes(aim - pre["offset"], 1 / RING_TARGET, params)
     library = build_logic(workdir, band, coarse, fine, steps)

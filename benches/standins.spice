@@ -67,13 +67,10 @@ aout [dfb] [fb] sb_dac
 .ends divider
 
 * code-controlled ramp delay: 1 V/ns while ref is high
-.subckt delayline ref coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16
-+ fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ dref vdd vss
-.param delay0=0.3 tap=0.08 step=0.005
-bthreshold th 0 v = delay0 + tap*(16*(v(coarse4)>0.9) + 8*(v(coarse3)>0.9) + 4*(v(coarse2)>0.9) + 2*(v(coarse1)>0.9) + (v(coarse0)>0.9))
-+ + step*((v(fine0)>0.9)+ (v(fine1)>0.9)+ (v(fine2)>0.9)+ (v(fine3)>0.9)+ (v(fine4)>0.9)+ (v(fine5)>0.9)+ (v(fine6)>0.9)+ (v(fine7)>0.9)+ (v(fine8)>0.9)+ (v(fine9)>0.9)+ (v(fine10)>0.9)+ (v(fine11)>0.9)+ (v(fine12)>0.9)+ (v(fine13)>0.9)+ (v(fine14)>0.9)+ (v(fine15)>0.9)+ (v(fine16)>0.9)+ (v(fine17)>0.9)+ (v(fine18)>0.9)+ (v(fine19)>0.9)+ (v(fine20)>0.9)+ (v(fine21)>0.9)+ (v(fine22)>0.9)+ (v(fine23)>0.9)+ (v(fine24)>0.9)+ (v(fine25)>0.9)+ (v(fine26)>0.9)+ (v(fine27)>0.9)+ (v(fine28)>0.9)+ (v(fine29)>0.9)+ (v(fine30)>0.9)+ (v(fine31)>0.9))
+.subckt delayline ref coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 dref vdd vss
+.param delay0=0.3 tap=0.16 step=0.0045
+bthreshold th 0 v = delay0 + tap*(8*(v(coarse3)>0.9) + 4*(v(coarse2)>0.9) + 2*(v(coarse1)>0.9) + (v(coarse0)>0.9))
++ + step*(32*(v(fine5)>0.9) + 16*(v(fine4)>0.9) + 8*(v(fine3)>0.9) + 4*(v(fine2)>0.9) + 2*(v(fine1)>0.9) + (v(fine0)>0.9))
 cramp ramp 0 1p
 rramp ramp 0 1g
 bramp 0 ramp i = (v(ref)>0.9) ? 1m : -0.1*v(ramp)

@@ -1,8 +1,6 @@
 .subckt pll ref out fb vctrl near miss late
 + band3 band2 band1 band0 n4 n3 n2 n1 n0
-+ coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16
-+ fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0
 + en preset pump_low inj_en pd vdd vss
 
 * frequency loop
@@ -15,10 +13,7 @@ xbuf tap out vdd vss outbuf
 xdiv out n4 n3 n2 n1 n0 fb vdd vss divider
 
 * injection path
-xline ref coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16
-+ fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ dref vdd vss delayline
+xline ref coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 dref vdd vss delayline
 xpulse dref inj_en inj sample vdd vss pulsegen
 xdet sample a b late vdd vss bbpd
 .ends pll

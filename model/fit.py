@@ -534,19 +534,18 @@ def near_edge(distance, nears):
 
 # delay line
 
-LINE_CODES = [(0, 0), (31, 0), (0, 32)]
+LINE_CODES = [(0, 0), (15, 0), (0, 63)]
 
 
 def delay_line(loop):
     """Reference edge to the ungated pulse centre at three corner codes.
 
-    The fine span measured the same (207.5 ps) at coarse 0 and 31 at tt, so the
-    line is taken as a delay per tap plus a delay per fine step.
+    The line is taken as a delay per tap plus a delay per fine step.
     """
     delays = loop.pulse_delays(LINE_CODES)
-    names = ["line_c00_f00_s", "line_c31_f00_s", "line_c00_f32_s"]
+    names = ["line_c00_f00_s", "line_c15_f00_s", "line_c00_f63_s"]
     params = dict(zip(names, map(float, delays)))
-    if not params["line_c31_f00_s"] > params["line_c00_f00_s"] or not params["line_c00_f32_s"] > params["line_c00_f00_s"]:
+    if not params["line_c15_f00_s"] > params["line_c00_f00_s"] or not params["line_c00_f63_s"] > params["line_c00_f00_s"]:
         raise RuntimeError(f"the delay line does not grow with its codes: {params}")
     return params
 

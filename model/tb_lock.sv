@@ -9,8 +9,9 @@ module tb_lock;
     logic [2:0]  bus_addr;
     logic [7:0]  bus_wdata, bus_rdata;
     logic [3:0]  band;
-    logic [4:0]  n, coarse;
-    logic [31:0] fine;
+    logic [4:0]  n;
+    logic [3:0]  coarse;
+    logic [5:0]  fine;
     logic        pump_en, pump_low, preset, inj_en, pd, locked, ref_lost, cal_fail;
     logic [2:0]  state;
     logic        fb, near, miss, late;
@@ -92,7 +93,7 @@ module tb_lock;
         repeat (dwell_cycles) @(posedge ref_clk);
         #(REF_PERIOD_PS / 2.0);
         $display("event settled %0.3f band %0d coarse %0d fine %0d vctrl %0.5f phase_error_ps %0.2f timing_error_ps %0.2f",
-                 $realtime, band, coarse, $countones(fine), vctrl, phase_error_ps, timing_error_ps);
+                 $realtime, band, coarse, fine, vctrl, phase_error_ps, timing_error_ps);
         if (absence_ns <= 0.0) $finish;
 
         // absences, each returning a further share of a period later, from lock each time

@@ -13,7 +13,7 @@ module tb_step;
     real         step_ps, first_ps;
 
     pll_model analog (
-        .ref_clk, .band, .n, .coarse(5'd0), .fine(32'd0), .pump_en(1'b1), .pump_low(n <= 5'd14), .preset(1'b0),
+        .ref_clk, .band, .n, .coarse(4'd0), .fine(6'd0), .pump_en(1'b1), .pump_low(n <= 5'd14), .preset(1'b0),
         .inj_en(1'b0), .pd(1'b0), .fb, .near, .miss, .late, .vctrl, .ring_hz, .phase_error_ps,
         .timing_error_ps
     );

@@ -10,20 +10,23 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 
 PS = 1e-12
-LINE = {"line_c00_f00_s": 1500 * PS, "line_c31_f00_s": (1500 + 31 * 84.5) * PS, "line_c00_f32_s": (1500 + 32 * 6.5) * PS}
+# 169 ps taps and 5.5 ps fine steps, so 63 steps span 2.05 taps
+LINE = {"line_c00_f00_s": 1500 * PS, "line_c15_f00_s": (1500 + 15 * 169) * PS, "line_c00_f63_s": (1500 + 63 * 5.5) * PS}
 
 
 def pick(target_after):
     return loop.Loop.pick_codes(SimpleNamespace(), target_after, 1e-9, LINE)
 
 
-@pytest.mark.parametrize("target_after, codes", [(37 * PS, (17, 15)), (-37 * PS, (16, 17))])
+# 3037 ps is met by (8, 34) at +2 ps and (9, 3) at +0.5 ps, 2963 ps by (8, 20) at -1 ps and (7, 51) at
+# +0.5 ps; within half a step the fine code nearest mid range wins
+@pytest.mark.parametrize("target_after, codes", [(37 * PS, (8, 34)), (-37 * PS, (8, 20))])
 def test_codes_land_on_the_target_a_whole_ring_period_away(target_after, codes):
     coarse, fine, steps, target, achieved = pick(target_after)
     assert (coarse, fine) == codes
-    assert steps == 13
+    assert steps == 31
     assert (target - target_after) / 1e-9 == pytest.approx(3)
-    assert abs(achieved - target) <= 3.25 * PS
+    assert abs(achieved - target) <= 2.75 * PS
 
 
 def square(time, edges, width, vdd=1.8, edge=50e-12):

@@ -56,8 +56,8 @@ def test_counter_bits_arrive_most_significant_first(tmp_path):
 
 
 def test_logic_starts_in_track_on_the_given_codes(tmp_path):
-    library = loop.build_logic(tmp_path, 6, 21, 11, 19)
-    deck = SimpleNamespace(vdd=VDD, band=6, coarse=21, fine=11)
+    library = loop.build_logic(tmp_path, 6, 13, 41, 30)
+    deck = SimpleNamespace(vdd=VDD, band=6, coarse=13, fine=41)
     deck.levels = lambda: loop.LoopDeck.levels(deck)
     body = loop.LoopDeck.logic(deck, library, [1e-9], [200e-9])
     lines = [name for port in loop.LOGIC_PORTS.values() for name in port]
@@ -82,22 +82,21 @@ def test_logic_starts_in_track_on_the_given_codes(tmp_path):
 
     assert code([f"band{i}" for i in (3, 2, 1, 0)]) == 6
     assert code([f"n{i}" for i in (4, 3, 2, 1, 0)]) == 16
-    assert code([f"coarse{i}" for i in (4, 3, 2, 1, 0)]) == 21
-    fine = [code([f"fine{i}"]) for i in range(32)]
-    assert fine == [1] * 11 + [0] * 21
+    assert code([f"coarse{i}" for i in (3, 2, 1, 0)]) == 13
+    assert code([f"fine{i}" for i in (5, 4, 3, 2, 1, 0)]) == 41
     assert code(["state2", "state1", "state0"]) == 4
     assert [code([name]) for name in ("en", "preset", "inj_en", "pd", "locked")] == [1, 0, 1, 0, 1]
 
     # from the operating point on, before the logic's first event, every line holds its preset level
     for time in (0.0, 0.4e-9, 0.9e-9):
-        assert code([f"coarse{i}" for i in (4, 3, 2, 1, 0)], time) == 21
+        assert code([f"coarse{i}" for i in (3, 2, 1, 0)], time) == 13
         assert code([f"band{i}" for i in (3, 2, 1, 0)], time) == 6
         assert code([f"n{i}" for i in (4, 3, 2, 1, 0)], time) == 16
-        assert [code([f"fine{i}"], time) for i in range(32)] == [1] * 11 + [0] * 21
+        assert code([f"fine{i}" for i in (5, 4, 3, 2, 1, 0)], time) == 41
         assert [code([name], time) for name in ("en", "preset", "inj_en", "pd", "pump_low")] == [0] * 5
 
     # held in reset, the codes are out and the pump and injection are off; blank gates injection alone
-    assert code([f"coarse{i}" for i in (4, 3, 2, 1, 0)], 0.9e-9) == 21
+    assert code([f"coarse{i}" for i in (3, 2, 1, 0)], 0.9e-9) == 13
     assert [code([name], 0.9e-9) for name in ("en", "inj_en")] == [0, 0]
     assert [code([name], 250e-9) for name in ("en", "inj_en")] == [1, 0]
 
@@ -106,15 +105,16 @@ def test_port_order_follows_the_generated_header(tmp_path):
     library = tmp_path / "ctrl_cosim.so"
     header = tmp_path / "_obj_dir" / "outputs.h"
     header.parent.mkdir()
-    header.write_text("/* Generated code: do not edit. */\nVL_DATA(32,control_out,22,0)\nVL_DATA(,fine_out,31,0)\n")
+    header.write_text("/* Generated code: do not edit. */\nVL_DATA(32,control_out,21,0)\nVL_DATA(,fine_out,5,0)\n")
     assert loop.logic_port_order(library) == ["control_out", "fine_out"]
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "VL_DATA(,fine_out,31,0)\n",
-    "VL_DATA(,fine_out,31,0)\nVL_DATA(32,control_out,20,0)\n",
-    "VL_DATA(,fine_out,31,0)\nVL_DATA(32,control,21,0)\n",
+    "VL_DATA(,fine_out,5,0)\n",
+    "VL_DATA(,fine_out,5,0)\nVL_DATA(32,control_out,20,0)\n",
+    "VL_DATA(,fine_out,31,0)\nVL_DATA(32,control_out,21,0)\n",
+    "VL_DATA(,fine_out,5,0)\nVL_DATA(32,control,21,0)\n",
 ])
 def test_port_order_refuses_a_garbled_header(tmp_path, text):
     header = tmp_path / "_obj_dir" / "outputs.h"
