@@ -1,310 +1,174 @@
-delay line testbench
-
+delay line at 62.5 MHz with the pulse generator as its load
 .include ../circuits/delayline.spice
+.include ../circuits/pulsegen.spice
 .csparam vsup={vdd}
-.option method=trap klu
+.option method=trap klu trtol=1 chgtol=1e-16
 
 vdd vdd 0 {vdd}
+vline line_supply 0 {vdd}
 vlogic logic 0 {vdd}
 
-* reference from a pulse source through two inverters, rising at 0.1 ns and falling half a period later
-vsource source 0 pulse(0 {vdd} 0.1n 60p 60p 7.94n 16n)
+* reference through two inverters sized as the loop bench's reference buffer, rising at 1 ns
+* and every 16 ns after
+vsource source 0 pulse(0 {vdd} 1n 60p 60p 7.94n 16n)
 xsn1 sourceb source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp1 sourceb source logic logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn2 ref sourceb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp2 ref sourceb logic logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 ref sourceb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 ref sourceb logic logic sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 csource sourceb 0 2f
 cref ref 0 2f
 
-* codes, tie-offs through the output resistance of a logic buffer
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
-rc4 c4 coarse4 2k
-rc3 c3 coarse3 2k
-rc2 c2 coarse2 2k
-rc1 c1 coarse1 2k
-rc0 c0 coarse0 2k
-vf31 f31 0 0
-vf30 f30 0 0
-vf29 f29 0 0
-vf28 f28 0 0
-vf27 f27 0 0
-vf26 f26 0 0
-vf25 f25 0 0
-vf24 f24 0 0
-vf23 f23 0 0
-vf22 f22 0 0
-vf21 f21 0 0
-vf20 f20 0 0
-vf19 f19 0 0
-vf18 f18 0 0
-vf17 f17 0 0
-vf16 f16 0 0
-vf15 f15 0 0
-vf14 f14 0 0
-vf13 f13 0 0
-vf12 f12 0 0
-vf11 f11 0 0
-vf10 f10 0 0
-vf9 f9 0 0
-vf8 f8 0 0
-vf7 f7 0 0
-vf6 f6 0 0
-vf5 f5 0 0
-vf4 f4 0 0
-vf3 f3 0 0
-vf2 f2 0 0
-vf1 f1 0 0
-vf0 f0 0 0
-rf31 f31 fine31 2k
-rf30 f30 fine30 2k
-rf29 f29 fine29 2k
-rf28 f28 fine28 2k
-rf27 f27 fine27 2k
-rf26 f26 fine26 2k
-rf25 f25 fine25 2k
-rf24 f24 fine24 2k
-rf23 f23 fine23 2k
-rf22 f22 fine22 2k
-rf21 f21 fine21 2k
-rf20 f20 fine20 2k
-rf19 f19 fine19 2k
-rf18 f18 fine18 2k
-rf17 f17 fine17 2k
-rf16 f16 fine16 2k
-rf15 f15 fine15 2k
-rf14 f14 fine14 2k
-rf13 f13 fine13 2k
-rf12 f12 fine12 2k
-rf11 f11 fine11 2k
-rf10 f10 fine10 2k
-rf9 f9 fine9 2k
-rf8 f8 fine8 2k
-rf7 f7 fine7 2k
-rf6 f6 fine6 2k
-rf5 f5 fine5 2k
-rf4 f4 fine4 2k
-rf3 f3 fine3 2k
-rf2 f2 fine2 2k
-rf1 f1 fine1 2k
-rf0 f0 fine0 2k
+* code sequence, each code set 1 ns after the reference falls as the logic registers it
+* after one cycle at code 0, cycles 1 to 16 step the coarse code with fine at 0 and cycles
+* 17 to 80 step the fine code at coarse 8
+* the first cycle is not measured, because its tree nodes start from the operating point
+* and not from the level that the previous edge left
+* the sources give the complement, which the line drivers restore
+vc0 c0_b 0 pulse({vdd} 0 26n 100p 100p 15.9n 32n 8)
+vc1 c1_b 0 pulse({vdd} 0 42n 100p 100p 31.9n 64n 4)
+vc2 c2_b 0 pulse({vdd} 0 74n 100p 100p 63.9n 128n 2)
+vc3 c3_b 0 pulse({vdd} 0 138n 100p 100p 2u 4u 1)
+vf0 f0_b 0 pulse({vdd} 0 282n 100p 100p 15.9n 32n 32)
+vf1 f1_b 0 pulse({vdd} 0 298n 100p 100p 31.9n 64n 16)
+vf2 f2_b 0 pulse({vdd} 0 330n 100p 100p 63.9n 128n 8)
+vf3 f3_b 0 pulse({vdd} 0 394n 100p 100p 127.9n 256n 4)
+vf4 f4_b 0 pulse({vdd} 0 522n 100p 100p 255.9n 512n 2)
+vf5 f5_b 0 pulse({vdd} 0 778n 100p 100p 511.9n 1024n 1)
 
-xline ref coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16
-+ fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ dref vdd 0 delayline
+* line drivers as in the loop: one inverter of the logic's size and 100 um of route each
+.subckt linedriver in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+cw out vss 10f
+.ends linedriver
+xdc0 c0_b coarse0 logic 0 linedriver
+xdc1 c1_b coarse1 logic 0 linedriver
+xdc2 c2_b coarse2 logic 0 linedriver
+xdc3 c3_b coarse3 logic 0 linedriver
+xdf0 f0_b fine0 logic 0 linedriver
+xdf1 f1_b fine1 logic 0 linedriver
+xdf2 f2_b fine2 logic 0 linedriver
+xdf3 f3_b fine3 logic 0 linedriver
+xdf4 f4_b fine4 logic 0 linedriver
+xdf5 f5_b fine5 logic 0 linedriver
 
-* pulse generator input: its first inverter and the input of its delay path
-xln1 load1 dref 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlp1 load1 dref logic logic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln2 load2 dref 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlp2 load2 dref logic logic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cload1 load1 0 2f
-cload2 load2 0 2f
+xline ref coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 dref line_supply 0 delayline
+
+* pulse generator with injection enabled, the switch gate and the detector's clock gates
+xpulse dref logic inj sample vdd 0 pulsegen
+xswitch ring_a inj ring_b 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+rring_a ring_a 0 1k
+rring_b ring_b 0 1k
+xtail 0 sample 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xprep vdd sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpreq vdd sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
+let cycles = 81
 let half = vsup/2
-let taps = vector(32)*0
-let carry = vector(6)*0
-let ends = vector(2)*0
-let fine = vector(33)*0
-let longest = 0
-let fall = 0
-let power = 0
+
+* one transient over the 81 cycles
+* the charge tolerance is cut from 1e-14 C, which is larger than a small node's whole charge
+* and left its edges to a loose step; with it the steps repeat to about 0.1 ps
+* delays are taken by trig and targ, because meas keeps an absolute time to six digits only
+save v(ref) v(dref) v(xline.tap15) i(vline)
+tran 1n 1297n 0 50p
+rusage tranpoints traniter
+
+* every cycle must give exactly one dref edge, inside its own reference pulse
+let last = length(time) - 1
+let ref_high = v(ref) gt half
+let dref_high = v(dref) gt half
+let ref_rises = mean(ref_high[1,last] gt ref_high[0,last-1])*last
+let dref_rises = mean(dref_high[1,last] gt dref_high[0,last-1])*last
 let failed = 0
-set results = $curplot
-
-* run 0 takes tap 31 and reads every tap inside the chain on the way, run 1 takes tap 0,
-* runs 2 to 7 take both sides of the carries into taps 8, 16 and 24, where the most
-* select bits change; runs 8 to 40 step the fine code at tap 16, run 41 is the longest
-* setting, and run 42 a full period there for power and for the time the falling edge
-* takes to clear the chain (ref falling to the mux output)
-* every run starts from the settled state with ref low, as after a reference period,
-* and uses a 10 ps step, which reads a step to about 0.1 ps at tt and 0.5 ps at ff;
-* a line slower than 7 ns at tap 31 has no room left in the half period and fails here
-let carrytap = vector(6)
-let carrytap[0] = 7
-let carrytap[1] = 8
-let carrytap[2] = 15
-let carrytap[3] = 16
-let carrytap[4] = 23
-let carrytap[5] = 24
-let run = 0
-while run < 43
-  let tap = 31
-  let code = 0
-  let tmax = 10p
-  let tstop = 7n
-  if run = 1
-    let tap = 0
-    let tstop = 3n
-  end
-  if run > 1
-    if run < 8
-      let tap = carrytap[run-2]
-      let tstop = ends[0] + (ends[1] - ends[0])*tap/31 + 0.5n
-    end
-  end
-  if run > 7
-    let tap = 16
-    let code = run - 8
-    let tstop = carry[3] + 0.4n
-  end
-  if code > 0
-    if code < 33
-      let tstop = fine[code-1] + 0.3n
-    end
-  end
-  if run > 40
-    let tap = 31
-    let code = 32
-    let tstop = ends[1] + fine[32] - fine[0] + 0.4n
-  end
-  if run = 42
-    let tmax = 40p
-    let tstop = 16.1n
-  end
-
-  let bit = 0
-  while bit < 5
-    let level = vsup*(floor(tap/2^bit) % 2)
-    alter vc$&bit dc = $&level
-    let bit = bit + 1
-  end
-  let bit = 0
-  while bit < 32
-    let level = vsup*(bit lt code)
-    alter vf$&bit dc = $&level
-    let bit = bit + 1
-  end
-
-  tran $&tmax $&tstop 0 $&tmax
-
-  * rising crossings by cubic interpolation of time against voltage
-  let early = time lt 8n
-  let last = length(time) - 1
-  if run < 42
-    if v(dref)[last] < half
-      if failed = 0
-        let {$results}.failed = run + 1
-      end
-    end
-  end
-  let signals = 2
-  if run = 0
-    let signals = 34
-  end
-  let crossing = vector(34)*0
-  let which = 0
-  while which < signals
-    set signal = ref
-    if which = 1
-      set signal = dref
-    end
-    if which > 1
-      let number = which - 2
-      set signal = xline.tap$&number
-    end
-    let found = mean(early*(v($signal) lt half))*length(time)
-    let times = time[found-2,found+1]
-    let volts = v($signal)[found-2,found+1]
-    let k = 0
-    while k < 4
-      let weight = 1
-      let m = 0
-      while m < 4
-        if m ne k
-          let weight = weight*(half - volts[m])/(volts[k] - volts[m])
-        end
-        let m = m + 1
-      end
-      let crossing[which] = crossing[which] + weight*times[k]
-      let k = k + 1
-    end
-    let which = which + 1
-  end
-  let delay = crossing[1] - crossing[0]
-
-  if run = 0
-    let {$results}.ends[1] = delay
-    let {$results}.taps = crossing[2,33] - crossing[0]
-  end
-  if run = 1
-    let {$results}.ends[0] = delay
-  end
-  if run > 1
-    if run < 8
-      let {$results}.carry[run-2] = delay
-    end
-  end
-  if run > 7
-    if run < 41
-      let {$results}.fine[code] = delay
-    end
-  end
-  if run = 41
-    let {$results}.longest = delay
-  end
-  if run = 42
-    let late = time ge 8n
-    let start = length(time) - mean(late)*length(time)
-    let found = start + mean(late*(v(ref) gt half))*length(time)
-    let tref = time[found-1] + (half - v(ref)[found-1])*(time[found] - time[found-1])/(v(ref)[found] - v(ref)[found-1])
-    let found = start + mean(late*(v(xline.muxout) lt half))*length(time)
-    let tout = time[found-1] + (half - v(xline.muxout)[found-1])*(time[found] - time[found-1])/(v(xline.muxout)[found] - v(xline.muxout)[found-1])
-    let {$results}.fall = tout - tref
-    if v(xline.muxout)[last] < half
-      if failed = 0
-        let {$results}.failed = run + 1
-      end
-    end
-
-    * supply energy over one period, from just before the rising edge
-    let energy = integ(-i(vdd)*vsup)
-    let first = length(time) - mean(time ge 0.05n)*length(time)
-    let final = mean(time le 16.05n)*length(time) - 1
-    let {$results}.power = (energy[final] - energy[first])/(time[final] - time[first])
-  end
-  destroy
-  let run = run + 1
+if abs(ref_rises - cycles) > 0.5
+  let failed = 1
 end
-setplot $results
+if abs(dref_rises - cycles) > 0.5
+  let failed = 1
+end
+
+let delay = vector(cycles)*0
+if failed = 0
+  let n = 0
+  while n < cycles
+    let edge = n + 1
+    let edge_delay = -1
+    let edge_margin = -1
+    meas tran edge_delay trig v(ref) val=$&half rise=$&edge targ v(dref) val=$&half rise=$&edge > /dev/null
+    meas tran edge_margin trig v(dref) val=$&half rise=$&edge targ v(ref) val=$&half fall=$&edge > /dev/null
+    let delay[n] = edge_delay
+    if edge_delay <= 0
+      let failed = 1
+    end
+    if edge_margin <= 0
+      let failed = 1
+    end
+    let n = n + 1
+  end
+end
+
+* the falling edge leaves the last tap well inside the low half of the reference
+let clear = -1
+if failed = 0
+  meas tran clear trig v(ref) val=$&half fall=17 targ v(xline.tap15) val=$&half fall=17 > /dev/null
+  if clear <= 0
+    let failed = 1
+  end
+end
 
 if failed > 0
-  echo "delay line bench: an edge is missing in run $&failed"
+  echo "delay line bench: $&dref_rises dref edges for $&ref_rises reference edges, one outside its reference pulse, or no fall at tap 15"
 else
-  let chainstep = taps[1,31] - taps[0,30]
-  let carrystep = vector(3)
-  let carrystep[0] = carry[1] - carry[0]
-  let carrystep[1] = carry[3] - carry[2]
-  let carrystep[2] = carry[5] - carry[4]
-  let finestep = fine[1,32] - fine[0,31]
-  let range_ns = (ends[1] - ends[0])*1e9
-  let tap_ps = range_ns*1e3/31
-  let tap_max_ps = vecmax(chainstep)*1e12
-  if vecmax(carrystep)*1e12 > tap_max_ps
-    let tap_max_ps = vecmax(carrystep)*1e12
+  let taps = delay[2,16] - delay[1,15]
+  let fine = delay[18,80] - delay[17,79]
+  let range_ns = (delay[16] - delay[1])*1e9
+  let tap_ps = range_ns*1e3/15
+  let tap_min_ps = vecmin(taps)*1e12
+  let tap_max_ps = vecmax(taps)*1e12
+  let fine_min_ps = vecmin(fine)*1e12
+  let fine_max_ps = vecmax(fine)*1e12
+  let fine_mean_ps = (delay[80] - delay[17])*1e12/63
+  let fine_span_taps = (delay[80] - delay[17])*1e12/tap_ps
+  let delay0_ns = delay[1]*1e9
+  let delay_8_32_ns = delay[49]*1e9
+  let repeat_ps = (delay[17] - delay[9])*1e12
+  let clear_ns = clear*1e9
+
+
+  * mean supply power of the line over the fine sweep
+  meas tran line_current avg i(vline) from=273n to=1297n > /dev/null
+  let power_mw = -line_current*vsup*1e3
+
+  let n = 0
+  while n < 63
+    let code = n + 1
+    let step = fine[n]*1e12
+    echo "fine step to code $&code: $&step ps"
+    let n = n + 1
   end
-  let fine_step_ps = vecmax(finestep)*1e12
-  let fine_min_ps = vecmin(finestep)*1e12
-  let fine_span_taps = (fine[32] - fine[0])*1e12/tap_ps
-  let delay0_ns = ends[0]*1e9
-  let delay_max_ns = longest*1e9
-  let fall_max_ns = fall*1e9
-  let power_mw = power*1e3
+  let n = 0
+  while n < 15
+    let code = n + 1
+    let step = taps[n]*1e12
+    echo "tap step to tap $&code: $&step ps"
+    let n = n + 1
+  end
+
+  echo "delay0_ns = $&delay0_ns"
   echo "range_ns = $&range_ns"
   echo "tap_ps = $&tap_ps"
+  echo "tap_min_ps = $&tap_min_ps"
   echo "tap_max_ps = $&tap_max_ps"
-  echo "fine_step_ps = $&fine_step_ps"
   echo "fine_min_ps = $&fine_min_ps"
+  echo "fine_max_ps = $&fine_max_ps"
+  echo "fine_mean_ps = $&fine_mean_ps"
   echo "fine_span_taps = $&fine_span_taps"
-  echo "delay0_ns = $&delay0_ns"
-  echo "delay_max_ns = $&delay_max_ns"
-  echo "fall_max_ns = $&fall_max_ns"
+  echo "delay_8_32_ns = $&delay_8_32_ns"
+  echo "repeat_ps = $&repeat_ps"
+  echo "clear_ns = $&clear_ns"
   echo "power_mw = $&power_mw"
 end
 .endc

@@ -71,6 +71,11 @@ def test_a_leading_continuation_fails():
         count_transistors("+ w=1\n" + NETLIST, "line")
 
 
+def test_the_delay_line_keeps_its_budget():
+    text = (ROOT / "circuits" / "delayline.spice").read_text()
+    assert count_transistors(text, "delayline") <= 190
+
+
 def run_script(folder, *args):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
