@@ -285,7 +285,7 @@ def line_instance(name="xline"):
 
 
 def reference(vdd, delay):
-    """Reference from a 50 ohm source with 100 ps edges and two inverters."""
+    """Reference from a 50 ohm source with 100 ps edges and one inverter."""
     source = f"pulse(0 {vdd} {delay:.5e} 100p 100p {REF_PERIOD/2 - 100e-12:.5e} {REF_PERIOD:.5e})"
     return reference_buffer(vdd, source)
 
@@ -300,14 +300,15 @@ def reference_edges(vdd, edges):
 
 
 def reference_buffer(vdd, source):
+    """The reference pad's receiver: one kit inverter from a 50 ohm source. The source is
+    written between the bench supply and the inverter's input, so that the input is the
+    complement of source and ref follows source's edges."""
     return "\n".join([
         f"vbench vbench 0 {vdd}",
-        f"vrefsrc refsrc 0 {source}",
+        f"vrefsrc vbench refsrc {source}",
         "rrefsrc refsrc refin 50",
-        "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
-        "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
-        "xref2p ref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
-        "xref2n ref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "xref1p ref refin vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ the second stage of the old two",
+        "xref1n ref refin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ half the pfet, for mobility",
     ])
 
 
