@@ -30,6 +30,9 @@ BLANKED = [-75e-12, 12.5e-12, 100e-12]
 BISECTIONS = 3
 OFFSETS = {"m50": -50e-12, "m20": -20e-12, "p20": 20e-12, "p50": 50e-12}
 GAIN_SPAN = 25e-12
+DIVIDES = (12, 16, 18)
+BAND_FIGURES = ("band", "inject_null_ps", "detector_null_ps", "null_gap_ps", "null_gap_steps", "fine_step_ps",
+                "delta", "detector_kick_ps")
 FINE_CODES = (0, 63)
 
 # the phase shift is read on the second crossing after the pulse, since the first still carries the pulse's own transient
@@ -65,6 +68,11 @@ def source_points(vdd, edges):
 class OpenLoop(loop.Loop):
     """The ring at a held vctrl with the loads it has in the loop, the delay line and pulse generator at rest."""
 
+    def __init__(self, bench, divide, mid_freqs):
+        super().__init__(bench)
+        self.divide = divide
+        self.mid_freqs = mid_freqs
+
     def loads(self):
         return "\n".join([
             "xbias vdda 0 pd nbias pbias bias",
@@ -81,25 +89,26 @@ class OpenLoop(loop.Loop):
             "xenablep inj_en enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic driver",
         ])
 
-    def pick_band(self):
-        """The highest band, by a binary search, whose ring runs above 1 GHz at mid vctrl."""
+    def pick_band(self, target):
+        """The highest band, by a binary search, whose ring runs above target at mid vctrl."""
         band = 0
         for bit in (3, 2, 1, 0):
             trial = band | (1 << bit)
-            [freq] = self.ring_runs(f"band{trial:02d}", trial, [0.5 * self.vdd])
-            if freq > loop.RING_TARGET:
+            if trial not in self.mid_freqs:
+                [self.mid_freqs[trial]] = self.ring_runs(f"band{trial:02d}", trial, [0.5 * self.vdd])
+            if self.mid_freqs[trial] > target:
                 band = trial
         return band
 
-    def predict_vctrl(self, band):
-        """vctrl for 1 GHz and Kvco there, from three points in the band."""
+    def predict_vctrl(self, band, target):
+        """vctrl for target and Kvco there, from three points in the band."""
         points = [0.5 * self.vdd - 0.2, 0.5 * self.vdd, 0.5 * self.vdd + 0.2]
-        freqs = self.ring_runs("vctrl", band, points, stop=64e-9)
+        freqs = self.ring_runs(f"vctrl{band:02d}", band, points, stop=64e-9)
         fit = np.polyfit(points, freqs, 2)
-        roots = [r.real for r in np.roots(fit - np.array([0, 0, loop.RING_TARGET]))
+        roots = [r.real for r in np.roots(fit - np.array([0, 0, target]))
                  if abs(r.imag) < 1e-9 and loop.VCTRL_LOW <= r.real <= self.vdd - 0.4]
         if not roots:
-            raise RuntimeError(f"band {band} cannot reach 1 GHz: {freqs}")
+            raise RuntimeError(f"band {band} cannot reach {target / 1e6:.1f} MHz: {freqs}")
         vctrl = min(roots, key=lambda r: abs(r - 0.5 * self.vdd))
         return vctrl, np.polyval(np.polyder(fit), vctrl)
 
@@ -108,7 +117,7 @@ class OpenLoop(loop.Loop):
         stop = min(stop, RING_STOP)
         body = "\n".join([
             self.supply(), self.loads(),
-            loop.code_ties(band, 0, 0, 16, self.vdd),
+            loop.code_ties(band, 0, 0, self.divide, self.vdd),
             loop.ties({"dref": 0}, self.vdd),
             f"vforce vctrl 0 {points[0]}",
         ])
@@ -131,7 +140,7 @@ class OpenLoop(loop.Loop):
         """
         body = "\n".join([
             self.supply(), self.loads(),
-            loop.code_ties(band, 0, 0, 16, self.vdd),
+            loop.code_ties(band, 0, 0, self.divide, self.vdd),
             loop.ties({"dref": 0}, self.vdd),
             f"vforce vctrl 0 {vctrl}",
         ])
@@ -164,7 +173,7 @@ class OpenLoop(loop.Loop):
         return "\n".join([
             self.supply(), loop.reference_buffer(self.vdd, f"pwl({source_points(self.vdd, [])})"),
             loop.line_instance(), self.loads(),
-            loop.code_ties(band, 0, 0, 16, self.vdd),
+            loop.code_ties(band, 0, 0, self.divide, self.vdd),
             f"vforce vctrl 0 {vctrl}",
             ".option klu",
         ])
@@ -253,13 +262,14 @@ def decision(data, vdd):
         raise RuntimeError(str(error)) from None
 
 
-def measure_injection(workdir, header, cells, vdd, temp):
+def measure_injection(workdir, header, cells, vdd, temp, divide, mid_freqs):
     bench = loop.Bench(workdir, header, "\n".join(cells[name] for name in BLOCKS), vdd, temp)
-    open_loop = OpenLoop(bench)
+    open_loop = OpenLoop(bench, divide, mid_freqs)
 
-    # ring at 1 GHz in its band
-    band = open_loop.pick_band()
-    vctrl, kvco = open_loop.predict_vctrl(band)
+    # ring at N times the reference in its band
+    target = divide / loop.REF_PERIOD
+    band = open_loop.pick_band(target)
+    vctrl, kvco = open_loop.predict_vctrl(band, target)
     values, last, period = open_loop.settled_state(band, vctrl, cells)
     sweep = Sweep(open_loop, band, vctrl, open_loop.rest_state(band, vctrl, cells, values))
 
@@ -359,8 +369,9 @@ def measure_injection(workdir, header, cells, vdd, temp):
     return figures
 
 
-def measure(workdir, header, cells, vdd, temp):
-    """The nulls, the fine step and delta at one corner, as a dict of the printed figures.
+def measure(workdir, header, cells, vdd, temp, divide=loop.DIVIDE, mid_freqs=None):
+    """The nulls, the fine step and delta at one corner in the band where N = divide locks,
+    as a dict of the printed figures.
 
     cells maps each block's name to its subcircuit (split_subckts of the netlist). The entry
     sweep holds (timing error, correction) pairs in seconds, from which delta at any error
@@ -369,7 +380,19 @@ def measure(workdir, header, cells, vdd, temp):
     missing = [name for name in BLOCKS if name not in cells]
     if missing:
         raise RuntimeError(f"cells missing from the netlist: {missing}")
-    return measure_injection(Path(workdir), header, cells, vdd, temp)
+    return measure_injection(Path(workdir), header, cells, vdd, temp, divide,
+                             {} if mid_freqs is None else mid_freqs)
+
+
+def band_figures(by_divide):
+    """The printed figures: N = 16's band unsuffixed, every band with its N as suffix, and
+    null_gap_steps the worst of the bands."""
+    figures = dict(by_divide[loop.DIVIDE])
+    for divide, band in sorted(by_divide.items()):
+        for name in BAND_FIGURES:
+            figures[f"{name}_n{divide}"] = band[name]
+    figures["null_gap_steps"] = max(band["null_gap_steps"] for band in by_divide.values())
+    return figures
 
 
 def main():
@@ -379,7 +402,11 @@ def main():
 
     workdir, header, cells, vdd, temp = loop.corner_setup(args.dir, BLOCKS)
 
-    figures = measure(workdir, header, cells, vdd, temp)
+    # the ring's edge rate moves 1.5 to 2 times between the bands of N = 12 and 18
+    mid_freqs = {}
+    by_divide = {divide: measure(Path(workdir) / f"n{divide}", header, cells, vdd, temp, divide, mid_freqs)
+                 for divide in DIVIDES}
+    figures = band_figures(by_divide)
     for error, shift in figures.pop("sweep"):
         print(f"sweep: error {error * 1e12:7.1f} ps, correction {shift * 1e12:7.2f} ps")
     for name, value in figures.items():
