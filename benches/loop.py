@@ -787,7 +787,8 @@ def main():
     print(f"cpu_min_fit = {params_cpu:.2f}")
     print(f"cpu_min_presets = {sum(bench.cpu.values()) - params_cpu:.2f}")
 
-    # the lock run: 200 ps start error, injection on, then one blanked pulse
+    # the lock run: 200 ps start error, injection on, then one blanked pulse. blank stays high to the
+    # end, because at tt ngspice stopped with a time step too small on its falling edge
     source_shift = pre["ref_delay"] + EDGE / 2
     first_ref = pre["fb"] - PHASE_ERROR
     release = first_ref - 1e-9
@@ -802,7 +803,7 @@ def main():
         raise RuntimeError(f"the release at {release * 1e9:.2f} ns comes too soon after the preroll's "
                            f"snapshot at {resume * 1e9:.2f} ns")
     lock_body = deck.body(edges - source_shift - resume, [release - resume],
-                          [pulse - REF_PERIOD / 3 - resume, pulse + REF_PERIOD / 3 - resume], library, resumed=True)
+                          [pulse - REF_PERIOD / 3 - resume], library, resumed=True)
     lock_probes = ["v(ref)", "v(fb)", "v(out)", "v(xpll.a)", "v(xpll.b)", "v(xpll.xpulse.raw)",
                    "v(xpll.sample)", "v(late)", "v(vctrl)", "i(vdda)", "v(coarse_code)", "v(fine_code)",
                    "v(l_locked)", "v(l_state2)", "v(l_state1)", "v(l_state0)"]
