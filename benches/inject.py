@@ -325,10 +325,7 @@ def measure_injection(workdir, header, cells, vdd, temp, divide, mid_freqs):
         trials = [0.5 * (low + high) for low, high in brackets]
         results = run_points(f"bisect{step}", [(trials[0], True), (trials[1], False)])
         for bracket, (actual, _, vote) in zip(brackets, results):
-            if vote is None:
-                bracket[:] = [actual, actual]
-            else:
-                bracket[0 if vote else 1] = actual
+            bracket[:] = injection.narrow_bracket(bracket, actual, vote)
         on.append(results[0])
         blanked.append(results[1])
     detector_null = 0.5 * sum(brackets[0])
@@ -357,7 +354,7 @@ def measure_injection(workdir, header, cells, vdd, temp, divide, mid_freqs):
         "null_gap_ps": (detector_null - inject_null) * 1e12,
         "blanked_gap_ps": (detector_blanked - inject_null) * 1e12,
         "fine_step_ps": fine_step * 1e12,
-        "delta": injection.gain(errors, shifts, inject_null, GAIN_SPAN),
+        "delta": injection.secant_gain(errors, shifts, inject_null, GAIN_SPAN),
         "detector_kick_ps": kick * 1e12,
         "detector_drift_ps_ns": slope * 1e3,
         "runs": sweep.runs,

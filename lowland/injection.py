@@ -126,6 +126,31 @@ def gain(errors, shifts, null, span):
     return float(np.polyfit(errors[inside], shifts[inside], 1)[0])
 
 
+def secant_gain(errors, shifts, null, span):
+    """Slope of shift against error between null - span and null + span, read off the sweep
+    by interpolation, so that no point moves in or out of the fit with the null."""
+    errors, shifts = _sweep(errors, shifts)
+    if not span > 0:
+        raise ValueError(f"the span must be positive, not {span}")
+    if not (errors[0] <= null - span and null + span <= errors[-1]):
+        raise ValueError(f"the sweep does not reach {span} on both sides of the null")
+    return float((np.interp(null + span, errors, shifts) - np.interp(null - span, errors, shifts)) / (2 * span))
+
+
+def narrow_bracket(bracket, error, decision):
+    """The bracket (error voted 1, error voted 0) after one more vote, which counts only
+    inside it: a trial that lands outside, as a pulse can miss its aim by a few ps, would
+    widen it. None, a sample on the null, closes it there."""
+    low, high = bracket
+    if decision not in (0, 1, None):
+        raise ValueError(f"a decision is 0, 1 or None, not {decision!r}")
+    if not low < error < high:
+        return low, high
+    if decision is None:
+        return error, error
+    return (error, high) if decision else (low, error)
+
+
 def share_removed(errors, shifts, null, offset):
     """Share of an error of offset from the null that one pulse removes."""
     errors, shifts = _sweep(errors, shifts)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from lowland.injection import (decision_bracket, decision_null, drift, falling_crossings, fine_step, gain,
+                               narrow_bracket, secant_gain,
                                gap_in_steps, phase_shift, pulse_centre, rising_zero, share_removed,
                                timing_error, vote)
 from lowland.measure import read_wrdata
@@ -203,3 +204,35 @@ def test_vote_waits_for_the_latch():
 def test_vote_fails_without_a_whole_decision(record):
     with pytest.raises(ValueError):
         vote(*record, 1.8)
+
+
+def test_secant_gain_is_symmetric_about_the_null():
+    errors = np.array([-75, -50, -25, 0, 25, 50, 75, 100]) * PS
+    # steeper before the null than after it
+    shifts = np.where(errors < 10 * PS, 0.7 * (errors - 10 * PS), 0.4 * (errors - 10 * PS))
+    assert secant_gain(errors, shifts, 10 * PS, 25 * PS) == pytest.approx(0.55)
+    assert secant_gain(errors, shifts, 10.5 * PS, 25 * PS) == pytest.approx(0.55, abs=0.01)
+    assert secant_gain(errors[::-1], shifts[::-1], 10 * PS, 25 * PS) == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("null, span", [(60 * PS, 25 * PS), (-60 * PS, 25 * PS), (0.0, 0.0)])
+def test_secant_gain_refuses_a_span_outside_the_sweep(null, span):
+    errors = np.array([-75, -25, 25, 75]) * PS
+    with pytest.raises(ValueError):
+        secant_gain(errors, 0.5 * errors, null, span)
+
+
+def test_narrow_bracket_moves_the_side_of_the_vote():
+    assert narrow_bracket((-10 * PS, 20 * PS), 5 * PS, 1) == (5 * PS, 20 * PS)
+    assert narrow_bracket((-10 * PS, 20 * PS), 5 * PS, 0) == (-10 * PS, 5 * PS)
+    assert narrow_bracket((-10 * PS, 20 * PS), 5 * PS, None) == (5 * PS, 5 * PS)
+
+
+@pytest.mark.parametrize("error, decision", [(25 * PS, 1), (25 * PS, 0), (-15 * PS, 1), (-15 * PS, 0), (20 * PS, 1)])
+def test_narrow_bracket_never_widens(error, decision):
+    assert narrow_bracket((-10 * PS, 20 * PS), error, decision) == (-10 * PS, 20 * PS)
+
+
+def test_narrow_bracket_refuses_a_garbled_decision():
+    with pytest.raises(ValueError):
+        narrow_bracket((-10 * PS, 20 * PS), 5 * PS, 2)
