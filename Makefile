@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
-BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd divider outbuf inject
+BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd divider outbuf inject kick
 
 .PHONY: deps loop test signoff benches $(BLOCK_BENCHES) loop-standin plots crossings clean
 
