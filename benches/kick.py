@@ -114,6 +114,7 @@ def measure_kick(workdir, header, cells, vdd, temp):
         "sample_lead_ps": float(np.mean(leads)) * 1e12,
         "lag_before_ps": float(lag[int(np.searchsorted(held, samples[0])) - 1]) * 1e12,
         "kick_ps": kick.worst(lost) * 1e12,
+        "kick_size_ps": abs(kick.worst(lost)) * 1e12,
         "kick_mean_ps": float(np.mean(lost)) * 1e12,
         "lost": lost,
         "changes": changes,
