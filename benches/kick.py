@@ -68,9 +68,10 @@ class KickBench:
 
 def measure_kick(workdir, header, cells, vdd, temp):
     bench = loop.Bench(workdir, header, "\n".join(cells[name] for name in BLOCKS), vdd, temp)
-    open_loop = inject.OpenLoop(bench)
-    band = open_loop.pick_band()
-    vctrl, _ = open_loop.predict_vctrl(band)
+    open_loop = inject.OpenLoop(bench, loop.DIVIDE, {})
+    target = loop.DIVIDE / loop.REF_PERIOD
+    band = open_loop.pick_band(target)
+    vctrl, _ = open_loop.predict_vctrl(band, target)
     deck = KickBench(open_loop, band, vctrl)
 
     # quiet crossings and the pulse generator's delay from dref to the pulse's centre
