@@ -168,9 +168,6 @@ class Bench:
             ".option method=trap klu",
             ".control",
             "set num_threads=1",
-            # ngspice lowers trtol from 7 to 1 in any deck with an xspice instance, which
-            # costs the logic's runs about 60% more time points; 7 holds every session alike
-            "set xtrtol=7",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
