@@ -326,8 +326,10 @@ def measure_injection(workdir, header, cells, vdd, temp, divide, mid_freqs):
         results = run_points(f"bisect{step}", [(trials[0], True), (trials[1], False)])
         for bracket, (actual, _, vote) in zip(brackets, results):
             bracket[:] = injection.narrow_bracket(bracket, actual, vote)
-        on.append(results[0])
-        blanked.append(results[1])
+        # a trial that left its bracket unchanged is run again at the same aim, and gives the same point
+        for points_so_far, result in ((on, results[0]), (blanked, results[1])):
+            if all(result[0] != earlier[0] for earlier in points_so_far):
+                points_so_far.append(result)
     detector_null = 0.5 * sum(brackets[0])
     detector_blanked = 0.5 * sum(brackets[1])
 

@@ -471,6 +471,60 @@ Detector load while clocked
    closed loop) gave spurs of -35.28 and -33.39 dBc at tt and ss against
    -31.90 and -31.31 dBc before.
 
+Detector kick
+   The detector's input pair had its sources on the clocked tail, so its gate
+   charge on a and b changed with every sample, and the two ring cycles after
+   a sample each ran 4.5 to 7.8 ps long. The kick bench (injection off, one
+   sample every 16 cycles against a run that never samples) gave 11.56, 25.58
+   and 5.57 ps of phase lost a reference period at tt, ss and ff. Neutralising
+   nfets with their gates on a and b and their channels on `sample` left 3.7
+   and 4.5 ps at tt and ss and moved the detector's null by 21.5 ps (first
+   attempt). The pair's sources now sit at vss, so its drains are pulled low in
+   every ring cycle whether it samples or not, and two clocked switches above
+   it replace the tail. Without a delay on their clock the detector decided
+   about 40 ps sooner and its null moved by 8 fine steps (second attempt); a
+   7 kohm poly resistor into the switch gates holds the null (third attempt,
+   kept). The phase lost is now 0.44, 0.70 and 0.88 ps, and the
+   inject bench's null gap in N = 16's band 0.22, 0.30 and 0.58 fine steps at
+   tt, ss and ff (block runs). A capacitor in place of the resistor centred the
+   null as well, but MIM and junction capacitance move 15 to 20% over the
+   corners and slow ss most. The latch behind the pair is a six-transistor
+   set/reset stage, one transistor fewer than before.
+
+Injection strength over corners
+   The injection switch's nodes cross at about 0.5 V, not at VDD/2, and there a
+   minimum nfet conducts 0.50, 1 and 1.69 times at ss, tt and ff, mostly from
+   temperature and mobility; an lvt nfet gives 0.51 and 1.67. δ read 0.376,
+   0.586 and 0.626 at ss, tt and ff in N = 16's band (inject bench on the
+   16-tap line). Three attempts put the conduction into two poly resistors
+   around a wider nfet, whose resistance moves about 16% over corners. With
+   W = 0.84 um and 2 x 1.7 kohm (first attempt) δ read 0.465, 0.620 and 0.520
+   and the null gap 1.55, 0.89 and 0.93 fine steps; with W = 1.2 um and 2 x
+   2.0 kohm (second) δ read 0.503, 0.536 and 0.524, but the injection's null
+   moved 10 ps later and the gap missed at every corner (1.05, 1.28 and 1.25
+   steps); with the pulse's lead retimed for it (third) the gap missed at ff
+   (2.03 steps) and δ read 0.331 at ss. The two new nets also slowed the ring
+   by about 3%, which took band 0 at ss to 1279 MHz. None is kept, and the
+   switch is still a minimum nfet.
+
+Delta read off a fit that moved with the null
+   δ was the least-squares slope of the sweep points within 25 ps of the null.
+   The correction is steeper before the null than after it, and whether a
+   point 25 ps out counted flipped with sub-picosecond moves of the null: the
+   same circuit gave 0.49 and 0.62 at tt. δ is now the secant between the
+   corrections interpolated at 25 ps either side of the null. The bisection of
+   the detector's null also let a trial that missed its aim by a few ps widen
+   its bracket, which put the null at ff outside the bracket its own votes
+   gave; a trial now counts only inside the bracket.
+
+Detector null in the other bands
+   The inject bench now measures the nulls in the bands where N = 12, 16 and
+   18 lock. At tt, on the 16-tap line with the first detector, the detector's
+   null lay 25.1 ps before the injection's in N = 12's band (band 11, 5.3 fine
+   steps) and 6.8 ps after it in N = 18's (band 4, 1.4 steps), against 1.1 ps
+   in N = 16's. The slower edges of the low bands move the detector's decision
+   against the pulse, and the lead is trimmed in N = 16's band only.
+
 Control logic
 -------------
 
