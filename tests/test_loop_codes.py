@@ -298,3 +298,22 @@ def test_voltage_lines_carry_every_node_once():
     lines = text.splitlines()
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert sorted(text.split()[1:9] + lines[1].split()[1:]) == sorted(f"v(n{i})={i / 10:.6g}" for i in range(11))
+
+
+def test_settled_level_of_an_off_band_switch_node():
+    phase = np.linspace(0, 4 * np.pi, 400)
+    tap = 0.9 + 0.85 * np.sin(phase)
+    node = 0.5 + 0.3 * np.sin(phase)
+    # swing 0.6 V against the tap's 1.7 V, and the tap 0.05 V short of the supply
+    assert loop.settled_level(tap, node, 1.8) == pytest.approx(0.8 + 0.6 / 1.7 * 0.05, abs=1e-4)
+    assert loop.settled_level(tap, node, 1.9) == pytest.approx(0.8 + 0.6 / 1.7 * 0.15, abs=1e-4)
+
+
+@pytest.mark.parametrize("tap, node", [
+    (np.linspace(0.8, 1.0, 10), np.linspace(0.0, 0.2, 10)),
+    (np.linspace(0.0, 1.8, 10), np.linspace(0.0, 0.2, 9)),
+    (np.append(np.linspace(0.0, 1.8, 9), np.nan), np.linspace(0.0, 0.2, 10)),
+])
+def test_settled_level_refuses(tap, node):
+    with pytest.raises(ValueError):
+        loop.settled_level(tap, node, 1.8)
