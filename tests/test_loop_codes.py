@@ -232,9 +232,13 @@ def test_presets_keep_codes_already_on_the_null(monkeypatch):
 
 def test_an_aligned_preroll_stops_after_one_fb_cycle(monkeypatch):
     stops, snapshots = [], []
+    time = np.linspace(0, loop.PREROLL_STOP, 2000)
+    ring = np.sin(2 * np.pi * 1e9 * time)
+    data = {"time": time, "v(xpll.tap)": 0.9 + 0.9 * ring, "v(xpll.xring.sw10)": 0.3 + 0.1 * ring,
+            "v(xpll.xring.sw13)": 0.6 + 0.4 * ring}
     bench = SimpleNamespace(run=lambda name, body, probes, stop, ics="", snapshot=None:
-                            stops.append(stop) or snapshots.append(snapshot) or {}, workdir=Path("work"))
-    deck = SimpleNamespace(loop=SimpleNamespace(bench=bench, nodeset={}), vdd=1.8, ics="",
+                            stops.append(stop) or snapshots.append(snapshot) or data, workdir=Path("work"))
+    deck = SimpleNamespace(loop=SimpleNamespace(bench=bench, nodeset={}, settled={}), vdd=1.8, ics="", band=6,
                            preroll_edges=[loop.PREROLL_EDGE], body=lambda *args: "vdda vdda 0 1.8",
                            resume_time=None, resume_state=None)
     monkeypatch.setattr(loop, "preroll_figures", lambda name, data, vdd, edges, aligned: aligned)
@@ -243,6 +247,9 @@ def test_an_aligned_preroll_stops_after_one_fb_cycle(monkeypatch):
     assert loop.LoopDeck.preroll(deck, "free") is False
     # the free one keeps its starting state as the later sessions' guesses, sources and logic nets left out
     assert deck.loop.nodeset == {"xpll.a": 0.2} and deck.resume_state is None
+    # band 6 leaves bits 0 and 3 off, and their nodes on b start where the tap's bank swings
+    assert deck.loop.settled == {"xpll.xring.sw30": pytest.approx(0.4, abs=1e-3),
+                                 "xpll.xring.sw33": pytest.approx(1.0, abs=1e-3)}
     deck.preroll_edges = [21.3e-9]
     assert loop.LoopDeck.preroll(deck, "aligned") is True
     # the aligned one keeps its state 3 ns ahead of its next reference edge for the runs
