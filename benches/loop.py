@@ -162,6 +162,9 @@ class Bench:
             ".option method=trap klu",
             ".control",
             "set num_threads=1",
+            # ngspice lowers trtol from 7 to 1 in any deck with an xspice instance, which
+            # costs the logic's runs about 60% more time points; 7 holds every session alike
+            "set xtrtol=7",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
@@ -766,7 +769,8 @@ def main():
     print(f"cpu_min_fit = {params_cpu:.2f}")
     print(f"cpu_min_presets = {sum(bench.cpu.values()) - params_cpu:.2f}")
 
-    # the lock run: 200 ps start error, injection on, then one blanked pulse
+    # the lock run: 200 ps start error, injection on, then one blanked pulse. blank stays high to the
+    # end, because at tt ngspice stopped with a time step too small on its falling edge
     source_shift = pre["ref_delay"] + EDGE / 2
     first_ref = pre["fb"] - PHASE_ERROR
     release = first_ref - 1e-9
@@ -781,7 +785,7 @@ def main():
         raise RuntimeError(f"the release at {release * 1e9:.2f} ns comes too soon after the preroll's "
                            f"snapshot at {resume * 1e9:.2f} ns")
     lock_body = deck.body(edges - source_shift - resume, [release - resume],
-                          [pulse - REF_PERIOD / 3 - resume, pulse + REF_PERIOD / 3 - resume], library, resumed=True)
+                          [pulse - REF_PERIOD / 3 - resume], library, resumed=True)
     lock_probes = ["v(ref)", "v(fb)", "v(out)", "v(xpll.a)", "v(xpll.b)", "v(xpll.xpulse.raw)",
                    "v(xpll.sample)", "v(late)", "v(vctrl)", "i(vdda)", "v(coarse_code)", "v(fine_code)",
                    "v(l_locked)", "v(l_state2)", "v(l_state1)", "v(l_state0)"]
@@ -815,8 +819,10 @@ def main():
         raise RuntimeError(f"the lock window holds {len(window)} reference edges, expected {CYCLES + 1}")
     lock_error, drift = measure.lock_error(window[:CYCLES], fbe, CYCLES)
     spur = measure.spur_dbc(out[out < window[-1]], window, DIVIDE, CYCLES)
-    timing = measure.timing_error_ps(time, data["v(xpll.xpulse.raw)"], data["v(xpll.a)"],
-                                     data["v(xpll.b)"], blank - REF_PERIOD / 4, blank + REF_PERIOD / 2, vdd)
+    # the loop settles on the injection's null, so the timing error counts from there
+    crossing = measure.timing_error_ps(time, data["v(xpll.xpulse.raw)"], data["v(xpll.a)"],
+                                       data["v(xpll.b)"], blank - REF_PERIOD / 4, blank + REF_PERIOD / 2, vdd)
+    timing = crossing - null * 1e12
     power = measure.mean_power_mw(time, -data["i(vdda)"], vdd, window[0], window[CYCLES])
     initial = errors[0]
 
@@ -830,8 +836,12 @@ def main():
     print(f"initial_error_ps = {initial * 1e12:.1f}")
     print(f"lock_error_ps = {lock_error:.2f}")
     print(f"lock_drift_ps = {drift:.2f}")
+    window_errors = errors[(ref > window_start - REF_PERIOD / 4) & (ref < blank - REF_PERIOD / 2)][:CYCLES]
+    print(f"lock_error_slope_ps = {measure.error_slope(window_errors * 1e12, CYCLES):.3f}")
+    print(f"lock_error_move_ps = {abs(measure.error_slope(window_errors * 1e12, 8)) * 7:.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"timing_error_ps = {timing:.2f}")
+    print(f"timing_from_crossing_ps = {crossing:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"vctrl_final_v = {np.interp(window[-1], time, data['v(vctrl)']):.4f}")
     state = sum(int(data[f"v(l_state{bit})"][-1] > vdd / 2) << bit for bit in range(3))

@@ -72,6 +72,17 @@ def lock_error(ref_edges, fb_edges, cycles=16):
     return float(np.abs(error).max() * 1e12), float(drift * 1e12)
 
 
+def error_slope(errors, cycles):
+    """Least-squares slope of the last cycles errors, per cycle, in the errors' unit."""
+    cycles = _whole(cycles, "cycles", 2)
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < cycles:
+        raise ValueError(f"need {cycles} errors, got {errors.size}")
+    if not np.isfinite(errors).all():
+        raise ValueError("an error is not finite")
+    return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
+
+
 def phase_errors(ref_edges, fb_edges):
     ref, fb = _edges(ref_edges), _edges(fb_edges)
     if len(ref) < 2 or len(fb) < 2:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lowland.measure import (crossings, lock_error, mean_power_mw, model_error_pct, phase_errors, read_wrdata,
+from lowland.measure import (crossings, error_slope, lock_error, mean_power_mw, model_error_pct, phase_errors, read_wrdata,
                              spur_dbc, step_response, timing_error_ps)
 
 T_REF = 16e-9
@@ -354,3 +354,21 @@ def test_model_error_refuses():
         model_error_pct(response, np.where(np.arange(12) == 5, np.nan, response), 200 * PS)
     with pytest.raises(ValueError):
         model_error_pct(response, response, 0.0)
+
+
+def test_error_slope_of_a_ramp_takes_the_last_cycles():
+    errors = [50.0, -40.0] + [10.0 - 0.5 * k for k in range(8)]
+    assert error_slope(errors, 8) == pytest.approx(-0.5)
+    assert error_slope(errors[::-1][:8], 8) == pytest.approx(0.5)
+
+
+def test_error_slope_ignores_a_constant_offset():
+    assert error_slope([-16.0] * 8, 8) == pytest.approx(0.0, abs=1e-12)
+    assert error_slope([3.0 * k + 100.0 for k in range(16)], 16) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("errors, cycles", [([1.0] * 7, 8), ([1.0] * 7 + [math.nan], 8), ([1.0] * 8, 1),
+                                            ([1.0] * 8, 8.0), ([[1.0] * 8], 8)])
+def test_error_slope_refuses(errors, cycles):
+    with pytest.raises(ValueError):
+        error_slope(errors, cycles)
