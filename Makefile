@@ -3,10 +3,13 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd divider outbuf inject
 
-.PHONY: deps loop test signoff benches $(BLOCK_BENCHES) loop-standin plots crossings clean
+.PHONY: deps loop test signoff benches $(BLOCK_BENCHES) plots crossings clean
 
+# pip makes an editable install only with the wheel package, which is not installed, so the lowland
+# package is installed by setuptools' develop command, which needs nothing more and works offline
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -W ignore -c "from setuptools import setup; setup()" --quiet develop --no-deps
 
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -33,9 +36,6 @@ benches: $(BLOCK_BENCHES)
 
 $(BLOCK_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-loop-standin: deps
-	$(PYTHON) benches/loop.py --standin all --dir build/loop-standin
 
 plots: deps
 	$(PYTHON) doc/plots.py

@@ -15,9 +15,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from lowland import measure  # noqa: E402
+from lowland import ROOT, measure  # noqa: E402
 
 RING_RUN = ROOT / "build/signoff/pll.sim.ring/spec/ring/tt"
 LOOP_RUN = ROOT / "build/signoff/pll.sim.loop/spec/loop/tt"

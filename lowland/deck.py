@@ -1,4 +1,4 @@
-"""Counts of an ngspice deck and of the sessions that ran it."""
+"""Pieces of the loop's decks, and the counts of a deck and of the sessions that ran it."""
 
 import re
 
@@ -103,3 +103,142 @@ def session_counts(log_text):
     if counts["tran_iterations"] > counts["iterations"]:
         raise ValueError("more transient iterations than iterations in all")
     return counts
+
+
+BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "pulsegen",
+          "delayline", "bbpd", "divider", "outbuf"]
+PLL_PORTS = (["ref", "out", "fb", "vctrl", "near", "miss", "late"]
+             + [f"band{i}" for i in (3, 2, 1, 0)]
+             + [f"n{i}" for i in (4, 3, 2, 1, 0)]
+             + [f"coarse{i}" for i in (4, 3, 2, 1, 0)]
+             + [f"fine{i}" for i in range(31, -1, -1)]
+             + ["en", "preset", "pump_low", "inj_en", "pd", "vdda", "0"])
+
+REF_PERIOD = 16e-9
+RING_TARGET = 1.0e9
+DIVIDE = 16
+EDGE = 100e-12
+VCTRL_LOW = 0.4
+
+# logic outputs by wrapper port, most significant bit first
+LOGIC_PORTS = {
+    "fine_out": [f"fine{i}" for i in range(31, -1, -1)],
+    "control_out": ([f"band{i}" for i in (3, 2, 1, 0)] + [f"n{i}" for i in (4, 3, 2, 1, 0)]
+                    + [f"coarse{i}" for i in (4, 3, 2, 1, 0)] + ["en", "pump_low", "preset", "inj_en", "pd"]
+                    + ["locked", "state2", "state1", "state0"]),
+}
+LOGIC_WATCH = ["locked", "state2", "state1", "state0"]
+LOGIC_LINES = [line for port in LOGIC_PORTS.values() for line in port if line not in LOGIC_WATCH]
+LOGIC_INPUTS = ["ref", "fb", "near", "miss", "late", "run", "blank"]
+# the logic's reset starts at 0.2 ns and its levels are out 0.3 ns later
+HOLD_LINES = 1e-9
+
+LINE_DRIVER = """.subckt linedriver in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the route and up to 24 switch gates
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nfet for mobility
+cw out vss 10f $ about 100 um of route from the logic
+.ends linedriver
+"""
+
+
+def free_nodes(values, body, drop=()):
+    """The nodes of values that no source in body drives, less logic nets and those matching drop."""
+    driven = {line.split()[1] for line in body.splitlines()
+              if len(line.split()) > 2 and line.split()[0][0].lower() in "vb"}
+    return {node: value for node, value in values.items()
+            if node not in driven and "#" not in node and not node.startswith(("l_", "m_", "d_"))
+            and not any(re.fullmatch(pattern, node) for pattern in drop)}
+
+
+def voltage_lines(kind, values):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
+    return "\n".join(f"{kind} " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def tie(net, level, vdd):
+    return f"vtie_{net} {net} 0 {vdd if level else 0}"
+
+
+def ties(values, vdd):
+    return "\n".join(tie(net, level, vdd) for net, level in values.items())
+
+
+def code_levels(band, coarse, fine, divide):
+    """The level of every code and control line for the given codes, pump and injection off."""
+    values = {}
+    for bit in range(4):
+        values[f"band{bit}"] = (band >> bit) & 1
+    for bit in range(5):
+        values[f"n{bit}"] = (divide >> bit) & 1
+        values[f"coarse{bit}"] = (coarse >> bit) & 1
+    for bit in range(32):
+        values[f"fine{bit}"] = int(bit < fine)
+    values["pd"] = 0
+    values["preset"] = 0
+    values["pump_low"] = int(divide <= 14)
+    return values
+
+
+def code_ties(band, coarse, fine, divide, vdd):
+    return ties(code_levels(band, coarse, fine, divide), vdd)
+
+
+def reference(vdd, delay):
+    """Reference from a 50 ohm source with 100 ps edges and two inverters."""
+    source = f"pulse(0 {vdd} {delay:.5e} 100p 100p {REF_PERIOD/2 - 100e-12:.5e} {REF_PERIOD:.5e})"
+    return reference_buffer(vdd, source)
+
+
+def reference_edges(vdd, edges):
+    """The same reference with a rising source edge at each of edges."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.5e} 0", f"{edge + EDGE:.5e} {vdd}",
+                   f"{edge + REF_PERIOD / 2:.5e} {vdd}", f"{edge + REF_PERIOD / 2 + EDGE:.5e} 0"]
+    return reference_buffer(vdd, "pwl(" + "\n+ ".join(points) + ")")
+
+
+def reference_buffer(vdd, source):
+    return "\n".join([
+        f"vbench vbench 0 {vdd}",
+        f"vrefsrc refsrc 0 {source}",
+        "rrefsrc refsrc refin 50",
+        "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "xref2p ref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
+        "xref2n ref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+    ])
+
+
+def serializer_load(net):
+    return f"xser {net} 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93 $ 100 fF serializer input at tt"
+
+
+def step_source(name, net, times, vdd, level=0):
+    """A control line that starts at level and toggles at each of times."""
+    points = [f"0 {level * vdd}"]
+    for moment in times:
+        points += [f"{moment:.5e} {level * vdd}", f"{moment + 50e-12:.5e} {(1 - level) * vdd}"]
+        level = 1 - level
+    return f"{name} {net} 0 pwl(" + " ".join(points) + ")"
+
+
+def pll_instance():
+    return "xpll " + " ".join(PLL_PORTS) + " pll\n"
+
+
+def filter_nodes(cell_text):
+    nodes = set()
+    for line in cell_text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() not in "rcx":
+            continue
+        if words[0][0].lower() in "rc":
+            nodes.update(words[1:3])
+        else:
+            for word in words[1:]:
+                if word.startswith("sky130_fd_pr__"):
+                    break
+                nodes.add(word)
+    return sorted(nodes - {"vctrl", "vss", "0"})
+

@@ -1,20 +1,19 @@
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import loop  # noqa: E402
+from lowland import presets
+from lowland.deck import EDGE, free_nodes, voltage_lines
+from lowland.ngspice import snapshot_voltages
 
 PS = 1e-12
 LINE = {"line_c00_f00_s": 1500 * PS, "line_c31_f00_s": (1500 + 31 * 84.5) * PS, "line_c00_f32_s": (1500 + 32 * 6.5) * PS}
 
 
 def pick(target_after):
-    return loop.Loop.pick_codes(SimpleNamespace(), target_after, 1e-9, LINE)
+    return presets.Loop.pick_codes(SimpleNamespace(), target_after, 1e-9, LINE)
 
 
 @pytest.mark.parametrize("target_after, codes", [(37 * PS, (17, 15)), (-37 * PS, (16, 17))])
@@ -59,7 +58,7 @@ def test_preroll_figures_of_a_known_preroll():
     # fb edges 16.016 ns apart (a ring 1 MHz slow), the reference 150 ps behind its source edge
     fb = [5.25e-9 + 16.016e-9 * k + 60e-12 for k in range(3)]
     table = preroll_table(fb, [4e-9 + 50e-12 + 150e-12])
-    figures = loop.preroll_figures("known", table, 1.8, [4e-9])
+    figures = presets.preroll_figures("known", table, 1.8, [4e-9])
     assert figures["freq"] == pytest.approx(16 / 16.016e-9, rel=1e-5)
     assert figures["fb"] == pytest.approx(fb[2], abs=1e-12) and figures["fb_before"] == pytest.approx(fb[1], abs=1e-12)
     assert figures["ref_delay"] == pytest.approx(150e-12, abs=1e-12)
@@ -68,7 +67,7 @@ def test_preroll_figures_of_a_known_preroll():
     assert not figures["up_held"] and not figures["dn_held"]
     # a fast ring reads above 1 GHz, and held states show
     fb = [5.25e-9 + 15.984e-9 * k for k in range(3)]
-    figures = loop.preroll_figures("fast", preroll_table(fb, [4.2e-9], dn_from=25e-9), 1.8, [4e-9])
+    figures = presets.preroll_figures("fast", preroll_table(fb, [4.2e-9], dn_from=25e-9), 1.8, [4e-9])
     assert figures["freq"] == pytest.approx(16 / 15.984e-9, rel=1e-5)
     assert figures["dn_held"] and not figures["up_held"]
 
@@ -81,7 +80,7 @@ def test_preroll_figures_of_a_known_preroll():
 ])
 def test_preroll_figures_refuse_a_garbled_preroll(fb, ref):
     with pytest.raises(RuntimeError):
-        loop.preroll_figures("garbled", preroll_table(fb, ref), 1.8, [4e-9])
+        presets.preroll_figures("garbled", preroll_table(fb, ref), 1.8, [4e-9])
 
 
 def test_aligned_preroll_counts_from_the_fb_edge_on_its_reference():
@@ -89,13 +88,13 @@ def test_aligned_preroll_counts_from_the_fb_edge_on_its_reference():
     for first in (13.9e-9, 14.2e-9):
         fb = [first + 16.02e-9 * k for k in range(3)]
         table = preroll_table(fb, [fb[1] + 30e-12], pulses=[fb[1] + 3e-9])
-        figures = loop.preroll_figures("aligned", table, 1.8, [fb[1] - 200e-12], aligned=True)
+        figures = presets.preroll_figures("aligned", table, 1.8, [fb[1] - 200e-12], aligned=True)
         assert figures["fb_before"] == pytest.approx(fb[1], abs=1e-12)
         assert figures["fb"] == pytest.approx(fb[2], abs=1e-12)
         assert figures["freq"] == pytest.approx(16 / 16.02e-9, rel=1e-5)
-        assert figures["ref_delay"] == pytest.approx(230e-12 - loop.EDGE / 2, abs=1e-12)
+        assert figures["ref_delay"] == pytest.approx(230e-12 - EDGE / 2, abs=1e-12)
     with pytest.raises(RuntimeError):
-        loop.preroll_figures("far", preroll_table(fb, [fb[1] + 3e-9], pulses=[fb[1] + 6e-9]), 1.8, [fb[1]],
+        presets.preroll_figures("far", preroll_table(fb, [fb[1] + 3e-9], pulses=[fb[1] + 6e-9]), 1.8, [fb[1]],
                              aligned=True)
 
 
@@ -104,7 +103,7 @@ def test_pulse_timing_takes_the_quiet_crossing_and_the_lock_offset():
     fb = [13.9e-9 + 16.02e-9 * k for k in range(3)]
     ref = fb[1] + 30e-12
     table = preroll_table(fb, [ref], pulses=[33.27e-9], slowed_from=ref + 1.5e-9)
-    figures = loop.preroll_figures("timed", table, 1.8, [ref - 200e-12], aligned=True)
+    figures = presets.preroll_figures("timed", table, 1.8, [ref - 200e-12], aligned=True)
     assert figures["pulse_delay"] == pytest.approx(33.27e-9 - ref, abs=0.5e-12)
     # the slowed ring crosses 15 ps late there, which the quiet crossing leaves out
     assert figures["timing"] == pytest.approx(20e-12, abs=0.5e-12)
@@ -112,7 +111,7 @@ def test_pulse_timing_takes_the_quiet_crossing_and_the_lock_offset():
     assert figures["timing_in_lock"] == pytest.approx(-10e-12, abs=0.5e-12)
     # a pulse before its crossing reads negative
     table = preroll_table(fb, [ref], pulses=[33.21e-9])
-    assert loop.preroll_figures("early", table, 1.8, [ref - 200e-12], aligned=True)["timing"] == \
+    assert presets.preroll_figures("early", table, 1.8, [ref - 200e-12], aligned=True)["timing"] == \
         pytest.approx(-40e-12, abs=0.5e-12)
 
 
@@ -120,14 +119,14 @@ def test_pulse_timing_takes_the_quiet_crossing_and_the_lock_offset():
 def test_pulse_timing_refuses_a_missing_or_doubled_pulse(pulses):
     fb = [13.9e-9 + 16.02e-9 * k for k in range(3)]
     with pytest.raises(RuntimeError):
-        loop.preroll_figures("pulses", preroll_table(fb, [fb[1] + 30e-12], pulses=pulses), 1.8, [fb[1]],
+        presets.preroll_figures("pulses", preroll_table(fb, [fb[1] + 30e-12], pulses=pulses), 1.8, [fb[1]],
                              aligned=True)
 
 
 def test_preroll_edge_lands_on_the_fb_edge_before_the_runs():
-    deck = SimpleNamespace(preroll_edges=[loop.PREROLL_EDGE])
-    loop.LoopDeck.align(deck, {"fb_before": 21.3e-9, "ref_delay": 150e-12})
-    assert deck.preroll_edges == [pytest.approx(21.3e-9 - 150e-12 - loop.EDGE / 2)]
+    deck = SimpleNamespace(preroll_edges=[presets.PREROLL_EDGE])
+    presets.LoopDeck.align(deck, {"fb_before": 21.3e-9, "ref_delay": 150e-12})
+    assert deck.preroll_edges == [pytest.approx(21.3e-9 - 150e-12 - EDGE / 2)]
 
 
 class FakeDeck:
@@ -138,48 +137,48 @@ class FakeDeck:
     runs = []
 
     def __init__(self, loop_, band, vctrl, coarse, fine, filter_text):
-        self.vctrl, self.coarse, self.fine, self.preroll_edges = vctrl, coarse, fine, [loop.PREROLL_EDGE]
+        self.vctrl, self.coarse, self.fine, self.preroll_edges = vctrl, coarse, fine, [presets.PREROLL_EDGE]
         self.resume_time, self.resume_state = None, None
 
     def preroll(self, name, library=None):
         FakeDeck.runs.append((name, self.vctrl, list(self.preroll_edges), library))
-        if self.preroll_edges != [loop.PREROLL_EDGE]:
+        if self.preroll_edges != [presets.PREROLL_EDGE]:
             self.resume_time, self.resume_state = self.preroll_edges[0] + 13e-9, {"xpll.a": self.vctrl}
-        held = FakeDeck.held_until_aligned and self.preroll_edges == [loop.PREROLL_EDGE]
+        held = FakeDeck.held_until_aligned and self.preroll_edges == [presets.PREROLL_EDGE]
         return {"freq": 1e9 + FakeDeck.slope * (self.vctrl - 0.9), "offset": 0.2e-9, "fb": 30e-9,
                 "fb_before": 14e-9, "ref_delay": 150e-12, "up_held": False, "dn_held": held,
                 "timing_in_lock": FakeDeck.timing}
 
-    align = loop.LoopDeck.align
+    align = presets.LoopDeck.align
 
 
 def settle(monkeypatch, slope, held=False, start=0.91, kvco=370e6, timing=0.0, aim=0.0, offset=0.0):
-    monkeypatch.setattr(loop, "LoopDeck", FakeDeck)
+    monkeypatch.setattr(presets, "LoopDeck", FakeDeck)
     builds = []
-    monkeypatch.setattr(loop, "build_logic", lambda *args: builds.append(args[2:4]) or f"logic{len(builds)}.so")
+    monkeypatch.setattr(presets, "build_logic", lambda *args: builds.append(args[2:4]) or f"logic{len(builds)}.so")
     FakeDeck.slope, FakeDeck.held_until_aligned, FakeDeck.runs, FakeDeck.timing = slope, held, [], timing
     settle.builds = builds
     # a line of 6.5 ps fine steps from 2 ns at fine code 16
     fake_loop = SimpleNamespace(pick_codes=lambda *args: (16, 16, 13, 2e-9, 2e-9),
                                 codes_for=lambda target, line: (16, 16 + round((target - 2e-9) / 6.5e-12), 13,
                                                                 2e-9 + 6.5e-12 * round((target - 2e-9) / 6.5e-12)))
-    return loop.settle_presets(fake_loop, 6, start, kvco, "", aim, dict(LINE, pfd_offset_s=offset), "work")
+    return presets.settle_presets(fake_loop, 6, start, kvco, "", aim, dict(LINE, pfd_offset_s=offset), "work")
 
 
 def test_presets_reach_the_ring_target_by_the_secant(monkeypatch):
     # the fitted Kvco (370 MHz/V) is well off the ring's 600 MHz/V, as seen at ss
     deck, pre, codes, library, errors = settle(monkeypatch, 600e6)
-    assert abs(errors[-1]) <= loop.FREQ_TOLERANCE
+    assert abs(errors[-1]) <= presets.FREQ_TOLERANCE
     assert errors[0] == pytest.approx(6e6)
     # the second and third go by the fitted Kvco, the fourth by the secant of the two before
     assert len(errors) == 4
     assert deck.vctrl == pytest.approx(0.9, abs=1e-5)
     # the first preroll runs without the logic, the later ones with it and on the aligned edge
     assert [run[3] for run in FakeDeck.runs] == [None, "logic1.so", "logic1.so", "logic1.so"]
-    assert all(run[2] == [pytest.approx(14e-9 - 150e-12 - loop.EDGE / 2)] for run in FakeDeck.runs[1:])
+    assert all(run[2] == [pytest.approx(14e-9 - 150e-12 - EDGE / 2)] for run in FakeDeck.runs[1:])
     # from below as well as from above
     deck, pre, codes, library, errors = settle(monkeypatch, 600e6, start=0.88)
-    assert errors[0] == pytest.approx(-12e6) and abs(errors[-1]) <= loop.FREQ_TOLERANCE
+    assert errors[0] == pytest.approx(-12e6) and abs(errors[-1]) <= presets.FREQ_TOLERANCE
 
 
 def test_presets_end_with_the_pfd_reset(monkeypatch):
@@ -232,20 +231,20 @@ def test_an_aligned_preroll_stops_after_one_fb_cycle(monkeypatch):
     bench = SimpleNamespace(run=lambda name, body, probes, stop, ics="", snapshot=None:
                             stops.append(stop) or snapshots.append(snapshot) or {}, workdir=Path("work"))
     deck = SimpleNamespace(loop=SimpleNamespace(bench=bench, nodeset={}), vdd=1.8, ics="",
-                           preroll_edges=[loop.PREROLL_EDGE], body=lambda *args: "vdda vdda 0 1.8",
+                           preroll_edges=[presets.PREROLL_EDGE], body=lambda *args: "vdda vdda 0 1.8",
                            resume_time=None, resume_state=None)
-    monkeypatch.setattr(loop, "preroll_figures", lambda name, data, vdd, edges, aligned: aligned)
-    monkeypatch.setattr(loop, "snapshot_voltages", lambda path: (
+    monkeypatch.setattr(presets, "preroll_figures", lambda name, data, vdd, edges, aligned: aligned)
+    monkeypatch.setattr(presets, "snapshot_voltages", lambda path: (
         snapshots[-1] + 5e-12, {"vdda": 1.8, "xpll.a": 0.2, "l_en": 0.0, "m_en": 1.8, "xpll.x1#dbody": 0.1}))
-    assert loop.LoopDeck.preroll(deck, "free") is False
+    assert presets.LoopDeck.preroll(deck, "free") is False
     # the free one keeps its starting state as the later sessions' guesses, sources and logic nets left out
     assert deck.loop.nodeset == {"xpll.a": 0.2} and deck.resume_state is None
     deck.preroll_edges = [21.3e-9]
-    assert loop.LoopDeck.preroll(deck, "aligned") is True
+    assert presets.LoopDeck.preroll(deck, "aligned") is True
     # the aligned one keeps its state 3 ns ahead of its next reference edge for the runs
-    assert snapshots == [1e-12, pytest.approx(21.3e-9 + 16e-9 - loop.RESUME_LEAD)]
+    assert snapshots == [1e-12, pytest.approx(21.3e-9 + 16e-9 - presets.RESUME_LEAD)]
     assert deck.resume_time == pytest.approx(snapshots[-1] + 5e-12) and deck.resume_state["xpll.a"] == 0.2
-    assert stops == [loop.PREROLL_STOP, pytest.approx(21.3e-9 + 16e-9 + loop.PREROLL_TAIL)]
+    assert stops == [presets.PREROLL_STOP, pytest.approx(21.3e-9 + 16e-9 + presets.PREROLL_TAIL)]
 
 
 SNAPSHOT = """* Intermediate Transient Solution
@@ -260,7 +259,7 @@ SNAPSHOT = """* Intermediate Transient Solution
 def test_snapshot_voltages_read_time_and_nodes(tmp_path):
     path = tmp_path / "preroll2.ic"
     path.write_text(SNAPSHOT)
-    time, values = loop.snapshot_voltages(path)
+    time, values = snapshot_voltages(path)
     assert time == pytest.approx(37.02e-9)
     assert values == {"vdda": 1.8, "xpll.a": 0.112833, "xpll.b": 1.68712}
 
@@ -272,26 +271,26 @@ def test_snapshot_voltages_garbled_or_empty_fail(tmp_path, text):
     path = tmp_path / "bad.ic"
     path.write_text(text)
     with pytest.raises(RuntimeError):
-        loop.snapshot_voltages(path)
+        snapshot_voltages(path)
 
 
 def test_snapshot_voltages_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        loop.snapshot_voltages(tmp_path / "none.ic")
+        snapshot_voltages(tmp_path / "none.ic")
 
 
 def test_free_nodes_leave_out_driven_and_logic_nets():
     values = {"vdda": 1.8, "ref": 0.0, "xpll.a": 0.2, "l_en": 1.8, "m_fine3": 0.0, "d_ref": 0.0,
               "fine3": 1.8, "xpll.xline.n4": 0.9, "xpll.x1#dbody": 0.1, "coarse_code": 16.0}
     body = "vdda vdda 0 1.8\nbcoarse coarse_code 0 v=1*(v(coarse0)>0.9)\nxpll ref out pll\n"
-    assert loop.free_nodes(values, body) == {"ref": 0.0, "xpll.a": 0.2, "fine3": 1.8, "xpll.xline.n4": 0.9}
-    assert loop.free_nodes(values, body, drop=(r"xpll\.xline\..*", r"(coarse|fine)\d+")) == {
+    assert free_nodes(values, body) == {"ref": 0.0, "xpll.a": 0.2, "fine3": 1.8, "xpll.xline.n4": 0.9}
+    assert free_nodes(values, body, drop=(r"xpll\.xline\..*", r"(coarse|fine)\d+")) == {
         "ref": 0.0, "xpll.a": 0.2}
 
 
 def test_voltage_lines_carry_every_node_once():
     values = {f"n{index}": index / 10 for index in range(11)}
-    text = loop.voltage_lines(".nodeset", values)
+    text = voltage_lines(".nodeset", values)
     lines = text.splitlines()
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert sorted(text.split()[1:9] + lines[1].split()[1:]) == sorted(f"v(n{i})={i / 10:.6g}" for i in range(11))

@@ -1,15 +1,12 @@
 import subprocess
-import sys
-from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import loop  # noqa: E402
-from lowland.measure import read_wrdata  # noqa: E402
+from lowland import ROOT, presets
+from lowland.deck import LOGIC_LINES, LOGIC_PORTS
+from lowland.measure import read_wrdata
 
 VDD = 1.8
 
@@ -56,21 +53,21 @@ def test_counter_bits_arrive_most_significant_first(tmp_path):
 
 
 def test_logic_starts_in_track_on_the_given_codes(tmp_path):
-    library = loop.build_logic(tmp_path, 6, 21, 11, 19)
+    library = presets.build_logic(tmp_path, 6, 21, 11, 19)
     deck = SimpleNamespace(vdd=VDD, band=6, coarse=21, fine=11)
-    deck.levels = lambda: loop.LoopDeck.levels(deck)
-    body = loop.LoopDeck.logic(deck, library, [1e-9], [200e-9])
-    lines = [name for port in loop.LOGIC_PORTS.values() for name in port]
+    deck.levels = lambda: presets.LoopDeck.levels(deck)
+    body = presets.LoopDeck.logic(deck, library, [1e-9], [200e-9])
+    lines = [name for port in LOGIC_PORTS.values() for name in port]
     deck = "\n".join([
         "control logic through d_cosim",
         f"vref ref 0 pulse(0 {VDD} 5n 100p 100p 7.9n 16n)",
         f"vfb fb 0 pulse(0 {VDD} 5.2n 100p 100p 7.9n 16n)",
         f"vnear near 0 {VDD}", "vmiss miss 0 0", "vlate late 0 0",
         # the line drivers invert; ideal ones here, so that no kit is loaded
-        *(f"bdrive_{name} {name} 0 v={VDD}-v(l_{name})" for name in loop.LOGIC_LINES),
+        *(f"bdrive_{name} {name} 0 v={VDD}-v(l_{name})" for name in LOGIC_LINES),
         body,
         ".control", "set wr_singlescale", "set wr_vecnames", "tran 50p 300n",
-        "wrdata logic.txt " + " ".join(f"v({name})" if name in loop.LOGIC_LINES else f"v(l_{name})"
+        "wrdata logic.txt " + " ".join(f"v({name})" if name in LOGIC_LINES else f"v(l_{name})"
                                        for name in lines), ".endc", ".end", ""])
     table = ngspice(tmp_path, deck, "logic.txt")
     table = {(key[4:-1] if key.startswith("v(l_") else key[2:-1]) if key != "time" else key: value
@@ -107,7 +104,7 @@ def test_port_order_follows_the_generated_header(tmp_path):
     header = tmp_path / "_obj_dir" / "outputs.h"
     header.parent.mkdir()
     header.write_text("/* Generated code: do not edit. */\nVL_DATA(32,control_out,22,0)\nVL_DATA(,fine_out,31,0)\n")
-    assert loop.logic_port_order(library) == ["control_out", "fine_out"]
+    assert presets.logic_port_order(library) == ["control_out", "fine_out"]
 
 
 @pytest.mark.parametrize("text", [
@@ -121,9 +118,9 @@ def test_port_order_refuses_a_garbled_header(tmp_path, text):
     header.parent.mkdir()
     header.write_text(text)
     with pytest.raises(RuntimeError):
-        loop.logic_port_order(tmp_path / "ctrl_cosim.so")
+        presets.logic_port_order(tmp_path / "ctrl_cosim.so")
 
 
 def test_port_order_refuses_a_missing_header(tmp_path):
     with pytest.raises(RuntimeError):
-        loop.logic_port_order(tmp_path / "ctrl_cosim.so")
+        presets.logic_port_order(tmp_path / "ctrl_cosim.so")

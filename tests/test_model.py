@@ -2,20 +2,12 @@ import math
 import re
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import bench  # noqa: E402
-import fit  # noqa: E402
-import params as generator  # noqa: E402
-import sim  # noqa: E402
-
-loop = fit.model_loop()
+from lowland import ROOT, fit, locking, model
+from lowland.params import header, read_params, write_params
 
 CASES = ROOT / "tests" / "cases"
 
@@ -40,7 +32,7 @@ def ideal_params(**changes):
     return params
 
 
-# model/loop.py
+# model/model.py
 
 def hand_loop():
     # K (1 + s tau) / s^2 crossing at 1/tau = 2 pi x 1 MHz, where |G| = K sqrt(2) tau^2 = 1
@@ -53,7 +45,7 @@ def hand_loop():
 
 def test_crossover_and_margin_of_a_second_order_loop():
     params, divide, kvco = hand_loop()
-    crossover, margin, bandwidth = loop.margins(params, divide, kvco)
+    crossover, margin, bandwidth = model.margins(params, divide, kvco)
     # zero at the crossover gives 45 degrees, less the half-period lag of 2 pi x 1 MHz x 8 ns
     lag = math.degrees(2 * math.pi * 1e6 * 8e-9)
     assert crossover == pytest.approx(1e6, rel=1e-3)
@@ -64,16 +56,16 @@ def test_crossover_and_margin_of_a_second_order_loop():
 
 def test_ring_pole_costs_margin():
     params, divide, kvco = hand_loop()
-    base = loop.margins(params, divide, kvco)[1]
+    base = model.margins(params, divide, kvco)[1]
     params["ring_pole_s"] = 4e-9
-    lagged = loop.margins(params, divide, kvco)[1]
+    lagged = model.margins(params, divide, kvco)[1]
     assert base - lagged == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e6 * 4e-9)), abs=0.2)
 
 
 def test_gain_scales_crossover():
     params, divide, kvco = hand_loop()
-    single = loop.margins(params, divide, kvco)[0]
-    double = loop.margins(params, divide, 2 * kvco)[0]
+    single = model.margins(params, divide, kvco)[0]
+    double = model.margins(params, divide, 2 * kvco)[0]
     assert double > 1.6 * single
 
 
@@ -84,7 +76,7 @@ def test_worst_over_n_in_both_orders(order):
         {"divide": 18, "crossover": 1.1e6, "margin": 60.0, "bandwidth": 2.9e6},
         {"divide": 16, "crossover": 1.9e6, "margin": 52.5, "bandwidth": 3.3e6},
     ][::order]
-    worst = loop.worst(rows)
+    worst = model.worst(rows)
     assert (worst["pm_deg"], worst["pm_divide"]) == (52.5, 16)
     assert (worst["bw_min_hz"], worst["bw_min_divide"]) == (1.1e6, 18)
     assert (worst["bw_max_hz"], worst["bw_max_divide"]) == (4.1e6, 12)
@@ -92,58 +84,58 @@ def test_worst_over_n_in_both_orders(order):
 
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
-        loop.worst([])
+        model.worst([])
 
 
 @pytest.mark.parametrize("divide, share", [(12, 0.75), (14, 0.75), (15, 1.0), (18, 1.0)])
 def test_pump_current_of_each_setting(divide, share):
     params = ideal_params(icp_up_a=32e-6, icp_dn_a=28e-6)
-    assert loop.pump_current(params, divide) == pytest.approx(30e-6 * share)
+    assert model.pump_current(params, divide) == pytest.approx(30e-6 * share)
 
 
 @pytest.mark.parametrize("divide, kvco_scale", [(14, 14 / 16 / 0.75), (15, 15 / 16)])
 def test_cut_pump_keeps_the_loop_gain(divide, kvco_scale):
     # Icp Kvco / N equal to the N = 16 loop gives the same crossover, with the cut at 14 and without at 15
     params, reference_divide, kvco = hand_loop()
-    expected = loop.margins(params, reference_divide, kvco)
-    assert loop.margins(params, divide, kvco * kvco_scale) == pytest.approx(expected, rel=1e-6)
+    expected = model.margins(params, reference_divide, kvco)
+    assert model.margins(params, divide, kvco * kvco_scale) == pytest.approx(expected, rel=1e-6)
 
 
 @pytest.mark.parametrize("divides", [(14, 15), (15, 14)])
 def test_pump_setting_by_n_in_both_orders(divides):
-    rows, _ = loop.analyse(ideal_params(), divides)
+    rows, _ = model.analyse(ideal_params(), divides)
     assert {row["divide"]: row["icp"] for row in rows} == {14: pytest.approx(22.5e-6), 15: pytest.approx(30e-6)}
 
 
 @pytest.mark.parametrize("ratio", [0.0, -0.75, 1.25, float("nan")])
 def test_pump_ratio_out_of_range_fails(ratio):
     with pytest.raises(ValueError):
-        loop.pump_current(ideal_params(icp_low_ratio=ratio), 12)
+        model.pump_current(ideal_params(icp_low_ratio=ratio), 12)
 
 
 def test_pump_ratio_missing_fails():
     params = ideal_params()
     del params["icp_low_ratio"]
     with pytest.raises(ValueError, match="icp_low_ratio"):
-        loop.pump_current(params, 16)
+        model.pump_current(params, 16)
 
 
 def test_missing_parameter_fails():
     params, divide, kvco = hand_loop()
     del params["filter_c2_f"]
     with pytest.raises(ValueError, match="filter_c2_f"):
-        loop.margins(params, divide, kvco)
+        model.margins(params, divide, kvco)
 
 
 def test_garbled_parameter_fails():
     params, divide, kvco = hand_loop()
     params["icp_up_a"] = float("nan")
     with pytest.raises(ValueError):
-        loop.margins(params, divide, kvco)
+        model.margins(params, divide, kvco)
 
 
 def test_ring_is_linear_and_locks_where_expected():
-    ring = loop.Ring(ideal_params())
+    ring = model.Ring(ideal_params())
     assert ring.frequency(0, 0.9) == pytest.approx(1e9)
     assert ring.frequency(0, 1.0) == pytest.approx(1.05e9)
     assert ring.kvco(0, 0.7) == pytest.approx(500e6)
@@ -155,18 +147,18 @@ def test_ring_is_linear_and_locks_where_expected():
 
 
 def test_lock_point_takes_the_band_nearest_the_preset():
-    ring = loop.Ring(ideal_params())
-    band, vctrl, kvco = loop.lock_point(ring, 16)
+    ring = model.Ring(ideal_params())
+    band, vctrl, kvco = model.lock_point(ring, 16)
     assert (band, vctrl) == (0, pytest.approx(0.9))
 
 
 def test_lock_point_out_of_range_fails():
-    ring = loop.Ring(ideal_params())
+    ring = model.Ring(ideal_params())
     with pytest.raises(ValueError):
-        loop.lock_point(ring, 31)
+        model.lock_point(ring, 31)
 
 
-# model/fit.py
+# block fits
 
 FILTER_LOG = """\
 Circuit: lowland-clock model fit: loop filter
@@ -344,24 +336,24 @@ def test_settling_time_without_a_step_fails():
 
 def test_params_round_trip(tmp_path):
     path = tmp_path / "params.txt"
-    fit.write_params(path, {"filter_r_ohm": 13002.3, "icp_up_a": 3.02e-5}, "a comment")
+    write_params(path, {"filter_r_ohm": 13002.3, "icp_up_a": 3.02e-5}, "a comment")
     assert path.read_text().startswith("# a comment\n")
-    assert fit.read_params(path) == {"filter_r_ohm": 13002.3, "icp_up_a": 3.02e-5}
+    assert read_params(path) == {"filter_r_ohm": 13002.3, "icp_up_a": 3.02e-5}
 
 
 def test_params_garbled_line_fails(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text("filter_r_ohm = 13k\n")
     with pytest.raises(ValueError):
-        fit.read_params(path)
+        read_params(path)
     path.write_text("filter_r_ohm 13000\n")
     with pytest.raises(ValueError):
-        fit.read_params(path)
+        read_params(path)
 
 
 def test_params_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        fit.read_params(tmp_path / "none.txt")
+        read_params(tmp_path / "none.txt")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -372,8 +364,8 @@ def test_recorded_parameter_sets(corner):
     assert f"--corner {corner} " in comments[1]
     assert re.fullmatch(r"# sources: commit [0-9a-f]{40}", comments[2])
     assert comments[3].startswith(f"# corner {corner},")
-    params = fit.read_params(path)
-    rows, worst = loop.analyse(params)
+    params = read_params(path)
+    rows, worst = model.analyse(params)
     assert len(rows) == 7
     assert 0 < worst["pm_deg"] < 90
     assert 0 <= params["vctrl_min_v"] < params["preset_v"] < params["vctrl_max_v"] <= params["vdd"]
@@ -381,10 +373,10 @@ def test_recorded_parameter_sets(corner):
 
 
 def test_generated_header(tmp_path):
-    lines = generator.header("ss", "signoff sim signoff/pll.toml model --corner ss --out x", "0" * 40, 1.71)
+    lines = header("ss", "signoff sim signoff/pll.toml model --corner ss --out x", "0" * 40, 1.71)
     path = tmp_path / "params.txt"
     path.write_text("\n".join(lines) + "\nvdd = 1.71\n")
-    assert fit.read_params(path) == {"vdd": 1.71}
+    assert read_params(path) == {"vdd": 1.71}
     assert "1.71 V" in lines[3] and "ss" in lines[3]
 
 
@@ -473,7 +465,7 @@ def test_detector_not_monotonic_fails():
         fit.detector_from_table(*detector_table(lambda step: step > 0 and abs(step - 20e-3) > 1e-4))
 
 
-# model/bench.py
+# model/locking.py
 
 LOCK_LOG = """\
 event state 0 0.000
@@ -487,21 +479,21 @@ event relocked 114580000.000
 
 
 def test_lock_and_relock_times():
-    found = bench.events(LOCK_LOG)
-    assert bench.lock_time_us(found) == pytest.approx(11.95)
-    assert bench.relock_time_us(found) == pytest.approx(1.504)
+    found = locking.events(LOCK_LOG)
+    assert locking.lock_time_us(found) == pytest.approx(11.95)
+    assert locking.relock_time_us(found) == pytest.approx(1.504)
 
 
 def test_no_lock_gives_no_figure():
-    found = bench.events(LOCK_LOG.replace("event locked", "event timeout"))
-    assert bench.lock_time_us(found) is None
-    found = bench.events(LOCK_LOG.replace("event relocked", "event timeout"))
-    assert bench.relock_time_us(found) is None
+    found = locking.events(LOCK_LOG.replace("event locked", "event timeout"))
+    assert locking.lock_time_us(found) is None
+    found = locking.events(LOCK_LOG.replace("event relocked", "event timeout"))
+    assert locking.relock_time_us(found) is None
 
 
 def test_garbled_event_fails():
     with pytest.raises(RuntimeError):
-        bench.events("event locked soon\n")
+        locking.events("event locked soon\n")
 
 
 RELOCK_LOG = """\
@@ -520,42 +512,42 @@ event timeout 83703000.000
 
 
 def test_relocks_each_return():
-    found = bench.relocks(RELOCK_LOG)
+    found = locking.relocks(RELOCK_LOG)
     assert found == [(2000.0, 0.0, pytest.approx(1.504)), (2000.0, 2000.0, pytest.approx(0.992)),
                      (2000.0, 4000.0, None)]
 
 
 def test_relock_cut_off_by_the_end_of_the_log_gives_no_figure():
     text = RELOCK_LOG.split("event timeout")[0]
-    assert bench.relocks(text)[-1] == (2000.0, 4000.0, None)
+    assert locking.relocks(text)[-1] == (2000.0, 4000.0, None)
 
 
 def test_garbled_return_fails():
     with pytest.raises(RuntimeError):
-        bench.relocks(RELOCK_LOG.replace("return_ps 2000.0", "return_ps late"))
+        locking.relocks(RELOCK_LOG.replace("return_ps 2000.0", "return_ps late"))
     with pytest.raises(RuntimeError):
-        bench.relocks(RELOCK_LOG.replace("absence_ns 2000.0 ", ""))
+        locking.relocks(RELOCK_LOG.replace("absence_ns 2000.0 ", ""))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_relock_in_both_orders(order):
     values = [(1.504, "N = 12"), (2.113, "N = 18"), (0.992, "N = 16")][::order]
-    assert bench.worst(values) == (2.113, "N = 18")
+    assert locking.worst(values) == (2.113, "N = 18")
 
 
 def test_worst_with_a_missing_relock_is_none():
-    assert bench.worst([(1.504, "N = 12"), (None, "N = 18")]) is None
-    assert bench.worst([]) is None
+    assert locking.worst([(1.504, "N = 12"), (None, "N = 18")]) is None
+    assert locking.worst([]) is None
 
 
-# model/sim.py and pll_model.sv
+# model/model.py and pll_model.sv
 
 def test_step_decays_as_a_first_order_loop(tmp_path):
     # a delayed reference makes fb early, so DN is on for the whole error e while the
     # ring runs slow by Kvco Icp R = 195 MHz; the error shrinks by 1 - 0.195 a cycle
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    response = sim.step_response(ideal_params(), 16, 200.0, 10, tmp_path, band=0)
+    response = model.step_response(ideal_params(), 16, 200.0, 10, tmp_path, band=0)
     expected = [-200.0 * (1 - 0.195) ** k for k in range(10)]
     assert response == pytest.approx(expected, abs=1.0)
 
@@ -565,14 +557,14 @@ def test_ring_pole_spreads_each_correction_over_the_next_cycles(tmp_path):
     # effect by the next edge and a share a^(m-1) (1 - a) in the m-th cycle after it
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    response = sim.step_response(ideal_params(ring_pole_s=16e-9), 16, 200.0, 10, tmp_path, band=0)
+    response = model.step_response(ideal_params(ring_pole_s=16e-9), 16, 200.0, 10, tmp_path, band=0)
     share, expected = np.exp(-1.0), [-200.0]
     for cycle in range(9):
         expected.append(expected[-1] - 0.195 * sum(error * share ** (cycle - index) * (1 - share)
                                                    for index, error in enumerate(expected)))
     assert response == pytest.approx(expected, abs=1.0)
     # a pole well inside a cycle leaves the first-order decay
-    response = sim.step_response(ideal_params(ring_pole_s=1e-9), 16, 200.0, 10, tmp_path, band=0)
+    response = model.step_response(ideal_params(ring_pole_s=1e-9), 16, 200.0, 10, tmp_path, band=0)
     assert response == pytest.approx([-200.0 * (1 - 0.195) ** k for k in range(10)], abs=1.0)
 
 
@@ -581,7 +573,7 @@ def test_step_the_other_way_is_the_up_pulse_map(tmp_path):
     # that ends it, so even the first edge shows e / (1 + 0.195)
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    response = sim.step_response(ideal_params(divider_delay_s=0.0), 16, -200.0, 6, tmp_path, band=0)
+    response = model.step_response(ideal_params(divider_delay_s=0.0), 16, -200.0, 6, tmp_path, band=0)
     expected = [200.0 / 1.195 ** (k + 1) for k in range(6)]
     assert response == pytest.approx(expected, abs=1.0)
 
@@ -591,26 +583,26 @@ def test_step_at_low_n_uses_the_cut_pump(tmp_path):
     # error shrinks by 1 - 146.25 / 875 a cycle (1 - 195 / 875 without the cut)
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    response = sim.step_response(ideal_params(), 14, 200.0, 8, tmp_path, band=0)
+    response = model.step_response(ideal_params(), 14, 200.0, 8, tmp_path, band=0)
     expected = [-200.0 * (1 - 146.25 / 875) ** k for k in range(8)]
     assert response == pytest.approx(expected, abs=1.0)
 
 
 def test_model_with_a_ratio_above_one_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        sim.step_response(ideal_params(icp_low_ratio=1.5), 16, 200.0, 4, tmp_path, band=0)
+        model.step_response(ideal_params(icp_low_ratio=1.5), 16, 200.0, 4, tmp_path, band=0)
 
 
 def test_model_without_a_parameter_fails(tmp_path):
     params = ideal_params()
     del params["filter_r_ohm"]
     with pytest.raises(RuntimeError):
-        sim.step_response(params, 16, 200.0, 4, tmp_path, band=0)
+        model.step_response(params, 16, 200.0, 4, tmp_path, band=0)
 
 
 def test_edges_without_fb_fail():
     with pytest.raises(RuntimeError):
-        sim.edge_errors("ref 16000.0\nref 32000.0\n")
+        model.edge_errors("ref 16000.0\nref 32000.0\n")
 
 
 # the pump's range and the pfd offset in pll_model.sv
@@ -692,10 +684,10 @@ def test_locked_error_sits_at_the_pfd_offset(tmp_path, offset):
     # loop settles with fb that far from ref; with the other side's current it would settle
     # 35 or 46 ps away
     params = ideal_params(pfd_reset_s=300e-12, pfd_offset_s=offset, icp_up_a=32e-6, icp_dn_a=28e-6)
-    errors = sim.phase_errors(params, 16, 0.0, 1, tmp_path, band=0)
+    errors = model.phase_errors(params, 16, 0.0, 1, tmp_path, band=0)
     assert np.mean(errors[-20:]) == pytest.approx(offset * 1e12, abs=0.5)
 
 
 def test_offset_without_a_reset_width_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        sim.step_response(ideal_params(pfd_offset_s=-20e-12), 16, 200.0, 4, tmp_path, band=0)
+        model.step_response(ideal_params(pfd_offset_s=-20e-12), 16, 200.0, 4, tmp_path, band=0)

@@ -1,21 +1,18 @@
 """Block measurements behind the real-number model, one function a block.
 
-Each function takes a Loop of benches/loop.py (its Bench holds the corner's
-header and cells) and returns a dict of parameters in SI units. fit_all runs
-them all and write_params stores the set as "name = value" lines.
+Each function takes a presets.Loop (its Bench holds the corner's header and
+cells) and returns a dict of parameters in SI units. fit_all runs them all.
 """
 
-import importlib.util
 import re
 import subprocess
-import sys
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from lowland import measure  # noqa: E402
+from lowland import injection as inject_measure
+from lowland import measure, model
+from lowland.deck import ties
 
 REF_PERIOD = 16e-9
 BAND_BITS = (0, 1, 2, 3)
@@ -27,25 +24,6 @@ SEGMENT = 8e-9
 WINDOW = 5.5e-9
 SLOW_PERIOD = 1.2e-9
 SERIALIZER = "xser out 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93 $ 100 fF serializer input at tt"
-
-
-def load_module(name, path):
-    """A project script loaded under its own name, because benches/loop.py and
-    model/loop.py share the file name."""
-    if name not in sys.modules:
-        spec = importlib.util.spec_from_file_location(name, path)
-        module = importlib.util.module_from_spec(spec)
-        sys.modules[name] = module
-        spec.loader.exec_module(module)
-    return sys.modules[name]
-
-
-def transistor_loop():
-    return load_module("lowland_loop_bench", ROOT / "benches" / "loop.py")
-
-
-def model_loop():
-    return load_module("lowland_model_loop", ROOT / "model" / "loop.py")
 
 
 def preset_voltage(vdd):
@@ -87,7 +65,6 @@ def ring(loop, divide=16):
     One transient walks the segments, so the ring starts once. Frequencies are
     taken over the last WINDOW of every segment.
     """
-    bench_module = transistor_loop()
     vdd = loop.vdd
     segments = ring_segments(vdd)
     ends = list(np.cumsum([length for _, _, length in segments]))
@@ -104,7 +81,7 @@ def ring(loop, divide=16):
         "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
         "xdet sample a b late vdda 0 bbpd",
         SERIALIZER,
-        bench_module.ties(dict(fixed, pd=0), vdd),
+        ties(dict(fixed, pd=0), vdd),
         *band_lines,
         "vforce vctrl 0 " + stepped([vctrl for _, vctrl, _ in segments], ends),
     ])
@@ -221,7 +198,6 @@ PUMP_STOP = range_levels(1.0)[-1][2]
 def pump(loop):
     """The share of the pump current left with pump_low high, the pump's output range, and the preset
     divider's Thevenin equivalent."""
-    bench_module = transistor_loop()
     vdd = loop.vdd
     low, high = 0.4, vdd - 0.4
     levels = range_levels(vdd)
@@ -244,7 +220,7 @@ def pump(loop):
         loop.supply(),
         "xbias vdda 0 pd nbias pbias bias",
         "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
-        bench_module.ties({"pd": 0, "preset": 0, "en": 1}, vdd),
+        ties({"pd": 0, "preset": 0, "en": 1}, vdd),
         f"vup up 0 {pulses(0.0, ups)}",
         f"vupb upb 0 {pulses(vdd, ups)}",
         f"vdn dn 0 {pulses(0.0, downs)}",
@@ -260,7 +236,7 @@ def pump(loop):
         loop.supply(),
         "xbias vdda 0 pd nbias pbias bias",
         "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
-        bench_module.ties({"pd": 0, "preset": 1, "en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1, "pump_low": 0}, vdd),
+        ties({"pd": 0, "preset": 1, "en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1, "pump_low": 0}, vdd),
         f"vforce vctrl 0 pwl(0 {low} 20n {low} 20.05n {high})",
     ])
     data = loop.bench.run("preset", body, ["i(vforce)"], 40e-9, step=50e-12)
@@ -450,7 +426,7 @@ def pfd(loop):
         "xbias vdda 0 pd nbias pbias bias",
         "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
         f"vforce vctrl 0 {preset_voltage(vdd)}",
-        transistor_loop().ties({"pd": 0, "preset": 0, "en": 1, "pump_low": 0}, vdd),
+        ties({"pd": 0, "preset": 0, "en": 1, "pump_low": 0}, vdd),
     ])
     data = loop.bench.run("pfd", body, ["v(ref)", "v(fb)", "v(up)", "v(near)", "i(vforce)"], stop)
     return pfd_from_table(data, vdd)
@@ -558,7 +534,6 @@ DETECTOR_STEPS = [step * 1e-3 for step in range(-40, 41, 5)]
 
 def detector(loop):
     """Input offset of the detector: the a - b at which `late` changes, sampled by the pulse generator."""
-    bench_module = transistor_loop()
     vdd = loop.vdd
     period = 4e-9
     start = 2e-9
@@ -588,7 +563,7 @@ def detector(loop):
         "ca a 0 20f",
         "cb b 0 20f",
         "xdet sample a b late vdda 0 bbpd",
-        bench_module.ties({"inj_en": 0}, vdd),
+        ties({"inj_en": 0}, vdd),
     ])
     data = loop.bench.run("detector", body, ["v(sample)", "v(late)"], stop, step=10e-12)
     return detector_from_table(data, vdd, start, period)
@@ -627,9 +602,6 @@ def injection(loop, ring_params, divide=16):
     detector's kick) is taken out. Each variant restarts the same ring, so the
     quiet run holds for all.
     """
-    from lowland import injection as inject_measure
-
-    bench_module = transistor_loop()
     vdd = loop.vdd
     band, vctrl, _ = ring_model_lock(ring_params, divide)
     period = 1 / ring_model_frequency(ring_params, band, vctrl)
@@ -647,8 +619,8 @@ def injection(loop, ring_params, divide=16):
         "xpulse dref inj_en inj sample vdda 0 pulsegen",
         "xdet sample a b late vdda 0 bbpd",
         SERIALIZER,
-        bench_module.ties({f"band{bit}": (band >> bit) & 1 for bit in BAND_BITS}, vdd),
-        bench_module.ties({"pd": 0}, vdd),
+        ties({f"band{bit}": (band >> bit) & 1 for bit in BAND_BITS}, vdd),
+        ties({"pd": 0}, vdd),
         f"vforce vctrl 0 {vctrl:.5f}",
         "vinjen inj_en 0 0",
     ])
@@ -694,8 +666,6 @@ def injection_from_points(errors, corrections):
     A late pulse (positive error) delays the ring (positive correction). The
     null is the one rising zero within NULL_SPAN of the detector's null.
     """
-    from lowland import injection as inject_measure
-
     errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
     if errors.shape != corrections.shape or errors.ndim != 1 or len(errors) < 4:
         raise RuntimeError("injection points need four or more errors, one correction each")
@@ -721,20 +691,17 @@ def injection_from_points(errors, corrections):
 
 
 def ring_model_lock(ring_params, divide):
-    loop_model = model_loop()
-    return loop_model.lock_point(loop_model.Ring(ring_params), divide)
+    return model.lock_point(model.Ring(ring_params), divide)
 
 
 def ring_model_frequency(ring_params, band, vctrl):
-    return model_loop().Ring(ring_params).frequency(band, vctrl)
+    return model.Ring(ring_params).frequency(band, vctrl)
 
 
 # all blocks
 
 def fit_all(loop, workers=2):
     """Every block's parameters, with up to workers ngspice sessions at a time."""
-    from concurrent.futures import ThreadPoolExecutor
-
     params = {"vdd": float(loop.vdd)}
     with ThreadPoolExecutor(workers) as pool:
         ring_part = pool.submit(ring, loop)
@@ -742,29 +709,4 @@ def fit_all(loop, workers=2):
         for part in [ring_part.result()] + others.result():
             params.update(part)
     params.update(injection(loop, params))
-    return params
-
-
-def write_params(path, params, comment=None):
-    lines = [f"# {comment}"] if comment else []
-    lines += [f"{name} = {value:.9g}" for name, value in params.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def read_params(path):
-    params = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        match = re.fullmatch(r"([a-z][a-z0-9_]*)\s*=\s*(\S+)", text)
-        if not match:
-            raise ValueError(f"{path}:{number}: not a 'name = value' line: {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
-        if not np.isfinite(value):
-            raise ValueError(f"{path}:{number}: {match.group(1)} is not finite")
-        params[match.group(1)] = value
     return params
