@@ -46,26 +46,9 @@ def locked_errors(data):
     return ref[first:], errors[first:]
 
 
-def printed_list(log, name, required=True):
-    for line in log.read_text().splitlines():
-        if line.startswith(name + ":"):
-            return np.array([float(word) for word in line.split(":", 1)[1].split()])
-    if required:
-        raise ValueError(f"{log} has no {name} line")
-    return None
-
-
-def resume_time(log):
-    """Where the runs take over from the preroll, which is time zero in their tables."""
-    match = re.search(r"^runs resume at ([0-9.]+) ns", log.read_text(), re.M)
-    if not match:
-        raise ValueError(f"{log} does not say where the runs resume")
-    return float(match.group(1)) * 1e-9
-
-
 def lock(folder, target):
     data = measure.read_wrdata(folder / "lock.txt")
-    data["time"] = data["time"] + resume_time(folder / "command.log")
+    data["time"] = data["time"] + measure.resume_time(folder / "command.log")
     time = data["time"]
     ref, errors = locked_errors(data)
 
@@ -87,8 +70,8 @@ def lock(folder, target):
     middle.set_ylabel("vctrl (V)")
     middle.grid(alpha=0.3)
 
-    response = printed_list(folder / "command.log", "step_response_ps")
-    model = printed_list(folder / "command.log", "model_response_ps", required=False)
+    response = measure.printed_list(folder / "command.log", "step_response_ps")
+    model = measure.printed_list(folder / "command.log", "model_response_ps", required=False)
     cycles = np.arange(len(response))
     lower.plot(cycles, response, "o-", ms=3, label="transistors (run step)")
     if model is not None:

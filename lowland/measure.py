@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -217,3 +218,20 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def printed_list(log, name, required=True):
+    for line in log.read_text().splitlines():
+        if line.startswith(name + ":"):
+            return np.array([float(word) for word in line.split(":", 1)[1].split()])
+    if required:
+        raise ValueError(f"{log} has no {name} line")
+    return None
+
+
+def resume_time(log):
+    """Where the runs take over from the preroll, which is time zero in their tables."""
+    match = re.search(r"^runs resume at ([0-9.]+) ns", log.read_text(), re.M)
+    if not match:
+        raise ValueError(f"{log} does not say where the runs resume")
+    return float(match.group(1)) * 1e-9

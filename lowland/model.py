@@ -1,4 +1,5 @@
-"""Phase margin and bandwidth of the frequency loop from the fitted block parameters.
+"""Phase margin and bandwidth of the frequency loop from the fitted block parameters, and the
+model's phase-step run in Icarus.
 
 The open-loop gain, injection disabled, is
 

@@ -6,8 +6,8 @@ pump and filter are solved in closed form between events, and only the divided
 clock's edges are generated. While vctrl and the ring stand still the ring's
 phase runs straight and each divider edge is computed directly, so a 100 us
 absence of the reference costs about 3 s of Icarus CPU. Its parameters come
-from `fit.py`, which measures each block on transistors at the corner of the
-run.
+from `lowland.fit`, which measures each block on transistors at the corner of
+the run.
 
 ## Blocks
 
@@ -24,8 +24,8 @@ run.
 
 The ring's frequency settles after a vctrl step with a time constant of 3.8 to
 4.8 ns (a pole near 35 MHz inside the ring). `pll_model.sv` passes vctrl
-through this pole before the ring's frequency, and `loop.py` counts it in the
-margin.
+through this pole before the ring's frequency, and `lowland.model` counts it
+in the margin.
 
 ### Pump offset
 
@@ -71,7 +71,7 @@ pump's range.
 
 ## Parameters
 
-`fit.py` writes one "name = value" line a parameter, in SI units. A missing
+`lowland.params` writes one "name = value" line a parameter, in SI units. A missing
 parameter or an unreadable line stops the model.
 
 | name | measured by |
@@ -101,8 +101,8 @@ of any bench, gives 0.000 and 1.800 V. The range adds 19 ns to the pump's run,
 |---|---|
 | `bench.py` | the `model` bench: fits, prints the parameters, the margins over N = 12 to 18, the fit's time points, then cold lock and relock at N = 12, 16 and 18 and the Icarus CPU time |
 | `tb_lock.sv` | `lowland_ctrl` closed around the model: cold lock, then `+phases` absences of `+absence_ns`, each returning a further share of a period later, from lock each time |
-| `tb_step.sv`, `sim.py` | the model alone, started in lock with injection disabled, for the phase-step comparison with the transistor loop |
-| `loop.py` | phase margin, least crossover and largest closed-loop bandwidth, each N with the pump setting that the logic gives it |
+| `tb_step.sv`, `lowland.model` | the model alone, started in lock with injection disabled, for the phase-step comparison with the transistor loop |
+| `lowland.model` | phase margin, least crossover and largest closed-loop bandwidth, each N with the pump setting that the logic gives it |
 | `params.py` | `make model-params`: runs the `model` bench at tt, ss and ff in turn and writes `tests/cases/model_params_C.txt` from each run, headed by the command and the sources' commit |
 
 `bench.py` runs six Icarus jobs, two at a time: for each N, a cold lock followed
@@ -136,7 +136,7 @@ that `make model-params` made at each corner from commit 18f2b51.
 
 Kvco/N is highest at low N. At ff, N = 12 locks in band 15 at 0.66 V, where
 Kvco is 631 MHz/V, so Kvco/N is 52.6 MHz/V against 39.9 at N = 16. With the
-full pump current at every N, `loop.py` gives a closed-loop bandwidth of
+full pump current at every N, `lowland.model` gives a closed-loop bandwidth of
 6.24 MHz there on the parameters above. The logic therefore sets `pump_low` for
 N of 14 or less, which turns off a quarter of the pump current, and N = 12 at ff
 falls to 4.46 MHz. The cut costs crossover where the ring is slow, so the least
