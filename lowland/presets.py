@@ -30,6 +30,7 @@ QUIET_AFTER = 1e-9
 # the runs resume from the last preroll this long before its next reference edge, after the
 # preroll's own sample and ahead of the runs' release
 RESUME_LEAD = 3e-9
+
 LOGIC_SOURCES = ["benches/ctrl_cosim.sv", "rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv"]
 
 
