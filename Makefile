@@ -9,7 +9,7 @@ BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd div
 # package is installed by setuptools' develop command, which needs nothing more and works offline
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	$(PYTHON) -W ignore -c "from setuptools import setup; setup()" --quiet develop --no-deps
+	$(PYTHON) -W ignore -c "from setuptools import setup; setup()" --quiet develop --user --no-deps
 
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
