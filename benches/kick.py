@@ -8,25 +8,22 @@ that the sampled ring loses on the held one in a reference period.
 
 import argparse
 import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import inject  # noqa: E402
-import loop  # noqa: E402
-from lowland import injection, kick  # noqa: E402
-from lowland.measure import crossings  # noqa: E402
+from lowland import injection, kick, openloop
+from lowland.corner import corner_setup
+from lowland.deck import DIVIDE, REF_PERIOD, code_ties
+from lowland.measure import crossings
+from lowland.ngspice import Bench
 
-BLOCKS = inject.BLOCKS
+BLOCKS = openloop.BLOCKS
 STEP = 20e-12
 # the ring settles from its initial state within the inject bench's pre-roll
 SETTLE = 24e-9
 SAMPLES = 4
-CYCLES = loop.DIVIDE
+CYCLES = DIVIDE
 SHOWN = 4
 PROBE_EDGE = 20e-9
 
@@ -44,7 +41,7 @@ def dref_driver(vdd, points):
 
 def held_points(edges):
     """The source's points for edges, every one at ground, so that both runs share their breakpoints."""
-    return inject.source_points(0, edges)
+    return openloop.source_points(0, edges)
 
 
 class KickBench:
@@ -55,7 +52,7 @@ class KickBench:
         self.body = "\n".join([
             open_loop.supply(), open_loop.loads(),
             dref_driver(self.vdd, held_points([])),
-            loop.code_ties(band, 0, 0, CYCLES, self.vdd),
+            code_ties(band, 0, 0, CYCLES, self.vdd),
             f"vforce vctrl 0 {vctrl}",
         ])
         self.probes = ["v(a)", "v(b)", "v(sample)", "v(xpulse.raw)"]
@@ -67,16 +64,16 @@ class KickBench:
 
 
 def measure_kick(workdir, header, cells, vdd, temp):
-    bench = loop.Bench(workdir, header, "\n".join(cells[name] for name in BLOCKS), vdd, temp)
-    open_loop = inject.OpenLoop(bench, loop.DIVIDE, {})
-    target = loop.DIVIDE / loop.REF_PERIOD
+    bench = Bench(workdir, header, "\n".join(cells[name] for name in BLOCKS), vdd, temp)
+    open_loop = openloop.OpenLoop(bench, DIVIDE, {})
+    target = DIVIDE / REF_PERIOD
     band = open_loop.pick_band(target)
     vctrl, _ = open_loop.predict_vctrl(band, target)
     deck = KickBench(open_loop, band, vctrl)
 
     # quiet crossings and the pulse generator's delay from dref to the pulse's centre
     stop = SETTLE + (SAMPLES + 1) * CYCLES * 1.1e-9
-    quiet, probe = deck.run("probe", [held_points([]), inject.source_points(vdd, [PROBE_EDGE])], stop)
+    quiet, probe = deck.run("probe", [held_points([]), openloop.source_points(vdd, [PROBE_EDGE])], stop)
     held = injection.falling_crossings(quiet["time"], quiet["v(a)"], quiet["v(b)"])
     centre, _ = injection.pulse_centre(probe["time"], probe["v(xpulse.raw)"], vdd)
     delay = centre - PROBE_EDGE
@@ -88,7 +85,7 @@ def measure_kick(workdir, header, cells, vdd, temp):
         raise RuntimeError("the probe run is too short for the samples")
     edges = [held[index] - delay for index in targets]
     stop = held[targets[-1] + CYCLES + 1] + 0.2e-9
-    held_run, sampled_run = deck.run("kick", [held_points(edges), inject.source_points(vdd, edges)], stop)
+    held_run, sampled_run = deck.run("kick", [held_points(edges), openloop.source_points(vdd, edges)], stop)
 
     held = injection.falling_crossings(held_run["time"], held_run["v(a)"], held_run["v(b)"])
     sampled = injection.falling_crossings(sampled_run["time"], sampled_run["v(a)"], sampled_run["v(b)"])
@@ -135,7 +132,7 @@ def main():
     parser.add_argument("--dir", default="build/kick/bench", help="run folder when run by hand")
     args = parser.parse_args()
 
-    workdir, header, cells, vdd, temp = loop.corner_setup(args.dir, BLOCKS)
+    workdir, header, cells, vdd, temp = corner_setup(args.dir, BLOCKS)
     figures = measure(workdir, header, cells, vdd, temp)
 
     rows = zip(figures.pop("lost"), figures.pop("periods"), figures.pop("changes"))

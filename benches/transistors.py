@@ -5,9 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from lowland.netlist import count_transistors  # noqa: E402
+from lowland.netlist import count_transistors
 
 
 def main(argv):

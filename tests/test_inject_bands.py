@@ -1,11 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import inject  # noqa: E402
+from lowland import openloop as inject
 
 
 def band(gap_steps, delta, number):
