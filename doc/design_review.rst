@@ -260,57 +260,76 @@ block's testbench run with ``signoff sim`` at the corners named.
      - The detector's sample lengthens the next ring cycles by about 21 ps a
        reference period at ss, a spur near −34 dBc by itself.
      - high
-     - Not yet repaired.
-     - loop row spur at every corner (met, −33.89 dBc at ss); listed in the
-       pending list
+     - The input pair's sources sit at vss and two clocked switches above it
+       replace the tail, so the pair's gate charge no longer changes with the
+       sample; a poly resistor delays the switches' clock to hold the null.
+     - kick bench (project row detector_kick, 2 ps or less): 0.44, 0.70 and
+       0.88 ps a reference period at tt, ss and ff in block runs, against
+       11.56, 25.58 and 5.57 before; loop row spur
    * - R19
      - With the pump disabled the ring's period at ss shortens by about 0.8 ps a
        cycle once the reference toggles (model_agreement 20.94% at ss).
      - medium
-     - Not yet repaired. model_agreement is met at every corner since the
-       divider's repair (14.74, 18.24 and 10.49%), which does not name the path.
-     - loop row model_agreement; the pump's switch gates are listed in the
-       pending list
+     - The pump's switch gates are parked at their rails with `en` low, within
+       254 mV (upv at ff) of them, and never switch. The drift comes from the
+       ring: b starts high, so its off band switch nodes start at ground, b's
+       first fall drives them to about −0.6 V, and they take microseconds to
+       recover while the ring speeds up. With those nodes started settled the
+       drift at ss is +0.011 instead of −0.042 ps a cycle per reference cycle.
+       The loop bench now starts them where the running ring holds them.
+     - drift side decks at tt, ss and ff (variants as is, UP and DN held, nbias
+       on its own source, no reference, nodes settled); loop row
+       model_agreement. The product's own recovery after a band change is
+       listed in the pending list
    * - R20
      - δ is 0.36, 0.59 and 0.69 at ss, tt and ff with a minimum standard nfet
        switch.
      - medium
-     - Not yet repaired.
-     - inject bench δ; listed in the pending list
+     - Not yet repaired. a and b cross near 0.5 V, where a minimum nfet conducts
+       0.50, 1 and 1.69 times at ss, tt and ff; three attempts with poly
+       resistors around a wider nfet met δ or the null gap, never both
+       (doc/failures.rst).
+     - inject bench δ (project row inject_delta); listed in the pending list
    * - R21
      - The timing error is measured from where a and b cross, while the loop
        locks on the injection's null, 31.7 ps later at ss.
      - medium
-     - Not yet repaired.
-     - listed in the pending list
+     - The loop bench subtracts the injection's null, fitted in the same run,
+       from the pulse's distance to the crossing, and prints both.
+     - loop rows timing_error (from the null) and timing_from_crossing_ps
    * - R22
      - The loop bench spent about 230,000 Newton iterations a corner on a
        906-transistor deck, 159 of CI's 211 CPU minutes.
      - high
      - The loop bench counts every session, solves with KLU, starts later
        operating points from the first preroll's state and resumes both runs
-       from the last preroll's state. The delay line of 16 taps with 6-bit fine
-       loads is not built yet.
+       from the last preroll's state. The delay line has 16 taps through an
+       nfet tree and 6-bit binary fine loads in 188 transistors, and the deck
+       holds 647.
      - loop bench counts: 244.0, 198.6 and 299.5 million iteration-transistors
        at tt, ss and ff, against 100, and a 904-transistor deck; CI 146.8 CPU
        minutes; listed in the pending list
    * - R23
      - With a 4-bit coarse code a calibration from tap 16 starts at tap 0.
      - high
-     - CAL starts at tap 8 with fine at 32, with the 16-tap line.
-     - not built until the 16-tap line is in; listed in the pending list
+     - CAL starts at tap 8 with fine at 32.
+     - logic bench cases calibrate from both sides of the null at tt, ss and ff
    * - R24
      - Untrimmed binary fine loads make the 31 to 32 step 3.5 to 6.4 times the
        mean.
      - medium
      - Each bit's capacitor trimmed with its wire estimate in place.
-     - not built until the 16-tap line is in; listed in the pending list
+     - delay line bench: all 63 fine steps positive, 7.19 to 8.17 ps at ss
+       (project row fine_step_ss, 9 ps or less)
    * - R25
      - The detector's lead is trimmed in N = 16's band only, while the ring's
        edge rate moves 1.5 to 2 times between N = 12 and 18.
      - medium
-     - Not yet repaired.
-     - listed in the pending list
+     - Not yet repaired. The inject bench now measures the nulls in the bands
+       where N = 12, 16 and 18 lock; in N = 12's band the detector's null lies
+       about 23 ps (4.8 fine steps) before the injection's at tt and ff.
+     - inject bench (project row null_gap, worst of the three bands); listed in
+       the pending list
    * - R26
      - The divider is checked at 1.2 GHz, while band 0 reaches 1318 MHz at ss
        and 1576 MHz at ss and −40 °C.

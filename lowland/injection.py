@@ -98,6 +98,17 @@ def vote(time, sample, late, vdd, wait=1.2e-9):
     return int(level > vdd / 2)
 
 
+def rising_zero_near(errors, values, near):
+    """The rising zero of values nearest near. A sweep wide enough for the long periods of the
+    low bands can also hold a falling zero far from the null, which is left out."""
+    errors, values = _sweep(errors, values)
+    index = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    if not len(index):
+        raise ValueError("the values never rise through zero")
+    zeros = errors[index] + (errors[index + 1] - errors[index]) * -values[index] / (values[index + 1] - values[index])
+    return float(zeros[np.argmin(np.abs(zeros - near))])
+
+
 def decision_bracket(errors, decisions):
     """The pair of neighbouring errors between which the decision turns from 1 to 0.
 

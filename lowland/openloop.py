@@ -333,7 +333,7 @@ def measure_injection(workdir, header, cells, vdd, temp, divide, mid_freqs):
     shifts = [injection.phase_shift(quiet, falls, first_after, AVERAGED) - np.interp(actual, blank_errors, blank_shifts)
               for actual, falls, _ in on]
 
-    inject_null = injection.rising_zero(errors, shifts)
+    inject_null = injection.rising_zero_near(errors, shifts, detector_null)
     figures = {
         "band": band,
         "vctrl_v": vctrl,

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lowland.injection import (decision_bracket, decision_null, drift, falling_crossings, fine_step, gain,
-                               narrow_bracket, secant_gain,
+                               narrow_bracket, rising_zero_near, secant_gain,
                                gap_in_steps, phase_shift, pulse_centre, rising_zero, share_removed,
                                timing_error, vote)
 from lowland.measure import read_wrdata
@@ -236,3 +236,21 @@ def test_narrow_bracket_never_widens(error, decision):
 def test_narrow_bracket_refuses_a_garbled_decision():
     with pytest.raises(ValueError):
         narrow_bracket((-10 * PS, 20 * PS), 5 * PS, 2)
+
+
+def test_rising_zero_near_takes_the_null_by_the_detector():
+    errors = np.array([-75, -50, -25, 0, 25, 50, 75, 100]) * PS
+    # rises through zero at 10 ps, falls again at 85 ps and rises again past 100 ps is not in the sweep
+    values = np.array([-40, -30, -17.5, -5, 7.5, 10, 5, -7.5]) * PS
+    assert rising_zero_near(errors, values, 14 * PS) == pytest.approx(10 * PS)
+    bump = np.array([-40, 5, -5, -5, 7.5, 10, 5, -7.5]) * PS
+    assert rising_zero_near(errors, bump, 14 * PS) == pytest.approx(10 * PS)
+    assert rising_zero_near(errors, bump, -60 * PS) == pytest.approx(errors[0] + 25 * PS * 40 / 45)
+
+
+def test_rising_zero_near_refuses_a_sweep_that_never_rises():
+    errors = np.array([-25, 0, 25]) * PS
+    with pytest.raises(ValueError):
+        rising_zero_near(errors, np.array([5, 2, -1]) * PS, 0.0)
+    with pytest.raises(ValueError):
+        rising_zero_near(errors[:2], np.array([5, 2, -1]) * PS, 0.0)
