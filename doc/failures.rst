@@ -413,11 +413,6 @@ Loop bench over its count
    for good at the snapshot, because ngspice's stop condition stays true and
    stops the resumed analysis again at once; it is now deleted before resume.
 
-Stand-ins that keep their state
-   The XSPICE stand-ins keep their digital state from one analysis to the next,
-   so a second transient in the same ngspice session never started the
-   stand-in ring. Stand-in runs get one session each.
-
 Pulse generator and detector
 ----------------------------
 

@@ -25,10 +25,9 @@ wire loads. `circuits/pll.spice` wires them into the loop. The control logic in
 calibrates the injection delay, tracks drift and relocks on its stored codes
 (`doc/logic.rst`). The real-number model in `model/` closes both loops around
 that logic with parameters fitted to the blocks at each corner. The duty-cycle
-corrector, the drawn ring, the jitter estimate, the logic's flow and the
-16-tap delay line are not built yet; `signoff/pending` lists them with every
-row that is not met and every repair of the last design review that is still
-open.
+corrector, the drawn ring, the jitter estimate and the logic's flow are not
+built yet; `signoff/pending` lists them with every row that is not met and
+every repair of the last design review that is still open.
 
 ## Results
 
@@ -111,8 +110,14 @@ root:
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages, then runs the whole transistor loop at tt, locked with injection on and the control logic tracking (`signoff sim signoff/pll.toml loop --corner tt`) |
-| `make test` | installs the Python packages and runs the measurement tests (`python3 -m pytest -q tests`) |
+| `make loop` | installs the Python packages and the project's `lowland` package, then runs the whole transistor loop at tt, locked with injection on and the control logic tracking (`signoff sim signoff/pll.toml loop --corner tt`) |
+| `make test` | installs the same and runs the tests (`python3 -m pytest -q tests`) |
+
+The `lowland` package holds the deck machinery that every bench and model
+script imports: the ngspice session, the whole-loop deck and its presets, the
+block fits, the model's runs and the measurements. `make deps` installs it in
+development mode into the user's site, so each checkout with its own HOME uses
+its own copy.
 
 Other targets: `make ring` and the other block names run one block bench at tt
 (`CORNER=ss` for another corner), `make inject` the injection null sweep,
@@ -121,10 +126,7 @@ logic bench reads (the model bench's fit at tt, ss and ff), `make logic` the
 logic's self-checking bench, `make signoff` the whole sign-off, `make crossings`
 every block bench at the corner crossings (`doc/crossings.rst`), and
 `make plots` redraws the figures in `doc/` from the last ring and loop runs at
-tt. `make loop-standin` was meant to
-close the loop on the behavioural stand-ins in `benches/standins.spice`; it
-stops in the fit, because the stand-in ring has no settling to time, which is
-listed in `signoff/pending`.
+tt, and `make kick` runs the detector's kick bench.
 
 The project needs the `signoff` command, which runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Its
@@ -181,10 +183,10 @@ over its budget and listed.
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and `pll.spice`, the loop |
-| `benches/` | a deck for each block, `ring.sp` for the tuning rows, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection null, `logic.py` for the logic bench, the crossings configuration and the behavioural stand-ins |
+| `benches/` | a deck for each block, `ring.sp` for the tuning rows, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
 | `rtl/` | the control logic and its testbenches |
-| `model/` | the real-number model, its fit, the loop's margin and bandwidth, the model bench and the generator of the parameter sets in `tests/cases/` |
-| `lowland/` | the loop's and the injection's measurements (lock error, spur, timing error, power, model comparison, nulls and gain) and a deck's transistor and iteration counts |
+| `model/` | the real-number model, its testbenches, the model bench and the generator of the parameter sets in `tests/cases/` |
+| `lowland/` | the package: ngspice sessions, deck text and presets, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, the design failures, the logic's reference, the crossings, plots and their generator |

@@ -18,7 +18,7 @@ the run.
 | ring phase | the frequency is linearised at the start of each step, which ends before vctrl moves 2 mV |
 | divider | an fb edge a divider delay after the ring phase passes each multiple of N |
 | PFD | tri-state; the second edge sets `near` when fb less ref lies inside the fitted window and starts the reset; `miss` is set by DN and not UP at two successive fb edges |
-| delay line | reference edge to pulse centre = base + coarse tap + fine step times the thermometer count |
+| delay line | reference edge to pulse centre = base + coarse tap + fine step times the binary fine code |
 | injection | at the pulse centre, the timing error against the instant a falls through b (taken modulo one ring period) is corrected by the fitted phase response, and tapers to zero at half a period outside the measured errors |
 | detector | `late` is high when a − b at the pulse centre, after the correction, exceeds the fitted offset, so a pulse early on the ring gives 1 |
 
