@@ -76,7 +76,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - 32 coarse taps and 32 thermometer fine loads, fine span of two taps or more,
        fine at mid during the coarse search.
      - delayline bench: range 2.23 ns at ff, fine step 7.8 ps at ss, fine span
-       2.36 taps or more; logic bench cases carry_up and carry_down
+       2.36 taps or more; logic bench cases carry_up and carry_down. Replaced
+       by the 16-tap line of rows R22 to R24
    * - R6
      - RELOCK enabled injection after one good frequency window while the phase
        could still be two ring periods off, so `locked` rose early.
