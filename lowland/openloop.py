@@ -351,8 +351,11 @@ def measure_injection(workdir, header, cells, vdd, temp, divide, mid_freqs):
         "runs": sweep.runs,
     }
     figures["null_gap_steps"] = injection.gap_in_steps(figures["null_gap_ps"], figures["fine_step_ps"])
+    # the shares at fixed offsets are printed where the sweep reaches them; a late null in the slow
+    # bands at ss leaves the widest out
     for name, offset in OFFSETS.items():
-        figures[f"delta_{name}"] = injection.share_removed(errors, shifts, inject_null, offset)
+        if min(errors) <= inject_null + offset <= max(errors):
+            figures[f"delta_{name}"] = injection.share_removed(errors, shifts, inject_null, offset)
     figures["sweep"] = sorted(zip(errors, shifts))
     return figures
 
