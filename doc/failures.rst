@@ -393,6 +393,25 @@ Model slower than the transistors after a phase step
    that tolerance the sign-off run on these sources read 16.83, 20.94 and 13.65
    at tt, ss and ff, so the third attempt misses at ss only.
 
+Ring drift with the pump disabled
+   With the pump disabled and vctrl forced, the ring's mean period at ss still
+   shortened by 0.042 ps a cycle for every reference cycle (0.023 at tt, 0.010
+   at ff). Holding UP and DN low, putting the ring's nbias on its own source or
+   removing the reference changed none of it, and the pump's switch gates
+   stayed within 254 mV of their rails without switching. The cause is the
+   ring's initial state. The bench starts b high, so b's off band switch nodes
+   come out of the operating point at ground, and b's first fall drives them to
+   about -0.6 V. Each off switch then conducts on every low swing of b, and the
+   nodes climb back over microseconds (sw30 from 0.08 to 0.23 V in 240 ns
+   against a settled 0.63 V at ss), while the ring speeds up. Started at their
+   settled levels the same decks drift by +0.011, +0.004 and -0.005 ps a cycle.
+   The loop bench now takes those levels from the first preroll, where the
+   same bits' nodes on the output tap start low and swing at their settled
+   level at once, and starts the later prerolls there. In design runs on the
+   16-tap line model_agreement then read 4.23% at tt and 13.47% at ss, against
+   11.05% and 20.28% before. The same recovery follows any band change in the
+   product, which is listed.
+
 Loop bench over its count
    The loop bench at tt ran 13 ngspice sessions on a 906-transistor deck, 51.7
    CPU minutes before any change. The first cut needs no circuit change: every
@@ -412,6 +431,19 @@ Loop bench over its count
    about 60% more time points. The first version of the resumed runs stopped
    for good at the snapshot, because ngspice's stop condition stays true and
    stops the resumed analysis again at once; it is now deleted before resume.
+
+   Second attempt: the cause of the extra time points is ngspice's own. A deck
+   with any XSPICE instance has its truncation tolerance lowered from 7 to 1
+   unless the variable xtrtol says otherwise, and an .option trtol in the deck
+   is overridden, which is why trtol changed nothing above. With xtrtol at 7
+   the lock run at tt took 21,075 time points instead of 35,269, and the bench
+   126.2 million iteration-transistors instead of 180.8 on the 647-transistor
+   deck. The larger time steps move the loop's figures, though: lock_drift at
+   tt read 5.11 ps on the 32-tap line and 5.91 ps on the 16-tap line against
+   4.31 and 4.90 ps with trtol at 1 (design runs), so xtrtol is not set and the
+   count stays over its budget. The lock run at tt also stopped once with a
+   time step too small on the falling edge of blank, 2.7 ns before its end,
+   where nothing is measured; blank now stays high to the end of the run.
 
 Pulse generator and detector
 ----------------------------
