@@ -392,23 +392,14 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        66th reference edge after the release, and the fb counter of each
        instance two edges behind the fb edges since the release
 
-The figures below come from the logic bench of one ``signoff run
-signoff/pll.toml`` (``.ci/run`` on a clean clone of cb0dadf), on the model
-parameter sets of tt, ss and ff in ``tests/cases`` (model, fitted to schematic
-benches). The bench took 79 CPU seconds, and every case passed.
-
-TODO-INTEG
 The undisturbed cold locks at N = 16 that set the accepted bands are the one
 from the reset and three more with the ring's phase moved by 3, 7 and 11 cycles
 (``+phase0``), because a target between two bands gives either.
 
 The figures below come from one run of ``signoff sim signoff/pll.toml logic``
 on the model parameter sets of tt, ss and ff in ``tests/cases`` (model, fitted
-to schematic benches). The delay line's two end values in these sets are scaled
-from the fit of the 32-tap line (twice its tap and three quarters of its fine
-step), which gives a fine span of 1.82 taps at tt, 1.76 at ss and 1.96 at ff,
-short of the two taps that the line must give. The bench took 160 CPU seconds,
-and every case passed.
+to schematic benches of the 16-tap delay line and the repaired detector by
+``make model-params``). The bench took 55 CPU seconds, and every case passed.
 
 .. list-table::
    :header-rows: 1
@@ -419,45 +410,37 @@ and every case passed.
      - ss
      - ff
    * - cold lock at N = 12, 16, 18, from the reset's release (us)
-     - 12.0, 11.7, 11.8
-     - 12.0, 11.7, 11.7
-     - 12.0, 12.3, 12.0
-   * - CAL at N = 12, 16, 18, from the cases run again with ``+trace`` (us)
-     - 4.0, 3.6, 4.3
-     - 4.0, 3.6, 3.6
-     - 4.6, 4.3, 4.0
-   * - fine steps per tap from CAL at N = 12, 16, 18 (scaled line)
-     - 35, 35, 34 (34.6)
-     - none, 36, none (35.9)
-     - 32, 32, 32 (32.2)
+     - 11.7, 11.7, 12.0
+     - 12.3, 12.0, 12.1
+     - 12.1, 12.3, 13.0
+   * - fine steps per tap from CAL at N = 12, 16, 18
+     - 27, 27, 27
+     - 28, 27, 28
+     - 26, 25, 25
    * - band of the cold lock at N = 16, from the reset and the three phases
      - 6, 6, 6, 6
      - 2, 2, 2, 2
      - 12, 12, 13, 13
    * - relock after 2 us, worst of four return phases (us)
      - 1.52
-     - 1.79
+     - 1.81
      - 2.03
    * - relock after 100 us, worst of two return phases (us)
-     - 1.52
+     - 2.03
      -
      -
    * - lock after a 2 us loss in BAND, from the return, worst of four steps (us)
      - 11.2
-     - 11.2
-     - 11.3
+     - 11.6
+     - 11.8
    * - band after a 2 us loss in BAND, in each of the four steps
      - 6
      - 2
-     - 13
+     - 12 or 13
    * - lock after the release of a forced band, in LOCK and in TRACK (us)
      - 10.6, 10.6
      -
      -
-
-At ss and N = 12 and 18 one tap of the measured pair had no aligned code, so
-the steps per tap kept the reset value of 31. With a fine span of two taps or
-more both taps always have one.
 
 At ff and N = 16 the target lies between bands 12 and 13, which count 65 or 66
 and 63 in a window against 64. With a resolution of one fb cycle, the choice
