@@ -229,7 +229,7 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - Releasing a forced band returns to BAND.
      - logic bench release_in_lock (band 7 forced) and release_in_track (band 0
-       forced): both back in band 6 at tt, 10.95 and 11.96 us after the release
+       forced): both back in band 6 at tt, 10.63 and 10.65 us after the release
    * - R15
      - A reference lost during BAND: the window across the gap counted 167
        against 57 and was taken, giving band 9 for band 6 at tt and lock 23.3 us
@@ -240,7 +240,7 @@ block's testbench run with ``signoff sim`` at the corners named.
      - logic bench bandloss cases at tt, ss and ff, the reference lost for 2 us
        in each of the four search steps, and bandloss_tt_count_only with `miss`
        hidden: every loss ends in a band that an undisturbed search ends in and
-       locks within 12.94 us of the return
+       locks within 11.82 us of the return
    * - R16
      - The model let vctrl reach 2.13 V at ss and −0.2 V at tt and ff, which hid
        R14 and R15.
@@ -307,9 +307,10 @@ block's testbench run with ``signoff sim`` at the corners named.
        from the last preroll's state. The delay line has 16 taps through an
        nfet tree and 6-bit binary fine loads in 188 transistors, and the deck
        holds 647.
-     - loop bench counts: 244.0, 198.6 and 299.5 million iteration-transistors
-       at tt, ss and ff, against 100, and a 904-transistor deck; CI 146.8 CPU
-       minutes; listed in the pending list
+     - loop bench counts: 180.8, 152.0 and 214.7 million iteration-transistors
+       at tt, ss and ff, against 100 (244.0, 198.6 and 299.5 before), and a
+       647-transistor deck; CI 120.1 CPU minutes on 8 cores; the count is listed
+       in the pending list
    * - R23
      - With a 4-bit coarse code a calibration from tap 16 starts at tap 0.
      - high

@@ -193,6 +193,26 @@ False dref edge on a code change
    two gates are NANDs with ref, so dref stays low while ref is low (21 mV or
    less at ss in every case tried).
 
+A line of 16 taps in 188 transistors
+   The 32-tap line with thermometer fine loads held 388 of the loop deck's
+   906 transistors. The line now has 16 taps, each a fast nfet fall and a 1 um
+   pfet rise into the next stage's gates, selected through an nfet tree, and
+   six binary fine loads, each trimmed with its wire estimate in place. The
+   first cut of 187 transistors gave fine steps of 7.3 to 7.8 ps at ss, but
+   its largest step came from a binary carry, and the 31 to 32 step of
+   untrimmed loads would have been 3.5 to 6.4 times the mean. Three tool facts
+   cost a day each. Outside ngspice's hsa compatibility mode some multi-finger
+   sizes gave half their current in side decks, so a side deck must set it, as
+   the loop bench's sessions do. `meas ...
+   when` keeps an absolute time to six digits, 1 ps at 1.2 us, so the bench
+   times each step by trig and targ. With the default chgtol the fine steps
+   read noisy by about 0.5 ps, and trtol = 1, chgtol = 1e-16 and a 50 ps step
+   limit bring that to about 0.1 ps. The delay line bench gives 2.595, 3.101
+   and 2.303 ns of range, fine steps of 6.21 to 6.59, 7.19 to 8.17 and 5.77 to
+   6.11 ps (carries included) and a fine span of 2.33, 2.27 and 2.44 taps at
+   tt, ss and ff, at 11 to 13 CPU minutes a corner. Sign-off runs it at ss only,
+   for the fine step row.
+
 Closed loop
 -----------
 
@@ -329,6 +349,22 @@ Tracking steps inside the lock window
    at ss and the spur −31.70 and −31.27 dBc at tt and ss (first attempt; ff met
    with 3.07 ps and −33.26 dBc). The earlier figures that met both rows came
    from presets 0.2 to 0.9 MHz off a locked cycle.
+
+   With the 16-tap line the detector votes late on every decision at every
+   corner, and tracking moves the fine code up by two steps in the lock run.
+   One step is about 6 ps, and the ring's phase follows it within a few
+   cycles, so a step inside the window moves the error's mean between the
+   window's halves by about as much. In design runs lock_drift read 5.77, 1.84
+   and 6.31 ps at tt, ss and ff before the detector's repair and 4.90, 4.24 and
+   5.97 ps after it and the band switch nodes' start (the pulse sat 10.4, 18.0
+   and 4.3 ps early of the injection's null). Without noise a bang-bang
+   detector gives the same vote for any offset, so tracking only stops
+   walking where its code straddles the null, and then dithers one step every
+   eight votes. The presets must therefore put the pulse within a fine step of
+   the closed loop's own balance for the window to see no step. The in-loop
+   balance of the pump sits at an fb - ref of about -23 ps at tt, against the
+   -9.1 ps that the fit gives, which is where the aim goes wrong. This is not
+   repaired.
 
 Pulse aimed a whole number of periods out
    The codes were picked from the first preroll's fb edges, a whole number of
@@ -550,7 +586,10 @@ Detector null in the other bands
    null lay 25.1 ps before the injection's in N = 12's band (band 11, 5.3 fine
    steps) and 6.8 ps after it in N = 18's (band 4, 1.4 steps), against 1.1 ps
    in N = 16's. The slower edges of the low bands move the detector's decision
-   against the pulse, and the lead is trimmed in N = 16's band only.
+   against the pulse, and the lead is trimmed in N = 16's band only. With the
+   repaired detector the gap in N = 12's band is -23.0, -6.5 and -22.9 ps
+   (4.84, 1.34 and 4.76 steps) at tt, ss and ff, against 1.0, 1.5 and 2.8 ps
+   in N = 16's band. No repair has been tried yet.
 
 Control logic
 -------------

@@ -32,7 +32,7 @@ every repair of the last design review that is still open.
 ## Results
 
 The figures below come from one `signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone of cb0dadf (ngspice 45, sky130A models, Icarus
+`.ci/run` on a clean clone of f50a2da (ngspice 45, sky130A models, Icarus
 Verilog 13, Verilator for the logic in the transistor loop). The source column
 says whether a figure comes from the schematic or from the model fitted to the
 schematic in the same bench run. None is from an extracted layout yet.
@@ -42,29 +42,35 @@ schematic in the same bench run. None is from an extracted layout yet.
 | range_low | ring.fmin_mhz | schematic | 478.7 | 349.6 | 656.7 | 750 or less | met |
 | range_high | ring.fmax_mhz | schematic | 1772 | 1318 | 2326 | 1125 or more | met |
 | band_overlap | ring.overlap_pct | schematic | 79.4 | 73.7 | 85.3 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 22.49 | 21.28 | 17.92 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.31 | 0.58 | 4.40 | 5 or less | met |
-| spur | loop.spur_dbc | schematic, run lock | −38.67 | −33.89 | −45.15 | −32 or less | met |
-| spur_stretch | loop.spur_dbc | schematic, run lock | −38.67 | −33.89 | −45.15 | −35 or less | stretch, missed at ss |
-| timing_error | loop.timing_error_ps | schematic, run lock | 23.10 | 56.89 | 7.54 | printed | stretch |
-| power | loop.power_mw | schematic, run lock | 2.30 | | | 10 or less at tt | met, analog blocks only |
-| model_agreement | loop.model_error_pct | model against schematic, run step | 14.74 | 18.24 | 10.49 | 20 or less | met |
-| lock_time | model.lock_time_us | model | 11.68 | 12.01 | 12.88 | 20 or less | met |
-| relock_time | model.relock_time_us | model | 1.504 | 1.776 | 2.016 | 3 or less | met |
-| phase_margin | model.pm_deg | model | 57.11 | 60.11 | 56.33 | 50 or more | met |
-| bandwidth_low | model.bw_min_mhz | model | 1.728 | 1.138 | 2.087 | 1 or more | met |
-| bandwidth_high | model.bw_max_mhz | model | 3.981 | 2.471 | 4.581 | 5 or less | met |
+| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 30.91 | 34.16 | 24.60 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.90 | 4.24 | 5.97 | 5 or less | missed at ff, pending |
+| spur | loop.spur_dbc | schematic, run lock | −42.06 | −40.17 | −55.68 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | schematic, run lock | −42.06 | −40.17 | −55.68 | −35 or less | stretch, met |
+| timing_error | loop.timing_error_ps | schematic, run lock, from the injection's null | −10.41 | −18.01 | −4.31 | printed | stretch |
+| power | loop.power_mw | schematic, run lock | 2.28 | | | 10 or less at tt | met, analog blocks only |
+| model_agreement | loop.model_error_pct | model against schematic, run step | 4.23 | 13.47 | 10.13 | 20 or less | met |
+| lock_time | model.lock_time_us | model | 11.68 | 12.00 | 12.29 | 20 or less | met |
+| relock_time | model.relock_time_us | model | 2.016 | 1.824 | 2.016 | 3 or less | met |
+| phase_margin | model.pm_deg | model | 57.15 | 59.98 | 56.49 | 50 or more | met |
+| bandwidth_low | model.bw_min_mhz | model | 1.715 | 1.127 | 2.084 | 1 or more | met |
+| bandwidth_high | model.bw_max_mhz | model | 3.943 | 2.437 | 4.561 | 5 or less | met |
 | logic_bench | logic.failures | RTL around the model | 0 | | | 0 | met |
-| null_gap (project) | inject.null_gap_steps | schematic | 0.11 | 0.69 | 0.34 | 1 or less | met |
-| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 244.0 | 198.6 | 299.5 | 100 or less | missed, pending |
-| loop_deck (project) | loop.deck_transistors | schematic | 904 | 904 | 904 | 650 or less | missed, pending |
+| null_gap (project) | inject.null_gap_steps, worst of N = 12, 16, 18 | schematic | 4.84 | 1.34 | 4.76 | 1 or less | missed, pending |
+| inject_delta (project) | inject.delta, N = 16's band | schematic | 0.578 | 0.334 | 0.697 | 0.4 to 0.6 | missed at ss and ff, pending |
+| detector_kick (project) | kick.kick_size_ps | schematic | 0.44 | 0.70 | 0.88 | 2 or less | met |
+| fine_step_ss (project) | delayline.fine_max_ps | schematic | | 8.17 | | 9 or less at ss | met |
+| line_transistors (project) | delayline.transistors | netlist | | 188 | | 190 or less | met |
+| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 180.8 | 152.0 | 214.7 | 100 or less | missed, pending |
+| loop_deck (project) | loop.deck_transistors | schematic | 647 | 647 | 647 | 650 or less | met |
 | jitter, duty, flow rows | | | | | | | not built |
 
 The loop bench fits every block at the corner and sets its presets from the
 fit: the band and vctrl from the fitted ring, the delay code from the fitted
 injection null and delay line. It then runs prerolls of the whole loop with the
 pump and injection off until the last fb cycle is within 0.1 MHz of 16 ns
-(three prerolls at each corner). Every preroll after the first holds one
+(four prerolls at tt and ss, three at ff). The first preroll also gives the
+level at which each off band switch node on b sits in a running ring, and the
+later prerolls start those nodes there. Every preroll after the first holds one
 reference edge on an fb edge and the control logic in reset, so that its last
 cycle carries the detector's sample and the logic's time steps as a locked
 cycle does. The last preroll's own pulse, timed against the crossing that the
@@ -74,17 +80,16 @@ whole-loop runs on transistors then go side by side, each resuming from the
 last preroll's node voltages 3 ns before its next reference edge. Run lock
 starts 200 ps from the reference with injection on and the logic in TRACK
 through d_cosim, settles for 8 cycles, and measures lock, drift, spur and power
-over 16 cycles and the timing error on one blanked cycle. Run step starts
-aligned with injection off, steps the reference phase 200 ps early and compares
-10 cycles of response with the model fitted in the same bench run. The
-serializer's 100 fF loads `out` in both, and each logic line reaches its gates
-through one kit inverter. The presets at tt were band 6, vctrl 0.8932 V, Icp
-31.5 uA up and 30.8 uA down through the pfd, a pump offset of −9.1 ps and delay
-code 16/10, which the logic moved to 16/12 while tracking (18 to 20 at ff, 15 to
-16 at ss). The model comparison, which missed at ss after three attempts, is
-met at every corner in this run. A design run of the same bench before the
-divider's repair still gave 21.12% at ss, and what moved it is not
-established, so the repair of the pump's floating switch gates stays listed.
+over 16 cycles and the timing error, from the injection's null fitted in the
+same run, on one blanked cycle. Run step starts aligned with injection off,
+steps the reference phase 200 ps early and compares 10 cycles of response with
+the model fitted in the same bench run. The serializer's 100 fF loads `out` in
+both, and each logic line reaches its gates through one kit inverter. The
+presets at tt were band 6, vctrl 0.8973 V, Icp 31.5 uA up and 30.8 uA down
+through the pfd, a pump offset of −9.1 ps and delay code 9/24. The pulse then
+sat 10.4 ps early of the injection's null, the detector voted late on every
+decision, and tracking moved the fine code to 26 (29 to 31 at ss, 36 to 38 at
+ff). The step inside the window sets lock_drift, which misses at ff.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
@@ -93,7 +98,7 @@ N = 12, 16 and 18, relock the worst over eight return phases after a 2 us and a
 pump's currents are fitted with the pfd driving it, over errors of up to
 250 ps, and the model's ring follows vctrl through its fitted control pole. For
 N of 14 or less the logic cuts the pump current to three quarters, which holds
-the widest closed-loop bandwidth at ff (N = 12) to 4.58 MHz.
+the widest closed-loop bandwidth at ff (N = 12) to 4.56 MHz.
 
 ![Ring tuning at tt](doc/tuning_tt.png)
 
@@ -134,13 +139,13 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests and the whole sign-off, and
 prints `signoff/pending` and its own CPU and wall time. On a clean clone of
-cb0dadf with an empty HOME it passed 279 tests and ended `SIGNOFF OPEN`
-(faults 3 of 3) in 146.8 CPU minutes and 42 minutes of wall time on six of
-the machine's eight cores, against 140, while a second clean clone ran on the
-other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with the
-same figures, and took 144.4 CPU minutes and 78 minutes of wall time, within
-the 90 minutes that two cores allow. The CPU time is listed as ci-budget. The commit after it changes only the README, `doc/` and
-the text of rows in `signoff/pending`.
+f50a2da with an empty HOME it passed 349 tests and ended `SIGNOFF OPEN`
+(faults 3 of 3) in 120.1 CPU minutes and 26 minutes of wall time on six of
+the machine's eight cores, within 140, while a second clean clone ran on the
+other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with
+identical figures, and took 111.1 CPU minutes and 58 minutes of wall time,
+within the 90 minutes that two cores allow. The commit after it
+changes only the README, `doc/` and the text of rows in `signoff/pending`.
 
 ## Cost
 
@@ -149,26 +154,29 @@ every machine: the Newton iterations of every session, operating points
 included, and its time points, from `rusage all`, times the transistors of the
 session's deck. It prints one line a session and the sum at the corner
 (`loop.iteration_transistors_m`), and the whole-loop deck's transistors
-(`loop.deck_transistors`). In the sign-off run above:
+(`loop.deck_transistors`, 647 with the 16-tap delay line). In the sign-off run
+above:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock run, iterations / time points | 141,152 / 37,053 | 109,828 / 28,867 | 169,960 / 43,173 |
-| step run, iterations / time points | 61,373 / 16,080 | 47,670 / 12,535 | 74,654 / 18,957 |
-| lock run, million iteration-transistors | 127.6 | 99.3 | 153.6 |
-| step run | 55.5 | 43.1 | 67.5 |
-| three prerolls | 30.4 | 27.1 | 44.7 |
-| block fits (eight sessions) | 30.5 | 29.1 | 33.7 |
-| sum, against 100 | 244.0 | 198.6 | 299.5 |
-| CPU minutes of the bench | 32.1 | 26.0 | 40.6 |
+| lock run, iterations / time points | 132,918 / 35,148 | 107,908 / 28,754 | 159,407 / 41,059 |
+| step run, iterations / time points | 58,141 / 15,357 | 46,623 / 12,394 | 70,467 / 18,103 |
+| lock run, million iteration-transistors | 86.0 | 69.8 | 103.1 |
+| step run | 37.6 | 30.2 | 45.6 |
+| prerolls | 29.0 (four) | 25.1 (four) | 35.1 (three) |
+| block fits (eight sessions) | 28.2 | 26.9 | 30.9 |
+| sum, against 100 | 180.8 | 152.0 | 214.7 |
+| CPU minutes of the bench | 20.7 | 18.3 | 24.1 |
 
 Every session solves with KLU, which takes about two thirds of the default
 solver's time on these decks. The sessions after the first preroll start
 their operating point from its state, and the lock and step runs resume from
-the last preroll's state instead of running the preroll again. The deck still
-holds the 32-tap delay line, and the logic's XSPICE bridges add about 60% to
-the time points of every whole-loop run (`doc/failures.rst`), so the count is
-over its budget and listed.
+the last preroll's state instead of running the preroll again. ngspice lowers
+the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE
+instance, so the logic's runs take about 60% more time points than the
+prerolls without it. Setting xtrtol to 7 brings the count at tt to 126.2, but
+moves lock_drift at tt over its limit, so it is not set and the count stays
+over its budget (`doc/failures.rst`).
 
 ## Corners
 

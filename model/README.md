@@ -115,32 +115,34 @@ not come within 60 us ends its job, and the bench then prints no relock figure.
 
 The figures below come from the model fitted to the schematic cells, in the
 runs `signoff sim signoff/pll.toml model --corner C --out build/model-params/C`
-that `make model-params` made at each corner from commit 18f2b51.
-`tests/cases/model_params_C.txt` holds the parameters of the same runs.
+that `make model-params` made at each corner from commit f439b39, on the
+16-tap delay line and the repaired detector. `tests/cases/model_params_C.txt`
+holds the parameters of the same runs, and the sign-off run on f50a2da gave
+the same figures.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_time_us (worst of N = 12, 16, 18) | 12.89 (N = 18) | 12.37 (N = 18) | 13.89 (N = 18) | 20 or less at ss |
-| relock_time_us (N = 12, 16, 18, 2 and 100 us absences, eight return phases) | 2.02 (N = 12, 2 us) | 1.86 (N = 18, 100 us) | 2.02 (N = 18, 100 us) | 3 or less |
-| pm_deg (least over N = 12 to 18) | 57.2 (N = 15) | 60.1 (N = 15) | 56.3 (N = 15) | 50 or more |
-| bw_min_mhz (least crossover) | 1.73 (N = 13) | 1.14 (N = 14) | 2.09 (N = 14) | 1 or more |
-| bw_max_mhz (largest closed-loop bandwidth) | 3.97 (N = 15) | 2.47 (N = 15) | 4.58 (N = 15) | 5 or less |
+| lock_time_us (worst of N = 12, 16, 18) | 11.68 (N = 12) | 12.00 (N = 12) | 12.29 (N = 12) | 20 or less at ss |
+| relock_time_us (N = 12, 16, 18, 2 and 100 us absences, eight return phases) | 2.02 (N = 12, 100 us) | 1.82 (N = 12, 100 us) | 2.02 (N = 12, 2 us) | 3 or less |
+| pm_deg (least over N = 12 to 18) | 57.2 (N = 15) | 60.0 (N = 15) | 56.5 (N = 15) | 50 or more |
+| bw_min_mhz (least crossover) | 1.72 (N = 13) | 1.13 (N = 14) | 2.08 (N = 14) | 1 or more |
+| bw_max_mhz (largest closed-loop bandwidth) | 3.94 (N = 15) | 2.44 (N = 15) | 4.56 (N = 15) | 5 or less |
 | filter R, C1, C2 (kΩ, pF, pF) | 13.00, 30.00, 1.30 | 15.57, 33.50, 1.46 | 10.86, 26.66, 1.15 | |
 | Icp up, down (uA) | 31.5, 30.8 | 25.3, 24.7 | 39.0, 35.6 | |
 | icp_low_ratio | 0.753 | 0.755 | 0.752 | |
 | pfd_offset_s (ps) | −9.1 | −0.1 | −13.7 | |
 | vctrl_min_v, vctrl_max_v (V) | 0.001, 1.785 | 0.004, 1.692 | 0.001, 1.879 | |
-| ring_pole_s (ns) | 4.23 | 4.81 | 3.76 | |
-| injection null (ps), delta | 10.8, 0.58 | 32.2, 0.34 | 3.7, 0.65 | |
-| cpu_min, of which Icarus | 4.45, 1.30 | 4.41, 1.32 | 5.05, 1.13 | |
+| ring_pole_s (ns) | 4.46 | 5.28 | 3.61 | |
+| injection null (ps), delta | 12.3, 0.57 | 32.3, 0.35 | 5.0, 0.66 | |
+| cpu_min, of which Icarus | 2.64, 0.87 | 2.95, 0.99 | 2.81, 0.77 | |
 
 Kvco/N is highest at low N. At ff, N = 12 locks in band 15 at 0.66 V, where
 Kvco is 631 MHz/V, so Kvco/N is 52.6 MHz/V against 39.9 at N = 16. With the
-full pump current at every N, `lowland.model` gives a closed-loop bandwidth of
-6.24 MHz there on the parameters above. The logic therefore sets `pump_low` for
+full pump current at every N, `lowland.model` gave a closed-loop bandwidth of
+6.24 MHz there on the parameters of commit 18f2b51. The logic therefore sets `pump_low` for
 N of 14 or less, which turns off a quarter of the pump current, and N = 12 at ff
-falls to 4.46 MHz. The cut costs crossover where the ring is slow, so the least
-crossover at ss (1.14 MHz at N = 14) is the figure nearest its limit. A single
+fell to 4.46 MHz on those parameters. The cut costs crossover where the ring is slow, so the least
+crossover at ss (1.13 MHz at N = 14 above) is the figure nearest its limit. A single
 cut for every N cannot hold both bandwidth rows with 10% to spare (0.8 gives
 4.81 MHz at ff and 1.13 MHz at ss).
 
