@@ -366,6 +366,17 @@ Tracking steps inside the lock window
    -9.1 ps that the fit gives, which is where the aim goes wrong. This is not
    repaired.
 
+   The fit drives both pfd inputs through two inverters, while the loop's
+   reference now passes one inverter and fb comes from the divider. Driving
+   the fit's reference through the loop's own receiver moved the fitted
+   offset from -9.1 to -47.6 ps at tt (-0.1 to -49.6 ps at ss, -13.7 to
+   -47.5 ps at ff, make model-params), so the pump's zero-charge error moves
+   by tens of picoseconds with the edges' shape. Aimed with those offsets, the
+   pulse sat 25.5, 42.0 and 19.6 ps early of the null and lock_drift read
+   5.65, 8.53 and 5.98 ps at tt, ss and ff (design runs), so that change is not
+   kept. The offset the loop needs is that of the divider's own output stage
+   against the receiver, which the fit does not yet drive.
+
 Pulse aimed a whole number of periods out
    The codes were picked from the first preroll's fb edges, a whole number of
    ring periods from the fb edge. The ring is not even over a reference period

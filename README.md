@@ -144,8 +144,9 @@ f50a2da with an empty HOME it passed 349 tests and ended `SIGNOFF OPEN`
 the machine's eight cores, within 140, while a second clean clone ran on the
 other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with
 identical figures, and took 111.1 CPU minutes and 58 minutes of wall time,
-within the 90 minutes that two cores allow. The commit after it
-changes only the README, `doc/` and the text of rows in `signoff/pending`.
+within the 90 minutes that two cores allow. The commits after it
+change only the README, `doc/`, `model/README.md` and the text of rows in
+`signoff/pending`.
 
 ## Cost
 
