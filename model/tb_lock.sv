@@ -60,6 +60,22 @@ module tb_lock;
         bus_wr = 1'b0;
     endtask
 
+    // the lock event, or the end of the run after lock_limit_us
+    task automatic wait_locked(input string name);
+        fork
+            begin
+                @(posedge locked);
+                $display("event %s %0.3f", name, $realtime);
+            end
+            begin
+                #(lock_limit_us * 1e6);
+                $display("event timeout %0.3f", $realtime);
+                $finish;
+            end
+        join_any
+        disable fork;
+    endtask
+
     initial begin
         real release_at;
         if (!$value$plusargs("divide=%d", divide)) divide = 16;
@@ -78,18 +94,7 @@ module tb_lock;
         $display("event release %0.3f", release_at);
         if (divide != 16) write_register(3'd1, divide[7:0]);
 
-        fork
-            begin
-                @(posedge locked);
-                $display("event locked %0.3f", $realtime);
-            end
-            begin
-                #(lock_limit_us * 1e6);
-                $display("event timeout %0.3f", $realtime);
-                $finish;
-            end
-        join_any
-        disable fork;
+        wait_locked("locked");
         repeat (dwell_cycles) @(posedge ref_clk);
         #(REF_PERIOD_PS / 2.0);
         $display("event settled %0.3f band %0d coarse %0d fine %0d vctrl %0.5f phase_error_ps %0.2f timing_error_ps %0.2f",
@@ -111,18 +116,7 @@ module tb_lock;
             $display("event return %0.3f absence_ns %0.1f return_ps %0.1f vctrl %0.5f locked %0d",
                      back_at, absence_ns, shift_ps, vctrl, locked);
             stopped = 1'b0;
-            fork
-                begin
-                    @(posedge locked);
-                    $display("event relocked %0.3f", $realtime);
-                end
-                begin
-                    #(lock_limit_us * 1e6);
-                    $display("event timeout %0.3f", $realtime);
-                    $finish;
-                end
-            join_any
-            disable fork;
+            wait_locked("relocked");
         end
         $finish;
     end
