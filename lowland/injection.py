@@ -29,7 +29,7 @@ def pulse_centre(time, pulse, vdd):
 
 def timing_error(centre, crossings):
     """Pulse centre less the nearest crossing, and that crossing's index."""
-    crossings = _increasing(crossings, 1)
+    crossings = increasing(crossings, 1)
     index = int(np.argmin(np.abs(crossings - centre)))
     return float(centre - crossings[index]), index
 
@@ -40,7 +40,7 @@ def phase_shift(reference, shifted, first, count):
     Both lists must hold the same crossings, so no pair may differ by half a
     period or more.
     """
-    reference, shifted = _increasing(reference, 2), _increasing(shifted, 2)
+    reference, shifted = increasing(reference, 2), increasing(shifted, 2)
     if count < 1 or first < 0 or first + count > min(len(reference), len(shifted)):
         raise ValueError(f"crossings {first} to {first + count - 1} are not in both records")
     period = np.median(np.diff(reference))
@@ -55,7 +55,7 @@ def drift(reference, shifted, start, count):
 
     The step is the lag extrapolated back to start.
     """
-    reference, shifted = _increasing(reference, 2), _increasing(shifted, 2)
+    reference, shifted = increasing(reference, 2), increasing(shifted, 2)
     first = int(np.searchsorted(reference, start))
     if count < 2 or first + count > min(len(reference), len(shifted)):
         raise ValueError(f"fewer than {count} crossings after {start}")
@@ -218,10 +218,10 @@ def _series(time, *values):
     return (time, *values)
 
 
-def _increasing(times, least):
+def increasing(times, least, what="crossings"):
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or len(times) < least or not np.isfinite(times).all():
-        raise ValueError(f"need a finite list of at least {least} crossings")
+        raise ValueError(f"need a finite list of at least {least} {what}")
     if np.any(np.diff(times) <= 0):
-        raise ValueError("crossings do not increase")
+        raise ValueError(f"{what} do not increase")
     return times

@@ -1,5 +1,7 @@
 import numpy as np
 
+from lowland.injection import increasing
+
 
 def lags(held, sampled):
     """Lag of each crossing of the sampled run behind the same crossing of the held run.
@@ -7,7 +9,7 @@ def lags(held, sampled):
     Both runs must start from one state, so that crossing k of one pairs with
     crossing k of the other; a lag of half a period or more breaks the pairing.
     """
-    held, sampled = _increasing(held, 3), _increasing(sampled, 3)
+    held, sampled = increasing(held, 3, "instants"), increasing(sampled, 3, "instants")
     count = min(len(held), len(sampled))
     period = np.median(np.diff(held))
     lag = sampled[:count] - held[:count]
@@ -24,7 +26,7 @@ def phase_lost(held, sampled, samples, cycles):
     means the samples slow the ring.
     """
     lag = lags(held, sampled)
-    samples = _increasing(samples, 1)
+    samples = increasing(samples, 1, "instants")
     cycles = int(cycles)
     if cycles < 1:
         raise ValueError("a reference period needs one ring cycle or more")
@@ -54,16 +56,7 @@ def period_change(held, sampled, sample, cycles):
     """Each ring period of the sampled run less the same period of the held run, for cycles
     periods from the last crossing before the sample."""
     lag = lags(held, sampled)
-    before = int(np.searchsorted(_increasing(held, 3), sample)) - 1
+    before = int(np.searchsorted(increasing(held, 3, "instants"), sample)) - 1
     if before < 0 or before + cycles >= len(lag) or cycles < 1:
         raise ValueError(f"{cycles} cycles from the sample at {sample} are not in both records")
     return np.diff(lag[before:before + cycles + 1])
-
-
-def _increasing(times, least):
-    times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or len(times) < least or not np.isfinite(times).all():
-        raise ValueError(f"need a finite list of at least {least} instants")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("instants do not increase")
-    return times
