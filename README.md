@@ -144,9 +144,12 @@ f50a2da with an empty HOME it passed 349 tests and ended `SIGNOFF OPEN`
 the machine's eight cores, within 140, while a second clean clone ran on the
 other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with
 identical figures, and took 111.1 CPU minutes and 58 minutes of wall time,
-within the 90 minutes that two cores allow. The commits after it
-change only the README, `doc/`, `model/README.md` and the text of rows in
-`signoff/pending`.
+within the 90 minutes that two cores allow. Two later commits merge
+repeated code in the model's lock testbench and the kick measurement without
+changing behaviour; `.ci/run` on a clean clone of 9c46aab, on all eight cores,
+gave the same verdict and an identical table of figures in 102.1 CPU minutes
+and 21 minutes of wall time. The other commits after f50a2da change only the
+README, `doc/`, `model/README.md` and the text of rows in `signoff/pending`.
 
 ## Cost
 
