@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from lowland.kick import lags, period_change, phase_lost, worst
+from lowland.kick import BLOCKS, lags, measure, period_change, phase_lost, worst
 
-ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
 NS = 1e-9
 
@@ -128,9 +124,6 @@ def test_worst_of_nothing_fails():
 # the bench itself
 
 def test_the_bench_refuses_a_netlist_without_the_detector(tmp_path):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import kick as bench
-
-    cells = {name: f".subckt {name}\n.ends" for name in bench.BLOCKS if name != "bbpd"}
+    cells = {name: f".subckt {name}\n.ends" for name in BLOCKS if name != "bbpd"}
     with pytest.raises(RuntimeError, match="bbpd"):
-        bench.measure(tmp_path, "", cells, 1.8, 27.0)
+        measure(tmp_path, "", cells, 1.8, 27.0)

@@ -1,12 +1,6 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-logic = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic)
+from lowland import logic
 
 CASE = """  lock_time_us = 11.957
   locked: state 4 band 6 n 16 coarse 8 fine 24 steps 35 cal_fail 0 inj_en 1 vctrl 0.8904
