@@ -7,10 +7,9 @@ later edges that one injected pulse adds, beyond what the same pulse blanked add
 """
 
 import argparse
-import resource
 from pathlib import Path
 
-from lowland.corner import corner_setup
+from lowland.corner import corner_setup, print_figures
 from lowland.openloop import BLOCKS, DIVIDES, band_figures, measure
 
 
@@ -28,10 +27,7 @@ def main():
     figures = band_figures(by_divide)
     for error, shift in figures.pop("sweep"):
         print(f"sweep: error {error * 1e12:7.1f} ps, correction {shift * 1e12:7.2f} ps")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

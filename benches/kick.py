@@ -7,9 +7,8 @@ that the sampled ring loses on the held one in a reference period.
 """
 
 import argparse
-import resource
 
-from lowland.corner import corner_setup
+from lowland.corner import corner_setup, print_figures
 from lowland.kick import BLOCKS, CYCLES, measure
 
 
@@ -27,10 +26,7 @@ def main():
         for cycle, (quiet, loaded, change) in enumerate(zip(held, sampled, changes)):
             print(f"  cycle {cycle}: held {quiet * 1e12:8.2f} ps, sampled {loaded * 1e12:8.2f} ps, "
                   f"change {change * 1e12:6.2f} ps")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import os
+import resource
 from pathlib import Path
 
 from lowland import ROOT
@@ -20,3 +21,11 @@ def corner_setup(run_dir, blocks):
         cells.update(split_subckts((ROOT / "circuits" / f"{block}.spice").read_text())[0])
     return ROOT / run_dir, header, cells, 1.8, 27.0
 
+
+
+def print_figures(figures):
+    """Each figure as "name = value" for signoff, then the CPU minutes of the bench's ngspice runs."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
