@@ -11,7 +11,7 @@ clock, because the state machine stops with the reference. The coarse and fine
 delay codes are registered on the reference's falling edge, after the rising
 edge has left the delay line, so a code change or a carry never splits an edge.
 The reset is asserted at once and released through two flops in each clock
-domain.
+domain, one ``lowland_reset_sync`` instance a domain.
 
 Ports
 -----

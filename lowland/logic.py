@@ -4,7 +4,7 @@ from pathlib import Path
 
 from lowland import ROOT
 
-LOGIC = ["rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv"]
+LOGIC = ["rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv", "rtl/lowland_reset_sync.sv"]
 MODEL = "model/pll_model.sv"
 BENCH = "rtl/tb/logic_tb.sv"
 RESET_BENCH = "rtl/tb/reset_tb.sv"

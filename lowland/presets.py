@@ -31,7 +31,8 @@ QUIET_AFTER = 1e-9
 # preroll's own sample and ahead of the runs' release
 RESUME_LEAD = 3e-9
 
-LOGIC_SOURCES = ["benches/ctrl_cosim.sv", "rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv"]
+LOGIC_SOURCES = ["benches/ctrl_cosim.sv", "rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv",
+                 "rtl/lowland_reset_sync.sv"]
 
 
 class Loop:

@@ -71,19 +71,13 @@ module lowland_ctrl #(
     localparam int BAND_RING_LIMIT = 2304;
 
     // reset release
-    // the flops hold ones in reset, so a two-state simulator that starts every flop at zero (Verilator
-    // under d_cosim) still sees the reset's edge
-    logic [1:0] ref_held;
-    logic       ref_rst_n;
+    logic ref_rst_n;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            ref_held <= '1;
-        else
-            ref_held <= {ref_held[0], 1'b0};
-    end
-
-    assign ref_rst_n = !ref_held[1];
+    lowland_reset_sync ref_reset (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .sync_rst_n (ref_rst_n)
+    );
 
     // registers
     logic       enable;

@@ -18,18 +18,14 @@ module lowland_fbcount (
     logic       request_toggle;
     logic [1:0] acknowledge_sync;
     logic       acknowledge_seen;
-    logic [1:0] fb_held;
     logic       fb_rst_n;
 
-    // reset release, held at ones as in the reference domain
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n)
-            fb_held <= '1;
-        else
-            fb_held <= {fb_held[0], 1'b0};
-    end
-
-    assign fb_rst_n = !fb_held[1];
+    // reset release
+    lowland_reset_sync fb_reset (
+        .clk        (fb),
+        .rst_n      (rst_n),
+        .sync_rst_n (fb_rst_n)
+    );
 
     // fb domain
     always_ff @(posedge fb or negedge fb_rst_n) begin
