@@ -37,11 +37,10 @@ benches: $(BLOCK_BENCHES)
 $(BLOCK_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# eight fixed-seed mismatch samples on two cores, then each sample's offset and the spread
+# eight fixed-seed mismatch samples on two cores
 .PHONY: bbpd_mismatch
-bbpd_mismatch: deps
+bbpd_mismatch:
 	signoff sim $(CONFIG) bbpd_mismatch --corner $(CORNER) --samples 8 -j 2 --out build/bbpd_mismatch/$(CORNER)
-	$(PYTHON) benches/bbpd_spread.py build/bbpd_mismatch/$(CORNER) $(CORNER) 8
 
 plots: deps
 	$(PYTHON) doc/plots.py

@@ -55,11 +55,11 @@ while pass < 2
   let low=-0.3
   let high=0.3
   let step=0
-  while step < 16
+  while step < 11
     let middle=(low+high)/2
     alterparam dv=$&middle
     reset
-    tran 2p 8.3n
+    tran 10p 8.3n
     rusage totiter
     let decided=-1
     meas tran decided find v(late) at=8.25n > /dev/null
