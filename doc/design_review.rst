@@ -289,7 +289,7 @@ block's testbench run with ``signoff sim`` at the corners named.
      - Not yet repaired. a and b cross near 0.5 V, where a minimum nfet conducts
        0.50, 1 and 1.69 times at ss, tt and ff; three attempts with poly
        resistors around a wider nfet met δ or the null gap, never both
-       (doc/failures.rst).
+       (Design failures, Injection strength over corners).
      - inject bench δ (project row inject_delta); listed in the pending list
    * - R21
      - The timing error is measured from where a and b cross, while the loop
@@ -341,7 +341,7 @@ block's testbench run with ``signoff sim`` at the corners named.
        checks every ratio at 1.1 times band 0's top, which it measures itself.
      - divider bench at tt, ss and ff (1952, 1453 and 2562 MHz, every ratio
        right, highest rate 1.6, 1.8 and 1.5 times band 0) and at the four
-       crossings (doc/crossings.rst)
+       crossings (Corner crossings)
    * - —
      - Reset was released without a synchroniser in the reference and fb
        domains, and a write of the N in use cost an 11 us relock.

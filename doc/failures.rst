@@ -600,7 +600,55 @@ Detector null in the other bands
    against the pulse, and the lead is trimmed in N = 16's band only. With the
    repaired detector the gap in N = 12's band is -23.0, -6.5 and -22.9 ps
    (4.84, 1.34 and 4.76 steps) at tt, ss and ff, against 1.0, 1.5 and 2.8 ps
-   in N = 16's band. No repair has been tried yet.
+   in N = 16's band.
+
+   Side decks that drove the detector alone from the recorded a, b and
+   `sample` of the tt sweep show the cause. Its null, as the crossing less the
+   sample, read 208.7, 179.6 and 166.8 ps in the bands of N = 12, 16 and 18.
+   Stretching N = 16's waveforms in time by 1.333 moved it to 211.0 ps, and
+   compressing N = 12's by 0.75 moved it to 177.5 ps, while the crossing
+   level (0.48 to 0.51 V in every band) and a ±50 mV shift of a and b moved it
+   by 9 ps or less. The switches close while a is near 1.4 V and pull p to
+   about 1.0 V, and the vote is then a race of about 300 ps against b's side,
+   whose nfet conducts only once b passes its threshold near the crossing. The
+   null therefore follows b's rise time. Every nfet-input variant tried in side
+   decks (lvt, a wider pair, a longer resistor, source resistors, other latch
+   sizes) moved the null 29 to 44 ps between N = 12 and 18 at tt, and a
+   pfet-input mirror moved it 2 to 5 ps. The injection's null moves as well,
+   because its correction at zero error grows with frequency. It moves 18, 40
+   and 12 ps from N = 12 to 18 at tt, ss and ff, so a detector with the same
+   edge sensitivity at every corner can't follow both ss and ff. At ss most of
+   the injection's move comes from the pulse width: narrowing the raw pulse
+   from 294 to 264 ps in copies of the sweep decks moved its nulls from 17.4,
+   39.9 and 57.4 ps to 12.0, 25.5 and 32.1 ps and raised δ in N = 16's band
+   from 0.329 to 0.391.
+
+   Second attempt: an lvt input pair of W = 1.5 um and a 14 kohm clock
+   resistor gave gaps of 1.63, 0.94 and 3.54 fine steps at tt, ss and ff, with
+   kicks of 1.26, 1.62 and 1.80 ps, and slowed the ring (band 5 at tt needed
+   0.806 V against 0.795 V). Third attempt: an lvt pair of W = 1 um and a
+   10 kohm resistor gave 2.19, 1.08 and 3.29 steps with kicks of 0.80, 0.99
+   and 1.37 ps. In both the lvt pair decides early at ff, so N = 16's gap sits
+   15 to 17 ps late there, and δ at ss was 0.330 and 0.331. Neither is kept.
+   The next repair is a pulse narrowed to about 250 to 265 ps at ss with ff
+   held at 200 ps or more, and a detector whose input pair is less edge
+   sensitive (pfet input), centred at ff by a transistor delay instead of the
+   poly resistor.
+
+Detector offset over mismatch
+   The kit puts mismatch on the threshold only, scaled by 1/sqrt(W L). Over
+   eight fixed-seed samples the repaired detector's offset had a sigma of 37.0,
+   38.0 and 36.4 mV at tt, ss and ff against 20 mV (bbpd_mismatch bench,
+   design runs), and the first detector's 25.3 mV at tt. With mismatch on one
+   group of devices at a time the input pair gave 35.7 mV, the latch nfets
+   6.1 mV and the clock switches 1.1 mV. Lengthening the pair to L = 0.5 um
+   (third attempt) met the row with 15.9, 18.1 and 14.6 mV and kicks of 0.61,
+   1.50 and 0.34 ps, but its larger gate charge on a and b made the null more
+   edge-sensitive, and the null gap in N = 12's band grew to 7.58, 1.34 and
+   8.57 fine steps (inject bench, design runs), with δ at ss 0.320. It is not
+   kept, because the offset and the null gap both set the injection's timing,
+   and the gap's error is systematic. A pfet-input detector sized for matching
+   is the repair for both rows.
 
 Control logic
 -------------

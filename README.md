@@ -23,7 +23,7 @@ with the reason for each size beside the device, junction areas and estimated
 wire loads. `circuits/pll.spice` wires them into the loop. The control logic in
 `rtl/` is synthesisable SystemVerilog: it searches the band, waits for lock,
 calibrates the injection delay, tracks drift and relocks on its stored codes
-(`doc/logic.rst`). The real-number model in `model/` closes both loops around
+(the Control logic manual). The real-number model in `model/` closes both loops around
 that logic with parameters fitted to the blocks at each corner. The duty-cycle
 corrector, the drawn ring, the jitter estimate and the logic's flow are not
 built yet; `signoff/pending` lists them with every row that is not met and
@@ -129,7 +129,7 @@ Other targets: `make ring` and the other block names run one block bench at tt
 `make model` the model bench, `make model-params` the parameter sets that the
 logic bench reads (the model bench's fit at tt, ss and ff), `make logic` the
 logic's self-checking bench, `make signoff` the whole sign-off, `make crossings`
-every block bench at the corner crossings (`doc/crossings.rst`), and
+every block bench at the corner crossings (Corner crossings), and
 `make plots` redraws the figures in `doc/` from the last ring and loop runs at
 tt, and `make kick` runs the detector's kick bench.
 
