@@ -83,6 +83,7 @@ def main():
     print(f"preset_steps_per_tap = {steps}")
     print(f"preset_code_error_ps = {(achieved - target) * 1e12:.1f}")
     print(f"preroll_pulse_delay_ps = {pre['pulse_delay'] * 1e12:.1f}")
+    print(f"line_memory_ps = {pre['line_memory'] * 1e12:.1f}")
     print(f"preroll_timing_in_lock_ps = {pre['timing_in_lock'] * 1e12:.1f}")
     print(f"preset_aim_shift_ps = {pre['aim_shift'] * 1e12:.1f}")
     print(f"cpu_min_fit = {params_cpu:.2f}")

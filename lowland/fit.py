@@ -12,7 +12,8 @@ import numpy as np
 
 from lowland import injection as inject_measure
 from lowland import measure, model
-from lowland.deck import ties
+from lowland.deck import EDGE, FET, KIT, logical_lines, reference_buffer, ties
+from lowland.ngspice import split_subckts
 
 REF_PERIOD = 16e-9
 BAND_BITS = (0, 1, 2, 3)
@@ -391,6 +392,96 @@ def read_figures(text, names):
 PFD_PERIOD = 5e-9
 GAIN_RANGE = 250e-12
 PFD_OFFSETS = [0.0, 0.0] + [sign * step * 1e-12 for sign in (-1, 1) for step in range(100, 341, 30)]
+# the divider's output stage from m2 on, driven at its y node with the a1 clock held high
+FB_STAGE = ("xm2p6", "xm2n6", "xm2n7", "xj2p1", "xj2n1", "xf1p1", "xf1n1", "cwm2", "cwmb2", "cwfb")
+FB_NODES = {"my2": "fby", "a1": "vdda", "m2": "fbm", "mb2": "fbmb", "fb": "fb", "vdd": "vdda", "vss": "0"}
+Y_EDGE = 100e-12
+RAILS = {"vdd": "vdda", "vss": "0"}
+
+
+def cell_devices(cells, name):
+    """The instance lines of one subcircuit in the bench's cells, as word lists by instance name."""
+    blocks, _ = split_subckts(cells)
+    if name not in blocks:
+        raise RuntimeError(f"no subcircuit {name} in the bench's cells")
+    return {words[0].lower(): words for words in map(str.split, logical_lines(blocks[name]))
+            if not words[0].startswith(".")}
+
+
+def terminals(words):
+    """How many nodes an instance line names: those before the kit model, or two for an element."""
+    if words[0][0].lower() == "x":
+        model_at = next((index for index, word in enumerate(words) if KIT.match(word)), None)
+        if model_at is None:
+            raise RuntimeError(f"instance {words[0]} is not a kit device")
+        return model_at - 1
+    if words[0][0].lower() in "rc" and len(words) >= 4:
+        return 2
+    raise RuntimeError(f"cannot copy the line {' '.join(words)!r}")
+
+
+def renamed(words, prefix):
+    return words[0][0] + prefix + words[0][1:]
+
+
+def copy_devices(devices, names, nodes, prefix):
+    """The named devices with their nodes mapped through nodes, and every other node made private."""
+    lines = []
+    for name in names:
+        if name not in devices:
+            raise RuntimeError(f"the cell has no device {name}")
+        words = devices[name]
+        count = terminals(words)
+        mapped = [nodes.get(node, prefix + node) for node in words[1:1 + count]]
+        lines.append(" ".join([renamed(words, prefix), *mapped, *words[1 + count:]]))
+    return lines
+
+
+def net_loads(devices, net, node, prefix, skip=()):
+    """The load that net carries in the cell, moved onto node: each transistor gated by net as a
+    twin with its channel on its bulk's rail, and each capacitor on net."""
+    lines = []
+    for name, words in devices.items():
+        if name in skip:
+            continue
+        count = terminals(words)
+        nodes = words[1:1 + count]
+        if net not in nodes:
+            continue
+        if words[0][0].lower() == "x" and FET.match(words[1 + count]) and count == 4:
+            if net in (words[1], words[3]):
+                raise RuntimeError(f"{words[0]} has {net} on its channel, not only on its gate")
+            if words[4] not in RAILS:
+                raise RuntimeError(f"{words[0]} has its bulk on {words[4]}, not a rail")
+            rail = RAILS[words[4]]
+            lines.append(" ".join([renamed(words, prefix), rail, node, rail, rail, *words[5:]]))
+        elif words[0][0].lower() == "c":
+            other = words[2] if words[1] == net else words[1]
+            if other not in RAILS:
+                raise RuntimeError(f"{words[0]} couples {net} to {other}, not to a rail")
+            lines.append(" ".join([renamed(words, prefix), node, RAILS[other], *words[3:]]))
+        else:
+            raise RuntimeError(f"{words[0]} on {net} is neither a transistor's gate nor a capacitor")
+    if not lines:
+        raise RuntimeError(f"nothing in the cell loads {net}")
+    return lines
+
+
+def pfd_inputs(cells, vdd, ref_points, fb_points):
+    """ref and fb as the loop presents them to the pfd.
+
+    ref passes the loop's reference receiver and carries the delay line's load as well, and fb
+    leaves a copy of the divider's output stage, whose y node is driven from fb_points inverted.
+    """
+    line, divider = cell_devices(cells, "delayline"), cell_devices(cells, "divider")
+    y_points = [(at, vdd - level) for at, level in fb_points]
+    return "\n".join([
+        reference_buffer(vdd, pwl(ref_points)),
+        *net_loads(line, "ref", "ref", "line_"),
+        f"vfby fby 0 {pwl(y_points)}",
+        *copy_devices(divider, FB_STAGE, FB_NODES, "div_"),
+        *net_loads(divider, "m2", "fbm", "div_", skip=FB_STAGE),
+    ])
 
 
 def pfd(loop):
@@ -398,38 +489,50 @@ def pfd(loop):
     charge for each error.
 
     The pfd drives the real charge pump into a held vctrl, so the currents are those of the
-    short pulses a loop makes, switching charge included.
+    short pulses a loop makes, switching charge included. Its inputs come through the loop's own
+    paths, because the error at which the pump nets nothing moves by tens of ps with the edges'
+    shape. A short first run times the two paths, so that the sweep's errors sit where they are
+    meant to at the pfd.
     """
     vdd = loop.vdd
-    edge = 100e-12
     start = 2e-9
-    ref_points, fb_points = [(0.0, 0.0)], [(0.0, 0.0)]
-    for index, offset in enumerate(PFD_OFFSETS):
-        ref_at = start + index * PFD_PERIOD
-        fb_at = ref_at + offset
-        for points, at in ((ref_points, ref_at), (fb_points, fb_at)):
-            points += [(at, 0.0), (at + edge, vdd), (at + PFD_PERIOD / 2, vdd), (at + PFD_PERIOD / 2 + edge, 0.0)]
+
+    def edges(offsets, skew):
+        ref_points, fb_points = [(0.0, 0.0)], [(0.0, 0.0)]
+        for index, offset in enumerate(offsets):
+            ref_at = start + index * PFD_PERIOD
+            fb_at = ref_at + offset - skew
+            for points, at, edge in ((ref_points, ref_at, EDGE), (fb_points, fb_at, Y_EDGE)):
+                points += [(at, 0.0), (at + edge, vdd), (at + PFD_PERIOD / 2, vdd),
+                           (at + PFD_PERIOD / 2 + edge, 0.0)]
+        return ref_points, fb_points
+
+    def body(offsets, skew):
+        return "\n".join([
+            loop.supply(), pfd_inputs(loop.bench.cells, vdd, *edges(offsets, skew)),
+            "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
+            "xbias vdda 0 pd nbias pbias bias",
+            "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
+            f"vforce vctrl 0 {preset_voltage(vdd)}",
+            ties({"pd": 0, "preset": 0, "en": 1, "pump_low": 0}, vdd),
+        ])
+
+    data = loop.bench.run("pfdpaths", body([0.0], 0.0), ["v(ref)", "v(fb)"], start + PFD_PERIOD / 2)
+    skew = path_skew(data, vdd)
     stop = start + len(PFD_OFFSETS) * PFD_PERIOD
-    drivers = []
-    for net, points in (("ref", ref_points), ("fb", fb_points)):
-        drivers += [
-            f"v{net}src {net}src 0 {pwl(points)}",
-            f"r{net}src {net}src {net}in 50",
-            f"x{net}1p {net}mid {net}in vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
-            f"x{net}1n {net}mid {net}in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
-            f"x{net}2p {net} {net}mid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
-            f"x{net}2n {net} {net}mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
-        ]
-    body = "\n".join([
-        loop.supply(), f"vbench vbench 0 {vdd}", *drivers,
-        "xpfd ref fb up upb dn dnb near miss vdda 0 pfd",
-        "xbias vdda 0 pd nbias pbias bias",
-        "xcp up upb dn dnb en preset pump_low nbias pbias vctrl vdda 0 chargepump",
-        f"vforce vctrl 0 {preset_voltage(vdd)}",
-        ties({"pd": 0, "preset": 0, "en": 1, "pump_low": 0}, vdd),
-    ])
-    data = loop.bench.run("pfd", body, ["v(ref)", "v(fb)", "v(up)", "v(near)", "i(vforce)"], stop)
+    data = loop.bench.run("pfd", body(PFD_OFFSETS, skew), ["v(ref)", "v(fb)", "v(up)", "v(near)", "i(vforce)"],
+                          stop)
     return pfd_from_table(data, vdd)
+
+
+def path_skew(data, vdd):
+    """How much later fb crosses than ref, from a run with one edge of each from the same instant."""
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    if len(ref) != 1 or len(fb) != 1:
+        raise RuntimeError(f"the path run holds {len(ref)} ref and {len(fb)} fb edges, expected one each")
+    return float(fb[0] - ref[0])
 
 
 def pfd_from_table(data, vdd):
@@ -441,12 +544,13 @@ def pfd_from_table(data, vdd):
     if len(ref) != len(PFD_OFFSETS) or len(fb) != len(PFD_OFFSETS):
         raise RuntimeError(f"{len(ref)} ref and {len(fb)} fb edges, expected {len(PFD_OFFSETS)}")
 
-    # zero error: the second comparison, after the pfd has left its start state
+    # zero error: the second comparison, after the pfd has left its start state. A late fb
+    # lengthens up by its error
     rises = up_rise[(up_rise > ref[1] - 0.5e-9) & (up_rise < ref[1] + 2e-9)]
     falls = up_fall[(up_fall > ref[1]) & (up_fall < ref[1] + 3e-9)]
     if len(rises) != 1 or len(falls) != 1:
         raise RuntimeError("no single up pulse at zero error")
-    reset = falls[0] - rises[0]
+    reset = falls[0] - rises[0] - max(fb[1] - ref[1], 0.0)
 
     errors, nears = [], []
     for index in range(2, len(PFD_OFFSETS)):
@@ -488,8 +592,9 @@ def pump_gain(time, current, ref, fb):
     down = float(np.polyfit(errors[earlier], charges[earlier], 1)[0])
     if not (up > 0 and down > 0):
         raise RuntimeError(f"the pump's charge does not rise with the error ({up:.3g} and {down:.3g} A)")
-    # the second comparison is at zero error, after the pfd has left its start state
-    pulses = charges[1] - leaks[1] * PFD_PERIOD
+    # the second comparison is meant to be at zero error, after the pfd has left its start state;
+    # the little error it has is taken back along the slope of its own side
+    pulses = charges[1] - leaks[1] * PFD_PERIOD - errors[1] * (up if errors[1] > 0 else down)
     net = pulses + float(np.median(leaks)) * REF_PERIOD
     offset = -net / (down if net > 0 else up)
     return {"icp_up_a": up, "icp_dn_a": down, "pfd_offset_s": float(offset)}

@@ -30,6 +30,9 @@ QUIET_AFTER = 1e-9
 # the runs resume from the last preroll this long before its next reference edge, after the
 # preroll's own sample and ahead of the runs' release
 RESUME_LEAD = 3e-9
+# the line's first edge after the operating point, and how long its pulse may take at code zero
+MEMORY_EDGE = 0.5e-9
+MEMORY_TAIL = 3e-9
 
 LOGIC_SOURCES = ["benches/ctrl_cosim.sv", "rtl/lowland_ctrl.sv", "rtl/lowland_fbcount.sv"]
 
@@ -76,6 +79,26 @@ class Loop:
             delays.append(0.5 * (rise[0] + fall[0]) - ref[0])
         return delays
 
+    def line_memory(self):
+        """How much later the ungated pulse comes on the next edge, a reference period on, than on
+        the first edge after the operating point, at code zero.
+
+        The line's nfet mux tree sits near vdd - vt at the operating point and is left lower after
+        every edge, so only the first edge finds it full. A preroll's pulse is such a first edge.
+        """
+        half = 0.5 * self.vdd
+        body = "\n".join([
+            self.supply(), reference(self.vdd, MEMORY_EDGE), line_instance(),
+            "xpulse dref inj_en inj sample vdda 0 pulsegen",
+            "xdet sample a b late vdda 0 bbpd",
+            ties({**{line: 0 for line in code_lines()}, "inj_en": 0}, self.vdd),
+            f"va a 0 {half + 0.1:.4f}",
+            f"vb b 0 {half - 0.1:.4f}",
+        ])
+        data = self.bench.run("linememory", body, ["v(ref)", "v(xpulse.raw)"],
+                              MEMORY_EDGE + REF_PERIOD + MEMORY_TAIL)
+        return line_memory_from_table(data, self.vdd)
+
     def pick_codes(self, target_after, period, line):
         """Delay line code that puts the pulse centre target_after the reference edge, give or take
         whole ring periods, from the line's delay at three corner codes."""
@@ -98,6 +121,21 @@ class Loop:
         coarse, fine = min(close, key=lambda code: abs(code[1] - FINE_MID)) if close else \
             min(codes, key=lambda code: abs(delay(*code) - target))
         return coarse, fine, int(round(tap / step)), delay(coarse, fine)
+
+
+def line_memory_from_table(data, vdd):
+    """The second edge's reference-to-pulse delay less the first's."""
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    rise = measure.crossings(time, data["v(xpulse.raw)"], vdd / 2, "rise")
+    fall = measure.crossings(time, data["v(xpulse.raw)"], vdd / 2, "fall")
+    if len(ref) != 2 or len(rise) != 2 or len(fall) != 2:
+        raise RuntimeError(f"the line's memory run holds {len(ref)} reference edges and {len(rise)} "
+                           f"pulse starts and {len(fall)} ends, expected two each")
+    centres = 0.5 * (rise + fall)
+    if not (ref[0] < rise[0] < fall[0] < ref[1] < rise[1] < fall[1]):
+        raise RuntimeError("the pulses of the line's memory run do not follow their reference edges")
+    return float((centres[1] - ref[1]) - (centres[0] - ref[0]))
 
 
 def line_steps(line):
@@ -358,8 +396,10 @@ def settle_presets(loop, band, vctrl, kvco, filter_text, aim, params, workdir):
 
     # the first preroll's fb edges place the pulse a whole number of ring periods out, but the ring
     # is not even over a reference period, so the last preroll's own crossing moves it onto the null.
-    # In lock fb settles where the pump nets nothing, which the fit gives as the pfd's offset
-    pre["timing_in_lock"] -= params["pfd_offset_s"]
+    # In lock fb settles where the pump nets nothing, which the fit gives as the pfd's offset, and
+    # every edge after the first finds the line as a running loop leaves it
+    pre["line_memory"] = loop.line_memory()
+    pre["timing_in_lock"] += pre["line_memory"] - params["pfd_offset_s"]
     shift = aim - pre["timing_in_lock"]
     moved = loop.codes_for(achieved + shift, params)
     if moved[:2] != (coarse, fine):

@@ -155,14 +155,14 @@ class FakeDeck:
     align = presets.LoopDeck.align
 
 
-def settle(monkeypatch, slope, held=False, start=0.91, kvco=370e6, timing=0.0, aim=0.0, offset=0.0):
+def settle(monkeypatch, slope, held=False, start=0.91, kvco=370e6, timing=0.0, aim=0.0, offset=0.0, memory=0.0):
     monkeypatch.setattr(presets, "LoopDeck", FakeDeck)
     builds = []
     monkeypatch.setattr(presets, "build_logic", lambda *args: builds.append(args[2:4]) or f"logic{len(builds)}.so")
     FakeDeck.slope, FakeDeck.held_until_aligned, FakeDeck.runs, FakeDeck.timing = slope, held, [], timing
     settle.builds = builds
     # a line of 6.5 ps fine steps from 2 ns at fine code 16
-    fake_loop = SimpleNamespace(pick_codes=lambda *args: (16, 16, 13, 2e-9, 2e-9),
+    fake_loop = SimpleNamespace(pick_codes=lambda *args: (16, 16, 13, 2e-9, 2e-9), line_memory=lambda: memory,
                                 codes_for=lambda target, line: (16, 16 + round((target - 2e-9) / 6.5e-12), 13,
                                                                 2e-9 + 6.5e-12 * round((target - 2e-9) / 6.5e-12)))
     return presets.settle_presets(fake_loop, 6, start, kvco, "", aim, dict(LINE, pfd_offset_s=offset), "work")
@@ -222,6 +222,40 @@ def test_presets_take_the_pfd_offset_into_the_aim(monkeypatch):
     assert pre["aim_shift"] == pytest.approx(-26.5e-12) and codes[:2] == (16, 12)
     deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=28e-12, aim=11.5e-12, offset=10e-12)
     assert codes[:2] == (16, 15)
+
+
+def test_presets_time_the_pulse_as_a_running_line_does(monkeypatch):
+    # the preroll's pulse, on the line's first edge, reads 27 ps late, but every later edge comes
+    # 26 ps sooner, so the codes stay
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=38.5e-12, aim=11.5e-12, memory=-26e-12)
+    assert pre["line_memory"] == pytest.approx(-26e-12)
+    assert pre["timing_in_lock"] == pytest.approx(12.5e-12) and codes[:2] == (16, 16)
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=-15e-12, aim=11.5e-12, memory=26e-12)
+    assert pre["aim_shift"] == pytest.approx(0.5e-12) and codes[:2] == (16, 16)
+    deck, pre, codes, library, errors = settle(monkeypatch, 370e6, timing=12e-12, aim=11.5e-12, memory=-26e-12)
+    assert codes[:2] == (16, 20)
+
+
+def memory_table(first, second, pulses=2, vdd=1.8):
+    time = np.arange(0, 20e-9, 1e-12)
+    ref, raw = np.zeros_like(time), np.zeros_like(time)
+    for at, delay in ((0.6e-9, first), (16.6e-9, second))[:2]:
+        ref[(time >= at) & (time < at + 8e-9)] = vdd
+    for at, delay in ((0.6e-9, first), (16.6e-9, second))[:pulses]:
+        raw[np.abs(time - at - delay) < 120e-12] = vdd
+    return {"time": time, "v(ref)": ref, "v(xpulse.raw)": raw}
+
+
+def test_line_memory_is_the_second_edge_less_the_first():
+    assert presets.line_memory_from_table(memory_table(1.2e-9, 1.17e-9), 1.8) == pytest.approx(-30e-12, abs=2e-12)
+    assert presets.line_memory_from_table(memory_table(1.17e-9, 1.2e-9), 1.8) == pytest.approx(30e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("table", [memory_table(1.2e-9, 1.17e-9, pulses=1), memory_table(1.2e-9, -0.2e-9),
+                                   {"time": np.arange(4.0), "v(ref)": np.zeros(4), "v(xpulse.raw)": np.zeros(4)}])
+def test_line_memory_refuses_a_missing_or_misplaced_pulse(table):
+    with pytest.raises(RuntimeError):
+        presets.line_memory_from_table(table, 1.8)
 
 
 def test_presets_keep_codes_already_on_the_null(monkeypatch):

@@ -380,7 +380,8 @@ def test_generated_header(tmp_path):
     assert "1.71 V" in lines[3] and "ss" in lines[3]
 
 
-def pfd_table(reset=300e-12, early=200e-12, late=260e-12, drop=None, up_a=32e-6, down_a=28e-6, leak=10e-9):
+def pfd_table(reset=300e-12, early=200e-12, late=260e-12, drop=None, up_a=32e-6, down_a=28e-6, leak=10e-9,
+              first_error=0.0):
     vdd, step = 1.8, 1e-12
     start, period = 2e-9, fit.PFD_PERIOD
     time = np.arange(0, start + len(fit.PFD_OFFSETS) * period, step)
@@ -389,6 +390,7 @@ def pfd_table(reset=300e-12, early=200e-12, late=260e-12, drop=None, up_a=32e-6,
     level = 0.0
     for index, offset in enumerate(fit.PFD_OFFSETS):
         at = start + index * period
+        offset += first_error if index == 1 else 0.0
         if index != drop:
             ref[(time >= at) & (time < at + period / 2)] = vdd
         fb[(time >= at + offset) & (time < at + offset + period / 2)] = vdd
@@ -421,6 +423,13 @@ def test_pump_gain_through_the_pfd():
     result = fit.pfd_from_table(pfd_table(up_a=28e-6, down_a=32e-6, leak=0.0), 1.8)
     assert result["icp_up_a"] == pytest.approx(28e-6, rel=1e-3)
     assert result["pfd_offset_s"] == pytest.approx(1.2e-15 / 28e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("first_error", [6e-12, -6e-12])
+def test_pump_offset_counts_the_error_of_the_zero_comparison(first_error):
+    result = fit.pfd_from_table(pfd_table(first_error=first_error), 1.8)
+    assert result["pfd_reset_s"] == pytest.approx(300e-12, abs=2e-12)
+    assert result["pfd_offset_s"] == pytest.approx(-1.36e-15 / 28e-6, rel=2e-3)
 
 
 def test_pump_gain_refuses_a_pump_that_does_not_follow_the_error():
