@@ -14,7 +14,7 @@ import numpy as np
 from lowland import measure, model
 from lowland.corner import corner_setup
 from lowland.deck import BLOCKS, DIVIDE, EDGE, REF_PERIOD, RING_TARGET
-from lowland.fit import fit_all, ring_model_lock
+from lowland.fit import NULL_ERRORS, fit_all, ring_model_lock
 from lowland.ngspice import Bench
 from lowland.presets import Loop, settle_presets
 
@@ -52,8 +52,8 @@ def main():
     loop = Loop(bench)
     filter_text = cells["loopfilter"]
 
-    # every block fitted for the model; the ring fit picks the band and the injection fit gives its null
-    params = fit_all(loop, workers=jobs)
+    # every block fitted for the model, the injection only near its null; the ring fit picks the band
+    params = fit_all(loop, workers=jobs, inject_errors=NULL_ERRORS)
     params_cpu = sum(bench.cpu.values())
     band, predicted, kvco = ring_model_lock(params, DIVIDE)
 

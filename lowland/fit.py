@@ -585,6 +585,9 @@ def detector_from_table(data, vdd, start, period):
 
 INJECT_ERRORS = [-200e-12, -100e-12, -60e-12, -30e-12, 0.0, 30e-12, 60e-12, 100e-12, 200e-12]
 BLANKED_ERRORS = [-100e-12, 0.0, 100e-12]
+# the loop bench needs the null alone. The nulls lie 5 to 32 ps late at the three corners, and these
+# points give the same bracket, kick and slope there as the full sweep
+NULL_ERRORS = [-30e-12, 0.0, 30e-12, 60e-12]
 INJECT_FIRE = 20e-9
 INJECT_SETTLED = 2
 INJECT_AVERAGED = 3
@@ -592,7 +595,7 @@ NULL_SPAN = 100e-12
 GAIN_SPAN = 35e-12
 
 
-def injection(loop, ring_params, divide=16):
+def injection(loop, ring_params, divide=16, errors=INJECT_ERRORS):
     """Correction of one pulse against its timing error, with the injection's null and delta.
 
     Measured as the inject bench does: the error is the ungated pulse's centre
@@ -638,7 +641,7 @@ def injection(loop, ring_params, divide=16):
     if index + INJECT_SETTLED + INJECT_AVERAGED > len(quiet):
         raise RuntimeError("the quiet run is too short for the crossings after the pulse")
 
-    cases = [(error, True) for error in INJECT_ERRORS] + [(error, False) for error in BLANKED_ERRORS]
+    cases = [(error, True) for error in errors] + [(error, False) for error in BLANKED_ERRORS]
     variants = [[f"vinjen dc={vdd if on else 0}",
                  f"vrefsrc pulse = [ 0 {vdd} {target + error - delay:.5e} 100p 100p 1u 2u ]"]
                 for error, on in cases]
@@ -699,7 +702,7 @@ def ring_model_frequency(ring_params, band, vctrl):
 
 # all blocks
 
-def fit_all(loop, workers=2):
+def fit_all(loop, workers=2, inject_errors=INJECT_ERRORS):
     """Every block's parameters, with up to workers ngspice sessions at a time."""
     params = {"vdd": float(loop.vdd)}
     with ThreadPoolExecutor(workers) as pool:
@@ -707,5 +710,5 @@ def fit_all(loop, workers=2):
         others = pool.submit(lambda: [step(loop) for step in (filter_elements, pump, pfd, detector, delay_line)])
         for part in [ring_part.result()] + others.result():
             params.update(part)
-    params.update(injection(loop, params))
+    params.update(injection(loop, params, errors=inject_errors))
     return params

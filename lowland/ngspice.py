@@ -77,6 +77,9 @@ class Bench:
             ".option method=trap klu",
             ".control",
             "set num_threads=1",
+            # ngspice cuts trtol from 7 to 1 in any deck with an xspice instance, so the logic's decks
+            # would take smaller steps than the rest; 7 is ngspice's normal truncation tolerance
+            "set xtrtol=7",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",

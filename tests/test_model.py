@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -317,6 +318,48 @@ def test_injection_pushing_away_fails():
 def test_injection_with_a_missing_point_fails():
     with pytest.raises(RuntimeError):
         fit.injection_from_points([-1e-10, 0, 1e-10], [-5e-11, 0.0])
+
+
+# the injection points of the loop bench's sign-off run on f50a2da, kick taken out (ps)
+RECORDED_INJECTION = {
+    "tt": ([-199.555, -100.179, -59.735, -31.065, 0.168, 29.076, 60.041, 100.401, 200.935],
+           [-101.079, -73.645, -46.587, -26.850, -6.915, 9.608, 20.034, 17.726, -43.299]),
+    "ss": ([-200.162, -98.774, -60.162, -30.066, -0.072, 29.842, 59.841, 99.840, 199.838],
+           [-79.409, -60.900, -41.957, -26.967, -12.890, -0.694, 7.782, 7.514, -34.272]),
+    "ff": ([-199.790, -99.312, -59.790, -29.331, 0.181, 30.366, 59.921, 98.808, 196.690],
+           [-105.791, -76.075, -46.291, -24.047, -2.844, 15.093, 26.592, 25.048, -38.473]),
+}
+
+
+@pytest.mark.parametrize("corner, null_ps", [("tt", 12.27), ("ss", 32.30), ("ff", 4.97)])
+def test_null_points_give_the_full_sweeps_null_and_share(corner, null_ps):
+    errors, corrections = (np.array(values) * 1e-12 for values in RECORDED_INJECTION[corner])
+    full = fit.injection_from_points(errors, corrections)
+    kept = np.isin(np.round(errors * 1e12 / 30) * 30, np.array(fit.NULL_ERRORS) * 1e12)
+    assert kept.sum() == len(fit.NULL_ERRORS)
+    narrow = fit.injection_from_points(errors[kept][::-1], corrections[kept][::-1])
+    assert full["inject_null_s"] * 1e12 == pytest.approx(null_ps, abs=0.01)
+    assert narrow["inject_null_s"] == full["inject_null_s"]
+    assert narrow["inject_delta"] == pytest.approx(full["inject_delta"], rel=1e-12)
+
+
+def test_null_points_fail_on_a_null_beyond_them():
+    # a null 80 ps late leaves every correction of the narrow sweep negative
+    errors = np.array(fit.NULL_ERRORS)
+    with pytest.raises(RuntimeError):
+        fit.injection_from_points(errors, 0.5 * (errors - 80e-12))
+
+
+def test_fit_all_hands_its_injection_points_on(monkeypatch):
+    seen = []
+    for name in ("ring", "filter_elements", "pump", "pfd", "detector", "delay_line"):
+        monkeypatch.setattr(fit, name, lambda loop, name=name: {f"{name}_done": 1.0})
+    monkeypatch.setattr(fit, "injection", lambda loop, params, errors: seen.append(errors) or {"inject_null_s": 0.0})
+    loop = SimpleNamespace(vdd=1.8)
+    params = fit.fit_all(loop, workers=1, inject_errors=fit.NULL_ERRORS)
+    assert params["ring_done"] == params["delay_line_done"] == 1.0
+    fit.fit_all(loop, workers=1)
+    assert seen == [fit.NULL_ERRORS, fit.INJECT_ERRORS]
 
 
 def test_settling_time_of_a_known_exponential():
