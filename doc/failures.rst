@@ -377,6 +377,45 @@ Tracking steps inside the lock window
    kept. The offset the loop needs is that of the divider's own output stage
    against the receiver, which the fit does not yet drive.
 
+   The fit now drives ref through the loop's receiver with the delay line's
+   load, and fb from a copy of the divider's stage from m2 on, with a short
+   first run that times the two paths so that the zero comparison has no
+   error. Its edges then match the loop's at tt (20 to 80%: ref 44.8 ps
+   against 45.2 in lock, fb 54.0 against 52.6), and the offset reads -18.6,
+   -8.9 and -17.2 ps at tt, ss and ff. Aimed with that alone the pulse sat
+   17.8 ps early at tt and lock_drift read 5.02 ps (design run, not kept),
+   because most of the early aim comes from the delay line, not the pump.
+
+Delay line slower on its first edge
+   The last preroll times its pulse on the line's first edge after the
+   operating point, and every later edge comes sooner: 26.5, 45.2 and 9.7 ps
+   at tt, ss and ff, and the same 26.2 to 26.6 ps at tt at codes 0/0, 15/0,
+   0/63 and 9/24 (side decks). The internal nodes of the nfet mux tree sit at
+   about 1.38 V at the operating point and about 1.13 V one reference period
+   after an edge, so only the first edge finds them full. Main's lock run at tt
+   showed the same: pulse - ref was 2910 ps on its first edge and 2884 ps on
+   every later one. The presets now measure the line's second edge against its
+   first in one short session (linememory) and count the difference in the
+   aim. With the fitted offset through the loop's own inputs, design runs with
+   trtol at 1 gave timing errors of -5.19, -3.96 and -1.98 ps at tt, ss and
+   ff against -10.41, -18.01 and -4.31 before, lock errors of 20.99, 4.38 and
+   20.21 ps, and lock_drift of 4.73, 5.46 and 5.35 ps. The detector still
+   voted late on 25 or 26 of 26 decisions and tracking still stepped twice in
+   the window, so the aim is still one to three fine steps early before
+   tracking moves it. The product sees the same slower first edge after any
+   pause of the reference, where calibration or tracking takes it up.
+
+   With xtrtol at 7 as well (the count's third attempt) the same sources gave
+   lock_drift of 4.46, 6.28 and 9.42 ps at tt, ss and ff, timing errors of
+   -0.12, -7.73 and 2.14 ps on the blanked cycle after the two steps, and lock
+   errors of 18.39, 6.15 and 23.15 ps (design runs on f5ac16f). At ff the two
+   steps fell 2 cycles apart in the window's second half. lock_hold stays
+   missed at ss and ff. A bang-bang detector without noise votes one way until
+   its code straddles the null, so the window sees no step only when the
+   presets start within a step of where tracking settles, or when the window
+   opens after the walk; the remaining aim error of about 7 to 17 ps before
+   the walk is not yet explained.
+
 Pulse aimed a whole number of periods out
    The codes were picked from the first preroll's fb edges, a whole number of
    ring periods from the fb edge. The ring is not even over a reference period
@@ -491,6 +530,23 @@ Loop bench over its count
    count stays over its budget. The lock run at tt also stopped once with a
    time step too small on the falling edge of blank, 2.7 ns before its end,
    where nothing is measured; blank now stays high to the end of the run.
+
+   Third attempt: xtrtol is now set to 7, ngspice's own tolerance for decks
+   without XSPICE, and the loop bench's injection fit sweeps only the pulsed
+   errors near the null (-30, 0, 30 and 60 ps, with the three blanked ones),
+   which gave the full sweep's null and delta on the recorded points of every
+   corner; the model bench keeps the full sweep. The counts read 123.9, 123.6
+   and 140.2 million at tt, ss and ff (design runs on f5ac16f, with the
+   aim's two short sessions). The largest time step then binds: at tt the lock
+   run averages 19.4 ps a point against a 20 ps limit. Raising it to 25 ps gave
+   109.6 million at tt but moved lock_error from 31.72 to 20.13 ps and the spur
+   by 6 dB, while 15 ps gave 153 million and 33.64 ps, so 20 ps is the largest
+   step at which the loop's figures hold (design runs at tt on the sources
+   before the aim's repair). The lock and step runs alone then take about 80
+   million at tt, and the fits and prerolls about 44. The budget needs the
+   specification's two-run scheme, a settling run with behavioural ring and
+   divider fitted at the corner and 16 cycles on transistors started in lock,
+   which is not built.
 
 Pulse generator and detector
 ----------------------------
