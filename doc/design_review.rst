@@ -56,8 +56,9 @@ block's testbench run with ``signoff sim`` at the corners named.
        and the timing error is measured on a cycle whose pulse is blanked.
      - loop bench timing_error_ps on the blanked cycle, 24.1, 57.6 and 12.7 ps
        at tt, ss and ff; inject bench blanked detector null 2.7 ps from the
-       injection's null at tt; bbpd offset sigma 25.3 mV over 8 samples at tt,
-       listed as bbpd-offset
+       injection's null at tt; detector offset over eight mismatch samples
+       (project row detector_offset, 20 mV or less) 37.0, 38.0 and 36.4 mV at
+       tt, ss and ff on the repaired detector, listed in the pending list
    * - R4
      - A 1 ns start error is more than half a ring period, so injection captures
        the ring one cycle off and the pump takes 4 to 8 us to unwind it.
@@ -296,7 +297,10 @@ block's testbench run with ``signoff sim`` at the corners named.
        locks on the injection's null, 31.7 ps later at ss.
      - medium
      - The loop bench subtracts the injection's null, fitted in the same run,
-       from the pulse's distance to the crossing, and prints both.
+       from the pulse's distance to the crossing, and prints both. The presets
+       now fit the pump's offset through the loop's own pfd inputs and count
+       the delay line's slower first edge, which took the error from −10.41,
+       −18.01 and −4.31 ps to −0.12, −7.73 and 2.14 ps at tt, ss and ff.
      - loop rows timing_error (from the null) and timing_from_crossing_ps
    * - R22
      - The loop bench spent about 230,000 Newton iterations a corner on a
@@ -309,8 +313,9 @@ block's testbench run with ``signoff sim`` at the corners named.
        holds 647.
      - loop bench counts: 180.8, 152.0 and 214.7 million iteration-transistors
        at tt, ss and ff, against 100 (244.0, 198.6 and 299.5 before), and a
-       647-transistor deck; CI 120.1 CPU minutes on 8 cores; the count is listed
-       in the pending list
+       647-transistor deck; with xtrtol at 7 and the injection fit near its
+       null only, 123.9, 123.6 and 140.2; the count is listed in the pending
+       list with its three attempts, and the two-run scheme is the repair left
    * - R23
      - With a 4-bit coarse code a calibration from tap 16 starts at tap 0.
      - high
@@ -329,7 +334,10 @@ block's testbench run with ``signoff sim`` at the corners named.
      - medium
      - Not yet repaired. The inject bench now measures the nulls in the bands
        where N = 12, 16 and 18 lock; in N = 12's band the detector's null lies
-       about 23 ps (4.8 fine steps) before the injection's at tt and ff.
+       about 23 ps (4.8 fine steps) before the injection's at tt and ff. The
+       nfet-input detector's null follows b's rise time, and two lvt input
+       pairs with longer clock resistors left 1.63 to 3.54 steps (Design
+       failures, Detector null in the other bands).
      - inject bench (project row null_gap, worst of the three bands); listed in
        the pending list
    * - R26

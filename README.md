@@ -32,7 +32,7 @@ every repair of the last design review that is still open.
 ## Results
 
 The figures below come from one `signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone of f50a2da (ngspice 45, sky130A models, Icarus
+`.ci/run` on a clean clone of ff916ea (ngspice 45, sky130A models, Icarus
 Verilog 13, Verilator for the logic in the transistor loop). The source column
 says whether a figure comes from the schematic or from the model fitted to the
 schematic in the same bench run. None is from an extracted layout yet.
@@ -42,25 +42,26 @@ schematic in the same bench run. None is from an extracted layout yet.
 | range_low | ring.fmin_mhz | schematic | 478.7 | 349.6 | 656.7 | 750 or less | met |
 | range_high | ring.fmax_mhz | schematic | 1772 | 1318 | 2326 | 1125 or more | met |
 | band_overlap | ring.overlap_pct | schematic | 79.4 | 73.7 | 85.3 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 30.91 | 34.16 | 24.60 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.90 | 4.24 | 5.97 | 5 or less | missed at ff, pending |
-| spur | loop.spur_dbc | schematic, run lock | −42.06 | −40.17 | −55.68 | −32 or less | met |
-| spur_stretch | loop.spur_dbc | schematic, run lock | −42.06 | −40.17 | −55.68 | −35 or less | stretch, met |
-| timing_error | loop.timing_error_ps | schematic, run lock, from the injection's null | −10.41 | −18.01 | −4.31 | printed | stretch |
+| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 18.39 | 6.15 | 23.15 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.46 | 6.28 | 9.42 | 5 or less | missed at ss and ff, pending |
+| spur | loop.spur_dbc | schematic, run lock | −50.32 | −45.69 | −64.64 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | schematic, run lock | −50.32 | −45.69 | −64.64 | −35 or less | stretch, met |
+| timing_error | loop.timing_error_ps | schematic, run lock, from the injection's null | −0.12 | −7.73 | 2.14 | printed | stretch |
 | power | loop.power_mw | schematic, run lock | 2.28 | | | 10 or less at tt | met, analog blocks only |
-| model_agreement | loop.model_error_pct | model against schematic, run step | 4.23 | 13.47 | 10.13 | 20 or less | met |
+| model_agreement | loop.model_error_pct | model against schematic, run step | 4.96 | 14.31 | 7.34 | 20 or less | met |
 | lock_time | model.lock_time_us | model | 11.68 | 12.00 | 12.29 | 20 or less | met |
-| relock_time | model.relock_time_us | model | 2.016 | 1.824 | 2.016 | 3 or less | met |
-| phase_margin | model.pm_deg | model | 57.15 | 59.98 | 56.49 | 50 or more | met |
-| bandwidth_low | model.bw_min_mhz | model | 1.715 | 1.127 | 2.084 | 1 or more | met |
-| bandwidth_high | model.bw_max_mhz | model | 3.943 | 2.437 | 4.561 | 5 or less | met |
+| relock_time | model.relock_time_us | model | 2.016 | 1.808 | 2.016 | 3 or less | met |
+| phase_margin | model.pm_deg | model | 57.20 | 59.98 | 56.29 | 50 or more | met |
+| bandwidth_low | model.bw_min_mhz | model | 1.707 | 1.127 | 2.128 | 1 or more | met |
+| bandwidth_high | model.bw_max_mhz | model | 3.921 | 2.437 | 4.689 | 5 or less | met |
 | logic_bench | logic.failures | RTL around the model | 0 | | | 0 | met |
 | null_gap (project) | inject.null_gap_steps, worst of N = 12, 16, 18 | schematic | 4.84 | 1.34 | 4.76 | 1 or less | missed, pending |
 | inject_delta (project) | inject.delta, N = 16's band | schematic | 0.578 | 0.334 | 0.697 | 0.4 to 0.6 | missed at ss and ff, pending |
 | detector_kick (project) | kick.kick_size_ps | schematic | 0.44 | 0.70 | 0.88 | 2 or less | met |
+| detector_offset (project) | bbpd_mismatch.offset_mv, sigma of 8 samples | schematic, mismatch | 36.98 | 38.0 | 36.4 | 20 or less | missed, pending (ss and ff from design runs) |
 | fine_step_ss (project) | delayline.fine_max_ps | schematic | | 8.17 | | 9 or less at ss | met |
 | line_transistors (project) | delayline.transistors | netlist | | 188 | | 190 or less | met |
-| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 180.8 | 152.0 | 214.7 | 100 or less | missed, pending |
+| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 123.9 | 123.6 | 140.2 | 100 or less | missed, pending |
 | loop_deck (project) | loop.deck_transistors | schematic | 647 | 647 | 647 | 650 or less | met |
 | jitter, duty, flow rows | | | | | | | not built |
 
@@ -68,28 +69,32 @@ The loop bench fits every block at the corner and sets its presets from the
 fit: the band and vctrl from the fitted ring, the delay code from the fitted
 injection null and delay line. It then runs prerolls of the whole loop with the
 pump and injection off until the last fb cycle is within 0.1 MHz of 16 ns
-(four prerolls at tt and ss, three at ff). The first preroll also gives the
+(three prerolls at tt and ff, four at ss). The first preroll also gives the
 level at which each off band switch node on b sits in a running ring, and the
 later prerolls start those nodes there. Every preroll after the first holds one
 reference edge on an fb edge and the control logic in reset, so that its last
 cycle carries the detector's sample and the logic's time steps as a locked
 cycle does. The last preroll's own pulse, timed against the crossing that the
 quiet ring would have made, then moves the delay code onto the injection's
-null, counting the offset at which the fitted pfd and pump net no charge. Two
-whole-loop runs on transistors then go side by side, each resuming from the
-last preroll's node voltages 3 ns before its next reference edge. Run lock
-starts 200 ps from the reference with injection on and the logic in TRACK
-through d_cosim, settles for 8 cycles, and measures lock, drift, spur and power
-over 16 cycles and the timing error, from the injection's null fitted in the
-same run, on one blanked cycle. Run step starts aligned with injection off,
-steps the reference phase 200 ps early and compares 10 cycles of response with
-the model fitted in the same bench run. The serializer's 100 fF loads `out` in
-both, and each logic line reaches its gates through one kit inverter. The
-presets at tt were band 6, vctrl 0.8973 V, Icp 31.5 uA up and 30.8 uA down
-through the pfd, a pump offset of −9.1 ps and delay code 9/24. The pulse then
-sat 10.4 ps early of the injection's null, the detector voted late on every
-decision, and tracking moved the fine code to 26 (29 to 31 at ss, 36 to 38 at
-ff). The step inside the window sets lock_drift, which misses at ff.
+null. The aim counts the offset at which the pfd and pump net no charge,
+fitted with ref through the loop's receiver and fb from a copy of the
+divider's output stage, and the delay line's slower first edge after the
+operating point, measured in one short session. Two whole-loop runs on
+transistors then go side by side, each resuming from the last preroll's node
+voltages 3 ns before its next reference edge. Run lock starts 200 ps from the
+reference with injection on and the logic in TRACK through d_cosim, settles
+for 8 cycles, and measures lock, drift, spur and power over 16 cycles and the
+timing error, from the injection's null fitted in the same run, on one
+blanked cycle. Run step starts aligned with injection off, steps the reference
+phase 200 ps early and compares 10 cycles of response with the model fitted in
+the same bench run. The serializer's 100 fF loads `out` in both, and each
+logic line reaches its gates through one kit inverter. The presets at tt were
+band 6, vctrl 0.8979 V, Icp 30.1 uA up and 31.9 uA down through the pfd, a
+pump offset of −18.6 ps, a line 26.5 ps faster after its first edge and delay
+code 9/25. The detector still voted late on every decision, and tracking moved
+the fine code up two steps to 27 (35 at ss, 36 at ff), after which the pulse
+sat 0.12 ps early of the injection's null at tt. The two steps inside the
+window set lock_drift, which misses at ss and ff.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
@@ -98,7 +103,7 @@ N = 12, 16 and 18, relock the worst over eight return phases after a 2 us and a
 pump's currents are fitted with the pfd driving it, over errors of up to
 250 ps, and the model's ring follows vctrl through its fitted control pole. For
 N of 14 or less the logic cuts the pump current to three quarters, which holds
-the widest closed-loop bandwidth at ff (N = 12) to 4.56 MHz.
+the widest closed-loop bandwidth at ff (N = 12) to 4.69 MHz.
 
 ![Ring tuning at tt](doc/tuning_tt.png)
 
@@ -129,9 +134,10 @@ Other targets: `make ring` and the other block names run one block bench at tt
 `make model` the model bench, `make model-params` the parameter sets that the
 logic bench reads (the model bench's fit at tt, ss and ff), `make logic` the
 logic's self-checking bench, `make signoff` the whole sign-off, `make crossings`
-every block bench at the corner crossings (Corner crossings), and
+every block bench at the corner crossings (Corner crossings),
 `make plots` redraws the figures in `doc/` from the last ring and loop runs at
-tt, and `make kick` runs the detector's kick bench.
+tt, `make kick` runs the detector's kick bench, and `make bbpd_mismatch` the
+detector's offset over eight mismatch samples.
 
 The project needs the `signoff` command, which runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Its
@@ -139,17 +145,14 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests and the whole sign-off, and
 prints `signoff/pending` and its own CPU and wall time. On a clean clone of
-f50a2da with an empty HOME it passed 349 tests and ended `SIGNOFF OPEN`
-(faults 3 of 3) in 120.1 CPU minutes and 26 minutes of wall time on six of
+ff916ea with an empty HOME it passed 368 tests and ended `SIGNOFF OPEN`
+(faults 3 of 3) in 127.1 CPU minutes and 29 minutes of wall time on six of
 the machine's eight cores, within 140, while a second clean clone ran on the
-other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with
-identical figures, and took 111.1 CPU minutes and 58 minutes of wall time,
-within the 90 minutes that two cores allow. Two later commits merge
-repeated code in the model's lock testbench and the kick measurement without
-changing behaviour; `.ci/run` on a clean clone of 9c46aab, on all eight cores,
-gave the same verdict and an identical table of figures in 102.1 CPU minutes
-and 21 minutes of wall time. The other commits after f50a2da change only the
-README, `doc/`, `model/README.md` and the text of rows in `signoff/pending`.
+other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with an
+identical table of figures, and took 108.7 CPU minutes and 57 minutes of wall
+time, within the 90 minutes that two cores allow. The commits after ff916ea
+change only the README, `doc/`, the lock plot redrawn from that run and the
+text of rows in `signoff/pending`.
 
 ## Cost
 
@@ -163,24 +166,26 @@ above:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock run, iterations / time points | 132,918 / 35,148 | 107,908 / 28,754 | 159,407 / 41,059 |
-| step run, iterations / time points | 58,141 / 15,357 | 46,623 / 12,394 | 70,467 / 18,103 |
-| lock run, million iteration-transistors | 86.0 | 69.8 | 103.1 |
-| step run | 37.6 | 30.2 | 45.6 |
-| prerolls | 29.0 (four) | 25.1 (four) | 35.1 (three) |
-| block fits (eight sessions) | 28.2 | 26.9 | 30.9 |
-| sum, against 100 | 180.8 | 152.0 | 214.7 |
-| CPU minutes of the bench | 20.7 | 18.3 | 24.1 |
+| lock run, iterations / time points | 86,691 / 21,094 | 83,162 / 21,118 | 96,150 / 21,865 |
+| step run, iterations / time points | 38,073 / 9,239 | 36,377 / 9,219 | 42,279 / 9,582 |
+| lock run, million iteration-transistors | 56.1 | 53.8 | 62.2 |
+| step run | 24.6 | 23.5 | 27.4 |
+| prerolls | 17.3 (three) | 21.5 (four) | 22.3 (three) |
+| block fits and the line's first-edge session (ten sessions) | 25.8 | 24.7 | 28.3 |
+| sum, against 100 | 123.9 | 123.6 | 140.2 |
+| CPU minutes of the bench | 18.1 | 18.0 | 20.8 |
 
 Every session solves with KLU, which takes about two thirds of the default
 solver's time on these decks. The sessions after the first preroll start
 their operating point from its state, and the lock and step runs resume from
 the last preroll's state instead of running the preroll again. ngspice lowers
 the truncation tolerance trtol from 7 to 1 in any deck with an XSPICE
-instance, so the logic's runs take about 60% more time points than the
-prerolls without it. Setting xtrtol to 7 brings the count at tt to 126.2, but
-moves lock_drift at tt over its limit, so it is not set and the count stays
-over its budget (`doc/failures.rst`).
+instance, so the decks set xtrtol to 7, ngspice's own tolerance for decks
+without one. The loop bench's injection fit sweeps only the errors near the
+null. The largest time step of 20 ps then binds in the lock run, and 25 ps
+moved the lock error at tt by 11.6 ps, so the count stays over its budget
+until the settling moves to a behavioural run, as the specification's two-run
+scheme allows.
 
 ## Corners
 
@@ -195,10 +200,10 @@ over its budget (`doc/failures.rst`).
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and `pll.spice`, the loop |
-| `benches/` | a deck for each block, `ring.sp` for the tuning rows, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
+| `benches/` | a deck for each block, `ring.sp` for the tuning rows, `bbpd_mismatch.sp` for the detector's offset over mismatch, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
 | `rtl/` | the control logic and its testbenches |
 | `model/` | the real-number model, its testbenches, the model bench and the generator of the parameter sets in `tests/cases/` |
-| `lowland/` | the package: ngspice sessions, deck text and presets, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
+| `lowland/` | the package: ngspice sessions, deck text and presets, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, the logic and kick benches' cases and decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, the design failures, the logic's reference, the crossings, plots and their generator |
