@@ -22,7 +22,6 @@ def corner_setup(run_dir, blocks):
     return ROOT / run_dir, header, cells, 1.8, 27.0
 
 
-
 def print_figures(figures):
     """Each figure as "name = value" for signoff, then the CPU minutes of the bench's ngspice runs."""
     for name, value in figures.items():

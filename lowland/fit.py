@@ -633,6 +633,15 @@ def delay_line(loop):
 
 # detector
 
+# dref from refsrc through two inverters, a sharper edge than the loop's receiver gives
+DREF_DRIVER = [
+    "rrefsrc refsrc refin 50",
+    "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+    "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+    "xref2p dref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
+    "xref2n dref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+]
+
 DETECTOR_STEPS = [step * 1e-3 for step in range(-40, 41, 5)]
 
 
@@ -654,11 +663,7 @@ def detector(loop):
     body = "\n".join([
         loop.supply(), f"vbench vbench 0 {vdd}",
         f"vrefsrc refsrc 0 {pwl(ref_points)}",
-        "rrefsrc refsrc refin 50",
-        "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
-        "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
-        "xref2p dref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
-        "xref2n dref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        *DREF_DRIVER,
         "xpulse dref inj_en inj sample vdda 0 pulsegen",
         f"vasrc asrc 0 {pwl(a_points)}",
         f"vbsrc bsrc 0 {pwl(b_points)}",
@@ -715,11 +720,7 @@ def injection(loop, ring_params, divide=16, errors=INJECT_ERRORS):
     body = "\n".join([
         loop.supply(), f"vbench vbench 0 {vdd}",
         "vrefsrc refsrc 0 0",
-        "rrefsrc refsrc refin 50",
-        "xref1p refmid refin vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15",
-        "xref1n refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
-        "xref2p dref refmid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15",
-        "xref2n dref refmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        *DREF_DRIVER,
         "xbias vdda 0 pd nbias pbias bias",
         "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 ring",
         "xbuf tap out vdda 0 outbuf",
