@@ -215,16 +215,16 @@ def reference_edges(vdd, edges):
     return reference_buffer(vdd, "pwl(" + "\n+ ".join(points) + ")")
 
 
-def reference_buffer(vdd, source):
-    """The reference pad's receiver: one kit inverter from a 50 ohm source. The source is
-    written between the bench supply and the inverter's input, so that the input is the
-    complement of source and ref follows source's edges."""
+def reference_buffer(vdd, source, net="ref"):
+    """The reference pad's receiver: one kit inverter from a 50 ohm source, driving net. The
+    source is written between the bench supply and the inverter's input, so that the input is
+    the complement of source and net follows source's edges."""
     return "\n".join([
         f"vbench vbench 0 {vdd}",
-        f"vrefsrc vbench refsrc {source}",
-        "rrefsrc refsrc refin 50",
-        "xref1p ref refin vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ the second stage of the old two",
-        "xref1n ref refin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ half the pfet, for mobility",
+        f"v{net}src vbench {net}src {source}",
+        f"r{net}src {net}src {net}in 50",
+        f"x{net}1p {net} {net}in vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ the second stage of the old two",
+        f"x{net}1n {net} {net}in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ half the pfet, for mobility",
     ])
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from lowland import injection, openloop
-from lowland.deck import DIVIDE, REF_PERIOD, code_ties
+from lowland.deck import DIVIDE, REF_PERIOD, code_ties, reference_buffer
 from lowland.injection import increasing
 from lowland.measure import crossings
 from lowland.ngspice import Bench
@@ -77,17 +77,6 @@ def period_change(held, sampled, sample, cycles):
     return np.diff(lag[before:before + cycles + 1])
 
 
-def dref_driver(vdd, points):
-    """dref from a 50 ohm source through one kit inverter, as the reference pad's receiver."""
-    return "\n".join([
-        f"vbench vbench 0 {vdd}",
-        f"vdrefsrc vbench drefsrc pwl({points})",
-        "rdrefsrc drefsrc drefin 50",
-        "xdrefp dref drefin vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ as the reference receiver",
-        "xdrefn dref drefin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ half the pfet, for mobility",
-    ])
-
-
 def held_points(edges):
     """The source's points for edges, every one at ground, so that both runs share their breakpoints."""
     return openloop.source_points(0, edges)
@@ -100,7 +89,7 @@ class KickBench:
         self.vdd = open_loop.vdd
         self.body = "\n".join([
             open_loop.supply(), open_loop.loads(),
-            dref_driver(self.vdd, held_points([])),
+            reference_buffer(self.vdd, f"pwl({held_points([])})", net="dref"),
             code_ties(band, 0, 0, CYCLES, self.vdd),
             f"vforce vctrl 0 {vctrl}",
         ])
