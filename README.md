@@ -150,9 +150,13 @@ ff916ea with an empty HOME it passed 368 tests and ended `SIGNOFF OPEN`
 the machine's eight cores, within 140, while a second clean clone ran on the
 other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with an
 identical table of figures, and took 108.7 CPU minutes and 57 minutes of wall
-time, within the 90 minutes that two cores allow. The commits after ff916ea
-change only the README, `doc/`, the lock plot redrawn from that run and the
-text of rows in `signoff/pending`.
+time, within the 90 minutes that two cores allow. Two later commits write the
+fits' two-inverter driver and the kick bench's reference receiver once each,
+without changing any deck's nodes or devices; `.ci/run` on a clean clone of
+7956633, on all eight cores, gave the same verdict and an identical table of
+figures in 109.5 CPU minutes and 20 minutes of wall time. The other commits
+after ff916ea change only the README, `doc/`, the lock plot redrawn from that
+run and the text of rows in `signoff/pending`.
 
 ## Cost
 
