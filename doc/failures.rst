@@ -772,6 +772,17 @@ Ring phase that never reached its target
    short of its target and the simulation hung. Crossing times are rounded up
    by 2 fs.
 
+Divide ratio lost in the reset
+   The lock testbench wrote N on the first bus cycle after the reset's release,
+   while the reset synchroniser still held the logic, so the write was lost
+   and every lock and relock run of the model bench ran at N = 16. The
+   testbench now writes N two reference cycles after the release, as the logic
+   bench does, and prints the ring's frequency when it has settled. The model
+   bench refuses a lock whose frequency is not N times the reference's within
+   1%. At tt the cold lock then read 11.662, 11.678 and 13.006 us at N = 12, 16
+   and 18, in bands 11, 6 and 4 (model bench, design run), against 11.678 us at
+   all three before.
+
 Divider delay at fast bands
    Where the ring period is shorter than the divider's delay, the out edge just
    before fb is the wrong one to time from. The fit takes the divider's delay

@@ -58,6 +58,21 @@ def relock_time_us(found):
     return (found["relocked"] - found["return"]) * 1e-6
 
 
+def settled_ratio(text, ref_period_ps=16000.0):
+    """The ring's frequency over the reference's at the settled event of a lock bench log, which
+    shows that the divide ratio written over the bus took effect."""
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] != ["event", "settled"]:
+            continue
+        fields = dict(zip(words[3::2], words[4::2]))
+        try:
+            return float(fields["ring_hz"]) * ref_period_ps * 1e-12
+        except (KeyError, ValueError):
+            raise RuntimeError(f"no readable ring_hz in the settled event: {line!r}") from None
+    raise RuntimeError("the lock bench log has no settled event")
+
+
 def relocks(text):
     """(absence in ns, return phase in ps, relock time in us or None) for every return in a log.
 

@@ -15,7 +15,7 @@ from lowland import model
 from lowland.deck import BLOCKS
 from lowland.fit import fit_all
 from lowland.locking import (LIMIT_US, RETURN_PHASES, compile_lock_bench, events, fit_points, lock_time_us, relocks,
-                             run_lock, worst)
+                             run_lock, settled_ratio, worst)
 from lowland.ngspice import Bench, split_subckts
 from lowland.params import write_params
 from lowland.presets import Loop
@@ -84,6 +84,11 @@ def main():
         runs = [results[(divide, absence)] for absence in ABSENCES_NS]
         times = [lock_time_us(events(text)) for text in runs]
         value = None if None in times else max(times)
+        # a lock at another ratio than the one written is no lock at this N
+        ratio = settled_ratio(runs[0]) if value is not None else None
+        if ratio is not None and abs(ratio - divide) > 0.01 * divide:
+            print(f"{label}: settled at {ratio:.3f} times the reference")
+            value = None
         locks.append((value, label))
         settled = [line for line in runs[0].splitlines() if line.startswith("event settled")]
         if settled:

@@ -92,13 +92,16 @@ module tb_lock;
         rst_n = 1'b1;
         release_at = $realtime;
         $display("event release %0.3f", release_at);
+
+        // the bus takes writes once the reset has passed its two synchroniser flops
+        repeat (2) @(posedge ref_clk);
         if (divide != 16) write_register(3'd1, divide[7:0]);
 
         wait_locked("locked");
         repeat (dwell_cycles) @(posedge ref_clk);
         #(REF_PERIOD_PS / 2.0);
-        $display("event settled %0.3f band %0d coarse %0d fine %0d vctrl %0.5f phase_error_ps %0.2f timing_error_ps %0.2f",
-                 $realtime, band, coarse, fine, vctrl, phase_error_ps, timing_error_ps);
+        $display("event settled %0.3f band %0d coarse %0d fine %0d vctrl %0.5f phase_error_ps %0.2f timing_error_ps %0.2f ring_hz %0.6e",
+                 $realtime, band, coarse, fine, vctrl, phase_error_ps, timing_error_ps, ring_hz);
         if (absence_ns <= 0.0) $finish;
 
         // absences, each returning a further share of a period later, from lock each time

@@ -548,6 +548,24 @@ def test_garbled_event_fails():
         locking.events("event locked soon\n")
 
 
+SETTLED = ("event settled 13041000.000 band 11 coarse 9 fine 30 vctrl 0.80112 phase_error_ps -3.10 "
+           "timing_error_ps 1.20 ring_hz {}\n")
+
+
+def test_settled_ratio_from_the_ring_frequency():
+    assert locking.settled_ratio(SETTLED.format("7.500000e+08")) == pytest.approx(12.0)
+    assert locking.settled_ratio(SETTLED.format("1.125000e+09")) == pytest.approx(18.0)
+
+
+def test_settled_ratio_needs_a_readable_settled_event():
+    with pytest.raises(RuntimeError, match="no settled event"):
+        locking.settled_ratio(LOCK_LOG)
+    with pytest.raises(RuntimeError, match="ring_hz"):
+        locking.settled_ratio(SETTLED.format("fast"))
+    with pytest.raises(RuntimeError, match="ring_hz"):
+        locking.settled_ratio(SETTLED.replace(" ring_hz {}", "").format())
+
+
 RELOCK_LOG = """\
 event release 83000.000
 event locked 12033000.000
