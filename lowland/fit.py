@@ -19,8 +19,10 @@ REF_PERIOD = 16e-9
 BAND_BITS = (0, 1, 2, 3)
 SHAPE_BANDS = (0, 8, 15)
 SHAPE_SWING = 0.25
+SHAPE_END = 0.4
 START = 16e-9
 SETTLE = 24e-9
+LONG_SETTLE = 32e-9
 SEGMENT = 8e-9
 WINDOW = 5.5e-9
 SLOW_PERIOD = 1.2e-9
@@ -37,14 +39,18 @@ def ring_segments(vdd):
     """(band, vctrl, length) of each segment of the ring sweep.
 
     Bands switch in well under a cycle, but a vctrl step settles with a time
-    constant of a few ns inside the ring, so vctrl changes only twice and the
-    segment after each change is long.
+    constant of a few ns inside the ring, so vctrl changes only four times and
+    the segment after each change is long.
     """
     preset = preset_voltage(vdd)
     bands = sorted({0, *(1 << bit for bit in BAND_BITS), *SHAPE_BANDS})
     segments = [(band, preset, START if index == 0 else SEGMENT) for index, band in enumerate(bands)]
-    for vctrl, order in ((preset - SHAPE_SWING, SHAPE_BANDS), (preset + SHAPE_SWING, SHAPE_BANDS[::-1])):
-        segments += [(band, vctrl, SETTLE if index == 0 else SEGMENT) for index, band in enumerate(order)]
+    levels = [preset - SHAPE_SWING, SHAPE_END, preset + SHAPE_SWING, vdd - SHAPE_END]
+    for step, vctrl in enumerate(levels):
+        order = SHAPE_BANDS if step % 2 == 0 else SHAPE_BANDS[::-1]
+        # the climb from the bottom point to the upper inner point is the largest step, so it settles longer
+        settle = SETTLE if abs(vctrl - segments[-1][1]) < 2 * SHAPE_SWING else LONG_SETTLE
+        segments += [(band, vctrl, settle if index == 0 else SEGMENT) for index, band in enumerate(order)]
     return segments
 
 
@@ -109,6 +115,8 @@ def ring_from_table(data, segments, vdd):
     params["ring_pole_s"] = settling_time(out, ends[index - 1], ends[index])
     params["ring_mid_v"] = preset_voltage(vdd)
     params["ring_shape_swing_v"] = SHAPE_SWING
+    params["ring_bottom_v"] = SHAPE_END
+    params["ring_top_v"] = vdd - SHAPE_END
 
     # the a/b null and its slope, from the preset segment of band 8
     index = [(band, vctrl) for band, vctrl, _ in segments].index((8, preset_voltage(vdd)))
@@ -160,9 +168,13 @@ def settling_time(edges, start, end):
 
 
 def segment_name(band, vctrl, vdd):
-    offset = round((vctrl - preset_voltage(vdd)) / SHAPE_SWING)
-    where = {0: "mid", -1: "low", 1: "high"}[offset]
-    return f"ring_f_b{band:02d}_{where}_hz"
+    preset = preset_voltage(vdd)
+    places = {"bottom": SHAPE_END, "low": preset - SHAPE_SWING, "mid": preset, "high": preset + SHAPE_SWING,
+              "top": vdd - SHAPE_END}
+    where = [name for name, level in places.items() if abs(vctrl - level) < 1e-6]
+    if len(where) != 1:
+        raise ValueError(f"{vctrl:.4f} V is not one of the ring's fit points at {vdd:g} V")
+    return f"ring_f_b{band:02d}_{where[0]}_hz"
 
 
 # charge pump

@@ -25,7 +25,7 @@ from lowland.params import write_params
 REF_FREQUENCY = 62.5e6
 DIVIDES = tuple(range(12, 19))
 BANDS = range(16)
-VCTRL_MARGIN = 0.4
+SHAPE_POINTS = ("bottom", "low", "high", "top")
 PUMP_LOW_MAX_DIVIDE = 14
 REF_PERIOD_PS = 16000.0
 SETTLE_CYCLES = 200
@@ -38,7 +38,12 @@ class Ring:
     def __init__(self, params):
         self.mid = need(params, "ring_mid_v")
         self.swing = need(params, "ring_shape_swing_v")
+        self.bottom = need(params, "ring_bottom_v")
+        self.top = need(params, "ring_top_v")
         self.vdd = need(params, "vdd")
+        if not 0 < self.bottom < self.mid - self.swing < self.mid < self.mid + self.swing < self.top < self.vdd:
+            raise ValueError(f"the ring's fit points {self.bottom:g}, {self.mid - self.swing:g}, {self.mid:g}, "
+                             f"{self.mid + self.swing:g} and {self.top:g} V do not rise inside the supply")
         mid = {band: need(params, f"ring_f_b{band:02d}_mid_hz") for band in (0, 1, 2, 4, 8, 15)}
         self.base = 1 / mid[0]
         self.steps = [1 / mid[1 << bit] - self.base for bit in range(4)]
@@ -47,49 +52,75 @@ class Ring:
 
         measured = {}
         for band in BANDS:
-            if f"ring_f_b{band:02d}_low_hz" in params:
-                low = need(params, f"ring_f_b{band:02d}_low_hz")
-                high = need(params, f"ring_f_b{band:02d}_high_hz")
-                if band not in mid:
-                    raise ValueError(f"band {band} has a shape but no mid point")
-                measured[band] = ((high - low) / (2 * self.swing * mid[band]),
-                                  (high + low - 2 * mid[band]) / (2 * self.swing ** 2 * mid[band]))
+            names = [f"ring_f_b{band:02d}_{where}_hz" for where in SHAPE_POINTS]
+            if not any(name in params for name in names):
+                continue
+            if f"ring_f_b{band:02d}_mid_hz" not in params:
+                raise ValueError(f"band {band} has a shape but no mid point")
+            centre = need(params, f"ring_f_b{band:02d}_mid_hz")
+            measured[band] = self._fit(band, *(need(params, name) / centre for name in names))
         if 0 not in measured or 15 not in measured:
             raise ValueError("the ring's shape needs bands 0 and 15")
         known = sorted(measured)
-        self.slope = np.interp(list(BANDS), known, [measured[b][0] for b in known])
-        self.curve = np.interp(list(BANDS), known, [measured[b][1] for b in known])
+        self.coefficients = [np.interp(list(BANDS), known, [measured[b][k] for b in known]) for k in range(4)]
+
+    def _fit(self, band, bottom, low, high, top):
+        """Slope and curvature within the swing, and the curvature of each outer piece.
+
+        Each outer piece meets the inner quadratic with its value and slope and
+        passes through the end point.
+        """
+        swing, below, above = self.swing, self.mid - self.swing - self.bottom, self.top - self.mid - self.swing
+        slope = (high - low) / (2 * swing)
+        curve = (high + low - 2) / (2 * swing ** 2)
+        low_slope, high_slope = slope - 2 * curve * swing, slope + 2 * curve * swing
+        low_curve = (bottom - low + low_slope * below) / below ** 2
+        high_curve = (top - high - high_slope * above) / above ** 2
+        ends = (low_slope - 2 * low_curve * below, high_slope + 2 * high_curve * above)
+        if not bottom > 0 or min(low_slope, high_slope, *ends) <= 0:
+            raise ValueError(f"band {band}'s fitted frequencies do not rise with vctrl from "
+                             f"{self.bottom:g} to {self.top:g} V")
+        return slope, curve, low_curve, high_curve
 
     def period(self, band):
         total = sum(step for bit, step in enumerate(self.steps) if (band >> bit) & 1)
         return self.base + total + self.bend * total ** 2
 
-    def _edge(self, vctrl):
-        return float(np.clip(vctrl - self.mid, -self.swing, self.swing))
-
-    def _slope(self, band, vctrl):
-        return self.slope[band] + 2 * self.curve[band] * self._edge(vctrl)
+    def inside(self, vctrl):
+        return self.bottom <= vctrl <= self.top
 
     def _shape(self, band, vctrl):
-        edge = self._edge(vctrl)
-        return (1 + self.slope[band] * edge + self.curve[band] * edge ** 2
-                + self._slope(band, vctrl) * (vctrl - self.mid - edge))
+        """Frequency over the band's mid frequency, and its slope in 1/V."""
+        slope, curve, low_curve, high_curve = (values[band] for values in self.coefficients)
+        x = min(max(vctrl, self.bottom), self.top) - self.mid
+        swing = self.swing
+        if x < -swing:
+            u = x + swing
+            low_slope = slope - 2 * curve * swing
+            value = 1 - slope * swing + curve * swing ** 2 + low_slope * u + low_curve * u ** 2
+            gain = low_slope + 2 * low_curve * u
+        elif x > swing:
+            u = x - swing
+            high_slope = slope + 2 * curve * swing
+            value = 1 + slope * swing + curve * swing ** 2 + high_slope * u + high_curve * u ** 2
+            gain = high_slope + 2 * high_curve * u
+        else:
+            value = 1 + slope * x + curve * x ** 2
+            gain = slope + 2 * curve * x
+        return value, (gain if self.inside(vctrl) else 0.0)
 
     def frequency(self, band, vctrl):
-        return max(self._shape(band, vctrl), 0.05) / self.period(band)
+        return self._shape(band, vctrl)[0] / self.period(band)
 
     def kvco(self, band, vctrl):
-        if self._shape(band, vctrl) <= 0.05:
-            return 0.0
-        return self._slope(band, vctrl) / self.period(band)
+        return self._shape(band, vctrl)[1] / self.period(band)
 
     def lock_voltage(self, band, target):
-        """vctrl at which the band runs at target, or None inside the usable range."""
-        low, high = VCTRL_MARGIN, self.vdd - VCTRL_MARGIN
-        below, above = self.frequency(band, low) - target, self.frequency(band, high) - target
+        """vctrl at which the band runs at target, or None where the band does not reach it."""
+        below, above = self.frequency(band, self.bottom) - target, self.frequency(band, self.top) - target
         if below * above > 0:
             return None
-        return brentq(lambda v: self.frequency(band, v) - target, low, high, xtol=1e-7)
+        return brentq(lambda v: self.frequency(band, v) - target, self.bottom, self.top, xtol=1e-7)
 
 
 def need(params, name):
@@ -181,8 +212,11 @@ def analyse(params, divides=DIVIDES):
     rows = []
     for divide in divides:
         band, vctrl, kvco = lock_point(ring, divide)
-        if kvco <= 0:
-            raise ValueError(f"Kvco is not positive at N = {divide}, band {band}")
+        # the model holds the ring flat beyond its fitted points, so a lock point there has no loop to judge
+        if not ring.inside(vctrl) or kvco <= 0:
+            raise ValueError(f"N = {divide} has no working loop: band {band} would lock at {vctrl:.3f} V, "
+                             f"where the fitted ring (from {ring.bottom:.3f} to {ring.top:.3f} V) gives "
+                             f"Kvco {kvco / 1e6:.1f} MHz/V")
         crossover, margin, bandwidth = margins(params, divide, kvco)
         rows.append({"divide": divide, "band": band, "vctrl": vctrl, "kvco": kvco,
                      "icp": pump_current(params, divide),

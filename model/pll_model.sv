@@ -28,6 +28,7 @@ module pll_model (
     // a filter this close to its rest point is taken as at rest, which its exponentials never quite reach
     localparam real REST_VOLTS = 1e-12;
     localparam real DUE = 1e-15;
+    localparam real SECANT_VOLTS = 1e-6;
     localparam real NEVER = 1e9;
 
     // fitted parameters
@@ -39,16 +40,19 @@ module pll_model (
     real f_mid [0:15];
     real f_low [0:15];
     real f_high [0:15];
+    real f_bottom [0:15];
+    real f_top [0:15];
     bit  measured_mid [0:15];
     bit  measured_shape [0:15];
-    real shape_swing, shape_mid, ring_pole;
+    int  shape_points [0:15];
+    real shape_swing, shape_mid, shape_bottom, shape_top, ring_pole;
     int  inject_count;
     real inject_error [0:MAX_POINTS-1];
     real inject_correction [0:MAX_POINTS-1];
 
     // ring band model
     real period_base, period_bit [0:3], period_bend;
-    real shape_slope [0:15], shape_curve [0:15];
+    real shape_slope [0:15], shape_curve [0:15], shape_low_curve [0:15], shape_high_curve [0:15];
 
     // state
     real now_s, theta, v_c1, v_c2, v_ring;
@@ -67,24 +71,34 @@ module pll_model (
         return period_base + sum + period_bend * sum * sum;
     endfunction
 
-    // f(band, vctrl) = shape(vctrl - VDD/2) / period(band), and beyond the measured swing
-    // the shape goes on along its end slope
-    function automatic real shape_x(input real v);
-        real x;
-        x = v - shape_mid;
-        return (x > shape_swing) ? shape_swing : ((x < -shape_swing) ? -shape_swing : x);
+    // f(band, vctrl) = shape(vctrl - VDD/2) / period(band): a quadratic within the swing, an outer
+    // quadratic on each side out to the end points, and flat beyond them, where the ring has no gain
+    real shape_value, shape_gain;
+
+    function automatic bit beyond_span(input real v);
+        return v < shape_bottom || v > shape_top;
     endfunction
 
-    function automatic real shape_slope_at(input int code, input real v);
-        return shape_slope[code] + 2.0 * shape_curve[code] * shape_x(v);
-    endfunction
-
-    function automatic real shape(input int code, input real v);
-        real edge_x, value;
-        edge_x = shape_x(v);
-        value = 1.0 + shape_slope[code] * edge_x + shape_curve[code] * edge_x * edge_x
-                + shape_slope_at(code, v) * (v - shape_mid - edge_x);
-        return (value < 0.05) ? 0.05 : value;
+    function automatic void shape_at(input int code, input real v);
+        real x, u, edge_slope;
+        x = ((v < shape_bottom) ? shape_bottom : ((v > shape_top) ? shape_top : v)) - shape_mid;
+        if (x < -shape_swing) begin
+            u = x + shape_swing;
+            edge_slope = shape_slope[code] - 2.0 * shape_curve[code] * shape_swing;
+            shape_value = 1.0 - shape_slope[code] * shape_swing + shape_curve[code] * shape_swing * shape_swing
+                          + edge_slope * u + shape_low_curve[code] * u * u;
+            shape_gain = edge_slope + 2.0 * shape_low_curve[code] * u;
+        end else if (x > shape_swing) begin
+            u = x - shape_swing;
+            edge_slope = shape_slope[code] + 2.0 * shape_curve[code] * shape_swing;
+            shape_value = 1.0 + shape_slope[code] * shape_swing + shape_curve[code] * shape_swing * shape_swing
+                          + edge_slope * u + shape_high_curve[code] * u * u;
+            shape_gain = edge_slope + 2.0 * shape_high_curve[code] * u;
+        end else begin
+            shape_value = 1.0 + shape_slope[code] * x + shape_curve[code] * x * x;
+            shape_gain = shape_slope[code] + 2.0 * shape_curve[code] * x;
+        end
+        if (beyond_span(v)) shape_gain = 0.0;
     endfunction
 
     // every real a function reads costs Icarus a lookup, so f and Kvco are kept for the last vctrl
@@ -93,7 +107,7 @@ module pll_model (
     logic known_pd;
 
     function automatic void ring_at(input real v);
-        real period, value;
+        real period;
         if (v == known_v && band === known_band && pd === known_pd) return;
         known_v = v;
         known_band = band;
@@ -104,9 +118,9 @@ module pll_model (
             return;
         end
         period = band_period(band);
-        value = shape(band, v);
-        known_f = value / period;
-        known_kvco = (value <= 0.05) ? 0.0 : shape_slope_at(band, v) / period;
+        shape_at(band, v);
+        known_f = shape_value / period;
+        known_kvco = shape_gain / period;
     endfunction
 
     function automatic real ring_frequency(input real v);
@@ -279,11 +293,22 @@ module pll_model (
         end
     endfunction
 
-    // ring phase after tau with the frequency linearised at the start of the step
+    // ring phase after tau with the frequency linearised at the start of the step. A step that starts
+    // or ends beyond a fitted end point takes the secant between its ends instead, because the tangent
+    // on the flat side would miss the ring's return into the span when vctrl jumps back.
     function automatic real phase_after(input real tau);
+        real f0, gain;
         filter_step(tau, pump_current(), preset && !pd, v_c1, v_c2);
         ring_step(tau);
-        return theta + ring_frequency(v_ring) * tau + ring_kvco(v_ring) * (solved_ring_area - v_ring * tau);
+        if ((beyond_span(v_ring) || beyond_span(solved_ring)) && $abs(solved_ring - v_ring) > SECANT_VOLTS) begin
+            gain = ring_frequency(solved_ring);
+            f0 = ring_frequency(v_ring);
+            gain = (gain - f0) / (solved_ring - v_ring);
+        end else begin
+            f0 = ring_frequency(v_ring);
+            gain = ring_kvco(v_ring);
+        end
+        return theta + f0 * tau + gain * (solved_ring_area - v_ring * tau);
     endfunction
 
     task automatic advance(input real moment);
@@ -477,6 +502,7 @@ module pll_model (
         for (int k = 0; k < 16; k++) begin
             measured_mid[k] = 1'b0;
             measured_shape[k] = 1'b0;
+            shape_points[k] = 0;
         end
         while (!$feof(handle)) begin
             line = "";
@@ -512,6 +538,8 @@ module pll_model (
             else if (name == "line_c00_f63_s") line_fine_end = value;
             else if (name == "ring_shape_swing_v") shape_swing = value;
             else if (name == "ring_mid_v") shape_mid = value;
+            else if (name == "ring_bottom_v") shape_bottom = value;
+            else if (name == "ring_top_v") shape_top = value;
             else if (name == "ring_pole_s") ring_pole = value;
             else if ($sscanf(name, "ring_f_b%d_mid_hz", index) == 1 && name == $sformatf("ring_f_b%02d_mid_hz", index)) begin
                 f_mid[index] = value;
@@ -519,8 +547,19 @@ module pll_model (
             end else if ($sscanf(name, "ring_f_b%d_low_hz", index) == 1 && name == $sformatf("ring_f_b%02d_low_hz", index)) begin
                 f_low[index] = value;
                 measured_shape[index] = 1'b1;
+                shape_points[index]++;
             end else if ($sscanf(name, "ring_f_b%d_high_hz", index) == 1 && name == $sformatf("ring_f_b%02d_high_hz", index)) begin
                 f_high[index] = value;
+                measured_shape[index] = 1'b1;
+                shape_points[index]++;
+            end else if ($sscanf(name, "ring_f_b%d_bottom_hz", index) == 1 && name == $sformatf("ring_f_b%02d_bottom_hz", index)) begin
+                f_bottom[index] = value;
+                measured_shape[index] = 1'b1;
+                shape_points[index]++;
+            end else if ($sscanf(name, "ring_f_b%d_top_hz", index) == 1 && name == $sformatf("ring_f_b%02d_top_hz", index)) begin
+                f_top[index] = value;
+                measured_shape[index] = 1'b1;
+                shape_points[index]++;
             end else if ($sscanf(name, "inject_e%d_s", index) == 1 && name == $sformatf("inject_e%0d_s", index)) begin
                 if (index >= MAX_POINTS) $fatal(1, "pll_model: more than %0d injection points", MAX_POINTS);
                 inject_error[index] = value;
@@ -536,11 +575,20 @@ module pll_model (
                      "pfd_reset_s", "pfd_offset_s", "near_early_s", "near_late_s",
                      "divider_delay_s", "null_to_out_s", "null_period_s", "null_slope_v_per_s",
                      "detector_offset_v", "line_c00_f00_s", "line_c15_f00_s", "line_c00_f63_s",
-                     "ring_shape_swing_v", "ring_mid_v", "ring_pole_s", "ring_f_b00_mid_hz", "ring_f_b01_mid_hz", "ring_f_b02_mid_hz",
+                     "ring_shape_swing_v", "ring_mid_v", "ring_bottom_v", "ring_top_v", "ring_pole_s",
+                     "ring_f_b00_mid_hz", "ring_f_b01_mid_hz", "ring_f_b02_mid_hz",
                      "ring_f_b04_mid_hz", "ring_f_b08_mid_hz", "ring_f_b15_mid_hz",
-                     "ring_f_b00_low_hz", "ring_f_b00_high_hz", "ring_f_b15_low_hz", "ring_f_b15_high_hz"};
+                     "ring_f_b00_bottom_hz", "ring_f_b00_low_hz", "ring_f_b00_high_hz", "ring_f_b00_top_hz",
+                     "ring_f_b15_bottom_hz", "ring_f_b15_low_hz", "ring_f_b15_high_hz", "ring_f_b15_top_hz"};
         foreach (required[k])
             if (!listed(required[k])) $fatal(1, "pll_model: %s lacks %s", file_name, required[k]);
+        if (!(0.0 < shape_bottom && shape_bottom < shape_mid - shape_swing && shape_swing > 0.0
+              && shape_mid + shape_swing < shape_top && shape_top < vdd))
+            $fatal(1, "pll_model: the ring's fit points %g, %g, %g, %g and %g V do not rise inside the supply",
+                   shape_bottom, shape_mid - shape_swing, shape_mid, shape_mid + shape_swing, shape_top);
+        for (int k = 0; k < 16; k++)
+            if (measured_shape[k] && shape_points[k] != 4)
+                $fatal(1, "pll_model: band %0d has %0d of the four shape points", k, shape_points[k]);
         if (!(icp_low_ratio > 0.0 && icp_low_ratio <= 1.0))
             $fatal(1, "pll_model: icp_low_ratio %g is not a cut of the pump current", icp_low_ratio);
         if (!(vctrl_min >= 0.0 && vctrl_min < preset_v && preset_v < vctrl_max && vctrl_max <= vdd))
@@ -556,7 +604,7 @@ module pll_model (
 
     // period(band) = base + sum of the bits' steps, bent by the band 15 point
     task automatic build_ring();
-        real sum, lower_slope, upper_slope, lower_curve, upper_curve, weight;
+        real sum, weight, low, high, below, above, low_slope, high_slope, bottom_slope, top_slope;
         int lower, upper;
         period_base = 1.0 / f_mid[0];
         for (int bit_index = 0; bit_index < 4; bit_index++)
@@ -564,13 +612,26 @@ module pll_model (
         sum = period_bit[0] + period_bit[1] + period_bit[2] + period_bit[3];
         period_bend = (1.0 / f_mid[15] - period_base - sum) / (sum * sum);
 
-        // the shape's slope and curvature, fitted at the measured bands, go linearly between them
+        // each outer piece meets the inner quadratic with its value and slope and passes through the
+        // end point; the coefficients, fitted at the measured bands, go linearly between them
+        below = shape_mid - shape_swing - shape_bottom;
+        above = shape_top - shape_mid - shape_swing;
         for (int code = 0; code < 16; code++)
             if (measured_shape[code]) begin
                 if (!measured_mid[code]) $fatal(1, "pll_model: band %0d has a shape but no mid point", code);
-                shape_slope[code] = (f_high[code] - f_low[code]) / (2.0 * shape_swing * f_mid[code]);
-                shape_curve[code] = (f_high[code] + f_low[code] - 2.0 * f_mid[code])
-                                    / (2.0 * shape_swing * shape_swing * f_mid[code]);
+                low = f_low[code] / f_mid[code];
+                high = f_high[code] / f_mid[code];
+                shape_slope[code] = (high - low) / (2.0 * shape_swing);
+                shape_curve[code] = (high + low - 2.0) / (2.0 * shape_swing * shape_swing);
+                low_slope = shape_slope[code] - 2.0 * shape_curve[code] * shape_swing;
+                high_slope = shape_slope[code] + 2.0 * shape_curve[code] * shape_swing;
+                shape_low_curve[code] = (f_bottom[code] / f_mid[code] - low + low_slope * below) / (below * below);
+                shape_high_curve[code] = (f_top[code] / f_mid[code] - high - high_slope * above) / (above * above);
+                bottom_slope = low_slope - 2.0 * shape_low_curve[code] * below;
+                top_slope = high_slope + 2.0 * shape_high_curve[code] * above;
+                if (!(f_bottom[code] > 0.0 && low_slope > 0.0 && high_slope > 0.0 && bottom_slope > 0.0 && top_slope > 0.0))
+                    $fatal(1, "pll_model: band %0d's fitted frequencies do not rise with vctrl from %g to %g V",
+                           code, shape_bottom, shape_top);
             end
         for (int code = 0; code < 16; code++)
             if (!measured_shape[code]) begin
@@ -581,6 +642,8 @@ module pll_model (
                 weight = real'(code - lower) / real'(upper - lower);
                 shape_slope[code] = (1.0 - weight) * shape_slope[lower] + weight * shape_slope[upper];
                 shape_curve[code] = (1.0 - weight) * shape_curve[lower] + weight * shape_curve[upper];
+                shape_low_curve[code] = (1.0 - weight) * shape_low_curve[lower] + weight * shape_low_curve[upper];
+                shape_high_curve[code] = (1.0 - weight) * shape_high_curve[lower] + weight * shape_high_curve[upper];
             end
     endtask
 

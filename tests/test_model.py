@@ -8,13 +8,14 @@ import numpy as np
 import pytest
 
 from lowland import ROOT, fit, locking, model
+from lowland.logic import LOGIC
 from lowland.params import header, read_params, write_params
 
 CASES = ROOT / "tests" / "cases"
 
 
 def ideal_params(**changes):
-    """A loop whose ring is exactly linear in band 0 (1 GHz at 0.9 V, 500 MHz/V)."""
+    """A loop whose ring is exactly linear in band 0 from 0.3 to 1.5 V (1 GHz at 0.9 V, 500 MHz/V)."""
     params = {
         "vdd": 1.8, "filter_r_ohm": 13000.0, "filter_c1_f": 1.0, "filter_c2_f": 1e-18,
         "icp_up_a": 30e-6, "icp_dn_a": 30e-6, "icp_low_ratio": 0.75, "preset_v": 0.9, "preset_r_ohm": 5000.0,
@@ -23,11 +24,13 @@ def ideal_params(**changes):
         "divider_delay_s": 500e-12, "null_to_out_s": 500e-12, "null_period_s": 1e-9,
         "null_slope_v_per_s": 8e9, "detector_offset_v": 0.0,
         "line_c00_f00_s": 1.4e-9, "line_c15_f00_s": 4.0e-9, "line_c00_f63_s": 1.6e-9,
-        "ring_pole_s": 0.0, "ring_mid_v": 0.9, "ring_shape_swing_v": 0.25,
+        "ring_pole_s": 0.0, "ring_mid_v": 0.9, "ring_shape_swing_v": 0.25, "ring_bottom_v": 0.3, "ring_top_v": 1.5,
         "ring_f_b00_mid_hz": 1.0e9, "ring_f_b01_mid_hz": 0.95e9, "ring_f_b02_mid_hz": 0.9e9,
         "ring_f_b04_mid_hz": 0.8e9, "ring_f_b08_mid_hz": 0.65e9, "ring_f_b15_mid_hz": 0.45e9,
-        "ring_f_b00_low_hz": 0.875e9, "ring_f_b00_high_hz": 1.125e9,
-        "ring_f_b15_low_hz": 0.40e9, "ring_f_b15_high_hz": 0.50e9,
+        "ring_f_b00_bottom_hz": 0.7e9, "ring_f_b00_low_hz": 0.875e9, "ring_f_b00_high_hz": 1.125e9,
+        "ring_f_b00_top_hz": 1.3e9,
+        "ring_f_b15_bottom_hz": 0.33e9, "ring_f_b15_low_hz": 0.40e9, "ring_f_b15_high_hz": 0.50e9,
+        "ring_f_b15_top_hz": 0.57e9,
     }
     params.update(changes)
     return params
@@ -157,6 +160,199 @@ def test_lock_point_out_of_range_fails():
     ring = model.Ring(ideal_params())
     with pytest.raises(ValueError):
         model.lock_point(ring, 31)
+
+
+# the ring's fitted span
+
+def curved_params(**changes):
+    """The ideal loop with a ring shaped like the schematic ring at tt, fitted from 0.4 to 1.4 V."""
+    ring = {
+        "ring_bottom_v": 0.4, "ring_top_v": 1.4,
+        "ring_f_b00_mid_hz": 1.508e9, "ring_f_b01_mid_hz": 1.397e9, "ring_f_b02_mid_hz": 1.296e9,
+        "ring_f_b04_mid_hz": 1.127e9, "ring_f_b08_mid_hz": 0.887e9, "ring_f_b15_mid_hz": 0.649e9,
+        "ring_f_b00_bottom_hz": 1.247e9, "ring_f_b00_low_hz": 1.345e9, "ring_f_b00_high_hz": 1.640e9,
+        "ring_f_b00_top_hz": 1.763e9,
+        "ring_f_b08_bottom_hz": 0.671e9, "ring_f_b08_low_hz": 0.755e9, "ring_f_b08_high_hz": 1.010e9,
+        "ring_f_b08_top_hz": 1.119e9,
+        "ring_f_b15_bottom_hz": 0.480e9, "ring_f_b15_low_hz": 0.545e9, "ring_f_b15_high_hz": 0.749e9,
+        "ring_f_b15_top_hz": 0.839e9,
+    }
+    return ideal_params(**dict(ring, **changes))
+
+
+FIT_POINTS = (("bottom", 0.4), ("low", 0.65), ("mid", 0.9), ("high", 1.15), ("top", 1.4))
+
+
+def test_ring_meets_its_fitted_points():
+    params = curved_params()
+    ring = model.Ring(params)
+    # bands 0 and 15 fix the period model, so they meet every point; band 8 meets its shape
+    for band in (0, 15):
+        for where, vctrl in FIT_POINTS:
+            assert ring.frequency(band, vctrl) == pytest.approx(params[f"ring_f_b{band:02d}_{where}_hz"], rel=1e-12)
+    for where, vctrl in FIT_POINTS:
+        expected = params[f"ring_f_b08_{where}_hz"] / params["ring_f_b08_mid_hz"]
+        assert ring.frequency(8, vctrl) / ring.frequency(8, 0.9) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("band", [0, 5, 8, 15])
+def test_ring_at_a_rail_gives_the_end_frequency_and_no_gain(band):
+    ring = model.Ring(curved_params())
+    for rail, end in ((0.0, 0.4), (0.3999, 0.4), (1.4001, 1.4), (1.8, 1.4)):
+        assert ring.frequency(band, rail) == ring.frequency(band, end)
+        assert ring.kvco(band, rail) == 0.0
+    assert min(ring.kvco(band, vctrl) for vctrl in np.linspace(0.4, 1.4, 201)) > 0
+
+
+def test_ring_at_a_rail_in_a_measured_band():
+    params = curved_params()
+    ring = model.Ring(params)
+    assert ring.frequency(0, 0.032) == pytest.approx(1.247e9, rel=1e-12)
+    assert ring.frequency(0, 1.75) == pytest.approx(1.763e9, rel=1e-12)
+    assert ring.frequency(15, 0.0) == pytest.approx(0.480e9, rel=1e-12)
+    assert ring.frequency(15, 1.8) == pytest.approx(0.839e9, rel=1e-12)
+
+
+def test_ring_inside_the_swing_is_the_three_point_quadratic():
+    params = curved_params()
+    ring = model.Ring(params)
+    low, mid, high = (params[f"ring_f_b00_{where}_hz"] for where in ("low", "mid", "high"))
+    for x in (-0.25, -0.1, 0.0, 0.2, 0.25):
+        slope = (high - low) / 0.5 + 2 * (high + low - 2 * mid) / (2 * 0.25 ** 2) * x
+        assert ring.kvco(0, 0.9 + x) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("band", [0, 3, 8, 15])
+def test_ring_frequency_and_gain_meet_at_the_swing(band):
+    ring = model.Ring(curved_params())
+    for edge in (0.65, 1.15):
+        assert ring.frequency(band, edge - 1e-9) == pytest.approx(ring.frequency(band, edge + 1e-9), rel=1e-8)
+        assert ring.kvco(band, edge - 1e-9) == pytest.approx(ring.kvco(band, edge + 1e-9), rel=1e-6)
+
+
+def test_band_does_not_lock_beyond_its_span():
+    ring = model.Ring(curved_params())
+    # a straight line past band 0's low point would reach 1 GHz near 0.08 V
+    assert ring.lock_voltage(0, 1.0e9) is None
+    assert 0.4 < ring.lock_voltage(0, 1.3e9) < 0.65
+    band, vctrl, kvco = model.lock_point(ring, 16)
+    assert band != 0 and 0.4 <= vctrl <= 1.4 and kvco > 0
+    # above band 0's top and below band 15's bottom no band locks
+    for divide in (7, 29):
+        with pytest.raises(ValueError, match="no band reaches"):
+            model.lock_point(ring, divide)
+
+
+def test_analyse_refuses_a_lock_point_beyond_the_span(monkeypatch):
+    monkeypatch.setattr(model, "lock_point", lambda ring, divide: (0, 0.032, ring.kvco(0, 0.032)))
+    with pytest.raises(ValueError, match="no working loop"):
+        model.analyse(curved_params(), (16,))
+
+
+@pytest.mark.parametrize("name", ["ring_bottom_v", "ring_top_v", "ring_f_b00_bottom_hz", "ring_f_b15_top_hz"])
+def test_ring_without_a_fit_point_fails(name):
+    params = curved_params()
+    del params[name]
+    with pytest.raises(ValueError, match=name):
+        model.Ring(params)
+
+
+def test_ring_with_a_band_short_of_its_end_points_fails():
+    params = curved_params()
+    del params["ring_f_b08_top_hz"]
+    with pytest.raises(ValueError, match="ring_f_b08_top_hz"):
+        model.Ring(params)
+
+
+@pytest.mark.parametrize("changes", [
+    {"ring_f_b00_top_hz": float("nan")},
+    {"ring_f_b00_top_hz": 1.6e9},
+    {"ring_f_b15_bottom_hz": 0.6e9},
+    {"ring_f_b08_bottom_hz": -0.671e9},
+    {"ring_bottom_v": 0.7},
+    {"ring_top_v": 1.85},
+])
+def test_ring_with_a_garbled_fit_point_fails(changes):
+    with pytest.raises(ValueError):
+        model.Ring(curved_params(**changes))
+
+
+# a ring whose period is 1/1.5 GHz and the steps of its set bits, with 1 + 0.5 x - 0.2 x^2 in x = vctrl - 0.9 V
+SHAPE_STEPS = (0.05e-9, 0.10e-9, 0.22e-9, 0.45e-9)
+
+
+def shaped_period(band):
+    return 1 / 1.5e9 + sum(step for bit, step in enumerate(SHAPE_STEPS) if (band >> bit) & 1)
+
+
+def shaped_frequency(band, vctrl):
+    x = min(max(vctrl, 0.4), 1.4) - 0.9
+    return (1 + 0.5 * x - 0.2 * x ** 2) / shaped_period(band)
+
+
+def shaped_ring_table(stop=None, stall=None, pole=2.5e-9, delay=0.5e-9, step=2e-12):
+    """The ring sweep's waveforms for the shaped ring, vctrl reaching it through a pole."""
+    vdd = 1.8
+    segments = fit.ring_segments(vdd)
+    ends = np.cumsum([length for _, _, length in segments])
+    time = np.arange(0, stop or ends[-1], step)
+    index = np.minimum(np.searchsorted(ends, time, side="right"), len(segments) - 1)
+    bands = np.array([band for band, _, _ in segments])[index]
+    targets = np.array([vctrl for _, vctrl, _ in segments])[index]
+    vctrl, share = np.empty_like(time), 1 - math.exp(-step / pole)
+    vctrl[0] = targets[0]
+    for k in range(1, len(time)):
+        vctrl[k] = vctrl[k - 1] + (targets[k] - vctrl[k - 1]) * share
+    x = vctrl - 0.9
+    frequency = (1 + 0.5 * x - 0.2 * x ** 2) / np.array([shaped_period(band) for band in range(16)])[bands]
+    if stall is not None:
+        frequency[index == stall] = 0.0
+    phase = np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * step)])
+    divided = np.interp(time - delay, time, phase)
+    return {"time": time, "v(out)": 0.9 * (1 + np.sin(2 * np.pi * phase)),
+            "v(fb)": 0.9 * (1 + np.sin(2 * np.pi * divided / 16)),
+            "v(a)": 0.9 + 0.4 * np.cos(2 * np.pi * (phase + 0.1)), "v(b)": np.full_like(time, 0.9)}
+
+
+def test_ring_fit_of_a_known_shape():
+    segments = fit.ring_segments(1.8)
+    params = fit.ring_from_table(shaped_ring_table(), segments, 1.8)
+    for band, vctrl, _ in segments:
+        assert params[fit.segment_name(band, vctrl, 1.8)] == pytest.approx(shaped_frequency(band, vctrl), rel=2e-4)
+    assert (params["ring_bottom_v"], params["ring_top_v"]) == (0.4, pytest.approx(1.4))
+    assert params["ring_pole_s"] == pytest.approx(2.5e-9, rel=0.1)
+    assert params["divider_delay_s"] == pytest.approx(0.5e-9, abs=2e-12)
+
+    # one quadratic through all five points is met by the inner and both outer pieces
+    ring = model.Ring(dict(params, vdd=1.8))
+    for band in range(16):
+        for vctrl in (0.2, 0.45, 0.55, 0.8, 1.0, 1.3, 1.6):
+            assert ring.frequency(band, vctrl) == pytest.approx(shaped_frequency(band, vctrl), rel=1e-3)
+        for vctrl in (0.45, 0.55, 0.8, 1.0, 1.3):
+            gain = (0.5 - 0.4 * (vctrl - 0.9)) / shaped_period(band)
+            assert ring.kvco(band, vctrl) == pytest.approx(gain, rel=5e-3)
+        assert ring.kvco(band, 0.2) == ring.kvco(band, 1.6) == 0.0
+
+
+def test_ring_sweep_order_keeps_the_pole_on_band_0():
+    # the pole is timed on the first vctrl step, into band 0's low point
+    segments = fit.ring_segments(1.8)
+    first = next(k for k, (_, vctrl, _) in enumerate(segments) if vctrl != 0.9)
+    assert segments[first][:2] == (0, 0.65)
+    assert sorted(fit.segment_name(band, vctrl, 1.8) for band, vctrl, _ in segments if band in (0, 8, 15)) == sorted(
+        f"ring_f_b{band:02d}_{where}_hz" for band in (0, 8, 15) for where, _ in FIT_POINTS)
+
+
+@pytest.mark.parametrize("table", [{"stop": 215e-9}, {"stall": 10}])
+def test_ring_fit_with_a_missing_point_fails(table):
+    segments = fit.ring_segments(1.8)
+    with pytest.raises(RuntimeError, match="does not run"):
+        fit.ring_from_table(shaped_ring_table(**table), segments, 1.8)
+
+
+def test_ring_fit_point_that_is_not_a_fit_voltage_fails():
+    with pytest.raises(ValueError):
+        fit.segment_name(0, 0.5, 1.8)
 
 
 # block fits
@@ -743,3 +939,205 @@ def test_locked_error_sits_at_the_pfd_offset(tmp_path, offset):
 def test_offset_without_a_reset_width_fails(tmp_path):
     with pytest.raises(RuntimeError):
         model.step_response(ideal_params(pfd_offset_s=-20e-12), 16, 200.0, 4, tmp_path, band=0)
+
+
+# the ring's fitted span in pll_model.sv
+
+RING_TABLE_TB = """`timescale 1ps / 1fs
+module ring_table_tb;
+    logic fb, near, miss, late;
+    real vctrl, ring_hz, phase_error_ps, timing_error_ps;
+    logic [3:0] band;
+    pll_model analog (.ref_clk(1'b0), .band, .n(5'd16), .coarse(4'd0), .fine(6'd0), .pump_en(1'b0), .pump_low(1'b0),
+        .preset(1'b0), .inj_en(1'b0), .pd(1'b0), .fb, .near, .miss, .late, .vctrl, .ring_hz, .phase_error_ps,
+        .timing_error_ps);
+    initial begin
+        #1000;
+        for (int code = 0; code < 16; code++) begin
+            band = code[3:0];
+            #1;
+            for (int k = 0; k <= 36; k++)
+                $display("ring %0d %0d %0.6f %0.6f", code, k, analog.ring_frequency(0.05 * k), analog.ring_kvco(0.05 * k));
+        end
+        $finish;
+    end
+endmodule
+"""
+
+# UP held to the top of the pump's range, then DN to the bottom
+RING_RAIL_TB = """`timescale 1ps / 1fs
+module ring_rail_tb;
+    logic fb, near, miss, late;
+    real vctrl, ring_hz, phase_error_ps, timing_error_ps;
+    pll_model analog (.ref_clk(1'b0), .band(4'd0), .n(5'd16), .coarse(4'd0), .fine(6'd0), .pump_en(1'b1),
+        .pump_low(1'b0), .preset(1'b0), .inj_en(1'b0), .pd(1'b0), .fb, .near, .miss, .late, .vctrl, .ring_hz,
+        .phase_error_ps, .timing_error_ps);
+    initial begin
+        force analog.up = 1'b1;
+        force analog.dn = 1'b0;
+        #3000000;
+        $display("top %0.6f %0.6f %0.9f", ring_hz, analog.ring_kvco(analog.v_ring), vctrl);
+        force analog.up = 1'b0;
+        force analog.dn = 1'b1;
+        #5000000;
+        $display("bottom %0.6f %0.6f %0.9f", ring_hz, analog.ring_kvco(analog.v_ring), vctrl);
+        $finish;
+    end
+endmodule
+"""
+
+# the logic closed around the model with one band forced from reset
+FORCED_BAND_TB = """`timescale 1ps / 1fs
+module forced_band_tb;
+    logic ref_clk = 1'b0, rst_n = 1'b0, bus_wr = 1'b0;
+    logic [2:0] bus_addr = 3'd0, state;
+    logic [7:0] bus_wdata = 8'd0, bus_rdata;
+    logic [3:0] band, coarse;
+    logic [4:0] n;
+    logic [5:0] fine;
+    logic pump_en, pump_low, preset, inj_en, pd, locked, ref_lost, cal_fail, fb, near, miss, late;
+    real vctrl, ring_hz, phase_error_ps, timing_error_ps;
+    int forced, cycles;
+
+    lowland_ctrl logic_block (.ref_clk, .fb, .rst_n, .near, .miss, .late, .bus_wr, .bus_addr, .bus_wdata, .bus_rdata,
+        .band, .n, .coarse, .fine, .pump_en, .pump_low, .preset, .inj_en, .pd, .locked, .ref_lost, .cal_fail, .state);
+    pll_model analog (.ref_clk, .band, .n, .coarse, .fine, .pump_en, .pump_low, .preset, .inj_en, .pd,
+        .fb, .near, .miss, .late, .vctrl, .ring_hz, .phase_error_ps, .timing_error_ps);
+
+    always #8000 ref_clk = ~ref_clk;
+
+    task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        bus_addr = address;
+        bus_wdata = data;
+        bus_wr = 1'b1;
+        @(negedge ref_clk);
+        bus_wr = 1'b0;
+    endtask
+
+    always @(posedge locked) $display("locked %0.3f vctrl %0.6f band %0d", $realtime, vctrl, band);
+
+    initial begin
+        if (!$value$plusargs("band=%d", forced)) $fatal(1, "forced_band_tb: no +band");
+        if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "forced_band_tb: no +cycles");
+        #83000 rst_n = 1'b1;
+        repeat (3) @(posedge ref_clk);
+        write_register(3'd2, 8'(forced));
+        write_register(3'd0, 8'b1011);
+        repeat (cycles) @(posedge ref_clk);
+        $display("end %0.6f %0.3f %0d %0d", vctrl, ring_hz, band, state);
+        $finish;
+    end
+endmodule
+"""
+
+
+def model_run(tmp_path, bench, text, plusargs=(), logic=False):
+    """Output of an inline bench around pll_model.sv; a failed build or run raises."""
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    source = tmp_path / "bench.sv"
+    source.write_text(bench)
+    params = tmp_path / "params.txt"
+    params.write_text(text)
+    sources = [ROOT / "model" / "pll_model.sv", source]
+    if logic:
+        sources += [ROOT / name for name in LOGIC]
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", *plusargs], capture_output=True,
+                            text=True, timeout=120)
+    if result.returncode != 0 or "$finish called" not in result.stdout:
+        raise RuntimeError(result.stdout + result.stderr)
+    return result.stdout
+
+
+def test_model_ring_agrees_with_the_python_ring(tmp_path):
+    text = params_text(curved_params())
+    (tmp_path / "read.txt").write_text(text)
+    ring = model.Ring(read_params(tmp_path / "read.txt"))
+    lines = [line.split() for line in model_run(tmp_path, RING_TABLE_TB, text).splitlines()
+             if line.startswith("ring ")]
+    assert len(lines) == 16 * 37
+    for _, band, step, frequency, kvco in lines:
+        vctrl = 0.05 * int(step)
+        assert float(frequency) == pytest.approx(ring.frequency(int(band), vctrl), rel=1e-12, abs=1e-6)
+        assert float(kvco) == pytest.approx(ring.kvco(int(band), vctrl), rel=1e-9, abs=1e-3)
+    flat = [line for line in lines if not 0.4 <= 0.05 * int(line[2]) <= 1.4]
+    assert flat and all(float(kvco) == 0.0 for *_, kvco in flat)
+
+
+def test_model_ring_held_at_each_rail(tmp_path):
+    # the pump stops at 1.62 and 0.07 V, both beyond the fitted points at 1.4 and 0.4 V
+    params = curved_params(**{"filter_c1_f": 30e-12, "filter_c2_f": 1.3e-12, "vctrl_min_v": 0.07,
+                              "vctrl_max_v": 1.62})
+    values = {words[0]: [float(word) for word in words[1:]]
+              for words in map(str.split, model_run(tmp_path, RING_RAIL_TB, params_text(params)).splitlines())
+              if words and words[0] in ("top", "bottom")}
+    assert values["top"] == [pytest.approx(1.763e9, rel=1e-12), 0.0, pytest.approx(1.62, abs=1e-9)]
+    assert values["bottom"] == [pytest.approx(1.247e9, rel=1e-12), 0.0, pytest.approx(0.07, abs=1e-9)]
+
+
+def test_step_into_the_flat_region(tmp_path):
+    # N = 14 runs band 0 at 875 MHz at 0.65 V, and each DN pulse puts vctrl 0.29 V lower, below the
+    # bottom point at 0.4 V, where the ring holds 750 MHz; so the error shrinks by 1 - 125 / 875 a cycle
+    # (1 - 146.25 / 875 with the span down to 0.3 V)
+    params = ideal_params(ring_bottom_v=0.4, ring_f_b00_bottom_hz=0.75e9, ring_f_b15_bottom_hz=0.35e9)
+    response = model.step_response(params, 14, 200.0, 8, tmp_path, band=0)
+    assert response == pytest.approx([-200.0 * (1 - 125 / 875) ** k for k in range(8)], abs=1.0)
+
+
+def forced_band_run(tmp_path, params, band=0, cycles=1500):
+    """(vctrl at each rise of locked, final vctrl, final ring frequency) with the band forced."""
+    output = model_run(tmp_path, FORCED_BAND_TB, params_text(params), [f"+band={band}", f"+cycles={cycles}"],
+                       logic=True)
+    locks = [float(line.split()[3]) for line in output.splitlines() if line.startswith("locked ")]
+    end = next(line.split() for line in output.splitlines() if line.startswith("end "))
+    return locks, float(end[1]), float(end[2])
+
+
+def test_forced_band_locks_inside_its_span(tmp_path):
+    locks, vctrl, _ = forced_band_run(tmp_path, pump_params())
+    assert locks and all(0.85 < value < 0.95 for value in locks)
+    assert 0.85 < vctrl < 0.95
+
+
+def test_forced_band_beyond_its_span_does_not_lock(tmp_path):
+    # band 0 runs 1.2 to 1.8 GHz over its fitted span, so N = 16 is out of its reach; the earlier model's
+    # straight line past the low point reached 1 GHz at 0.067 V, inside the pump's range
+    fast = pump_params(ring_f_b00_bottom_hz=1.2e9, ring_f_b00_low_hz=1.35e9, ring_f_b00_mid_hz=1.5e9,
+                       ring_f_b00_high_hz=1.65e9, ring_f_b00_top_hz=1.8e9)
+    locks, vctrl, frequency = forced_band_run(tmp_path, fast)
+    assert locks == []
+    assert vctrl < 0.3
+    assert frequency == pytest.approx(1.2e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["ring_bottom_v", "ring_top_v", "ring_f_b00_top_hz", "ring_f_b15_bottom_hz"])
+def test_model_without_a_ring_fit_point_fails(tmp_path, name):
+    params = curved_params()
+    del params[name]
+    with pytest.raises(RuntimeError, match=name):
+        model_run(tmp_path, RING_TABLE_TB, params_text(params))
+
+
+def test_model_with_a_band_short_of_its_end_points_fails(tmp_path):
+    params = curved_params()
+    del params["ring_f_b08_bottom_hz"]
+    with pytest.raises(RuntimeError, match="band 8 has 3 of the four"):
+        model_run(tmp_path, RING_TABLE_TB, params_text(params))
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("ring_f_b15_top_hz = fast", "unreadable"),
+    ("ring_f_b15_top_hz = 8.39e8Hz", "unreadable"),
+    ("ring_f_b15_top_hz = 6e8", "do not rise"),
+    ("ring_top_v = 1.9", "inside the supply"),
+])
+def test_model_with_a_garbled_ring_fit_point_fails(tmp_path, line, reason):
+    name = line.split()[0]
+    text = "".join(f"{key} = {value!r}\n" if key != name else line + "\n" for key, value in curved_params().items())
+    with pytest.raises(RuntimeError, match=reason):
+        model_run(tmp_path, RING_TABLE_TB, text)
