@@ -232,7 +232,7 @@ def test_ring_frequency_and_gain_meet_at_the_swing(band):
 
 def test_band_does_not_lock_beyond_its_span():
     ring = model.Ring(curved_params())
-    # a straight line past band 0's low point would reach 1 GHz near 0.08 V
+    # a straight line past band 0's low point would reach 1 GHz near 0.17 V
     assert ring.lock_voltage(0, 1.0e9) is None
     assert 0.4 < ring.lock_voltage(0, 1.3e9) < 0.65
     band, vctrl, kvco = model.lock_point(ring, 16)
