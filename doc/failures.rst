@@ -776,3 +776,32 @@ Divider delay at fast bands
    Where the ring period is shorter than the divider's delay, the out edge just
    before fb is the wrong one to time from. The fit takes the divider's delay
    only where the period exceeds 1.2 ns.
+
+Band 0 locked near ground
+   The ring's shape was fitted at VDD/2 and 0.25 V either side and went on
+   along its end slope beyond them. Band 0, forced with N = 16, then locked at
+   vctrl 0.032 V at ff, 0.167 V at tt and 0.485 V at ss (release_in_track case
+   of the logic testbench, run by hand at each corner on the parameters of the
+   model bench on commit 3fd3435). The schematic ring does not slow below
+   0.4 V, where its vctrl leg is off, and band 0 at ff stays near 1.50 GHz
+   there. Each measured band is now fitted at 0.4 V and VDD − 0.4 V as well and
+   held flat beyond. On sets fitted this way (the model bench on commit
+   ab204fb), the logic bench failed only release_in_track, because band 0 at tt
+   runs 1247 MHz at 0.4 V and cannot reach N = 16.
+
+One quadratic across the pump's range
+   A quadratic through 0.4 V, VDD/2 and VDD − 0.4 V followed the schematic
+   ring's frequency within 5% but put Kvco 5 to 18% low from 0.6 V to 0.1 V
+   above VDD/2 at tt, ss and ff (one sweep of the ring over all bands at 13
+   vctrl levels on commit 3fd3435, outside the benches). The quadratic through
+   VDD/2 and 0.25 V either side is kept, and each side has its own outer
+   quadratic through the end point.
+
+Ring phase across an end point
+   The ring's phase over each step was taken with the frequency linearised at
+   the start of the step. With almost no C2, a DN pulse moves vctrl across the
+   bottom point at once, and a step that began on the flat side kept the ring
+   at its end frequency after vctrl had come back. A 200 ps step at N = 14 in
+   the test loop then overshot to +123 ps in two cycles instead of decaying. A
+   step that starts or ends beyond an end point now takes the secant between
+   its two ends.

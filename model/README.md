@@ -13,7 +13,7 @@ the run.
 
 | block | model |
 |---|---|
-| ring | f(band, vctrl) = s(vctrl) / T(band). T(band) adds the period step of each set bit to band 0's period, bent by a square term that meets band 15. s is quadratic within 0.25 V of VDD/2 and straight beyond, with its slope and curvature fitted at bands 0, 8 and 15 and interpolated between them |
+| ring | f(band, vctrl) = s(vctrl) / T(band). T(band) adds the period step of each set bit to band 0's period, bent by a square term that meets band 15. s is fitted at five points in bands 0, 8 and 15 and interpolated between them, and it is held at its end values beyond the outer points (see Ring span) |
 | pump and filter | R in series with C1, C2 shunt, driven by Iup alone, −Idn alone, or the offset current while UP and DN overlap, all scaled by the fitted ratio while `pump_low` is high; the preset is a Thevenin source on vctrl. The exact two-pole solution gives vctrl and its time integral over each step. vctrl is held inside the pump's measured range |
 | ring phase | the frequency is linearised at the start of each step, which ends before vctrl moves 2 mV |
 | divider | an fb edge a divider delay after the ring phase passes each multiple of N |
@@ -26,6 +26,75 @@ The ring's frequency settles after a vctrl step with a time constant of 3.8 to
 4.8 ns (a pole near 35 MHz inside the ring). `pll_model.sv` passes vctrl
 through this pole before the ring's frequency, and `lowland.model` counts it
 in the margin.
+
+### Ring span
+
+Each measured band is fitted at VDD/2, at 0.25 V either side and at 0.4 V
+from each rail, the ends at which the ring bench reads its range. Within the
+0.25 V swing s is the quadratic through the three inner points. On each side
+an outer quadratic meets it with the same value and slope and passes through
+the end point. Below 0.4 V and above VDD − 0.4 V, s keeps its end value and
+Kvco is zero. Below 0.4 V the vctrl leg is off and the ring runs flat (band 0
+of the schematic ring moved less than 1% between 0.25 and 0.4 V at tt, ss and
+ff). Above VDD − 0.4 V the ring still rises (band 0 by 3.6% from 1.4 to
+1.55 V at tt), so the model reads low there. A fit that went on along its end
+slope let band 0, forced at ff, lock at 0.032 V. The four coefficients of s go
+linearly with the band code between the measured bands, so every band rises
+with vctrl when the measured bands do, and a parameter set whose points do not
+rise stops the model.
+
+A band whose target frequency lies beyond its end values is no lock point,
+and `lowland.model` refuses to judge a loop locked outside the span, where it
+would have no gain. Because vctrl can cross an end point within one step of
+the model (a DN pulse through R moves it by Icp·R at once), a step that starts
+or ends beyond the span advances the ring's phase along the secant between its
+two ends rather than the tangent at its start.
+
+One quadratic through the two end points and VDD/2 is not enough. It followed
+the frequency of the schematic ring within 5% but put Kvco 5 to 18% low from
+0.6 V to 0.1 V above VDD/2, where the loop locks, at every corner, because the
+ring's curve bends up near 0.45 V and flattens towards the top. The checks
+against the transistors come from one transient sweep of the ring with the
+loads of the fit's ring run, over all 16 bands at 13 vctrl levels from 0.25 V
+to VDD − 0.25 V at each corner, run once on commit 3fd3435 while the fit was
+designed and not part of any bench. The five-point shape made from the sweep's
+own points at tt met it within 0.2% in frequency in bands 0 and 15 (band 8 is
+1% off through the period's square term) and within 2.1% in the slope between
+neighbouring levels 0.125 V apart. The fits of the model bench on commit
+ab204fb stayed within 2.1% of the sweep in frequency in bands 8 to 15 and 3.6%
+in bands 0 to 7, inside the span. From 0.6 to 1.2 V their slope stayed within
+4.1% of the sweep's in bands 8 to 15 but read up to 10%, 17% and 6% low in
+bands 0 to 7 at tt, ss and ff. Two causes were found. Bands 1 to 7 take their
+shape from bands 0 and 8 by band code. A band also reads 0.3% to 0.9% faster
+before any band bit has been on than within tens of nanoseconds of a band
+change (bands 0 and 15 at tt, ss and ff, in design runs of the fit with the
+preset bands in reverse order), and band 0 still read 0.4% slow 1.2 us after
+band 8 (a design run at tt). The fit reads band 0's mid point first, before
+any band change, so band 0's inner quadratic bows upward. Putting another band
+first moves the error to that band and lengthens ring_pole_s by 9% to 13%,
+because the first vctrl step then no longer comes with a band change, so the
+order is kept.
+
+The five points cost the fit's ring transient 4,440 to 4,530 more time points
+at each corner (11,330 at tt against 6,886) and 16,400 to 20,500 more Newton
+iterations on its 299 transistors. The loop bench runs the same fit. The model
+bench on commit ab204fb against the same bench on commit 3fd3435:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| lock_time_us | 11.678 | 11.678 | 11.998 | 11.998 | 12.286 | 12.286 |
+| relock_time_us | 2.016 | 2.016 | 1.808 | 1.808 | 2.016 | 2.016 |
+| pm_deg | 57.20 | 57.24 | 59.98 | 60.07 | 56.29 | 56.34 |
+| bw_min_mhz | 1.707 | 1.701 | 1.127 | 1.103 | 2.128 | 2.125 |
+| bw_max_mhz | 3.921 | 3.900 | 2.437 | 2.394 | 4.689 | 4.658 |
+| Kvco at N = 16 (MHz/V) | 533.0 | 530.6 | 363.7 | 358.8 | 637.2 | 634.0 |
+
+Every lock point but one lies within the inner swing, where Kvco moved by
+−2.3% to +0.2% because the upper inner points are now read after a larger
+vctrl step and in another band order (they moved by up to 0.32%). At ff,
+N = 12 locks in band 15 at 0.666 V, below the inner swing, where Kvco fell
+from 631.6 to 583.7 MHz/V and the closed-loop bandwidth from 4.576 to
+4.161 MHz. The sweep's slope from 0.536 to 0.809 V there is 562 MHz/V.
 
 ### Pump offset
 
@@ -82,7 +151,8 @@ parameter or an unreadable line stops the model.
 | vctrl_max_v, vctrl_min_v | the same run, then UP held and then DN held with vctrl forced 0.2, 0.05 and 0 V from the rail for 2.5 ns each: where the current falls to zero, interpolated between the levels |
 | preset_v, preset_r_ohm | charge pump in preset, vctrl forced to 0.4 V and VDD − 0.4 V |
 | pfd_reset_s, near_early_s, near_late_s | the pfd run: up pulse width at zero error, and the error at which `near` drops, 30 ps steps |
-| ring_f_bBB_mid_hz, _low_hz, _high_hz, ring_pole_s | one transient over the bands at VDD/2, then bands 0, 8 and 15 at ±0.25 V |
+| ring_f_bBB_mid_hz, _low_hz, _high_hz, _bottom_hz, _top_hz, ring_pole_s | one transient over the bands at VDD/2, then bands 0, 8 and 15 at VDD/2 − 0.25 V, 0.4 V, VDD/2 + 0.25 V and VDD − 0.4 V in turn; the pole from the first vctrl step |
+| ring_mid_v, ring_shape_swing_v, ring_bottom_v, ring_top_v | the voltages of those points |
 | divider_delay_s, null_to_out_s, null_period_s, null_slope_v_per_s | the same transient |
 | line_c00_f00_s, line_c31_f00_s, line_c00_f32_s | `pulse_delays` of the loop bench |
 | detector_offset_v | bbpd sampled by the pulse generator over static a − b in 5 mV steps |
@@ -136,8 +206,10 @@ the same figures.
 | injection null (ps), delta | 12.3, 0.57 | 32.3, 0.35 | 5.0, 0.66 | |
 | cpu_min, of which Icarus | 2.64, 0.87 | 2.95, 0.99 | 2.81, 0.77 | |
 
-Kvco/N is highest at low N. At ff, N = 12 locks in band 15 at 0.66 V, where
-Kvco is 631 MHz/V, so Kvco/N is 52.6 MHz/V against 39.9 at N = 16. With the
+Kvco/N is highest at low N. At ff, N = 12 locks in band 15 at 0.66 V. There the
+model's ring, continued along its end slope, gave Kvco 631 MHz/V, so Kvco/N was
+52.6 MHz/V against 39.9 at N = 16 (583.7 MHz/V once held to its span, see Ring
+span). With the
 full pump current at every N, `lowland.model` gave a closed-loop bandwidth of
 6.24 MHz there on the parameters of commit 18f2b51. The logic therefore sets `pump_low` for
 N of 14 or less, which turns off a quarter of the pump current, and N = 12 at ff
