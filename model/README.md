@@ -151,7 +151,7 @@ parameter or an unreadable line stops the model.
 | vctrl_max_v, vctrl_min_v | the same run, then UP held and then DN held with vctrl forced 0.2, 0.05 and 0 V from the rail for 2.5 ns each: where the current falls to zero, interpolated between the levels |
 | preset_v, preset_r_ohm | charge pump in preset, vctrl forced to 0.4 V and VDD − 0.4 V |
 | pfd_reset_s, near_early_s, near_late_s | the pfd run: up pulse width at zero error, and the error at which `near` drops, 30 ps steps |
-| ring_f_bBB_mid_hz, _low_hz, _high_hz, _bottom_hz, _top_hz, ring_pole_s | one transient over the bands at VDD/2, then bands 0, 8 and 15 at VDD/2 − 0.25 V, 0.4 V, VDD/2 + 0.25 V and VDD − 0.4 V in turn; the pole from the first vctrl step |
+| ring_f_bBB_mid_hz, _low_hz, _high_hz, _bottom_hz, _top_hz, ring_pole_s | one transient over the bands at VDD/2, then bands 0, 8 and 15 at VDD/2 − 0.25 V, 0.4 V, VDD/2 + 0.25 V and VDD − 0.4 V in turn, with the pole timed on the first vctrl step |
 | ring_mid_v, ring_shape_swing_v, ring_bottom_v, ring_top_v | the voltages of those points |
 | divider_delay_s, null_to_out_s, null_period_s, null_slope_v_per_s | the same transient |
 | line_c00_f00_s, line_c31_f00_s, line_c00_f32_s | `pulse_delays` of the loop bench |
