@@ -98,7 +98,11 @@ def main():
         if selected("release"):
             run_searched(bench, "release_in_lock", image, [arg, "case=release", "at=lock", "band=7"],
                          cold_bands.get(corner))
-            run_searched(bench, "release_in_track", image, [arg, "case=release", "at=track", "band=0"],
+            # band 0 can't reach 1 GHz inside the pump's range, so it is released from LOCK, and
+            # the release from TRACK forces a band that locks
+            run_searched(bench, "release_unreachable_in_lock", image, [arg, "case=release", "at=lock", "band=0"],
+                         cold_bands.get(corner))
+            run_searched(bench, "release_in_track", image, [arg, "case=release", "at=track", "band=7"],
                          cold_bands.get(corner))
         if selected("reset"):
             bench.run("reset_each_state", image, [arg, "case=reset"])

@@ -752,6 +752,15 @@ A lost reference that moved the band search to ff's other band
    ends in, and every one of the four losses at ff then locked in band 13
    within 12.94 us of the return (logic bench of the sign-off run on cb0dadf).
 
+Forced band 0 locked only in the model
+   The release case in TRACK forced band 0 at N = 16 and waited for lock in it.
+   It locked only because the model's ring went on along its end slope below
+   the fitted points (vctrl 0.167 V at tt). Band 0 runs at about 1.25 GHz at
+   0.4 V, and once the model holds f flat beyond its fitted span the case could
+   not reach TRACK. The case now forces band 7 for the release in TRACK, and a
+   new case forces band 0 and releases it from LOCK, where the loop stays
+   unlocked until the release.
+
 Real-number model
 -----------------
 

@@ -373,7 +373,8 @@ RESET or BAND, and that HOLD is entered only after the reference has stopped.
        a forced fine code of 200 taken as 63, kept through lock, released when
        the control bits clear
    * - forced band released
-     - at tt, band 7 forced and released 100 cycles into LOCK, and band 0 forced,
+     - at tt, band 7 and then band 0 forced and released 100 cycles into LOCK
+       (band 0 can't reach 1 GHz inside the pump's range), and band 7 forced,
        locked and released in TRACK: BAND within 3 cycles, lock within 20 us of
        the release in a band that a cold lock at N = 16 chose, calibration
        passed, injection on
