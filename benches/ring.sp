@@ -1,11 +1,13 @@
-ring oscillator tuning range, band overlap, Kvco and power
+ring oscillator tuning range, band overlap, Kvco, power and settling after a band change
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/ring.spice
 .include ../circuits/bias.spice
 .include ../circuits/outbuf.spice
 
-.param vdd=1.8 band=0
+.param vdd=1.8 band=0 after=0 change=60n
+.csparam change={change}
 .func vc(x) {0.4 + (vdd - 0.8)*x}
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k + 1))}
 
 * supplies, the ring on its own source for its power
 vdd vdd 0 {vdd}
@@ -21,11 +23,21 @@ vctl ctlsrc 0 pwl(0 {vc(0.45)} 40n {vc(0.45)} 40.2n {vc(0.5)}
 + 108n {vc(1)} 108.2n {vc(0)})
 rctl ctlsrc vctrl 10k
 
-* band bits as tie-offs, injection off
-vb0 band0 0 {vdd*(band - 2*floor(band/2))}
-vb1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
-vb2 band2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
-vb3 band3 0 {vdd*floor(band/8)}
+* band bits through line drivers as in the loop, and injection off. Each source gives its bit's
+* complement and steps from band to after at change, with an edge of 50 ps
+vb0 band0_b 0 pwl(0 {vdd*(1 - bit(band, 0))} {change} {vdd*(1 - bit(band, 0))} {change + 50p} {vdd*(1 - bit(after, 0))})
+vb1 band1_b 0 pwl(0 {vdd*(1 - bit(band, 1))} {change} {vdd*(1 - bit(band, 1))} {change + 50p} {vdd*(1 - bit(after, 1))})
+vb2 band2_b 0 pwl(0 {vdd*(1 - bit(band, 2))} {change} {vdd*(1 - bit(band, 2))} {change + 50p} {vdd*(1 - bit(after, 2))})
+vb3 band3_b 0 pwl(0 {vdd*(1 - bit(band, 3))} {change} {vdd*(1 - bit(band, 3))} {change + 50p} {vdd*(1 - bit(after, 3))})
+.subckt linedriver in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the route and up to 24 switch gates
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nfet for mobility
+cw out vss 10f $ about 100 um of route from the logic
+.ends linedriver
+xdrive0 band0_b band0 vdd 0 linedriver
+xdrive1 band1_b band1 vdd 0 linedriver
+xdrive2 band2_b band2 vdd 0 linedriver
+xdrive3 band3_b band3 vdd 0 linedriver
 vinj inj 0 0
 
 xdut vctrl nbias band3 band2 band1 band0 inj out a b vring 0 ring
@@ -53,6 +65,7 @@ echo "band vctrl f_mhz" > tuning.txt
 let k = 0
 while k < 16
   alterparam band = $&k
+  alterparam after = $&k
   reset
   tran 20p 146n
   let supply[0] = v(vdd)[0]
@@ -166,5 +179,23 @@ let kvco_b15_mhz_v = kv[15]
 print fmin_mhz fmax_mhz overlap_pct step_pct power_mw band_1ghz vctrl_1ghz_v kvco_1ghz_mhz_v
 print kvco_b00_mhz_v kvco_b01_mhz_v kvco_b02_mhz_v kvco_b03_mhz_v kvco_b04_mhz_v kvco_b05_mhz_v kvco_b06_mhz_v kvco_b07_mhz_v
 print kvco_b08_mhz_v kvco_b09_mhz_v kvco_b10_mhz_v kvco_b11_mhz_v kvco_b12_mhz_v kvco_b13_mhz_v kvco_b14_mhz_v kvco_b15_mhz_v
+
+* band change from 15 to 0 at the centre vctrl, which turns every switch off at once. One or two
+* ring nodes are high at any instant, and their switch nodes fall below ground at the next fall.
+* The run lasts 4000 cycles of band 0 at the centre, and ring_settle.py reads settle.txt
+let vmid = 0.4 + (supply - 0.8)*0.5
+let stop = change + 4000/(fgrid[1]*1e6)
+alterparam band = 15
+alterparam after = 0
+reset
+alter @vctl[pwl] = [ 0 $&vmid 1 $&vmid ]
+save v(out) v(band0) v(band1) v(band2) v(band3)
+tran 20p $&stop
+let settle_time_points = length(time)
+print settle_time_points
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata settle.txt v(out) v(band0) v(band1) v(band2) v(band3)
 .endc
 .end

@@ -54,6 +54,84 @@ def crossings(time, value, level, edge):
     return time[index] + (time[index + 1] - time[index]) * before / (before - after)
 
 
+def cubic_crossings(time, value, level, edge):
+    """Crossings on the cubic through the four samples around each one. A straight line between
+    samples 20 ps apart scatters a ring's periods by about 0.15 ps, a quarter of a 0.1% tolerance."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = _series(time, value)
+    if len(time) < 4:
+        raise ValueError("a cubic crossing needs four or more samples")
+
+    above = value > level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    start = np.clip(index - 1, 0, len(time) - 4)
+    stencil = start[:, None] + np.arange(4)
+    offsets = time[stencil] - time[index, None]
+    values = value[stencil] - level
+
+    def cubic(at):
+        total = np.zeros(len(index))
+        for j in range(4):
+            weight = np.ones(len(index))
+            for m in range(4):
+                if m != j:
+                    weight *= (at - offsets[:, m]) / (offsets[:, j] - offsets[:, m])
+            total += values[:, j] * weight
+        return total
+
+    # bisection keeps the root inside its own sample interval, where the cubic changes sign
+    low = np.zeros(len(index))
+    high = time[index + 1] - time[index]
+    for _ in range(60):
+        middle = (low + high) / 2
+        below = cubic(middle) <= 0 if edge == "rise" else cubic(middle) > 0
+        low = np.where(below, middle, low)
+        high = np.where(below, high, middle)
+    return time[index] + (low + high) / 2
+
+
+def settling_cycles(periods, tolerance, tail):
+    """Periods ahead of the first one from which every period stays within tolerance (a fraction)
+    of the settled period, and that period. The settled period is the mean of the last tail
+    periods, which must span less than the tolerance themselves."""
+    tail = _whole(tail, "tail", 2)
+    periods = np.asarray(periods, dtype=float)
+    if not 0 < tolerance < 1:
+        raise ValueError(f"the tolerance must be a fraction between 0 and 1, not {tolerance!r}")
+    if periods.ndim != 1 or len(periods) < 2 * tail:
+        raise ValueError(f"need {2 * tail} or more periods, got {periods.size}")
+    if not np.isfinite(periods).all() or np.any(periods <= 0):
+        raise ValueError("periods must be finite and positive")
+
+    last = periods[-tail:]
+    settled = last.mean()
+    span = (last.max() - last.min()) / settled
+    if not span < tolerance:
+        raise ValueError(f"the last {tail} periods span {span * 100:.4f}% of their mean, not under "
+                         f"{tolerance * 100:g}%, so the run ends before it settles")
+
+    outside = np.flatnonzero(np.abs(periods - settled) > tolerance * settled)
+    count = int(outside[-1]) + 1 if len(outside) else 0
+    return count, float(settled)
+
+
+def band_settling(edges, change, tolerance, tail):
+    """Whole cycles and time from a band change until every later period stays settled, from the
+    rising edges of the ring, and the settled period."""
+    tail = _whole(tail, "tail", 2)
+    edges = _edges(edges)
+    after = edges[edges > change]
+    if len(after) < 2 * tail + 1:
+        raise ValueError(f"{len(after)} edges after the band change, {2 * tail + 1} or more needed")
+    count, settled = settling_cycles(np.diff(after), tolerance, tail)
+    return count, float(after[count] - change), settled
+
+
 def lock_error(ref_edges, fb_edges, cycles=16):
     cycles = _whole(cycles, "cycles", 2)
     if cycles % 2:

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from lowland.measure import (crossings, error_slope, lock_error, mean_power_mw, model_error_pct, phase_errors, read_wrdata,
-                             spur_dbc, step_response, timing_error_ps)
+from lowland.measure import (band_settling, crossings, cubic_crossings, error_slope, lock_error, mean_power_mw,
+                             model_error_pct, phase_errors, read_wrdata, settling_cycles, spur_dbc, step_response,
+                             timing_error_ps)
 
 T_REF = 16e-9
 PS = 1e-12
@@ -110,6 +111,139 @@ def test_crossings_on_a_sample():
 def test_crossings_refuses(time, value, edge):
     with pytest.raises(ValueError):
         crossings(time, value, 0.5, edge)
+
+
+# cubic_crossings
+
+def sine(step=20 * PS, period=800 * PS, stop=4e-9):
+    time = np.arange(0, stop, step)
+    return time, 0.9 + 0.8 * np.sin(2 * np.pi * time / period)
+
+
+def test_cubic_crossings_of_a_coarse_sine():
+    # 0.9 + 0.8 sin crosses 1.3 rising a twelfth of a period after each zero phase, and falling
+    # five twelfths after it
+    time, value = sine()
+    rises = np.arange(5) * 800 * PS + 800 * PS / 12
+    falls = np.arange(5) * 800 * PS + 5 * 800 * PS / 12
+    assert cubic_crossings(time, value, 1.3, "rise") == pytest.approx(rises, abs=0.01 * PS)
+    assert cubic_crossings(time, value, 1.3, "fall") == pytest.approx(falls, abs=0.01 * PS)
+    # a straight line between the samples misses by more than 0.05 ps at this level
+    assert np.abs(crossings(time, value, 1.3, "rise") - rises).max() > 0.05 * PS
+
+
+def test_cubic_crossings_of_a_sampled_cubic_are_exact():
+    time = np.array([0.0, 0.7, 1.5, 2.0, 3.2, 4.0])
+    value = (time - 1.8) ** 3 + 0.25 * (time - 1.8)
+    assert cubic_crossings(time, value, 0.0, "rise") == pytest.approx([1.8], abs=1e-9)
+    assert len(cubic_crossings(time, value, 0.0, "fall")) == 0
+    assert cubic_crossings(time, -value, 0.0, "fall") == pytest.approx([1.8], abs=1e-9)
+
+
+def test_cubic_crossings_on_a_ramp_and_at_the_ends():
+    time, value = triangle()
+    assert cubic_crossings(time, value, 0.9, "rise") == pytest.approx(np.arange(5) * 1e-9 + 250 * PS, abs=1e-6 * PS)
+    assert cubic_crossings(time, value, 0.9, "fall") == pytest.approx(np.arange(5) * 1e-9 + 750 * PS, abs=1e-6 * PS)
+    assert list(cubic_crossings([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0], 0.5, "rise")) == pytest.approx([0.5])
+    assert list(cubic_crossings([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0], 2.5, "rise")) == pytest.approx([2.5])
+
+
+def test_cubic_crossings_on_a_sample():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    value = [0.0, 0.9, 1.8, 0.9, 0.0, 0.9]
+    assert cubic_crossings(time, value, 0.9, "rise") == pytest.approx([1.0], abs=1e-9)
+    assert cubic_crossings(time, value, 0.9, "fall") == pytest.approx([3.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("time, value, edge", [
+    ([0, 1, 2, 3], [0, 1, 0, 1], "both"),
+    ([0, 1, 2, 3], [0, 1, 0], "rise"),
+    ([0, 1, 2], [0, 1, 0], "rise"),
+    ([0, 2, 1, 3], [0, 1, 0, 1], "rise"),
+    ([0, 1, 2, 3], [0, np.nan, 0, 1], "fall"),
+])
+def test_cubic_crossings_refuse(time, value, edge):
+    with pytest.raises(ValueError):
+        cubic_crossings(time, value, 0.5, edge)
+
+
+# settling_cycles and band_settling
+
+P_RING = 800 * PS
+
+
+def approach(start, cycles=2000, tau=50.0):
+    return P_RING * (1 + start * np.exp(-np.arange(cycles) / tau))
+
+
+@pytest.mark.parametrize("start", [0.02, -0.02])
+def test_settling_of_an_exponential_approach(start):
+    # 2% falling by e every 50 cycles is inside 0.1% from cycle 50 ln 20 = 149.8 on, and inside
+    # 0.2% from 50 ln 10 = 115.1, from above or below
+    count, settled = settling_cycles(approach(start), 1e-3, 200)
+    assert count == 150 and settled == pytest.approx(P_RING, rel=1e-12)
+    assert settling_cycles(approach(start), 2e-3, 200)[0] == 116
+
+
+def test_settling_counts_to_the_last_period_outside():
+    periods = np.full(1000, P_RING)
+    periods[:5] *= 1.01
+    periods[300:310] *= 1.005
+    assert settling_cycles(periods, 1e-3, 200)[0] == 310
+    periods[795:800] *= 1.005
+    assert settling_cycles(periods, 1e-3, 200)[0] == 800
+
+
+def test_settling_of_a_settled_series_is_zero():
+    periods = P_RING * (1 + 0.00045 * (-1.0) ** np.arange(600))
+    assert settling_cycles(periods, 1e-3, 200) == (0, pytest.approx(P_RING))
+
+
+@pytest.mark.parametrize("periods", [
+    approach(0.05, tau=2000.0),
+    P_RING * (1 + 1e-5 * np.arange(2000)),
+    P_RING * (1 + 0.0006 * (-1.0) ** np.arange(2000)),
+])
+def test_settling_fails_where_the_run_ends_unsettled(periods):
+    with pytest.raises(ValueError, match="settle"):
+        settling_cycles(periods, 1e-3, 200)
+
+
+@pytest.mark.parametrize("periods, tolerance, tail", [
+    (np.full(399, P_RING), 1e-3, 200),
+    (np.append(np.full(500, P_RING), np.nan), 1e-3, 200),
+    (np.append(np.full(500, P_RING), -P_RING), 1e-3, 200),
+    (np.full((2, 500), P_RING), 1e-3, 200),
+    (np.full(500, P_RING), 0.0, 200),
+    (np.full(500, P_RING), 0.1e2, 200),
+    (np.full(500, P_RING), 1e-3, 1),
+    (np.full(500, P_RING), 1e-3, 20.5),
+])
+def test_settling_refuses_garbled_input(periods, tolerance, tail):
+    with pytest.raises(ValueError):
+        settling_cycles(periods, tolerance, tail)
+
+
+def test_band_settling_counts_from_the_change():
+    change = 60e-9
+    before = change - 30 * 1.5e-9 + np.arange(30) * 1.5e-9
+    periods = approach(0.02)
+    after = change + 0.3e-9 + np.concatenate([[0], np.cumsum(periods)])
+    count, delay, settled = band_settling(np.concatenate([before, after]), change, 1e-3, 200)
+    assert count == 150
+    assert delay == pytest.approx(0.3e-9 + periods[:150].sum(), abs=1e-6 * PS)
+    assert settled == pytest.approx(P_RING, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    60e-9 + np.arange(400) * P_RING,
+    np.append(60e-9 + np.arange(1000) * P_RING, np.nan),
+    np.append(60e-9 + np.arange(1000) * P_RING, 60e-9),
+    np.arange(1000) * P_RING,
+])
+def test_band_settling_refuses(edges):
+    with pytest.raises(ValueError):
+        band_settling(edges, 59.9e-9 if edges[0] > 59e-9 else 1e-3, 1e-3, 200)
 
 
 # lock_error
