@@ -87,6 +87,30 @@ Uneven band steps
    bit (sides of 1.62, 1.495, 1.43 and 1.4 um), which brings the largest step
    to 7.8% at tt and 8.6% at ss.
 
+Slow settling after a band change
+   The ring bench switches from band 15 to band 0 at the centre vctrl while the
+   ring runs, and every switch turns off at once. A switch that turns off while
+   its ring node is high leaves its node at ground, and the node's next fall
+   drives it 0.6 to 0.7 V below ground. The off switch then conducts on every
+   low swing, and the ring runs slow until the node has climbed back, which
+   takes microseconds. In the ring bench on a48291 (schematic, 4000 cycles of
+   band 0 after the change) band_settle_cycles read 898, 1730 and 480 at tt, ss
+   and ff, or 599, 1500 and 253 ns, against the 128 ns that the band search
+   waits. The period 128 ns after the change was 0.19, 0.37 and 0.10% longer
+   than the settled one. The nodes are still climbing when the run ends, so the
+   counts grow with the run, and side decks of the same run lasting 4504, 5774
+   and 9508 cycles gave 1090, 2389 and 1820 cycles. In side decks of the bench,
+   a copy of the ring with a keeper on each switch node (nfet W 0.42 um and L 4
+   um, drain and gate at vdd) settled more slowly, in 3110, 3053 and 3219
+   cycles, and its period 128 ns after the change was 2.6, 3.6 and 1.9% long.
+   Each keeper charges its node until the node's low swing sits near vdd less a
+   threshold, which the node approaches in subthreshold over microseconds, and
+   the node then swings from about 1.1 V up to 2.5 V at tt, above the supply.
+   With the switches on, the keepers raised the ring's power in the 1 GHz band
+   from 1.016 to 1.168 mW at tt. That copy is not kept, and the repair is
+   listed as pending. It must bring each node to its final level well inside
+   128 ns and keep the switch drains within the supply.
+
 Phase-frequency detector
 ------------------------
 
