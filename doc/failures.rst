@@ -515,12 +515,14 @@ Ring drift with the pump disabled
    nodes climb back over microseconds (sw30 from 0.08 to 0.23 V in 240 ns
    against a settled 0.63 V at ss), while the ring speeds up. Started at their
    settled levels the same decks drift by +0.011, +0.004 and -0.005 ps a cycle.
-   The loop bench now takes those levels from the first preroll, where the
+   The loop bench then took those levels from the first preroll, where the
    same bits' nodes on the output tap start low and swing at their settled
-   level at once, and starts the later prerolls there. In design runs on the
+   level at once, and started the later prerolls there. In design runs on the
    16-tap line model_agreement then read 4.23% at tt and 13.47% at ss, against
    11.05% and 20.28% before. The same recovery follows any band change in the
-   product, which is listed.
+   product (Ring, Slow settling after a band change). The loop deck no longer
+   writes these start values, because the repair belongs in the ring, and
+   model_agreement has not been measured without them since.
 
 Loop bench over its count
    The loop bench at tt ran 13 ngspice sessions on a 906-transistor deck, 51.7

@@ -43,7 +43,6 @@ class Loop:
         self.bench = bench
         self.vdd = bench.vdd
         self.nodeset = {}
-        self.settled = {}
 
     def supply(self):
         return f"vdda vdda 0 {self.vdd}\n"
@@ -163,10 +162,6 @@ class LoopDeck:
         pfd_ics = " ".join(f"v(xpll.xpfd.{n})={level}" for n, level in
                            [("q_up", 0), ("q_dn", 0), ("qb_up", self.vdd), ("qb_dn", self.vdd)])
         self.ics = f".ic v(xpll.a)=0 v(xpll.b)={self.vdd} v(vctrl)={vctrl:.4f} {filter_ics} {pfd_ics}"
-        # b starts high, so its off band switch nodes would start at ground and its first fall would
-        # drive them below it; they then take microseconds to recover, and the ring speeds up meanwhile
-        if loop.settled:
-            self.ics += "\n" + voltage_lines(".ic", loop.settled)
         # later sessions start their operating point from the first preroll's
         if loop.nodeset:
             held = set(re.findall(r"v\(([^)]+)\)", self.ics))
@@ -258,9 +253,6 @@ class LoopDeck:
                   "v(xpll.xpulse.raw)"]
         # an aligned preroll needs only the fb cycle after its edge
         aligned = self.preroll_edges != [PREROLL_EDGE]
-        off_bits = [bit for bit in range(4) if not self.band >> bit & 1]
-        if not aligned:
-            probes += ["v(xpll.tap)"] + [f"v(xpll.xring.sw1{bit})" for bit in off_bits]
         stop = min(PREROLL_STOP, self.preroll_edges[0] + REF_PERIOD + PREROLL_TAIL) if aligned else PREROLL_STOP
         # the first keeps its starting state for the later operating points, an aligned one
         # its state ahead of the next reference edge, where the runs take over
@@ -272,33 +264,12 @@ class LoopDeck:
             self.resume_time, self.resume_state = time, state
         else:
             self.loop.nodeset = free_nodes(state, body)
-            later = data["time"] > PREROLL_QUIET
-            self.loop.settled = {
-                f"xpll.xring.sw3{bit}": settled_level(data["v(xpll.tap)"][later],
-                                                      data[f"v(xpll.xring.sw1{bit})"][later], self.vdd)
-                for bit in off_bits}
         return preroll_figures(name, data, self.vdd, self.preroll_edges, aligned)
 
     def align(self, preroll):
         """The preroll edge for this deck: the reference at the pfd on the fb edge before the one
         that the runs are set against, from a preroll at nearly the same frequency."""
         self.preroll_edges = [preroll["fb_before"] - preroll["ref_delay"] - EDGE / 2]
-
-
-def settled_level(tap, node, vdd):
-    """Where an off band switch node on b sits while b is high in a running ring, from the same
-    bit's node on the output tap, which starts low and so swings at its settled level at once.
-    The two nodes hang on equal capacitors, so the tap node's swing against the tap's gives the
-    coupling."""
-    tap, node = np.asarray(tap, dtype=float), np.asarray(node, dtype=float)
-    if tap.ndim != 1 or tap.shape != node.shape or len(tap) < 2 or not (np.isfinite(tap).all()
-                                                                         and np.isfinite(node).all()):
-        raise ValueError("the tap and its switch node need one finite value each per time point")
-    low, high = tap.min(), tap.max()
-    if not high - low > 0.5 * vdd:
-        raise ValueError(f"the tap swings {high - low:.3f} V, under half the supply")
-    ratio = (node.max() - node.min()) / (high - low)
-    return float(node.max() + ratio * (vdd - high))
 
 
 def preroll_figures(name, data, vdd, edges, aligned=False):

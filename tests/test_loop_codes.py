@@ -264,14 +264,13 @@ def test_presets_keep_codes_already_on_the_null(monkeypatch):
 
 
 def test_an_aligned_preroll_stops_after_one_fb_cycle(monkeypatch):
-    stops, snapshots = [], []
+    stops, snapshots, probed = [], [], []
     time = np.linspace(0, presets.PREROLL_STOP, 2000)
-    ring = np.sin(2 * np.pi * 1e9 * time)
-    data = {"time": time, "v(xpll.tap)": 0.9 + 0.9 * ring, "v(xpll.xring.sw10)": 0.3 + 0.1 * ring,
-            "v(xpll.xring.sw13)": 0.6 + 0.4 * ring}
+    data = {"time": time, "v(xpll.a)": 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)}
     bench = SimpleNamespace(run=lambda name, body, probes, stop, ics="", snapshot=None:
-                            stops.append(stop) or snapshots.append(snapshot) or data, workdir=Path("work"))
-    deck = SimpleNamespace(loop=SimpleNamespace(bench=bench, nodeset={}, settled={}), vdd=1.8, ics="", band=6,
+                            stops.append(stop) or snapshots.append(snapshot) or probed.extend(probes) or data,
+                            workdir=Path("work"))
+    deck = SimpleNamespace(loop=SimpleNamespace(bench=bench, nodeset={}), vdd=1.8, ics="", band=6,
                            preroll_edges=[presets.PREROLL_EDGE], body=lambda *args: "vdda vdda 0 1.8",
                            resume_time=None, resume_state=None)
     monkeypatch.setattr(presets, "preroll_figures", lambda name, data, vdd, edges, aligned: aligned)
@@ -280,15 +279,21 @@ def test_an_aligned_preroll_stops_after_one_fb_cycle(monkeypatch):
     assert presets.LoopDeck.preroll(deck, "free") is False
     # the free one keeps its starting state as the later sessions' guesses, sources and logic nets left out
     assert deck.loop.nodeset == {"xpll.a": 0.2} and deck.resume_state is None
-    # band 6 leaves bits 0 and 3 off, and their nodes on b start where the tap's bank swings
-    assert deck.loop.settled == {"xpll.xring.sw30": pytest.approx(0.4, abs=1e-3),
-                                 "xpll.xring.sw33": pytest.approx(1.0, abs=1e-3)}
     deck.preroll_edges = [21.3e-9]
     assert presets.LoopDeck.preroll(deck, "aligned") is True
     # the aligned one keeps its state 3 ns ahead of its next reference edge for the runs
     assert snapshots == [1e-12, pytest.approx(21.3e-9 + 16e-9 - presets.RESUME_LEAD)]
     assert deck.resume_time == pytest.approx(snapshots[-1] + 5e-12) and deck.resume_state["xpll.a"] == 0.2
     assert stops == [presets.PREROLL_STOP, pytest.approx(21.3e-9 + 16e-9 + presets.PREROLL_TAIL)]
+    assert not any("xring.sw" in probe for probe in probed)
+
+
+def test_the_loop_deck_starts_no_band_switch_node():
+    loop = SimpleNamespace(vdd=1.8, nodeset={"xpll.xring.sw30": 0.4, "xpll.b": 1.7})
+    deck = presets.LoopDeck(loop, 6, 0.9, 8, 32, "r1 x n1 1k\nc1 n1 0 1p\n")
+    starts = [line for line in deck.ics.splitlines() if line.startswith(".ic")]
+    assert starts and not any("xring.sw" in line for line in starts)
+    assert "v(xpll.b)=1.8" in deck.ics and "v(xpll.xfilter.n1)=0.9000" in deck.ics
 
 
 SNAPSHOT = """* Intermediate Transient Solution
@@ -338,22 +343,3 @@ def test_voltage_lines_carry_every_node_once():
     lines = text.splitlines()
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert sorted(text.split()[1:9] + lines[1].split()[1:]) == sorted(f"v(n{i})={i / 10:.6g}" for i in range(11))
-
-
-def test_settled_level_of_an_off_band_switch_node():
-    phase = np.linspace(0, 4 * np.pi, 400)
-    tap = 0.9 + 0.85 * np.sin(phase)
-    node = 0.5 + 0.3 * np.sin(phase)
-    # swing 0.6 V against the tap's 1.7 V, and the tap 0.05 V short of the supply
-    assert presets.settled_level(tap, node, 1.8) == pytest.approx(0.8 + 0.6 / 1.7 * 0.05, abs=1e-4)
-    assert presets.settled_level(tap, node, 1.9) == pytest.approx(0.8 + 0.6 / 1.7 * 0.15, abs=1e-4)
-
-
-@pytest.mark.parametrize("tap, node", [
-    (np.linspace(0.8, 1.0, 10), np.linspace(0.0, 0.2, 10)),
-    (np.linspace(0.0, 1.8, 10), np.linspace(0.0, 0.2, 9)),
-    (np.append(np.linspace(0.0, 1.8, 9), np.nan), np.linspace(0.0, 0.2, 10)),
-])
-def test_settled_level_refuses(tap, node):
-    with pytest.raises(ValueError):
-        presets.settled_level(tap, node, 1.8)
