@@ -68,68 +68,55 @@ xmn25 dnb pass_dn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203
 
 * near window
 * the nor falls on the first edge and its rc-delayed copy is sampled on the second (both high), so near is low when the edges are further apart than the rc window.
+* the flop's input stage squares the rc edge itself, so its output is near inverted and the logic driver also drives the keeper.
 xmp30 apart_s q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, slow release is fine
 xmp31 apart q_dn apart_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, slow release is fine
 xmn30 apart q_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast on the first edge
 xmn31 apart q_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast on the first edge
-xr30 apart apart_rc vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ window, with the gate cap
+xr30 apart apart_rc vss sky130_fd_pr__res_high_po w=0.35 l=7.3 $ window of about 200 ps, with the gate cap
 xc30 vss apart_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate cap, spreads less than a mim cap
-xmp32 near_d apart_rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the rc edge
-xmn32 near_d apart_rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the rc edge
-xmp33 near_1s near_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp34 near_1 both near_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmn34 near_1 near_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp33 near_1s apart_rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high threshold, squares the rc edge
+xmp34 near_1 both near_1s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high threshold, light load on both
+xmn34 near_1 apart_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold, minimum
 xmp35 near_2 both vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn35 near_2 near_1 near_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn36 near_2s both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmp37 near_3 near_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flips the keeper in a short clock
 xmn37 near_3 both near_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn38 near_3s near_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp39 near_b near_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmn39 near_b near_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmp40 near_3 near_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
-xmn40 near_3 near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
-xmp41 near near_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input load
-xmn41 near near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input load
+xmp40 near_3 near vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+xmn40 near_3 near vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
+xmp41 near near_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input load
+xmn41 near near_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input load
 
 * missing reference flops
 * both flops sample dn gated off by up, so a reference edge just ahead of the fb edge counts as present even though its reset has not cleared dn yet.
 * miss needs dn and not up at two successive fb edges, because a cycle slip with fb ahead gives it at one edge only while fb runs under twice the reference rate.
-xmp45 miss_s q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, dn unless up
-xmp46 miss_d qb_dn miss_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, dn unless up
-xmn45 miss_d q_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
-xmn46 miss_d qb_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
-xmp47 dummy_s q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror load on the other side
-xmp48 dummy qb_up dummy_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror load on the other side
-xmn47 dummy q_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load on the other side
-xmn48 dummy qb_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load on the other side
+* the first flop's input gates sit on q_up and qb_dn and the second's on q_dn and qb_up, all at minimum width, so the four flop outputs carry about the same load without a dummy.
 
 * first sighting
-xmp53 seen_1s miss_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp54 seen_1 fb seen_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmn54 seen_1 miss_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp55 seen_2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+* seen has no keeper, because only the second flop's input stage reads it, while fb is low, and it holds that long.
+xmp53 seen_1t q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
+xmp54 seen_1s qb_dn seen_1t vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
+xmp55 seen_1 fb seen_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn53 seen_1 q_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
+xmn54 seen_1 qb_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, dn unless up
+xmp56 seen_2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn55 seen_2 seen_1 seen_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn56 seen_2s fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp57 seen_3 seen_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flips the keeper
-xmn57 seen_3 fb seen_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmp57 seen seen_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn57 seen fb seen_3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn58 seen_3s seen_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp59 seen seen_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the keeper only
-xmn59 seen seen_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the keeper only
-xmp60 seen_3 seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
-xmn60 seen_3 seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
 
 * second sighting
-* its input moves just after the fb edge that flips the first flop, several gates after the sampling stage has settled, so the new sighting is taken at the next edge.
-xmp61 miss_n miss_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmn61 miss_n miss_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmp62 twice_s miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, seen and still dn unless up
-xmp63 twice_d seen_3 twice_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor, seen and still dn unless up
-xmn62 twice_d miss_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, seen and still dn unless up
-xmn63 twice_d seen_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, seen and still dn unless up
-xmp64 miss_1s twice_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmp65 miss_1 fb miss_1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
-xmn65 miss_1 twice_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+* seen rises just after the fb edge that sets it, two gates behind this flop's own sampling stage and through a stack of three, so the new sighting is taken at the next edge.
+xmp61 twice_s q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, seen and still dn unless up
+xmp62 twice_s qb_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, seen and still dn unless up
+xmp63 twice_s seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, minimum load on seen
+xmp64 miss_1 fb twice_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
+xmn61 miss_1 q_dn twice_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, seen and still dn unless up
+xmn62 twice_1 qb_up twice_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, seen and still dn unless up
+xmn63 twice_2 seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, seen last and furthest from the output
 xmp66 miss_2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn66 miss_2 miss_1 miss_2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
 xmn67 miss_2s fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tspc, minimum
@@ -142,8 +129,8 @@ xmp71 miss_3 miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218
 xmn71 miss_3 miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak
 
 * ref load twin
-xmp51 vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches the two miss flop clocks on fb
-xmn51 vss ref vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches the two miss flop clocks on fb
+xmp51 vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches the miss flop clocks on fb, several of which sit in stacks
+xmn51 vss ref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches the miss flop clocks on fb, several of which sit in stacks
 
 * wire load
 cw1 arm_up_s vss 2f
@@ -178,34 +165,27 @@ cw29 dnb vss 2f
 cw30 apart_s vss 2f
 cw31 apart vss 2f
 cw32 apart_rc vss 2f
-cw33 near_d vss 2f
-cw34 near_1s vss 2f
-cw35 near_1 vss 2f
-cw36 near_2 vss 2f
-cw37 near_2s vss 2f
-cw38 near_3 vss 2f
-cw39 near_3s vss 2f
-cw40 near_b vss 2f
-cw41 near vss 2f
-cw42 miss_s vss 2f
-cw43 miss_d vss 2f
-cw44 dummy_s vss 2f
-cw45 dummy vss 2f
-cw46 seen_1s vss 2f
-cw47 seen_1 vss 2f
-cw48 seen_2 vss 2f
-cw49 seen_2s vss 2f
-cw50 seen_3 vss 2f
-cw51 seen_3s vss 2f
-cw52 seen vss 2f
-cw53 miss_n vss 2f
-cw54 twice_s vss 2f
-cw55 twice_d vss 2f
-cw56 miss_1s vss 2f
-cw57 miss_1 vss 2f
-cw58 miss_2 vss 2f
-cw59 miss_2s vss 2f
-cw60 miss_3 vss 2f
-cw61 miss_3s vss 2f
-cw62 miss vss 2f
+cw33 near_1s vss 2f
+cw34 near_1 vss 2f
+cw35 near_2 vss 2f
+cw36 near_2s vss 2f
+cw37 near_3 vss 2f
+cw38 near_3s vss 2f
+cw39 near vss 2f
+cw40 seen_1t vss 2f
+cw41 seen_1s vss 2f
+cw42 seen_1 vss 2f
+cw43 seen_2 vss 2f
+cw44 seen_2s vss 2f
+cw45 seen vss 2f
+cw46 seen_3s vss 2f
+cw47 twice_s vss 2f
+cw48 miss_1 vss 2f
+cw49 twice_1 vss 2f
+cw50 twice_2 vss 2f
+cw51 miss_2 vss 2f
+cw52 miss_2s vss 2f
+cw53 miss_3 vss 2f
+cw54 miss_3s vss 2f
+cw55 miss vss 2f
 .ends pfd
