@@ -130,6 +130,136 @@ miss on every cycle slip
    `miss` with fb 12% and 33% fast at tt, ss and ff, and `miss` 2.01 to 2.02 fb
    cycles after the first missing reference edge.
 
+Transistor count
+   The whole-loop deck is held to 650 transistors, and with the band keepers
+   and the duty-cycle corrector it needs about 30 fewer than the 647 it held.
+   The pfd cell went from 120 transistors to 104 (43aa32b), and the loop
+   bench counts 631 in the whole-loop deck. Every function is kept, and the
+   changes are these:
+
+   - The dn-and-not-up nor (4) and its mirror dummy (4) are gone. The first
+     fb flop's input stage is that nor itself, on q_up and qb_dn, and the
+     second flop's input stage is a three-input nand of q_dn, qb_up and seen.
+     Each of the four flop outputs therefore carries one minimum pfet and one
+     minimum nfet of working load, and the dummy has nothing left to balance.
+   - The second nor and the inverter ahead of it (6) went into that nand.
+   - The first flop's output inverter and keeper (4) are gone. Its output is
+     read only by the second flop's input stage while fb is low, and it holds
+     for that phase (1.69 V or more through a 20 ns low phase at ff_hot). It
+     dips to 0.52 V at each fb edge while it stays high, the usual glitch of a
+     TSPC output stage, after fb has closed the stage that reads it, and
+     `miss` stayed at 1.70 V or more through the same run.
+   - The near flop's input stage squares the rc edge itself, with pfets of
+     2 um and 1 um for a high threshold, so the squaring inverter (2) and one
+     of the two output inverters (2) are gone. The flop's output is now near
+     inverted, and the logic driver also drives the keeper. The window
+     resistor is 7.3 um long instead of 16.5.
+   - The ref load twin is 1.6 um wide instead of 1.68, because several of the
+     fb clock gates now sit in stacks. It keeps ref and fb at the pins within
+     0.68 to 1.07 ps of each other at tt, ss and ff with the bench's drivers,
+     as before (0.56 to 0.86 ps).
+
+   Three other changes were tried and not kept. A MIM capacitor of
+   1.2 by 1.2 um in place of the twin matched the pin edges at tt but not over
+   the corners, because it does not follow the gate oxide. fb crossed 0.46 ps
+   ahead of ref at tt, 3.88 ps ahead at ss and 1.89 ps behind at ff (design
+   runs), so the twin stays a pair of transistors. One weak nfet (W=0.42,
+   L=0.5) in place of each flop's two hold-low devices fought the set path
+   until qb fell, and delayed q from its clock edge by 75 ps more at tt and
+   137 ps more at ff. A level latch reading a held copy of the rc, three
+   transistors fewer than the near flop, gave thresholds that depended on the
+   previous state and at ss never returned near high, so the edge-triggered
+   flop stays.
+
+   Pfets of 0.84 um in place of 0.42 on the four new input gates brought the
+   ss_cold skew back to 26.6 ps, but in the ff_hot crossing the operating
+   point then left the `miss` keeper at its balance point (`miss` at 0.65 V),
+   and the bench read `miss_delay_cycles` as -3.00. The operating point of the
+   pfd testbench decides where every keeper starts, so a `miss` figure that
+   moves by whole cycles should be checked against the start of the run
+   first.
+
+   The pfd testbench gave these figures before (3fd3435) and after (43aa32b),
+   schematic, each cell giving the figure before and then after. In every run the near, slip, race and hold flags kept their
+   values (near high at 100 ps and low at 300 ps, no `miss` in lock, with fb
+   12% and 33% fast and in the race, `miss` held while the reference was
+   away), and `miss` rose 2.01 to 2.02 fb cycles after the first missing
+   reference edge and cleared 1.29 to 1.48 ns and 15.30 to 15.49 ns after it
+   returned, within 0.001 cycles and 0.02 ns of the figures before. The near
+   thresholds come from design runs with the bench's sources, the error
+   bisected to 2 ps in each direction.
+
+   =============================  ================  ================  ================
+   figure                         tt                ss                ff
+   =============================  ================  ================  ================
+   up_min_ps                      271.95, 275.14    372.46, 375.62    212.53, 214.89
+   dn_min_ps                      272.79, 275.64    373.52, 376.22    213.15, 215.29
+   reset_ps                       260.06, 259.45    352.81, 352.03    197.34, 197.38
+   skew_ps                        4.92, 3.94        3.00, 2.38        8.25, 6.12
+   transfer_p200_ps               206.34, 207.81    208.63, 209.89    205.24, 206.34
+   transfer_p50_ps                55.09, 55.39      54.97, 54.53      55.65, 55.75
+   transfer_m50_ps                -55.71, -54.98    -55.89, -55.40    -55.50, -55.00
+   transfer_m200_ps               -207.51, -207.87  -209.16, -208.79  -206.47, -206.94
+   power_mw                       0.0465, 0.0420    0.0439, 0.0396    0.0502, 0.0453
+   near threshold, ref ahead, ps  202, 204          218, 226          180, 177
+   near threshold, fb ahead, ps   196, 198          209, 212          178, 175
+   =============================  ================  ================  ================
+
+   =============================  ================  ================  ================  ================
+   figure                         ss_cold           ff_hot            tt_rc_high        tt_rc_low
+   =============================  ================  ================  ================  ================
+   up_min_ps                      344.71, 349.51    272.00, 274.46    271.99, 275.37    271.98, 274.69
+   dn_min_ps                      346.23, 350.78    272.50, 274.94    272.80, 275.77    272.81, 275.17
+   reset_ps                       341.35, 342.46    249.54, 248.85    259.73, 259.89    259.54, 259.31
+   skew_ps                        25.83, 30.24      11.02, 11.68      4.97, 3.95        5.04, 3.92
+   transfer_p200_ps               210.57, 210.59    206.98, 207.54    206.43, 207.60    206.25, 207.94
+   transfer_p50_ps                55.87, 56.00      55.67, 55.09      55.32, 55.39      54.91, 55.41
+   transfer_m50_ps                -57.25, -57.10    -55.55, -55.37    -55.58, -54.96    -55.66, -55.00
+   transfer_m200_ps               -210.37, -210.63  -207.13, -208.10  -207.04, -207.18  -208.33, -208.11
+   power_mw                       0.0394, 0.0360    0.0502, 0.0441    0.0463, 0.0419    0.0467, 0.0421
+   near threshold, ref ahead, ps  283, 283          156, 149          241, 223          162, 184
+   near threshold, fb ahead, ps   278, 276          151, 141          236, 216          154, 178
+   =============================  ================  ================  ================  ================
+
+   The up and dn pulses at zero error are 2.1 to 4.8 ps longer, and up is now
+   shorter than dn by 0.40 to 1.27 ps against 0.50 to 1.52 ps before, at every
+   corner and crossing. The skew grew at the two temperature crossings, at
+   ss_cold where upb now falls 30.2 ps after up rises (25.8 before) and at
+   ff_hot where upb rises 11.5 ps before up falls (11.2 before), both in the
+   make-before-break direction of the pump's switches. The near threshold moves less with the
+   window resistor's corner (184 to 223 ps at tt against 162 to 241) and
+   slightly more with temperature (141 ps at ff_hot).
+
+   The loop bench ran at tt, ss and ff on 43aa32b and on 3fd3435
+   (schematic). Its pfd fit drives the pfd through the loop's own ref and fb
+   paths into the real pump. The fit and the loop's figures moved as follows,
+   each cell giving the figure before and then after.
+
+   ==========================  ==============  ================  ==============
+   figure                      tt              ss                ff
+   ==========================  ==============  ================  ==============
+   pfd_offset_ps               -18.6, -11.3    -8.9, -5.8        -17.2, -16.1
+   icp_up_ua                   30.12, 31.30    25.09, 25.35      36.86, 38.12
+   icp_dn_ua                   31.92, 30.88    24.97, 24.94      39.46, 39.47
+   reset in the fit, ps        277.7, 280.6    379.2, 382.6      220.1, 221.4
+   near window in the fit, ps  235, 205        205 and 235, 235  205, 175
+   lock_error_ps               18.39, 10.66    6.15, 7.20        23.15, 22.36
+   lock_drift_ps               4.46, 2.26      6.28, 3.73        9.42, 7.78
+   spur_dbc                    -50.32, -48.52  -45.69, -45.81    -64.64, -54.19
+   timing_error_ps             -0.12, -1.63    -7.73, -6.05      2.14, 1.10
+   model_error_pct             4.96, 7.21      14.31, 15.63      7.34, 3.43
+   iteration_transistors_m     123.9, 120.6    123.6, 120.4      140.2, 135.9
+   ==========================  ==============  ================  ==============
+
+   The fit reads the near window on a 30 ps grid, so its 30 ps steps are one
+   grid step. The offset moved most at tt. There the fit's edges make up
+   5.5 ps longer than dn at zero error before and 6.4 ps after, and yet the
+   pump nets 0.62 fC a comparison before and 0.32 fC after (a design run of
+   the fit's own deck with 14 comparisons at zero error), so the change comes
+   from the edges the pump sees and not from the pulse widths. Which edge is
+   not isolated. lock_drift at ss now meets its 5 ps, and the spur at ff is
+   10 dB higher than before, still 22 dB inside its limit.
+
 Charge pump
 -----------
 
