@@ -2,7 +2,8 @@
 
 * up flop
 * the keeper holds arm low after a reset while ref is still high, because pfet leakage at hot corners would re-arm it within the high phase.
-xmp1u arm_up ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms in the low phase, and a reset in that phase may leave it armed
+xmp1u arm_up_s ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms in the low phase
+xmp2u arm_up reset arm_up_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no fight with reset
 xmn1u arm_up reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disarm
 xmk1u arm_up_k ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses the race at the edge
 xmk2u arm_up setb_up arm_up_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, beats pfet leakage
@@ -20,7 +21,8 @@ xmp8u qb_up q_up vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 
 xmn8u qb_up q_up vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the up driver
 
 * dn flop, same on fb
-xmp1d arm_dn fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms in the low phase, and a reset in that phase may leave it armed
+xmp1d arm_dn_s fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms in the low phase
+xmp2d arm_dn reset arm_dn_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no fight with reset
 xmn1d arm_dn reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disarm
 xmk1d arm_dn_k fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses the race at the edge
 xmk2d arm_dn setb_dn arm_dn_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, beats pfet leakage
@@ -131,6 +133,7 @@ xmp51 vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=
 xmn51 vss ref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches the miss flop clocks on fb, several of which sit in stacks
 
 * wire load
+cw1 arm_up_s vss 2f
 cw2 arm_up vss 2f
 cw3 reset vss 2f
 cw4 arm_up_k vss 2f
@@ -140,6 +143,7 @@ cw7 latch_up_p vss 2f
 cw8 q_up vss 2f
 cw9 qb_up vss 2f
 cw10 latch_up_n vss 2f
+cw11 arm_dn_s vss 2f
 cw12 arm_dn vss 2f
 cw13 arm_dn_k vss 2f
 cw14 setb_dn vss 2f
