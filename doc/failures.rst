@@ -171,6 +171,18 @@ Transistor count
    previous state and at ss never returned near high, so the edge-triggered
    flop stays.
 
+   The reset-gated pfet in each flop's arming stage could go as well (2
+   more). A reset falls in the clock's low phase only when the error is over
+   half a period, where the flop must arm again anyway. Without it the pfd
+   bench held every function at all seven corners, errors of 7.9 and 10 ns
+   either way gave the same pulses at tt within 0.02 ns, and the lighter
+   reset line made the minimum pulses about 5 ps shorter (d5eff1b). The loop
+   bench at ff then stopped in its ring fit with no a/b slope at the null.
+   That fit takes the slope from the time points within 3% of a period of
+   each crossing, two or three at ff with 20 ps steps, and in that run none of
+   the six crossings had three, while every earlier run had two with three.
+   The pfet is back (613c232) until the fit can read the slope in every run.
+
    Pfets of 0.84 um in place of 0.42 on the four new input gates brought the
    ss_cold skew back to 26.6 ps, but in the ff_hot crossing the operating
    point then left the `miss` keeper at its balance point (`miss` at 0.65 V),
@@ -179,8 +191,9 @@ Transistor count
    moves by whole cycles should be checked against the start of the run
    first.
 
-   The pfd testbench gave these figures before (3fd3435) and after (43aa32b),
-   schematic, each cell giving the figure before and then after. In every run the near, slip, race and hold flags kept their
+   The pfd testbench gave these figures before (3fd3435) and after (43aa32b,
+   whose pfd netlist 613c232 restores), schematic, each cell giving the
+   figure before and then after. In every run the near, slip, race and hold flags kept their
    values (near high at 100 ps and low at 300 ps, no `miss` in lock, with fb
    12% and 33% fast and in the race, `miss` held while the reference was
    away), and `miss` rose 2.01 to 2.02 fb cycles after the first missing
