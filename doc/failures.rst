@@ -950,6 +950,14 @@ Ring phase that never reached its target
    short of its target and the simulation hung. Crossing times are rounded up
    by 2 fs.
 
+No a/b slope at ff
+   The ring fit took the a/b slope at the null from the samples within 3% of a
+   period of each crossing and needed three of them. With a 20 ps step at ff
+   there were two or three, so a netlist change elsewhere could stop the loop
+   bench with "no a/b slope at the null". The slope is now fitted through the
+   two samples on either side of each crossing, which must lie within a tenth
+   of a period.
+
 Divide ratio lost in the reset
    The lock testbench wrote N on the first bus cycle after the reset's release,
    while the reset synchroniser still held the logic, so the write was lost

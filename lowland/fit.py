@@ -135,10 +135,13 @@ def ring_from_table(data, segments, vdd):
     nulls = [edge - falls[falls < edge][-1] for edge in out[window] if np.any(falls < edge)]
     if len(nulls) < 2:
         raise RuntimeError("a does not fall through b in the null window")
+    # two samples either side of each crossing, which a 20 ps step gives at every corner, as long
+    # as they lie within a tenth of a period
     slopes = []
     for crossing in falls[(falls > start) & (falls < end)]:
-        near = np.abs(time - crossing) < 0.03 * period
-        if near.sum() >= 3:
+        after = np.searchsorted(time, crossing)
+        near = slice(max(after - 2, 0), after + 2)
+        if after >= 2 and after + 2 <= len(time) and np.ptp(time[near]) < 0.1 * period:
             slopes.append(-np.polyfit(time[near], (data["v(a)"] - data["v(b)"])[near], 1)[0])
     if not slopes:
         raise RuntimeError("no a/b slope at the null")

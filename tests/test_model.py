@@ -334,6 +334,16 @@ def test_ring_fit_of_a_known_shape():
         assert ring.kvco(band, 0.2) == ring.kvco(band, 1.6) == 0.0
 
 
+@pytest.mark.parametrize("step", [2e-12, 20e-12])
+def test_ring_fit_slope_at_the_null(step):
+    # a - b = 0.4 cos(2 pi phase), whose falling crossings have a slope of 0.4 * 2 pi * f
+    segments = fit.ring_segments(1.8)
+    params = fit.ring_from_table(shaped_ring_table(step=step), segments, 1.8)
+    expected = 0.4 * 2 * math.pi * shaped_frequency(8, 0.9)
+    assert params["null_slope_v_per_s"] == pytest.approx(expected, rel=0.02)
+    assert params["null_period_s"] == pytest.approx(1 / shaped_frequency(8, 0.9), rel=2e-3)
+
+
 def test_ring_sweep_order_keeps_the_pole_on_band_0():
     # the pole is timed on the first vctrl step, into band 0's low point
     segments = fit.ring_segments(1.8)
