@@ -205,7 +205,9 @@ Transistor count
    That fit takes the slope from the time points within 3% of a period of
    each crossing, two or three at ff with 20 ps steps, and in that run none of
    the six crossings had three, while every earlier run had two with three.
-   The pfet is back (613c232) until the fit can read the slope in every run.
+   The pfet is back (613c232). The fit has since been changed to read the
+   slope in every run (Real-number model, "No a/b slope at ff"), and the
+   pfet's removal has not been tried again on it.
 
    Pfets of 0.84 um in place of 0.42 on the four new input gates brought the
    ss_cold skew back to 26.6 ps, but in the ff_hot crossing the operating
