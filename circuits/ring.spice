@@ -90,7 +90,7 @@ xkeep32 vdd nbias sw32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1
 xkeep33 vdd nbias sw33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep10
 
 * injection switch across stage 3
-xinj a inj b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer, a minimum switch removed 0.9 of the error at tt
+xinj a inj b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than minimum to bring delta down at tt and ff
 
 * wire loads
 cw1 out vss 15f $ floor for a node that leaves the cell
