@@ -87,6 +87,27 @@ Uneven band steps
    bit (sides of 1.62, 1.495, 1.43 and 1.4 um), which brings the largest step
    to 7.8% at tt and 8.6% at ss.
 
+Keepers on the band switch nodes
+   An off switch node floats on its plate and a junction, and a switch turned
+   off while its ring node is high leaves the node below ground. The ring bench
+   now switches from band 15 to band 0 at the centre vctrl and counts the
+   cycles until every period stays within 0.1% of the settled one. The ring
+   before the resize took 898, 1730 and 480 cycles at tt, ss and ff, and was
+   still settling at the end of a 4000-cycle run. The keeper of the plan (a long
+   nfet from vdd with its gate at vdd) lifts the node's low point to about
+   vdd less a threshold. It took 3110, 3053 and 3219 cycles, because the node
+   creeps up in subthreshold for microseconds, and the off node then swung to
+   2.5 V, above the rating of a 1.8 V device (design runs on that ring). An
+   nfet from vdd with its gate at nbias holds the low point near 0.1 V, but it
+   creeps the same way (724, 1027 and 786 cycles on the resized ring, ring
+   bench design runs). The keeper kept is an nfet from the node to vss with its
+   gate at nbias (W 0.42 um, L 0.5 um). It sinks a little current above ground
+   and conducts back below it, so the node's low point sits at about -0.2 V and
+   its high point at about 1.3 V, and the ring settles in 17, 17 and 16 cycles
+   at tt, ss and ff. A longer one (L 4 um) settled as fast but its channel
+   loaded the off plates and slowed band 0 by 9%. With its switch on the keeper
+   sees no drain voltage and draws nothing.
+
 Slow settling after a band change
    The ring bench switches from band 15 to band 0 at the centre vctrl while the
    ring runs, and every switch turns off at once. A switch that turns off while
