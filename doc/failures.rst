@@ -68,24 +68,114 @@ Kvco too low with an 80/20 split
    With the fixed leg carrying 80% of the stage current, Kvco came out at 150 to
    300 MHz/V, because the ring's frequency rises much more slowly than its
    current. The split is now about 65/35 at lock, with the vctrl leg degenerated
-   by 28 kOhm of res_high_po so that its share follows the bias resistor, and
-   Kvco at the 1 GHz band is 401 to 645 MHz/V over the corners.
+   by res_high_po so that its share follows the bias resistor. On the first ring
+   Kvco at the 1 GHz band was 401 to 645 MHz/V over the corners.
 
 Band 0 too slow at ss with standard pfets
    With the standard pfet (Vth about 1 V) even the unstarved ring reached only
-   about 1.35 GHz in band 0 at ss. The inverters now use the low-Vt devices,
-   the pfet at L = 0.35 um, the shortest it allows.
+   about 1.35 GHz in band 0 at ss. The first ring therefore used low-Vt
+   inverters, the pfet at L = 0.35 um, the shortest it allows.
 
 Wide starving devices defeat the starving
    Wide current-source devices put enough capacitance on each stage's rail node
-   to carry the edge without the starved current. The summed current is now
+   to carry the edge without the starved current. The summed current is
    mirrored 16 times into narrow devices at every stage.
 
 Uneven band steps
    The 2 fF wire estimate on every switch node made the binary carries uneven
-   (bands 3 to 4 and 7 to 8 stepped 11%). The band capacitors are trimmed per
-   bit (sides of 1.62, 1.495, 1.43 and 1.4 um), which brings the largest step
-   to 7.8% at tt and 8.6% at ss.
+   (bands 3 to 4 and 7 to 8 stepped 11%). The first ring's band capacitors were
+   trimmed per bit (sides of 1.62, 1.495, 1.43 and 1.4 um), which brought the
+   largest step to 7.8% at tt and 8.6% at ss.
+
+Band 0 too slow with the wire estimates
+   The floorplan at the head of the ring's netlist puts 15 fF on out, a and b,
+   2.3 to 4.9 fF on the switch nodes for their routes and bottom plates, 6.2 fF
+   on psum and nsum and 2 fF on every other node. With these estimates the
+   first ring gave band 0's top at 1352, 1016 and 1763 MHz at tt, ss and ff and
+   band 15's bottom at 574 MHz at ff (ring bench decks on the ring of 3fd3435
+   with the estimates added). The plan asks for 1300 MHz at ss before the ring
+   is drawn, and speed alone would have lifted band 15 at ff past 750 MHz,
+   because the ratio of the two was only 1.77.
+
+Smaller low-Vt inverters
+   Inverters of a 6/0.35 pfet and a 3/0.3 nfet cut Kvco at the 1 GHz band at tt
+   from 531 to 348 MHz/V and slowed band 0 at ss to 987 MHz, because the ring
+   was then limited by the inverters' own drive rather than by the starved
+   current. A 10/0.35 pfet with a 3/0.15 nfet gave 1235 MHz at ss but 729 MHz
+   for band 15 at ff, and a quarter more current (20 mirror fingers) then lifted
+   band 15 at ff by 27% and band 0 at ss by only 11% (same decks).
+
+Standard pfet at minimum length
+   The standard pfet at L = 0.15 um gives more drive for its gate capacitance
+   than the low-Vt pfet at 0.35 um. A 10/0.15 standard pfet with a 4/0.15 low-Vt
+   nfet gave band 0 at 1680 MHz at ss and band 15 at 854 MHz at ff (same decks),
+   and the inverters now use these sizes. The flicker noise of the short
+   devices has not been judged yet.
+
+Rail nodes as charge reservoirs
+   With sixteen 4 um fingers a stage each rail node still held enough charge to
+   drive part of every edge, so band 0 tuned only 1.28 times over the vctrl
+   range at ss against 1.61 times for band 15. Eight fingers behind diodes of
+   half the width keep the 16x ratio and widen band 0's tuning at ss to 1.43
+   times, which gave 1365 MHz at ss and 708 MHz for band 15 at ff. Starving
+   devices of L = 0.75 um narrowed it again to 1.32 times, because their
+   channel in triode adds to the reservoir (same decks).
+
+Stage current
+   Less current widens the range, because band 0 is then more starved. With
+   both legs at the first ring's size (xfix 3.5 um, xctl 4 um, 58 um of
+   res_high_po) band 0 reached 1410 MHz at ss but band 15 at ff sat at 738 MHz
+   (ring bench decks on 85f07a5 with those legs). Both legs are scaled by 0.93
+   together, which holds Kvco/f and the fixed leg's 65% share at lock. The ring
+   bench on 85f07a5 gives 1372 MHz at ss and 694 MHz at ff, and the ring takes
+   0.87 mW at tt, against 1.02 mW for the first ring with 2 fF a node.
+
+Band switch junctions on band 0
+   Every off switch leaves its drain junction in series with its plate, and
+   band 0 carries all twelve. One switch finger for two plates in bits 1 to 3
+   (1, 1, 2 and 4 fingers) made band 0 at ss 4% faster, 1372 against 1319 MHz
+   with a finger for every plate (ring bench decks on 85f07a5). The fewer
+   fingers lose more of their plates at 125 °C, which the trim takes up.
+
+Band steps at the crossings
+   At these sides the MIM capacitance moves about 25% between cap low and cap
+   high, from its area capacitance (11.5%) and from 0.095 um on every side, so
+   the steps at tt_rc_high and ss_cold ran 1.3 times those at tt. With the first
+   ring's sides the resized ring stepped 10.5% at tt_rc_high and 10.2% at
+   ss_cold (ring bench decks on 85f07a5 with those sides). The sides were set
+   from finite differences of every step at all seven corners, with the first
+   step of each bit held to 8.6% at its worst corner and band 15 at ff made as
+   slow as that allows. Sides of 1.465, 1.464, 1.414 and 1.394 um give a largest
+   step of 8.16% at ss, 8.75% at tt_rc_high and 8.64% at ss_cold, with overlaps
+   of 81% or more (ring bench and crossing runs on 85f07a5).
+
+Band switch keepers
+   Side decks with the ring bench's loads at vctrl = VDD/2 changed the band from
+   15 to 5 at 30 ns and from 5 to 0 at 200 ns and ran for 1 us (85f07a5, with
+   the keepers changed for the comparisons). Without keepers an opened switch's
+   node fell to -0.7 to -0.8 V at its next fall and stayed below ground to the
+   end of the run. A long nfet from vdd with its gate at vdd (0.42/8 um) lifted
+   the node's low point to about 1.0 V, so its high point reached 2.38 V at tt
+   and 2.45 V at ff, over the 1.95 V that a 1.8 V device takes. Its channel, in
+   moderate inversion at the low point, also loaded the node, and band 0 ran 20%
+   slow after the change and still 8% slow 0.8 us later. The keeper's gate is
+   therefore on nbias, so it lifts the low point only to 0.27 V and passes a few
+   uA while its switch is on. At L = 0.3 um the switch nodes run between 0.27
+   and 1.65 V at tt and ff (1.61 V at ss), and an opened node stays below ground
+   for 12 ns or less. Band 0 then moved 0.08%, 0.02% and 0.18% from the first
+   cycles after the change to 0.8 us after it at tt, ff and ss, against 0.07%,
+   0.04% and 0.16% without keepers, and runs 1.3% slower than without them.
+   L = 0.5 and 0.8 um moved it 0.40% and 0.68% at ss, because a longer channel
+   holds more charge near the low point.
+
+Divider delay in the model fit at ff
+   An earlier, uncommitted cut of the resize stopped the model bench at ff with
+   "no fb edge in the divider window". The fit takes the divider's delay only at
+   an fb edge after a ring period longer than 1.2 ns, and at ff only band 15 at
+   VDD/2 - 0.25 V runs that slowly, for the 8 ns of its segment. That cut ran
+   there at 825 MHz and no fb edge fell in time. The ring of 85f07a5 runs there
+   at 800 MHz and one edge, at 96.97 ns, qualifies, so the model bench at ff
+   runs only because of where that edge falls. The ring leaves this unfixed.
 
 Phase-frequency detector
 ------------------------
@@ -634,8 +724,21 @@ Injection strength over corners
    moved 10 ps later and the gap missed at every corner (1.05, 1.28 and 1.25
    steps); with the pulse's lead retimed for it (third) the gap missed at ff
    (2.03 steps) and δ read 0.331 at ss. The two new nets also slowed the ring
-   by about 3%, which took band 0 at ss to 1279 MHz. None is kept, and the
-   switch is still a minimum nfet.
+   by about 3%, which took band 0 at ss to 1279 MHz. None was kept.
+
+   On the resized ring the switch is an lvt nfet. At the minimum size (first
+   attempt, cf5ba5d) δ read 0.897, 0.631 and 1.012 at tt, ss and ff in N = 16's
+   band, because the lock band now carries less capacitance. At L = 0.3 um
+   (second attempt, 3e81c68) δ read 0.564 at tt and 0.684 at ff, and at ss the
+   correction in N = 18's band (band 0) never rose through zero inside the
+   sweep, so the bench gave no figure there. At L = 0.25 um (third attempt,
+   85f07a5, kept) δ reads 0.641, 0.373 and 0.763, and 0.103 in N = 18's band at
+   ss. At both lengths measured at ss, δ at ff is 1.6 and 2 times δ at ss, while
+   the window allows 1.5 times. The resized ring also moved the detector's null
+   in N = 12's band to 33.3 and 47.8 ps before the injection's at tt and ff
+   (6.99 and 9.94 fine steps), against 4.84 and 4.76 steps before, while the gap
+   in N = 16's band is 1.73, 0.24 and 3.07 steps at tt, ss and ff (inject bench
+   on 85f07a5).
 
 Delta read off a fit that moved with the null
    δ was the least-squares slope of the sweep points within 25 ps of the null.
