@@ -149,24 +149,38 @@ Band steps at the crossings
    step of 8.16% at ss, 8.75% at tt_rc_high and 8.64% at ss_cold, with overlaps
    of 81% or more (ring bench and crossing runs on 85f07a5).
 
-Band switch keepers
-   Side decks with the ring bench's loads at vctrl = VDD/2 changed the band from
-   15 to 5 at 30 ns and from 5 to 0 at 200 ns and ran for 1 us (85f07a5, with
-   the keepers changed for the comparisons). Without keepers an opened switch's
-   node fell to -0.7 to -0.8 V at its next fall and stayed below ground to the
-   end of the run. A long nfet from vdd with its gate at vdd (0.42/8 um) lifted
-   the node's low point to about 1.0 V, so its high point reached 2.38 V at tt
-   and 2.45 V at ff, over the 1.95 V that a 1.8 V device takes. Its channel, in
-   moderate inversion at the low point, also loaded the node, and band 0 ran 20%
-   slow after the change and still 8% slow 0.8 us later. The keeper's gate is
-   therefore on nbias, so it lifts the low point only to 0.27 V and passes a few
-   uA while its switch is on. At L = 0.3 um the switch nodes run between 0.27
-   and 1.65 V at tt and ff (1.61 V at ss), and an opened node stays below ground
-   for 12 ns or less. Band 0 then moved 0.08%, 0.02% and 0.18% from the first
-   cycles after the change to 0.8 us after it at tt, ff and ss, against 0.07%,
-   0.04% and 0.16% without keepers, and runs 1.3% slower than without them.
-   L = 0.5 and 0.8 um moved it 0.40% and 0.68% at ss, because a longer channel
-   holds more charge near the low point.
+Settling after a band change
+   An off switch node floats on its plate and the junctions on it. A switch
+   turned off while its ring node is high leaves its node at ground, and the
+   node's next fall drives it 0.6 to 0.8 V below ground. The off switch then
+   conducts on every low swing and the ring runs slow until the node has
+   climbed back, which takes microseconds. The ring bench switches from band
+   15 to band 0 at the centre vctrl, with the band bits through line drivers,
+   and counts the cycles until every period stays within 0.1% of the settled
+   one. The ring before the resize took 898, 1730 and 480 cycles at tt, ss and
+   ff (ring bench on a48291, 4000 cycles after the change), against the 128 ns
+   that the band search waits, and its nodes were still climbing at the end of
+   the run.
+
+   The keeper of the plan, a long nfet from vdd with its gate at vdd, lifts the
+   node's low point to about vdd less a threshold. On that ring (W 0.42 um, L 4
+   um) it took 3110, 3053 and 3219 cycles, because the node creeps up to that
+   level in subthreshold for microseconds, and the off node swung from about
+   1.1 V up to 2.5 V, over the 1.95 V that a 1.8 V device takes (design runs of
+   the ring bench). On the resized ring a 0.42/8 um one peaked at 2.38 V at tt
+   and 2.45 V at ff (side decks). An nfet from vdd with its gate at nbias (0.42/
+   0.3 um) keeps the node between 0.27 and 1.65 V, but it creeps the same way
+   and took 724, 1027 and 786 cycles on the resized ring (ring bench design
+   runs), and it passes a few uA while its switch is on.
+
+   The keeper kept is an nfet from the node to vss with its gate at nbias
+   (W 0.42 um, L 0.5 um). It sinks a little current while the node is above
+   ground and conducts back below it, so the node's low point settles at about
+   -0.2 V within a few cycles and its high point stays near 1.3 V. The ring
+   then settles in 17, 17 and 16 cycles at tt, ss and ff, and with its switch
+   on the keeper has no drain voltage and draws nothing. An L = 4 um keeper
+   settled in 35 cycles at ss but its channel in triode loaded the off plates
+   and slowed band 0 by 9% (design runs on the ring before the resize).
 
 Divider delay in the model fit at ff
    An earlier, uncommitted cut of the resize stopped the model bench at ff with
@@ -175,52 +189,9 @@ Divider delay in the model fit at ff
    VDD/2 - 0.25 V runs that slowly, for the 8 ns of its segment. That cut ran
    there at 825 MHz and no fb edge fell in time. The ring of 85f07a5 runs there
    at 800 MHz and one edge, at 96.97 ns, qualifies, so the model bench at ff
-   runs only because of where that edge falls. The ring leaves this unfixed.
-
-Keepers on the band switch nodes
-   An off switch node floats on its plate and a junction, and a switch turned
-   off while its ring node is high leaves the node below ground. The ring bench
-   now switches from band 15 to band 0 at the centre vctrl and counts the
-   cycles until every period stays within 0.1% of the settled one. The ring
-   before the resize took 898, 1730 and 480 cycles at tt, ss and ff, and was
-   still settling at the end of a 4000-cycle run. The keeper of the plan (a long
-   nfet from vdd with its gate at vdd) lifts the node's low point to about
-   vdd less a threshold. It took 3110, 3053 and 3219 cycles, because the node
-   creeps up in subthreshold for microseconds, and the off node then swung to
-   2.5 V, above the rating of a 1.8 V device (design runs on that ring). An
-   nfet from vdd with its gate at nbias holds the low point near 0.1 V, but it
-   creeps the same way (724, 1027 and 786 cycles on the resized ring, ring
-   bench design runs). The keeper kept is an nfet from the node to vss with its
-   gate at nbias (W 0.42 um, L 0.5 um). It sinks a little current above ground
-   and conducts back below it, so the node's low point sits at about -0.2 V and
-   its high point at about 1.3 V, and the ring settles in 17, 17 and 16 cycles
-   at tt, ss and ff. A longer one (L 4 um) settled as fast but its channel
-   loaded the off plates and slowed band 0 by 9%. With its switch on the keeper
-   sees no drain voltage and draws nothing.
-
-Slow settling after a band change
-   The ring bench switches from band 15 to band 0 at the centre vctrl while the
-   ring runs, and every switch turns off at once. A switch that turns off while
-   its ring node is high leaves its node at ground, and the node's next fall
-   drives it 0.6 to 0.7 V below ground. The off switch then conducts on every
-   low swing, and the ring runs slow until the node has climbed back, which
-   takes microseconds. In the ring bench on a48291 (schematic, 4000 cycles of
-   band 0 after the change) band_settle_cycles read 898, 1730 and 480 at tt, ss
-   and ff, or 599, 1500 and 253 ns, against the 128 ns that the band search
-   waits. The period 128 ns after the change was 0.19, 0.37 and 0.10% longer
-   than the settled one. The nodes are still climbing when the run ends, so the
-   counts grow with the run, and side decks of the same run lasting 4504, 5774
-   and 9508 cycles gave 1090, 2389 and 1820 cycles. In side decks of the bench,
-   a copy of the ring with a keeper on each switch node (nfet W 0.42 um and L 4
-   um, drain and gate at vdd) settled more slowly, in 3110, 3053 and 3219
-   cycles, and its period 128 ns after the change was 2.6, 3.6 and 1.9% long.
-   Each keeper charges its node until the node's low swing sits near vdd less a
-   threshold, which the node approaches in subthreshold over microseconds, and
-   the node then swings from about 1.1 V up to 2.5 V at tt, above the supply.
-   With the switches on, the keepers raised the ring's power in the 1 GHz band
-   from 1.016 to 1.168 mW at tt. That copy is not kept, and the repair is
-   listed as pending. It must bring each node to its final level well inside
-   128 ns and keep the switch drains within the supply.
+   runs only because of where that edge falls. The ring sweep now also holds
+   band 15 at 0.4 V for 24 ns, where ff runs near 695 MHz, so with its 8 ns at
+   VDD/2 - 0.25 V the slow segments outlast one fb period at N = 16.
 
 Phase-frequency detector
 ------------------------
