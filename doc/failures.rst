@@ -529,6 +529,13 @@ Reset that needs an edge
    The verilated asynchronous reset never acted with rst_n low from time zero.
    The bench's run input starts high and falls at 0.2 ns.
 
+Time step lost at the blanking edge
+   At ss the lock run on the resized ring stopped with a time step too small at
+   the end of blank's 50 ps pwl edge (trouble at the pd line's hold source).
+   A 250 ps edge and a 50 ps edge 1 ns earlier stopped the same way at their
+   own ends (copies of the lock deck). blank now rises on a tanh of 20 ps,
+   which gives the solver no corner, and the copy with it ran to the end.
+
 Line drivers and the cost of a time point
    The 200 devices of the logic's two-stage line drivers took a time point of
    the whole loop from 26 to 58 ms (a 30 ns excerpt at ff). Measured again on a

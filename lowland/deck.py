@@ -241,6 +241,14 @@ def step_source(name, net, times, vdd, level=0):
     return f"{name} {net} 0 pwl(" + " ".join(points) + ")"
 
 
+def smooth_step_source(name, net, times, vdd, width=20e-12):
+    """A control line that starts low and toggles at each of times, on tanh edges of about
+    2.2 widths from 10 to 90%, which give the solver no breakpoint."""
+    terms = [f"{(-1) ** index}*(0.5+0.5*tanh((time-{moment:.5e})/{width:.3e}))"
+             for index, moment in enumerate(times)]
+    return f"b{name} {net} 0 v={vdd}*(" + ("+".join(terms) or "0") + ")"
+
+
 def pll_instance():
     return "xpll " + " ".join(PLL_PORTS) + " pll\n"
 

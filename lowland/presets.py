@@ -8,7 +8,8 @@ from lowland import ROOT, injection, measure
 from lowland.deck import (COARSE_BITS, DIVIDE, EDGE, FINE_BITS, FINE_MID, FINE_STEPS, LINE_DRIVER, LOGIC_INPUTS,
                           LOGIC_LINES, LOGIC_PORTS, LOGIC_WATCH, HOLD_LINES, REF_PERIOD, RING_TARGET, TAPS,
                           code_levels, code_lines, code_ties, filter_nodes, free_nodes, line_instance, pll_instance,
-                          reference, reference_edges, serializer_load, step_source, tie, ties, voltage_lines)
+                          reference, reference_edges, serializer_load, smooth_step_source, step_source, tie, ties,
+                          voltage_lines)
 from lowland.ngspice import snapshot_voltages
 
 # preroll: the ring runs from its initial state with the pump and injection off. The first has one
@@ -212,7 +213,9 @@ class LoopDeck:
         return "\n".join([
             # run starts high and falls at once, because the logic's reset acts on an edge
             step_source("vrun", "run", [0.2e-9] + list(run), self.vdd, level=1),
-            step_source("vblank", "blank", blank, self.vdd),
+            # at ss ngspice stopped with a time step too small at the corner of a 50 ps pwl edge on
+            # blank, and at the same corner of 250 ps and 1 ns later ones, so blank has no corner
+            smooth_step_source("blank", "blank", blank, self.vdd),
             "alogic_in [" + " ".join(LOGIC_INPUTS) + "] [" + " ".join(f"d_{x}" for x in LOGIC_INPUTS)
             + "] logic_adc",
             f".model logic_adc adc_bridge(in_low={half - 0.1:.3f} in_high={half + 0.1:.3f} "

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from lowland import deck
@@ -75,3 +77,25 @@ def test_session_counts_garbled_last_report_fails():
 def test_session_counts_swapped_fails():
     with pytest.raises(ValueError, match="more transient"):
         deck.session_counts("Total iterations = 10\nTransient iterations = 20\nTransient timepoints = 5\n")
+
+
+def smooth_level(line, time):
+    expression = line.split(" v=", 1)[1]
+    return eval(expression, {"tanh": math.tanh, "time": time})
+
+
+def test_smooth_step_toggles_at_each_time():
+    line = deck.smooth_step_source("blank", "blank", [2e-9, 5e-9], 1.8)
+    assert line.startswith("bblank blank 0 v=")
+    assert smooth_level(line, 0.0) == pytest.approx(0.0, abs=1e-6)
+    assert smooth_level(line, 2e-9) == pytest.approx(0.9, abs=1e-6)
+    assert smooth_level(line, 3.5e-9) == pytest.approx(1.8, abs=1e-6)
+    assert smooth_level(line, 5e-9) == pytest.approx(0.9, abs=1e-6)
+    assert smooth_level(line, 8e-9) == pytest.approx(0.0, abs=1e-6)
+    # 10 to 90% in about 2.2 widths of 20 ps
+    assert smooth_level(line, 2e-9 - 22e-12) == pytest.approx(0.18, abs=0.01)
+    assert smooth_level(line, 2e-9 + 22e-12) == pytest.approx(1.62, abs=0.01)
+
+
+def test_smooth_step_with_no_times_stays_low():
+    assert smooth_level(deck.smooth_step_source("blank", "blank", [], 1.8), 1e-9) == 0.0
