@@ -84,30 +84,30 @@ Results
      - yes
    * - pfd
      - ss_cold
-     - reset 341 ps, output pair skew 25.8 ps, transfer 210.6 ps at 200 ps,
+     - reset 342 ps, output pair skew 30.2 ps, transfer 210.6 ps at 200 ps,
        `near` 1 at 100 ps and 0 at 300 ps, `miss` 0 in lock, with fb 12% and
        33% fast (4 and 10 slips) and with a reference edge within 30 ps of an
        fb edge before a slip, `miss` 2.02 fb cycles after the first missing
        reference edge and cleared by the first fb edge after its return,
-       0.039 mW
+       0.036 mW
      - reset 150 ps or more at ff, `near` under about 200 ps, 0.1 mW
      - yes
    * -
      - ff_hot
-     - reset 250 ps, skew 11.0 ps, transfer 207.0 ps, `near` and `miss` as at
-       ss_cold, `miss` after 2.01 cycles, 0.050 mW
+     - reset 249 ps, skew 11.7 ps, transfer 207.5 ps, `near` and `miss` as at
+       ss_cold, `miss` after 2.01 cycles, 0.044 mW
      -
      - yes
    * -
      - tt_rc_high
-     - reset 260 ps, skew 5.0 ps, transfer 206.4 ps, `near` and `miss` as at
-       ss_cold, `miss` after 2.01 cycles, 0.046 mW
+     - reset 260 ps, skew 4.0 ps, transfer 207.6 ps, `near` and `miss` as at
+       ss_cold, `miss` after 2.01 cycles, 0.042 mW
      -
      - yes
    * -
      - tt_rc_low
-     - reset 260 ps, skew 5.0 ps, transfer 206.3 ps, `near` and `miss` as at
-       ss_cold, `miss` after 2.01 cycles, 0.047 mW
+     - reset 259 ps, skew 3.9 ps, transfer 207.9 ps, `near` and `miss` as at
+       ss_cold, `miss` after 2.01 cycles, 0.042 mW
      -
      - yes
    * - chargepump
@@ -156,26 +156,27 @@ Results
      - yes
    * - ring
      - ss_cold
-     - 362 to 1576 MHz, overlap 68.9%, band step 10.9%, Kvco 561 MHz/V at
-       1 GHz (band 3), 0.71 mW
-     - 0.70 to 1.20 GHz, Kvco 350 to 650 MHz/V, band step 9% or less, 1.0 mW
-     - no, band step
+     - 308 to 1268 MHz, overlap 83.8%, band step 8.60%, Kvco 612 MHz/V at
+       1 GHz (band 0), 0.52 mW, settled 16 cycles after a change from band 15
+       to band 0
+     - 0.70 to 1.20 GHz, Kvco 350 to 650 MHz/V, band step 9% or less, 1.3 mW
+     - yes
    * -
      - ff_hot
-     - 585 to 1618 MHz, overlap 84.6%, band step 5.1%, Kvco 482 MHz/V (band 7),
-       1.03 mW
+     - 680 to 2112 MHz, overlap 83.1%, band step 6.03%, Kvco 557 MHz/V
+       (band 12), 0.87 mW, settled in 20 cycles
      -
      - yes
    * -
      - tt_rc_high
-     - 367 to 1678 MHz, overlap 74.7%, band step 10.4%, Kvco 555 MHz/V
-       (band 4), 0.97 mW
+     - 369 to 1679 MHz, overlap 81.0%, band step 8.92%, Kvco 600 MHz/V
+       (band 4), 0.75 mW, settled in 21 cycles
      -
-     - no, band step
+     - yes
    * -
      - tt_rc_low
-     - 634 to 1885 MHz, overlap 83.7%, band step 5.7%, Kvco 525 MHz/V
-       (band 10), 1.10 mW
+     - 637 to 1934 MHz, overlap 87.3%, band step 6.15%, Kvco 558 MHz/V
+       (band 10), 0.87 mW, settled in 13 cycles
      -
      - yes
    * - delayline
@@ -204,25 +205,25 @@ Results
      - yes
    * - divider
      - ss_cold
-     - every N from 12 to 18 right at 1735 MHz (band 0 1577 MHz), highest
-       2051 MHz, 0.146 mW
+     - every N from 12 to 18 right at 1396 MHz (band 0 1269 MHz), highest
+       2031 MHz, 0.146 mW
      - every N right at 1.1 times band 0's top, 0.8 mW
      - yes
    * -
      - ff_hot
-     - every N right at 1784 MHz (band 0 1622 MHz), highest 2920 MHz,
+     - every N right at 2327 MHz (band 0 2116 MHz), highest 3385 MHz,
        0.163 mW
      -
      - yes
    * -
      - tt_rc_high
-     - every N right at 1851 MHz (band 0 1683 MHz), highest 2861 MHz,
+     - every N right at 1847 MHz (band 0 1679 MHz), highest 2854 MHz,
        0.170 mW
      -
      - yes
    * -
      - tt_rc_low
-     - every N right at 2076 MHz (band 0 1887 MHz), highest 2831 MHz,
+     - every N right at 2129 MHz (band 0 1935 MHz), highest 2903 MHz,
        0.170 mW
      -
      - yes
@@ -292,16 +293,13 @@ Results
 Findings
 --------
 
-The ring's largest band step, between bands 0 and 1, is 10.9% at ss_cold and
-10.4% at tt_rc_high against the plan's 9%. At the sign-off corners the same bench
-gives 7.8%, 8.6% and 6.6% at tt, ss and ff (``signoff sim signoff/pll.toml ring
---corner tt,ss,ff`` on the same cells). At typical transistors the step moves from
-5.7% with the passives low to 10.4% with them high, so it follows the band bank's
-MIM capacitors and the ring current that res_high_po sets through the bias, and
-the cold die adds about 2 points over ss. The specification's rows still hold
-there (range, and overlap of 68.9% or more), so the miss is against the plan's
-budget alone. The band-0 unit capacitor (6.3 fF, sized for under 8% at tt) is the
-likely place to trim.
+The ring's largest band step was 10.9% at ss_cold and 10.4% at tt_rc_high
+against the plan's 9% before the ring was resized, because the step followed the
+band bank's MIM capacitors and the ring current that res_high_po sets through
+the bias. The resized ring's capacitors were trimmed against all seven corners
+at once, and its largest step is now 8.92% at tt_rc_high and 8.60% at ss_cold
+(Design failures, Band steps at the crossings). Band 0's top at ss_cold is
+1268 MHz, 10% below its 1378 MHz at ss.
 
 The pulse generator's width at ss_cold (329.4 ps) sits 0.6 ps inside the plan's
 330 ps, against 301.4 ps at ss (``signoff sim signoff/pll.toml pulsegen bbpd
@@ -318,15 +316,15 @@ at 1.1 times that rate, then bisects for the highest rate at which every ratio
 still counts right (steps of 0.1 times band 0, up to 1.9). The divider before its
 resizing divided N = 13, 15 and 17 by one less at 1735 MHz at ss_cold, and
 counted right only up to 1617 MHz there, because the modulus from the second cell
-reached the first cell after the next input edge. The resized divider counts
-right up to 1.3 times band 0 at ss_cold, its worst case.
+reached the first cell after the next input edge. On the resized ring it counts
+right up to 1.5 times band 0 at tt_rc_low, its worst crossing.
 
-The ring's power at 1 GHz (1.10 mW at tt_rc_low and 1.03 mW at
-ff_hot) and the charge pump's current (26.1 to 35.5 uA) move with res_high_po,
+The ring's power at 1 GHz (0.87 mW at tt_rc_low and at ff_hot) and the charge
+pump's current (26.1 to 35.5 uA) move with res_high_po,
 as the V/R bias intends. Icp·R over the supply stays within 0.217 to 0.219, with
 R from the loop filter's bench at the same crossing. The phase detector's skew
-between each output and its complement grows to 25.8 ps at ss_cold, against 3.0
-to 8.3 ps at the sign-off corners (pfd bench at tt, ss and ff on the same cell).
+between each output and its complement grows to 30.2 ps at ss_cold, against 2.4
+to 6.1 ps at the sign-off corners (pfd bench at tt, ss and ff on the same cell).
 A copy of the ss_cold deck that prints each edge pair puts it at the start of
 each pulse, with the pulse ends matched within 0.2 ps. There upb and dnb fall
 late, most likely because their transmission gate passes the rising flop output
@@ -340,3 +338,6 @@ filter, ring, delay line, divider and output buffer ran as committed at be28ec9,
 and their cells are the same at f025672. The divider ran again, one crossing at
 a time, with its bench and cell as committed at 22ce430. The pulse generator and
 the detector ran last, as committed at f025672 (the retimed pulse generator).
+The resized ring and the divider on it ran again as committed at 37a0a8e, and
+the pfd of 104 transistors as committed at 43aa32b, whose cell is the one in
+use. The other blocks were not run again.

@@ -8,12 +8,17 @@ review and were fixed in the plan before any circuit was drawn. Rows S1 to S6
 come from a second reading of the plan and the specification, and rows R10 to
 R13 from a review of the logic, the model and the corner plan after the first
 loop. Rows R14 to R26 come from a review of the landed logic, model and loop
-and of the plan for the layout. Nothing was simulated in the reviews. Severity is high where the fault
-breaks a binding row or leaves the loop unable to lock, and medium where it
-costs margin or gives a wrong figure. The loop, model, inject, ring and logic
-figures in the last column come from one ``signoff run signoff/pll.toml`` on a
-clean clone (loop, inject and ring from the schematic, model rows from the model
-fitted to the schematic in the same bench run). The block figures come from each
+and of the plan for the layout, and rows R27 to R35 from a review of the
+repairs and of the plan for the drawn ring, the flow and the corrector. The
+first two reviews simulated nothing, and the later ones ran a few cases of
+their own besides reading. Severity is high where the fault breaks a binding
+row or leaves the loop unable to lock, medium where it costs margin or gives a
+wrong figure, and low where it would show only in a case that the product
+avoids. The ring, loop, model and inject figures of rows R1, R12, R17, R19,
+R20, R22 and R25 to R35 come from ``signoff run signoff/pll.toml`` on a clean
+clone of c93cce3 (ring, loop and inject from the schematic, model rows from
+the model fitted to the schematic in the same bench run). The other rows keep
+the figures of the run that closed them, and the block figures come from each
 block's testbench run with ``signoff sim`` at the corners named.
 
 .. list-table::
@@ -32,10 +37,10 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - A fixed bias leg carries about 80% of each stage's current. The loop filter
        is sized from the measured Kvco.
-     - ring bench: Kvco at the 1 GHz band 546, 401 and 645 MHz/V at tt, ss and
-       ff; model rows phase_margin 57.2, 60.1 and 56.4°, bandwidth_low 1.73,
-       1.14 and 2.09 MHz and bandwidth_high 3.97, 2.47 and 4.58 MHz at tt, ss
-       and ff
+     - ring bench: Kvco at the 1 GHz band 596, 499 and 631 MHz/V at tt, ss and
+       ff; model rows phase_margin 57.31, 57.91 and 56.77°, bandwidth_low
+       1.721, 1.453 and 1.862 MHz and bandwidth_high 4.150, 3.352 and 4.744 MHz
+       at tt, ss and ff
    * - R2
      - A detector on node b through a buffer nulls at b = VDD/2, half a stage
        delay after a and b cross, where the switch does nothing. Calibration parks
@@ -255,9 +260,12 @@ block's testbench run with ``signoff sim`` at the corners named.
      - Band 0 reaches 1318 MHz at ss on a schematic with 2 fF a node, and an
        extracted ring runs at 0.45 to 0.8 of a bare schematic.
      - high
-     - Not yet repaired. The ring's wire estimates and headroom come with its
-       layout.
-     - listed in the pending list under the drawn ring
+     - Every ring node carries its floorplan's wire estimate and the ring was
+       resized for band 0 at 1.30 GHz or more at ss with it (R27). The
+       extracted ring comes with the layout.
+     - ring bench with the estimates: band 0's top at 1795, 1378 and 2419 MHz
+       at tt, ss and ff; range_high_drawn on the extracted ring is listed in
+       the pending list under the drawn ring
    * - R18
      - The detector's sample lengthens the next ring cycles by about 21 ps a
        reference period at ss, a spur near −34 dBc by itself.
@@ -278,19 +286,23 @@ block's testbench run with ``signoff sim`` at the corners named.
        first fall drives them to about −0.6 V, and they take microseconds to
        recover while the ring speeds up. With those nodes started settled the
        drift at ss is +0.011 instead of −0.042 ps a cycle per reference cycle.
-       The loop bench now starts them where the running ring holds them.
+       Each switch node now has a keeper (R29), and the loop deck writes no
+       start values on those nodes.
      - drift side decks at tt, ss and ff (variants as is, UP and DN held, nbias
        on its own source, no reference, nodes settled); loop row
-       model_agreement. The product's own recovery after a band change is
-       listed in the pending list
+       model_agreement 5.12, 4.47 and 6.29% at tt, ss and ff; the ring bench's
+       settling after a band change (R29)
    * - R20
      - δ is 0.36, 0.59 and 0.69 at ss, tt and ff with a minimum standard nfet
        switch.
      - medium
      - Not yet repaired. a and b cross near 0.5 V, where a minimum nfet conducts
        0.50, 1 and 1.69 times at ss, tt and ff; three attempts with poly
-       resistors around a wider nfet met δ or the null gap, never both
-       (Design failures, Injection strength over corners).
+       resistors around a wider nfet met δ or the null gap, never both. On the
+       resized ring the switch is an lvt nfet of W 0.42 um and L 0.25 um, and δ
+       reads 0.669, 0.401 and 0.787 at tt, ss and ff. At each of three lengths
+       δ at ff was 1.6 to 2 times δ at ss, while the window allows 1.5 (Design
+       failures, Injection strength over corners).
      - inject bench δ (project row inject_delta); listed in the pending list
    * - R21
      - The timing error is measured from where a and b cross, while the loop
@@ -310,12 +322,13 @@ block's testbench run with ``signoff sim`` at the corners named.
        operating points from the first preroll's state and resumes both runs
        from the last preroll's state. The delay line has 16 taps through an
        nfet tree and 6-bit binary fine loads in 188 transistors, and the deck
-       holds 647.
+       holds 643 with the band keepers (R33).
      - loop bench counts: 180.8, 152.0 and 214.7 million iteration-transistors
        at tt, ss and ff, against 100 (244.0, 198.6 and 299.5 before), and a
        647-transistor deck; with xtrtol at 7 and the injection fit near its
-       null only, 123.9, 123.6 and 140.2; the count is listed in the pending
-       list with its three attempts, and the two-run scheme is the repair left
+       null only, 123.9, 123.6 and 140.2; on the resized ring 126.5, 127.1 and
+       145.0; the count is listed in the pending list with its three attempts,
+       and the two-run scheme is the repair left
    * - R23
      - With a 4-bit coarse code a calibration from tap 16 starts at tap 0.
      - high
@@ -334,7 +347,8 @@ block's testbench run with ``signoff sim`` at the corners named.
      - medium
      - Not yet repaired. The inject bench now measures the nulls in the bands
        where N = 12, 16 and 18 lock; in N = 12's band the detector's null lies
-       about 23 ps (4.8 fine steps) before the injection's at tt and ff. The
+       about 23 ps (4.8 fine steps) before the injection's at tt and ff, and
+       7.48 and 10.24 steps from it on the resized ring. The
        nfet-input detector's null follows b's rise time, and two lvt input
        pairs with longer clock resistors left 1.63 to 3.54 steps (Design
        failures, Detector null in the other bands).
@@ -347,9 +361,97 @@ block's testbench run with ``signoff sim`` at the corners named.
      - Cells 0 and 1 take the modulus from the next cell's y node instead of its
        output and an inverter, and cell 0's a-flop is wider; the divider bench
        checks every ratio at 1.1 times band 0's top, which it measures itself.
-     - divider bench at tt, ss and ff (1952, 1453 and 2562 MHz, every ratio
-       right, highest rate 1.6, 1.8 and 1.5 times band 0) and at the four
-       crossings (Corner crossings)
+     - divider bench (project row divider_ratios, no ratio wrong) at tt, ss
+       and ff on the resized ring (@DIVRATES, every ratio right, highest rate
+       @DIVMAX) and at the four crossings (Corner crossings)
+   * - R27
+     - With 15 fF of wire on out, a and b alone, band 0's top fell to 1425 MHz
+       at tt and 1072 MHz at ss, because about 50 of each node's 53 fF were the
+       next stage's gates.
+     - high
+     - The inverters are a 10/0.15 standard pfet and a 4/0.15 lvt nfet, the
+       starving mirrors have eight fingers a stage behind half-width diodes,
+       both legs of the stage current are scaled together, and the band
+       capacitors are trimmed again with every node's floorplan estimate in
+       place (15 fF on out, a and b, 2.3 to 4.9 fF on the switch nodes).
+     - ring bench: band 0's top 1795, 1378 and 2419 MHz and band 15's bottom
+       481, 351 and 695 MHz at tt, ss and ff, largest band step 7.23, 8.19 and
+       6.34%; ring bench at the four crossings, largest step 8.92% at
+       tt_rc_high (Corner crossings)
+   * - R28
+     - A resize through the fixed leg alone drops Kvco/f by about 1/1.2 and
+       bw_min at ss to about 0.94 MHz, and the minimum switch's δ at ss to
+       about 0.29.
+     - high
+     - Both legs were scaled by the same 0.93, which holds the fixed leg's
+       share at lock, and the filter is unchanged. The injection switch is an
+       lvt nfet, whose δ still misses at tt and ff (R20).
+     - ring bench Kvco at the 1 GHz band 596, 499 and 631 MHz/V at tt, ss and
+       ff; model rows as in R1; inject bench δ, listed in the pending list
+   * - R29
+     - An off band switch's node falls below ground after a band change and
+       loads the ring for microseconds, and the loop deck hid it by starting
+       those nodes settled.
+     - medium
+     - Each switch node has a keeper, an nfet from the node to vss with its gate
+       at nbias, which settles the node's low point near -0.2 V within a few
+       cycles. The plan's keeper from vdd took longer than none and lifted the
+       node to 2.5 V (Design failures, Settling after a band change). The loop
+       deck writes no start values on the switch nodes.
+     - ring bench, a change from band 15 to band 0 while running: the period
+       within 0.1% of its settled value after 17, 17 and 16 cycles at tt, ss
+       and ff, and 13 to 21 cycles at the four crossings; loop rows at every
+       corner
+   * - R30
+     - A 25 ps largest time step instead of 20 moved lock_error at tt by
+       11.6 ps, and a 10 ps step with trtol 1 moved the presets and every loop
+       figure.
+     - medium
+     - Not built yet. The loop bench at tt with the finer step beside the
+       sign-off deck comes with the drawn ring's loop runs.
+     - not built yet
+   * - R31
+     - The divider is clocked from `out`, after the corrector's skew stage, so
+       the corrector would move fb against the injection's null.
+     - high
+     - Not built yet. The output buffer's `div` port ahead of the skew stage
+       comes with the corrector.
+     - not built yet
+   * - R32
+     - nbias drives 65% of every stage's current with a gain of about 6.8 GHz/V,
+       so its noise is common to the three stages and adds coherently.
+     - high
+     - Not built yet. The jitter estimate carries the bias and its mirrors as a
+       line of their own.
+     - not built yet
+   * - R33
+     - The loop deck held 647 of its 650 transistors, while the corrector and
+       12 keepers add about 30.
+     - medium
+     - The pfd went from 120 to 104 transistors. Its missing-reference gates
+       are the input stages of its two fb flops, and the `near` flop squares
+       its own RC edge. With the 12 keepers the deck holds 643. Room for the
+       corrector is not yet found.
+     - loop row loop_deck (650 or fewer): 643; pfd bench at tt, ss, ff and the
+       four crossings before and after (Design failures, Phase-frequency
+       detector)
+   * - R34
+     - At `.op` the ring does not run, so the corrector's integrator rests at
+       one end of its range, and a full settle costs more than the corrector
+       bench's count.
+     - medium
+     - Not built yet. The corrector bench starts its integrator from the duty
+       measured with the corrector held off.
+     - not built yet
+   * - R35
+     - The model went on along each band's end slope past its fitted points,
+       and band 0 forced at ff reached `locked` at 0.032 V.
+     - low
+     - Each band is fitted at 0.4 V and VDD − 0.4 V besides the three inner
+       points and held flat beyond them, and a band that can't reach its target
+       inside that span is no lock point.
+     - model tests at a rail; logic bench case release_unreachable_in_lock
+       (band 0 forced at N = 16 stays unlocked until its release)
    * - —
      - Reset was released without a synchroniser in the reference and fb
        domains, and a write of the N in use cost an 11 us relock.
