@@ -908,7 +908,9 @@ Injection strength over corners
    in N = 12's band to 33.3 and 47.8 ps before the injection's at tt and ff
    (6.99 and 9.94 fine steps), against 4.84 and 4.76 steps before, while the gap
    in N = 16's band is 1.73, 0.24 and 3.07 steps at tt, ss and ff (inject bench
-   on 85f07a5).
+   on 85f07a5). With the keepers to vss that the ring kept (37a0a8e) δ reads
+   0.669, 0.401 and 0.787, and the worst gap 7.48, 1.99 and 10.24 steps (inject
+   bench, design runs).
 
 Delta read off a fit that moved with the null
    δ was the least-squares slope of the sweep points within 25 ps of the null.
