@@ -397,10 +397,12 @@ The undisturbed cold locks at N = 16 that set the accepted bands are the one
 from the reset and three more with the ring's phase moved by 3, 7 and 11 cycles
 (``+phase0``), because a target between two bands gives either.
 
-The figures below come from one run of ``signoff sim signoff/pll.toml logic``
-on the model parameter sets of tt, ss and ff in ``tests/cases`` (model, fitted
-to schematic benches of the 16-tap delay line and the repaired detector by
-``make model-params``). The bench took 55 CPU seconds, and every case passed.
+The figures below come from the logic bench of ``signoff run signoff/pll.toml``
+on a clean clone of c93cce3, on the model parameter sets of tt, ss and ff in
+``tests/cases`` (model, fitted by ``make model-params`` to schematic benches of
+the resized ring with its band keepers, the 104-transistor pfd, the 16-tap
+delay line and the repaired detector). The bench took 37 CPU seconds, and every
+one of its 40 cases passed.
 
 .. list-table::
    :header-rows: 1
@@ -412,39 +414,41 @@ to schematic benches of the 16-tap delay line and the repaired detector by
      - ff
    * - cold lock at N = 12, 16, 18, from the reset's release (us)
      - 11.7, 11.7, 12.0
-     - 12.3, 12.0, 12.1
-     - 12.1, 12.3, 13.0
+     - 12.3, 11.5, 12.1
+     - 12.0, 11.8, 12.0
    * - fine steps per tap from CAL at N = 12, 16, 18
-     - 27, 27, 27
-     - 28, 27, 28
-     - 26, 25, 25
+     - 28, 27, 27
+     - 28, 28, 27
+     - 26, 26, 25
    * - band of the cold lock at N = 16, from the reset and the three phases
-     - 6, 6, 6, 6
-     - 2, 2, 2, 2
-     - 12, 12, 13, 13
+     - 6, 6, 7, 6
+     - 3, 3, 3, 3
+     - 13, 14, 14, 14
    * - relock after 2 us, worst of four return phases (us)
      - 1.52
-     - 1.81
+     - 1.82
      - 2.03
    * - relock after 100 us, worst of two return phases (us)
-     - 2.03
+     - 1.50
      -
      -
    * - lock after a 2 us loss in BAND, from the return, worst of four steps (us)
-     - 11.2
+     - 10.7
      - 11.6
-     - 11.8
+     - 12.8
    * - band after a 2 us loss in BAND, in each of the four steps
-     - 6
-     - 2
-     - 12 or 13
-   * - lock after the release of a forced band, in LOCK and in TRACK (us)
-     - 10.6, 10.6
+     - 7, 7, 6, 6
+     - 3
+     - 14, 13, 13, 14
+   * - lock after the release of a forced band, in LOCK (band 7 and band 0)
+       and in TRACK (band 7) (us)
+     - 10.6, 10.2, 10.6
      -
      -
 
-At ff and N = 16 the target lies between bands 12 and 13, which count 65 or 66
-and 63 in a window against 64. With a resolution of one fb cycle, the choice
+At ff and N = 16 the target lies between two bands (12 and 13 on the first
+ring, 13 and 14 on the resized one), which count just over and just under 64
+in a window. With a resolution of one fb cycle, the choice
 between them depends on the phase of fb at the start of the window, so an
 undisturbed cold lock chooses either. The bench therefore runs the cold lock at
 N = 16 from four ring phases (``+phase0``) and accepts, after a loss in BAND or

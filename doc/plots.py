@@ -26,7 +26,8 @@ def tuning(folder, target):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in np.unique(table[:, 0]).astype(int):
         rows = table[table[:, 0] == band]
-        axes.plot(rows[:, 1], rows[:, 2], color=plt.cm.viridis(band / 15), lw=1.2)
+        rows = rows[np.argsort(rows[:, 1])]
+        axes.plot(rows[:, 1], rows[:, 2], ".-", color=plt.cm.viridis(band / 15), lw=1.2, ms=3)
     axes.axhspan(750, 1125, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")

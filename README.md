@@ -20,7 +20,10 @@ whether the pulse lies early or late against the ring.
 
 Every block is a hand-written SPICE subcircuit of kit devices in `circuits/`,
 with the reason for each size beside the device, junction areas and estimated
-wire loads. `circuits/pll.spice` wires them into the loop. The control logic in
+wire loads. The ring's estimates come from a floorplan sketched at the head of
+its netlist, and a keeper on each band switch node holds an off plate near
+ground, so the ring settles within 17 cycles of a band change.
+`circuits/pll.spice` wires them into the loop. The control logic in
 `rtl/` is synthesisable SystemVerilog: it searches the band, waits for lock,
 calibrates the injection delay, tracks drift and relocks on its stored codes
 (the Control logic manual). The real-number model in `model/` closes both loops around
@@ -32,46 +35,47 @@ every repair of the last design review that is still open.
 ## Results
 
 The figures below come from one `signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone of ff916ea (ngspice 45, sky130A models, Icarus
+`.ci/run` on a clean clone of c93cce3 (ngspice 45, sky130A models, Icarus
 Verilog 13, Verilator for the logic in the transistor loop). The source column
 says whether a figure comes from the schematic or from the model fitted to the
 schematic in the same bench run. None is from an extracted layout yet.
 
 | row | figure | source | tt | ss | ff | limit | state |
 |---|---|---|---|---|---|---|---|
-| range_low | ring.fmin_mhz | schematic | 478.7 | 349.6 | 656.7 | 750 or less | met |
-| range_high | ring.fmax_mhz | schematic | 1772 | 1318 | 2326 | 1125 or more | met |
-| band_overlap | ring.overlap_pct | schematic | 79.4 | 73.7 | 85.3 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 18.39 | 6.15 | 23.15 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.46 | 6.28 | 9.42 | 5 or less | missed at ss and ff, pending |
-| spur | loop.spur_dbc | schematic, run lock | −50.32 | −45.69 | −64.64 | −32 or less | met |
-| spur_stretch | loop.spur_dbc | schematic, run lock | −50.32 | −45.69 | −64.64 | −35 or less | stretch, met |
-| timing_error | loop.timing_error_ps | schematic, run lock, from the injection's null | −0.12 | −7.73 | 2.14 | printed | stretch |
-| power | loop.power_mw | schematic, run lock | 2.28 | | | 10 or less at tt | met, analog blocks only |
-| model_agreement | loop.model_error_pct | model against schematic, run step | 4.96 | 14.31 | 7.34 | 20 or less | met |
-| lock_time | model.lock_time_us | model | 11.68 | 12.00 | 12.29 | 20 or less | met |
-| relock_time | model.relock_time_us | model | 2.016 | 1.808 | 2.016 | 3 or less | met |
-| phase_margin | model.pm_deg | model | 57.20 | 59.98 | 56.29 | 50 or more | met |
-| bandwidth_low | model.bw_min_mhz | model | 1.707 | 1.127 | 2.128 | 1 or more | met |
-| bandwidth_high | model.bw_max_mhz | model | 3.921 | 2.437 | 4.689 | 5 or less | met |
+| range_low | ring.fmin_mhz | schematic | 481.3 | 351.2 | 695.3 | 750 or less | met |
+| range_high | ring.fmax_mhz | schematic | 1795 | 1378 | 2419 | 1125 or more | met |
+| band_overlap | ring.overlap_pct | schematic | 84.7 | 80.1 | 87.5 | 10 or more | met |
+| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 13.02 | 9.31 | 29.79 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.89 | 3.90 | 3.33 | 5 or less | met |
+| spur | loop.spur_dbc | schematic, run lock | −47.71 | −50.95 | −44.67 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | schematic, run lock | −47.71 | −50.95 | −44.67 | −35 or less | stretch, met |
+| timing_error | loop.timing_error_ps | schematic, run lock, from the injection's null | −2.35 | 3.16 | −7.74 | printed | stretch |
+| power | loop.power_mw | schematic, run lock | 2.09 | | | 10 or less at tt | met, analog blocks only |
+| model_agreement | loop.model_error_pct | model against schematic, run step | 5.12 | 4.47 | 6.29 | 20 or less | met |
+| lock_time | model.lock_time_us | model | 12.01 | 12.27 | 13.31 | 20 or less | met |
+| relock_time | model.relock_time_us | model | 2.016 | 1.856 | 2.016 | 3 or less | met |
+| phase_margin | model.pm_deg | model | 57.31 | 57.91 | 56.77 | 50 or more | met |
+| bandwidth_low | model.bw_min_mhz | model | 1.721 | 1.453 | 1.862 | 1 or more | met |
+| bandwidth_high | model.bw_max_mhz | model | 4.150 | 3.352 | 4.744 | 5 or less | met |
 | logic_bench | logic.failures | RTL around the model | 0 | | | 0 | met |
-| null_gap (project) | inject.null_gap_steps, worst of N = 12, 16, 18 | schematic | 4.84 | 1.34 | 4.76 | 1 or less | missed, pending |
-| inject_delta (project) | inject.delta, N = 16's band | schematic | 0.578 | 0.334 | 0.697 | 0.4 to 0.6 | missed at ss and ff, pending |
-| detector_kick (project) | kick.kick_size_ps | schematic | 0.44 | 0.70 | 0.88 | 2 or less | met |
+| null_gap (project) | inject.null_gap_steps, worst of N = 12, 16, 18 | schematic | 7.48 | 1.99 | 10.24 | 1 or less | missed, pending |
+| inject_delta (project) | inject.delta, N = 16's band | schematic | 0.669 | 0.401 | 0.787 | 0.4 to 0.6 | missed at tt and ff, pending |
+| detector_kick (project) | kick.kick_size_ps | schematic | 0.15 | 0.40 | 0.17 | 2 or less | met |
 | detector_offset (project) | bbpd_mismatch.offset_mv, sigma of 8 samples | schematic, mismatch | 36.98 | 38.0 | 36.4 | 20 or less | missed, pending (ss and ff from design runs) |
 | fine_step_ss (project) | delayline.fine_max_ps | schematic | | 8.17 | | 9 or less at ss | met |
 | line_transistors (project) | delayline.transistors | netlist | | 188 | | 190 or less | met |
-| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 123.9 | 123.6 | 140.2 | 100 or less | missed, pending |
-| loop_deck (project) | loop.deck_transistors | schematic | 647 | 647 | 647 | 650 or less | met |
+| divider_ratios (project) | divider.n_wrong at 1.1 times band 0's top | schematic | 0 | 0 | 0 | 0 | met |
+| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 126.5 | 127.1 | 145.0 | 100 or less | missed, pending |
+| loop_deck (project) | loop.deck_transistors | schematic | 643 | 643 | 643 | 650 or less | met |
+| (printed) | ring.band_settle_cycles, band 15 to band 0 | schematic | 17 | 17 | 16 | | printed |
 | jitter, duty, flow rows | | | | | | | not built |
 
 The loop bench fits every block at the corner and sets its presets from the
 fit: the band and vctrl from the fitted ring, the delay code from the fitted
 injection null and delay line. It then runs prerolls of the whole loop with the
 pump and injection off until the last fb cycle is within 0.1 MHz of 16 ns
-(three prerolls at tt and ff, four at ss). The first preroll also gives the
-level at which each off band switch node on b sits in a running ring, and the
-later prerolls start those nodes there. Every preroll after the first holds one
+(three prerolls at tt and ff, four at ss). The band switch nodes start where
+the operating point and their keepers put them. Every preroll after the first holds one
 reference edge on an fb edge and the control logic in reset, so that its last
 cycle carries the detector's sample and the logic's time steps as a locked
 cycle does. The last preroll's own pulse, timed against the crossing that the
@@ -89,21 +93,26 @@ blanked cycle. Run step starts aligned with injection off, steps the reference
 phase 200 ps early and compares 10 cycles of response with the model fitted in
 the same bench run. The serializer's 100 fF loads `out` in both, and each
 logic line reaches its gates through one kit inverter. The presets at tt were
-band 6, vctrl 0.8979 V, Icp 30.1 uA up and 31.9 uA down through the pfd, a
-pump offset of −18.6 ps, a line 26.5 ps faster after its first edge and delay
-code 9/25. The detector still voted late on every decision, and tracking moved
-the fine code up two steps to 27 (35 at ss, 36 at ff), after which the pulse
-sat 0.12 ps early of the injection's null at tt. The two steps inside the
-window set lock_drift, which misses at ss and ff.
+band 7, vctrl 0.9622 V, Icp 31.3 uA up and 30.9 uA down through the pfd, a
+pump offset of −11.3 ps, a line 26.5 ps faster after its first edge and delay
+code 9/28. The detector voted late on 24 of 26 decisions (26 of 26 at ss and
+13 of 26 at ff), and tracking moved the fine code from 28 to 29 at tt and from
+35 to 37 at ss and left it at 36 at ff, after which the pulse sat 2.35 ps
+early of the injection's null at tt. The step inside the window sets most of lock_drift at
+tt (4.89 ps against 5).
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
 N = 12, 16 and 18, relock the worst over eight return phases after a 2 us and a
 100 us absence, and margin and bandwidth the worst over N = 12 to 18. The
 pump's currents are fitted with the pfd driving it, over errors of up to
-250 ps, and the model's ring follows vctrl through its fitted control pole. For
-N of 14 or less the logic cuts the pump current to three quarters, which holds
-the widest closed-loop bandwidth at ff (N = 12) to 4.69 MHz.
+250 ps, and the model's ring follows vctrl through its fitted control pole
+and is held flat beyond the points fitted at 0.4 V and VDD − 0.4 V. For N of
+14 or less the logic cuts the pump current to three quarters, so the widest
+closed-loop bandwidth at ff is 4.74 MHz at N = 15, with the full current, and
+N = 12 there gives 3.09 MHz. The lock testbench writes N two reference cycles
+after the reset's release, and the bench refuses a lock at another ratio than
+the one written.
 
 ![Ring tuning at tt](doc/tuning_tt.png)
 
@@ -122,6 +131,12 @@ root:
 |---|---|
 | `make loop` | installs the Python packages and the project's `lowland` package, then runs the whole transistor loop at tt, locked with injection on and the control logic tracking (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make test` | installs the same and runs the tests (`python3 -m pytest -q tests`) |
+
+`make loop` prints the loop's figures at tt and then ends in make's `Error 1`,
+because `signoff sim` exits nonzero while any row that it runs misses. At tt
+the one row of the loop bench that misses is loop_count (126.5 million
+iteration-transistors against 100, listed in `signoff/pending`), so that end
+is expected and does not mean a broken set-up.
 
 The `lowland` package holds the deck machinery that every bench and model
 script imports: the ngspice session, the whole-loop deck and its presets, the
@@ -165,19 +180,19 @@ every machine: the Newton iterations of every session, operating points
 included, and its time points, from `rusage all`, times the transistors of the
 session's deck. It prints one line a session and the sum at the corner
 (`loop.iteration_transistors_m`), and the whole-loop deck's transistors
-(`loop.deck_transistors`, 647 with the 16-tap delay line). In the sign-off run
-above:
+(`loop.deck_transistors`, 643 with the 16-tap delay line, the 104-transistor
+pfd and the ring's 12 band keepers). In the sign-off run above:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock run, iterations / time points | 86,691 / 21,094 | 83,162 / 21,118 | 96,150 / 21,865 |
-| step run, iterations / time points | 38,073 / 9,239 | 36,377 / 9,219 | 42,279 / 9,582 |
-| lock run, million iteration-transistors | 56.1 | 53.8 | 62.2 |
-| step run | 24.6 | 23.5 | 27.4 |
-| prerolls | 17.3 (three) | 21.5 (four) | 22.3 (three) |
-| block fits and the line's first-edge session (ten sessions) | 25.8 | 24.7 | 28.3 |
-| sum, against 100 | 123.9 | 123.6 | 140.2 |
-| CPU minutes of the bench | 18.1 | 18.0 | 20.8 |
+| lock run, iterations / time points | 85,561 / 21,085 | 82,654 / 21,119 | 95,087 / 21,854 |
+| step run, iterations / time points | 37,444 / 9,236 | 36,157 / 9,218 | 41,845 / 9,568 |
+| lock run, million iteration-transistors | 55.0 | 53.1 | 61.1 |
+| step run | 24.1 | 23.2 | 26.9 |
+| prerolls | 16.4 (three) | 21.0 (four) | 22.6 (three) |
+| block fits and the line's first-edge session (ten sessions) | 31.0 | 29.6 | 34.4 |
+| sum, against 100 | 126.5 | 127.1 | 145.0 |
+| CPU minutes of the bench, on the machine of that run | 7.5 | 7.4 | 8.3 |
 
 Every session solves with KLU, which takes about two thirds of the default
 solver's time on these decks. The sessions after the first preroll start
@@ -189,7 +204,10 @@ without one. The loop bench's injection fit sweeps only the errors near the
 null. The largest time step of 20 ps then binds in the lock run, and 25 ps
 moved the lock error at tt by 11.6 ps, so the count stays over its budget
 until the settling moves to a behavioural run, as the specification's two-run
-scheme allows.
+scheme allows. The ring fit sweeps five vctrl points in bands 0, 8 and 15,
+which added about 4,500 time points to its session against the sign-off run on
+ff916ea, and the smaller pfd took 3 to 4 million off each corner (design runs on
+43aa32b).
 
 ## Corners
 
@@ -204,7 +222,7 @@ scheme allows.
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and `pll.spice`, the loop |
-| `benches/` | a deck for each block, `ring.sp` for the tuning rows, `bbpd_mismatch.sp` for the detector's offset over mismatch, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
+| `benches/` | a deck for each block, `ring.sp` for the tuning rows and the settling after a band change (read by `ring_settle.py`), `bbpd_mismatch.sp` for the detector's offset over mismatch, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
 | `rtl/` | the control logic and its testbenches |
 | `model/` | the real-number model, its testbenches, the model bench and the generator of the parameter sets in `tests/cases/` |
 | `lowland/` | the package: ngspice sessions, deck text and presets, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, the logic and kick benches' cases and decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |

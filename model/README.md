@@ -184,39 +184,46 @@ not come within 60 us ends its job, and the bench then prints no relock figure.
 ## Results
 
 The figures below come from the model fitted to the schematic cells, in the
-runs `signoff sim signoff/pll.toml model --corner C --out build/model-params/C`
-that `make model-params` made at each corner from commit f439b39, on the
-16-tap delay line and the repaired detector. `tests/cases/model_params_C.txt`
-holds the parameters of the same runs, and the sign-off run on f50a2da gave
-the same figures.
+model bench of `signoff run signoff/pll.toml` on a clean clone of c93cce3, on
+the resized ring with its band keepers and the 104-transistor pfd. The runs
+`signoff sim signoff/pll.toml model --corner C` that `make model-params` made
+at each corner from commit 37a0a8e, whose cells are the same, gave the same
+figures, and `tests/cases/model_params_C.txt` holds their parameters.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_time_us (worst of N = 12, 16, 18) | 11.68 (N = 12) | 12.00 (N = 12) | 12.29 (N = 12) | 20 or less at ss |
-| relock_time_us (N = 12, 16, 18, 2 and 100 us absences, eight return phases) | 2.02 (N = 12, 100 us) | 1.82 (N = 12, 100 us) | 2.02 (N = 12, 2 us) | 3 or less |
-| pm_deg (least over N = 12 to 18) | 57.2 (N = 15) | 60.0 (N = 15) | 56.5 (N = 15) | 50 or more |
-| bw_min_mhz (least crossover) | 1.72 (N = 13) | 1.13 (N = 14) | 2.08 (N = 14) | 1 or more |
-| bw_max_mhz (largest closed-loop bandwidth) | 3.94 (N = 15) | 2.44 (N = 15) | 4.56 (N = 15) | 5 or less |
+| lock_time_us (worst of N = 12, 16, 18) | 12.01 (N = 18) | 12.27 (N = 12) | 13.31 (N = 16) | 20 or less at ss |
+| relock_time_us (N = 12, 16, 18, 2 and 100 us absences, eight return phases) | 2.02 (N = 18, 100 us) | 1.86 (N = 18, 2 us) | 2.02 (N = 16, 2 us) | 3 or less |
+| pm_deg (least over N = 12 to 18) | 57.3 (N = 15) | 57.9 (N = 15) | 56.8 (N = 15) | 50 or more |
+| bw_min_mhz (least crossover) | 1.72 (N = 14) | 1.45 (N = 14) | 1.86 (N = 12) | 1 or more |
+| bw_max_mhz (largest closed-loop bandwidth) | 4.15 (N = 15) | 3.35 (N = 15) | 4.74 (N = 15) | 5 or less |
 | filter R, C1, C2 (kΩ, pF, pF) | 13.00, 30.00, 1.30 | 15.57, 33.50, 1.46 | 10.86, 26.66, 1.15 | |
-| Icp up, down (uA) | 31.5, 30.8 | 25.3, 24.7 | 39.0, 35.6 | |
+| Icp up, down (uA) | 31.3, 30.9 | 25.4, 24.9 | 38.1, 39.5 | |
 | icp_low_ratio | 0.753 | 0.755 | 0.752 | |
-| pfd_offset_s (ps) | −9.1 | −0.1 | −13.7 | |
+| pfd_offset_s (ps) | −11.3 | −5.8 | −16.1 | |
 | vctrl_min_v, vctrl_max_v (V) | 0.001, 1.785 | 0.004, 1.692 | 0.001, 1.879 | |
-| ring_pole_s (ns) | 4.46 | 5.28 | 3.61 | |
-| injection null (ps), delta | 12.3, 0.57 | 32.3, 0.35 | 5.0, 0.66 | |
-| cpu_min, of which Icarus | 2.64, 0.87 | 2.95, 0.99 | 2.81, 0.77 | |
+| ring_pole_s (ns) | 3.50 | 4.55 | 2.90 | |
+| injection null (ps), delta | 3.3, 0.66 | 23.6, 0.43 | 0.2, 0.75 | |
+| cpu_min, of which Icarus | 2.15, 0.52 | 2.11, 0.64 | 2.20, 0.52 | |
 
-Kvco/N is highest at low N. At ff, N = 12 locks in band 15 at 0.66 V. There the
-model's ring, continued along its end slope, gave Kvco 631 MHz/V, so Kvco/N was
-52.6 MHz/V against 39.9 at N = 16 (583.7 MHz/V once held to its span, see Ring
-span). With the
-full pump current at every N, `lowland.model` gave a closed-loop bandwidth of
-6.24 MHz there on the parameters of commit 18f2b51. The logic therefore sets `pump_low` for
-N of 14 or less, which turns off a quarter of the pump current, and N = 12 at ff
-fell to 4.46 MHz on those parameters. The cut costs crossover where the ring is slow, so the least
-crossover at ss (1.13 MHz at N = 14 above) is the figure nearest its limit. A single
-cut for every N cannot hold both bandwidth rows with 10% to spare (0.8 gives
-4.81 MHz at ff and 1.13 MHz at ss).
+Before the lock testbench wrote N after the reset synchroniser had released,
+every lock and relock run of the bench ran at N = 16, whatever N it named
+(Design failures, "Divide ratio lost in the reset"). The bench now refuses a
+lock whose settled frequency is not N times the reference's.
+
+Kvco/N is highest at low N. On the first ring, N = 12 at ff locked in band 15
+at 0.66 V, where the model's ring, continued along its end slope, gave Kvco
+631 MHz/V, so Kvco/N was 52.6 MHz/V against 39.9 at N = 16. With the full pump
+current at every N, `lowland.model` gave a closed-loop bandwidth of 6.24 MHz
+there on the parameters of commit 18f2b51. The logic therefore sets `pump_low`
+for N of 14 or less, which turns off a quarter of the pump current, and N = 12
+at ff fell to 4.46 MHz on those parameters. On the resized ring N = 12 at ff
+locks in band 15 at 0.60 V with Kvco 448 MHz/V, and the widest bandwidth at ff
+moved to N = 15 with the full current (4.74 MHz). The cut costs crossover
+where the ring is slow, so the least crossover at ss (1.45 MHz at N = 14 above)
+is the figure nearest its limit. A single cut for every N could not hold both
+bandwidth rows with 10% to spare on the first ring (0.8 gave 4.81 MHz at ff and
+1.13 MHz at ss).
 
 With C2 ten times too large (`tests/faults/c2_ten_times.patch`), the fit reads
 12.8 pF and the margin falls to 23.9° at tt, and relock misses too (3.04 us), in
