@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
-BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd divider outbuf inject kick
+BLOCK_BENCHES := bias pfd chargepump loopfilter ring pulsegen delayline bbpd outbuf inject kick
 
-.PHONY: deps loop test signoff benches $(BLOCK_BENCHES) plots crossings clean
+.PHONY: deps loop test signoff benches $(BLOCK_BENCHES) divider plots crossings clean
 
 # pip makes an editable install only with the wheel package, which is not installed, so the lowland
 # package is installed by setuptools' develop command, which needs nothing more and works offline
@@ -32,10 +32,14 @@ test: deps
 signoff: deps
 	signoff run $(CONFIG)
 
-benches: $(BLOCK_BENCHES)
+benches: $(BLOCK_BENCHES) divider
 
 $(BLOCK_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# sign-off checks the ratios at 1.1 times band 0 only; this also bisects for the highest rate
+divider:
+	signoff sim $(CONFIG) divider --corner $(CORNER) --at searches=3
 
 # eight fixed-seed mismatch samples on two cores
 .PHONY: bbpd_mismatch
@@ -50,7 +54,8 @@ CROSSING_BENCHES := bias pfd chargepump loopfilter ring delayline divider outbuf
 
 crossings:
 	status=0; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
+	  search=; [ $$bench = divider ] && search="--at searches=3"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 $$search --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
 clean:

@@ -6,6 +6,10 @@ divider ratios at 1.1 times the fastest band, highest rate and power
 .include ../circuits/bias.spice
 
 vdd vdd 0 {vdd}
+
+* bisection steps for the highest rate, 0 in sign-off (make divider runs 3)
+.param searches=0
+vsearches searches 0 {searches}
 vdrive drive 0 {vdd}
 vring ringsupply 0 {vdd}
 
@@ -54,10 +58,11 @@ xpfdmn68 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 .option method=trap
 .control
 set num_threads=1
-save v(vdd) v(tap) v(fb) i(vdd)
+save v(vdd) v(tap) v(fb) i(vdd) v(searches)
 op
 setplot const
 let vsup = op1.v(vdd)
+let steps = op1.v(searches)
 let vmid = vsup/2
 let vlow = 0.2*vsup
 let vhigh = 0.8*vsup
@@ -82,7 +87,7 @@ echo "band0_mhz = $&band0_mhz"
 * the ring is stopped for the divider runs
 alter vring dc = 0
 
-* every ratio at 1.1 times band 0, then three steps of a bisection for the
+* every ratio at 1.1 times band 0, then the steps of a bisection for the
 * highest rate, between 1.1 and 1.9 times band 0 or, if 1.1 fails, between
 * 0.5 and 1.1. From half an input period before the first fb rise after 16
 * input periods, two fb periods must each be N input periods, and each rise
@@ -94,7 +99,7 @@ let lowest = 0.5
 let highest = 1.9
 let rate_max_mhz = 0
 let run = 0
-while run < 4
+while run < 1 + steps
   let rate = factor*band0_mhz*1e6
   let tin = 1/rate
   let ramp = 0.4*tin
@@ -191,7 +196,9 @@ while run < 4
   let factor = (lowest + highest)/2
   let run = run + 1
 end
-echo "rate_max_mhz = $&rate_max_mhz"
+if steps > 0
+  echo "rate_max_mhz = $&rate_max_mhz"
+end
 
 * supply power at N = 16 and 1.0 GHz, over two fb periods
 alter @vclk[pulse] = [ 0 $&vsup 0.2n 0.4n 0.4n 0.1n 1n ]
