@@ -213,8 +213,9 @@ class LoopDeck:
         return "\n".join([
             # run starts high and falls at once, because the logic's reset acts on an edge
             step_source("vrun", "run", [0.2e-9] + list(run), self.vdd, level=1),
-            # at ss ngspice stopped with a time step too small at the corner of a 50 ps pwl edge on
-            # blank, and at the same corner of 250 ps and 1 ns later ones, so blank has no corner
+            # at ss ngspice stopped with a time step too small at the end of a 50 ps pwl edge on
+            # blank, and at the end of a 250 ps edge and of a 50 ps edge 1 ns earlier, so blank
+            # rises on a tanh, which has no corner
             smooth_step_source("blank", "blank", blank, self.vdd),
             "alogic_in [" + " ".join(LOGIC_INPUTS) + "] [" + " ".join(f"d_{x}" for x in LOGIC_INPUTS)
             + "] logic_adc",
