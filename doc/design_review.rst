@@ -362,8 +362,10 @@ block's testbench run with ``signoff sim`` at the corners named.
        output and an inverter, and cell 0's a-flop is wider; the divider bench
        checks every ratio at 1.1 times band 0's top, which it measures itself.
      - divider bench (project row divider_ratios, no ratio wrong) at tt, ss
-       and ff on the resized ring (1978, 1517 and 2665 MHz, every ratio right, highest rate
-       1.6, 1.8 and 1.5 times band 0) and at the four crossings (Corner crossings)
+       and ff on the resized ring (1978, 1517 and 2665 MHz, every ratio
+       right); its search, which ``make divider`` runs, gave a highest rate of
+       1.6, 1.8 and 1.5 times band 0 in the sign-off run on c93cce3; the four
+       crossings (Corner crossings)
    * - R27
      - With 15 fF of wire on out, a and b alone, band 0's top fell to 1425 MHz
        at tt and 1072 MHz at ss, because about 50 of each node's 53 fF were the

@@ -145,7 +145,8 @@ development mode into the user's site, so each checkout with its own HOME uses
 its own copy.
 
 Other targets: `make ring` and the other block names run one block bench at tt
-(`CORNER=ss` for another corner), `make inject` the injection null sweep,
+(`CORNER=ss` for another corner, and `make divider` also searches for the
+divider's highest rate), `make inject` the injection null sweep,
 `make model` the model bench, `make model-params` the parameter sets that the
 logic bench reads (the model bench's fit at tt, ss and ff), `make logic` the
 logic's self-checking bench, `make signoff` the whole sign-off, `make crossings`
@@ -160,18 +161,22 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests and the whole sign-off, and
 prints `signoff/pending` and its own CPU and wall time. On a clean clone of
-ff916ea with an empty HOME it passed 368 tests and ended `SIGNOFF OPEN`
-(faults 3 of 3) in 127.1 CPU minutes and 29 minutes of wall time on six of
-the machine's eight cores, within 140, while a second clean clone ran on the
-other two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with an
-identical table of figures, and took 108.7 CPU minutes and 57 minutes of wall
-time, within the 90 minutes that two cores allow. Two later commits write the
-fits' two-inverter driver and the kick bench's reference receiver once each,
-without changing any deck's nodes or devices; `.ci/run` on a clean clone of
-7956633, on all eight cores, gave the same verdict and an identical table of
-figures in 109.5 CPU minutes and 20 minutes of wall time. The other commits
-after ff916ea change only the README, `doc/`, the lock plot redrawn from that
-run and the text of rows in `signoff/pending`.
+74ba338 with an empty HOME it passed 455 tests and ended `SIGNOFF OPEN`
+(faults 3 of 3) in 62.6 CPU minutes and 14 minutes of wall time on six of the
+machine's eight cores, within 150, while a second clean clone ran on the other
+two cores (`taskset -c 0,1 bash .ci/run`), ended the same way with an
+identical table of figures, and took 58.8 CPU minutes and 30 minutes of wall
+time, within the 90 minutes that two cores allow. This machine ran the loop
+bench about 2.45 times as fast as the machine of the earlier runs (7.5 against
+18.1 CPU minutes at tt, for 126.5 and 123.9 million iteration-transistors). At
+that ratio the same CI would take about 153 CPU minutes there, just over the
+150 allowed. That machine was not available, so the figure is an estimate. The
+run on c93cce3 that gave the table above took 71.4 CPU minutes on the same six cores, with the
+divider's search for its highest rate and a 4000-cycle band change in the
+ring bench, which the two commits after it leave out of sign-off. Every figure
+in the table is the same in both runs. The commits after 74ba338 change only
+the README, `doc/`, the text of rows in `signoff/pending` and one comment in
+`lowland/presets.py`.
 
 ## Cost
 
@@ -207,7 +212,9 @@ until the settling moves to a behavioural run, as the specification's two-run
 scheme allows. The ring fit sweeps five vctrl points in bands 0, 8 and 15,
 which added about 4,500 time points to its session against the sign-off run on
 ff916ea, and the smaller pfd took 3 to 4 million off each corner (design runs on
-43aa32b).
+43aa32b). Outside the loop bench, sign-off runs the ring bench's band change
+for 1000 cycles of band 0 and the divider's ratios at 1.1 times band 0 without
+its search for the highest rate, which `make divider` adds.
 
 ## Corners
 
