@@ -158,7 +158,7 @@ Settling after a band change
    15 to band 0 at the centre vctrl, with the band bits through line drivers,
    and counts the cycles until every period stays within 0.1% of the settled
    one. The ring before the resize took 898, 1730 and 480 cycles at tt, ss and
-   ff (ring bench on a48291, 4000 cycles after the change), against the 128 ns
+   ff (ring bench on a48a291, 4000 cycles after the change), against the 128 ns
    that the band search waits, and its nodes were still climbing at the end of
    the run.
 
