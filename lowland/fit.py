@@ -140,8 +140,8 @@ def ring_from_table(data, segments, vdd):
     slopes = []
     for crossing in falls[(falls > start) & (falls < end)]:
         after = np.searchsorted(time, crossing)
-        near = slice(max(after - 2, 0), after + 2)
-        if after >= 2 and after + 2 <= len(time) and np.ptp(time[near]) < 0.1 * period:
+        near = slice(after - 2, after + 2)
+        if 2 <= after <= len(time) - 2 and np.ptp(time[near]) < 0.1 * period:
             slopes.append(-np.polyfit(time[near], (data["v(a)"] - data["v(b)"])[near], 1)[0])
     if not slopes:
         raise RuntimeError("no a/b slope at the null")
