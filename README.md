@@ -175,8 +175,9 @@ run on c93cce3 that gave the table above took 71.4 CPU minutes on the same six c
 divider's search for its highest rate and a 4000-cycle band change in the
 ring bench, which the two commits after it leave out of sign-off. Every figure
 in the table is the same in both runs. The commits after 74ba338 change only
-the README, `doc/`, the text of rows in `signoff/pending` and one comment in
-`lowland/presets.py`.
+the README, `doc/`, the text of rows in `signoff/pending`, one comment in
+`lowland/presets.py` and a bound check in `lowland/fit.py` that selects the
+same samples as before (the tests pass on it, and CI was not run again).
 
 ## Cost
 
