@@ -58,5 +58,12 @@ crossings:
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 $$search --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
+# magic reads a stale ring.mag before it draws, so the folder is emptied first
+.PHONY: gds
+gds:
+	rm -rf build/gds && mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl < /dev/null > magic.log 2>&1
+	test -s build/gds/ring.gds
+
 clean:
 	rm -rf build

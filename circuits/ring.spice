@@ -92,29 +92,4 @@ xkeep33 sw33 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 * injection switch across stage 3
 xinj a inj b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than minimum to bring delta down at tt and ff
 
-* wire loads
-cw1 out vss 15f $ floor for a node that leaves the cell
-cw2 a vss 15f $ as out
-cw3 b vss 15f $ as out
-cw4 vp1 vss 2f $ 14 um strap
-cw5 vp2 vss 2f $ as vp1
-cw6 vp3 vss 2f $ as vp1
-cw7 vn1 vss 2f $ 14 um strap
-cw8 vn2 vss 2f $ as vn1
-cw9 vn3 vss 2f $ as vn1
-cw10 psum vss 6.2f $ 62 um across three mirror rows
-cw11 nsum vss 6.2f $ 62 um across three mirror rows
-cw12 deg vss 2f $ short
-cw13 sw10 vss 2.3f $ 4 um drop, one plate
-cw14 sw11 vss 2.6f $ 8 um, two plates
-cw15 sw12 vss 3.3f $ 15 um, four plates
-cw16 sw13 vss 4.9f $ 23 um, eight plates
-cw17 sw20 vss 2.3f $ as sw10
-cw18 sw21 vss 2.6f $ as sw11
-cw19 sw22 vss 3.3f $ as sw12
-cw20 sw23 vss 4.9f $ as sw13
-cw21 sw30 vss 2.3f $ as sw10
-cw22 sw31 vss 2.6f $ as sw11
-cw23 sw32 vss 3.3f $ as sw12
-cw24 sw33 vss 4.9f $ as sw13
 .ends ring
