@@ -65,5 +65,11 @@ gds:
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl < /dev/null > magic.log 2>&1
 	test -s build/gds/ring.gds
 
+# magic writes each finger as its own device, and the loop deck simulates every instance
+.PHONY: pex
+pex: gds deps
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) -m lowland.extracted build/extracted/ring.spice build/pex/ring.spice
+
 clean:
 	rm -rf build

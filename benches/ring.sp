@@ -192,7 +192,7 @@ alterparam after = 0
 reset
 alter @vctl[pwl] = [ 0 $&vmid 1 $&vmid ]
 save v(out) v(band0) v(band1) v(band2) v(band3)
-tran 20p $&stop
+tran 5p $&stop
 let settle_time_points = length(time)
 print settle_time_points
 set wr_singlescale
