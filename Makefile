@@ -14,6 +14,20 @@ deps:
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# the loop bench at tt on sign-off's deck and on a 10 ps step with trtol 1, side by side on two cores
+CONVERGE := build/converge
+
+.PHONY: loop-converge
+loop-converge: deps
+	rm -rf $(CONVERGE) && mkdir -p $(CONVERGE)
+	LOWLAND_LOOP_JOBS=1 signoff sim $(CONFIG) loop --corner tt -j 1 --out $(CONVERGE)/signoff \
+	  > $(CONVERGE)/signoff.log 2>&1 & \
+	LOWLAND_LOOP_JOBS=1 signoff sim $(CONFIG) loop --corner tt -j 1 --at max_step_ps=10 --at trtol=1 \
+	  --out $(CONVERGE)/finer > $(CONVERGE)/finer.log 2>&1 & \
+	wait
+	for run in signoff finer; do mkdir -p $(CONVERGE)/$$run && mv $(CONVERGE)/$$run.log $(CONVERGE)/$$run/sim.log; done
+	$(PYTHON) benches/converge.py $(CONVERGE)/signoff $(CONVERGE)/finer --config $(CONFIG)
+
 .PHONY: model
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)

@@ -15,7 +15,7 @@ from lowland import measure, model
 from lowland.corner import corner_setup
 from lowland.deck import BLOCKS, DIVIDE, EDGE, REF_PERIOD, RING_TARGET
 from lowland.fit import NULL_ERRORS, fit_all, ring_model_lock
-from lowland.ngspice import Bench
+from lowland.ngspice import Bench, step_settings
 from lowland.presets import Loop, settle_presets
 
 PHASE_ERROR = 200e-12
@@ -40,6 +40,12 @@ def main():
     parser.add_argument("--dir", default="build/loop", help="run folder when run by hand")
     args = parser.parse_args()
 
+    # signoff sim --at max_step_ps=10 --at trtol=1 runs every session of the bench finer
+    try:
+        max_step, trtol = step_settings()
+    except ValueError as error:
+        sys.exit(f"loop bench: {error}")
+
     workdir, header, cells, vdd, temp = corner_setup(args.dir, BLOCKS)
     missing = [b for b in BLOCKS if b not in cells]
     if missing:
@@ -48,7 +54,7 @@ def main():
 
     # ngspice runs at once; LOWLAND_LOOP_JOBS=1 runs them in turn on a busy machine
     jobs = 1 if os.environ.get("LOWLAND_LOOP_JOBS", "2") == "1" else 2
-    bench = Bench(workdir, header, cell_text, vdd, temp)
+    bench = Bench(workdir, header, cell_text, vdd, temp, max_step, trtol)
     loop = Loop(bench)
     filter_text = cells["loopfilter"]
 
@@ -67,6 +73,8 @@ def main():
     coarse, fine, steps, target, achieved = codes
     vctrl = deck.vctrl
 
+    print(f"max_step_ps = {max_step * 1e12:g}")
+    print(f"trtol = {trtol:g}")
     print(f"preset_band = {band}")
     print(f"preset_kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"predicted_vctrl_v = {predicted:.4f}")

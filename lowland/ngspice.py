@@ -6,6 +6,10 @@ from pathlib import Path
 from lowland import ROOT, measure
 from lowland.deck import session_counts, transistor_count
 
+# sign-off's time step and truncation tolerance
+MAX_STEP = 20e-12
+TRTOL = 7
+
 
 def split_subckts(text):
     """Subcircuit bodies by name, and every line outside them."""
@@ -26,8 +30,30 @@ def split_subckts(text):
     return blocks, outside
 
 
+def step_settings(environ=os.environ):
+    """Largest time step (s) and trtol from SIGNOFF_MAX_STEP_PS and SIGNOFF_TRTOL, else sign-off's.
+
+    Either may only tighten the sign-off deck: the step from 1 to 20 ps, trtol from 1 to 7.
+    """
+    def read(name, default, low, high):
+        text = environ.get(name)
+        if text is None:
+            return default
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{name}={text!r} is not a number") from None
+        if not low <= value <= high:
+            raise ValueError(f"{name}={text!r} is outside {low:g} to {high:g}")
+        return value
+
+    step_ps = read("SIGNOFF_MAX_STEP_PS", None, 1, MAX_STEP * 1e12)
+    trtol = read("SIGNOFF_TRTOL", TRTOL, 1, TRTOL)
+    return (MAX_STEP if step_ps is None else step_ps / 1e12), trtol
+
+
 class Bench:
-    def __init__(self, workdir, header, cells, vdd, temp):
+    def __init__(self, workdir, header, cells, vdd, temp, max_step=MAX_STEP, trtol=TRTOL):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(
@@ -36,11 +62,13 @@ class Bench:
         self.cells = cells
         self.vdd = vdd
         self.temp = temp
+        self.max_step = max_step
+        self.trtol = trtol
         self.cpu = {}
         self.transistors = {}
         self.sessions = []
 
-    def run(self, name, body, probes, stop, step=20e-12, ics="", variants=None, snapshot=None):
+    def run(self, name, body, probes, stop, step=MAX_STEP, ics="", variants=None, snapshot=None):
         """One ngspice session; each variant is a list of alter commands run in turn.
 
         Returns one table for a plain run, else a list with one table a variant. A plain
@@ -48,46 +76,10 @@ class Bench:
         """
         return self.finish(self.start(name, body, probes, stop, step, ics, variants, snapshot))
 
-    def start(self, name, body, probes, stop, step=20e-12, ics="", variants=None, snapshot=None):
+    def start(self, name, body, probes, stop, step=MAX_STEP, ics="", variants=None, snapshot=None):
         deck = self.workdir / f"{name}.sp"
-        runs = variants or [[]]
-        files = [self.workdir / f"{name}{'' if variants is None else index}.txt"
-                 for index in range(len(runs))]
-        if snapshot is not None:
-            files.append(self.workdir / f"{name}.ic")
-        control = []
-        for alters, data in zip(runs, files):
-            control += [f"alter {command}" for command in alters]
-            if snapshot is not None and variants is None:
-                control += [f"stop when time > {snapshot:.5e}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-                            f"wrnodev {name}.ic", "delete all", "resume"]
-            else:
-                control += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"]
-            control += [f"wrdata {data.name} " + " ".join(probes), "destroy all"]
-        text = "\n".join([
-            f"lowland-clock loop bench: {name}",
-            self.header,
-            f".param vdd={self.vdd}",
-            f".temp {self.temp}",
-            self.cells,
-            (ROOT / "circuits" / "pll.spice").read_text(),
-            body,
-            ics,
-            # klu gives the same waveforms as the default solver in about two thirds of the time
-            ".option method=trap klu",
-            ".control",
-            "set num_threads=1",
-            # ngspice cuts trtol from 7 to 1 in any deck with an xspice instance, so the logic's decks
-            # would take smaller steps than the rest; 7 is ngspice's normal truncation tolerance
-            "set xtrtol=7",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=9",
-            *control,
-            "rusage all",
-            ".endc",
-            ".end",
-        ]) + "\n"
+        files = self.data_files(name, variants, snapshot)
+        text = self.deck_text(name, body, probes, stop, step, ics, variants, snapshot)
         deck.write_text(text)
         self.transistors[name] = transistor_count(text)
         for data in files:
@@ -97,6 +89,57 @@ class Bench:
                                    stdout=log, stderr=subprocess.STDOUT)
         log.close()
         return name, process, files, variants is None
+
+    def data_files(self, name, variants=None, snapshot=None):
+        files = [self.workdir / f"{name}{'' if variants is None else index}.txt"
+                 for index in range(len(variants or [[]]))]
+        if snapshot is not None:
+            files.append(self.workdir / f"{name}.ic")
+        return files
+
+    def deck_text(self, name, body, probes, stop, step=MAX_STEP, ics="", variants=None, snapshot=None):
+        """The session's deck, with its step scaled by max_step against sign-off's 20 ps.
+
+        Sessions set to 10 or 50 ps keep their ratio to the 20 ps ones, so a finer max_step
+        refines every transient of the bench alike.
+        """
+        step = step * (self.max_step / MAX_STEP)
+        control = []
+        for alters, data in zip(variants or [[]], self.data_files(name, variants, snapshot)):
+            control += [f"alter {command}" for command in alters]
+            if snapshot is not None and variants is None:
+                control += [f"stop when time > {snapshot:.5e}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                            f"wrnodev {name}.ic", "delete all", "resume"]
+            else:
+                control += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"]
+            control += [f"wrdata {data.name} " + " ".join(probes), "destroy all"]
+
+        # decks without an xspice instance ignore xtrtol, so any other trtol goes into the options as well
+        options = "method=trap klu" if self.trtol == TRTOL else f"method=trap klu trtol={self.trtol:g}"
+        return "\n".join([
+            f"lowland-clock loop bench: {name}",
+            self.header,
+            f".param vdd={self.vdd}",
+            f".temp {self.temp}",
+            self.cells,
+            (ROOT / "circuits" / "pll.spice").read_text(),
+            body,
+            ics,
+            # klu gives the same waveforms as the default solver in about two thirds of the time
+            f".option {options}",
+            ".control",
+            "set num_threads=1",
+            # ngspice cuts trtol from 7 to 1 in any deck with an xspice instance, so the logic's decks
+            # would take smaller steps than the rest; 7 is ngspice's normal truncation tolerance
+            f"set xtrtol={self.trtol:g}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            *control,
+            "rusage all",
+            ".endc",
+            ".end",
+        ]) + "\n"
 
     def finish(self, started):
         name, process, files, plain = started
