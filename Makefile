@@ -65,5 +65,10 @@ gds:
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl < /dev/null > magic.log 2>&1
 	test -s build/gds/ring.gds
 
+# the picture needs KLayout's Python module, which $$PYTHON_EXE holds
+.PHONY: ring-layout
+ring-layout: gds
+	$(PYTHON_EXE) doc/ring_layout.py build/gds/ring.gds doc/ring_layout.png
+
 clean:
 	rm -rf build
