@@ -1,25 +1,23 @@
 .subckt ring vctrl nbias band3 band2 band1 band0 inj out a b vdd vss
 
-* floorplan, about 62 x 34 um
+* floorplan as drawn by layout/ring.tcl, 62.2 x 34.8 um
 *
-*   +---------+-------------+-------------+----------------+
-*   | xpsum   | xtop1 8 x 4 | xtop2 8 x 4 | xtop3 8 x 4    |  psum along the pfet row
-*   | xpcopy  | xp1  xn1    | xp2  xn2    | xp3  xn3  xinj |
-*   | xfix    | xbot1 8 x 2 | xbot2 8 x 2 | xbot3 8 x 2    |  nsum along the nfet row
-*   | xctl    +-------------+-------------+----------------+
-*   | xnsum   | bank on out | bank on a   | bank on b      |  15 plates on a 4 x 4 grid
-*   | xdeg in | bit 3 top   |             |                |  of 2.8 um
-*   | 4 legs  | 4 sw 4 keep | 4 sw 4 keep | 4 sw 4 keep    |  switch row under the bank
-*   +---------+-------------+-------------+----------------+
-*      14 um       16 um         16 um          16 um
+*   +---------+---------------+---------------+---------------+
+*   | xpsum   | xtop1 8 x 4   | xtop3 8 x 4   | xtop2 8 x 4   |  vdd rail, psum under the row
+*   | xpcopy  | xp1           | xp3           | xp2           |  tracks for out, a and b
+*   | xctl    | xn1           | xn3  xinj     | xn2           |
+*   | xfix    | xbot1 8 x 2   | xbot3 8 x 2   | xbot2 8 x 2   |  nsum over the row
+*   | xnsum   +---------------+---------------+---------------+  vss rail
+*   | xdeg in | bank on out   | bank on b     | bank on a     |  bit 3 in two rows, bit 2,
+*   | 4 legs  |               |               |               |  then bits 1 and 0
+*   |         | 8 sw 4 keep   | 8 sw 4 keep   | 8 sw 4 keep   |  vss rail above the switches
+*   +---------+---------------+---------------+---------------+  band and nbias lines below
+*      14 um        16 um           16 um           16 um
 *
-* out runs 16 um to stage 2 and 12 um over its bank, then leaves for the
-* output buffer. a runs the same way to stage 3, the injection switch and the
-* detector, and b runs 32 um back to stage 1, over its bank and out to the
-* detector. psum and nsum cross the cell (62 um), and a rail node is a 14 um
-* strap over eight drains. Each bit's bottom plates are joined in metal 3 and
-* dropped to its switch, 4, 8, 15 and 23 um for bits 0 to 3, and each plate
-* adds about 0.3 fF of area and edge to its switch node.
+* The stages are placed in the order 1, 3, 2, so that a and b each run 16 um
+* between their stages and out runs 32 um. Each bank lies under the stage that
+* drives its node. The netlist carries no wire loads, because the drawn ring is
+* simulated from its extraction (signoff extract signoff/ring.toml ring).
 
 * stage current
 xfix psum nbias vss vss sky130_fd_pr__nfet_01v8 w=3.25 l=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ 1.6 units of nbias, 65% of the stage current at lock

@@ -193,6 +193,66 @@ Divider delay in the model fit at ff
    band 15 at 0.4 V for 24 ns, where ff runs near 695 MHz, so with its 8 ns at
    VDD/2 - 0.25 V the slow segments outlast one fb period at N = 16.
 
+Drawn ring
+----------
+
+The notes below come from the drawing script (layout/ring.tcl), Magic's full
+rules, the kit's KLayout deck, and the ring bench run on the extracted ring
+through signoff/ring.toml.
+
+Drawing at twice its size
+   The first script gave Magic its coordinates in internal units, and the cell
+   came out 124.4 um wide. Magic halves its internal grid once a generator
+   needs the finer one, so the units changed under the script. Every
+   coordinate is now given in um.
+
+Plates of different bits too close
+   The first bank set its 15 plates on a 3.7 by 2.4 um grid, with bits 1 and 0
+   side by side in the lowest row, and failed DRC. Magic wants 1.34 um from a
+   metal 3 edge to any capm that the metal does not surround (capm.11), and the
+   KLayout deck wants 1.2 um between bottom plates (capm.2b), so plates of
+   different bits need 1.54 um between their capm. Rows of different bits are
+   now 3.05 um apart, the lowest row leaves its third place empty between bit 1
+   and bit 0, and the two rows of bit 3 are 2.3 um apart with their bottom
+   plates joined across the gap.
+
+Switch vias under the plates
+   Each bit's switch node first rose to a via2 under the middle of a plate,
+   which Magic refuses within 0.1 um of capm (capm.8). The via now lands on the
+   bottom plate beside its capm, on the side where the generator brings the
+   bottom plate out.
+
+Pfet wells between the inverter rows
+   The generator draws a pfet's nwell 0.5 um past its diffusion, so xn sat
+   0.2 um from xp's well (diff/tap.9 wants 0.34 um), and xp's top gate pad came
+   0.13 um from xtop's poly (poly.2). The inverter's pfet moved up by 0.2 um
+   and the starving pfets by 0.4 um.
+
+Band steps on the extracted ring
+   The extracted ring steps up to 9.70%, 11.80% and 8.40% at tt, ss and ff
+   against the 9% budget, and every step over 9% is a change of bit 0 (ring
+   bench on the extracted ring through signoff/ring.toml, layout of commit
+   1890b3a). The plate sides were trimmed against the floorplan's switch node
+   estimates of 2.3, 2.6, 3.3 and 4.9 fF for bits 0 to 3, which grow far more
+   slowly than the plate count. Each plate that the generator draws carries
+   about 0.6 fF from its bottom plate to the substrate and 0.26 to 0.6 fF from
+   plate to plate outside its model, so the extraction gives 1.9, 3.4, 6.1 and
+   11.7 fF, nearly in proportion to the plates, and bit 0's wider plate now
+   steps too far. The sides have not been trimmed again, so the budget is
+   still missed with these figures.
+
+Band settling read at ff
+   The ring bench's settling script failed the extracted ring at ff. The last
+   200 periods spanned 0.33% against 0.1%, in a pattern that repeats every nine
+   cycles and comes from the deck's 20 ps step. The same settling run with a
+   5 ps step (the ff deck of that run, band 0 only, run by hand) settles in 88
+   cycles, and its last 200 periods span 0.004%, at a period of 430.05 ps
+   against about 435 ps with the 20 ps step. The extracted ring took 90 and 92 cycles at tt and ss with
+   the 20 ps step, against 17, 17 and 16 for the ring with the floorplan's
+   estimates, because its switch nodes carry two to three times the estimated
+   capacitance. That is still well inside the 128 ns that the band search
+   waits. signoff/ring.toml runs the ring bench without the settling script.
+
 Phase-frequency detector
 ------------------------
 
