@@ -30,14 +30,6 @@ proc device {type name x y orient args} {
 }
 
 # contact stacks centred on x y
-proc mcon {x y} {
-    set x [uplevel 1 [list expr $x]]
-    set y [uplevel 1 [list expr $y]]
-    rect li $x-0.085 $y-0.085 $x+0.085 $y+0.085
-    rect m1 $x-0.145 $y-0.115 $x+0.145 $y+0.115
-    rect mcon $x-0.085 $y-0.085 $x+0.085 $y+0.085
-}
-
 proc via1 {x y} {
     set x [uplevel 1 [list expr $x]]
     set y [uplevel 1 [list expr $y]]
