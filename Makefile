@@ -85,5 +85,10 @@ pex: gds deps
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) -m lowland.extracted build/extracted/ring.spice build/pex/ring.spice
 
+# the picture needs KLayout's Python module, which $$PYTHON_EXE holds
+.PHONY: ring-layout
+ring-layout: gds
+	$(PYTHON_EXE) doc/ring_layout.py build/gds/ring.gds doc/ring_layout.png
+
 clean:
 	rm -rf build
