@@ -81,7 +81,7 @@ gds:
 
 # magic writes each finger as its own device, and the loop deck simulates every instance
 .PHONY: pex
-pex: gds deps
+pex: gds
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) -m lowland.extracted build/extracted/ring.spice build/pex/ring.spice
 
