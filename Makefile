@@ -11,14 +11,14 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -W ignore -c "from setuptools import setup; setup()" --quiet develop --user --no-deps
 
-loop: deps
+loop: deps pex
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the loop bench at tt on sign-off's deck and on a 10 ps step with trtol 1, side by side on two cores
 CONVERGE := build/converge
 
 .PHONY: loop-converge
-loop-converge: deps
+loop-converge: deps pex
 	rm -rf $(CONVERGE) && mkdir -p $(CONVERGE)
 	LOWLAND_LOOP_JOBS=1 signoff sim $(CONFIG) loop --corner tt -j 1 --out $(CONVERGE)/signoff \
 	  > $(CONVERGE)/signoff.log 2>&1 & \
@@ -29,7 +29,7 @@ loop-converge: deps
 	$(PYTHON) benches/converge.py $(CONVERGE)/signoff $(CONVERGE)/finer --config $(CONFIG)
 
 .PHONY: model
-model: deps
+model: deps pex
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 .PHONY: model-params
@@ -43,16 +43,16 @@ logic:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps pex
 	signoff run $(CONFIG)
 
 benches: $(BLOCK_BENCHES) divider
 
-$(BLOCK_BENCHES):
+$(BLOCK_BENCHES): pex
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # sign-off checks the ratios at 1.1 times band 0 only; this also bisects for the highest rate
-divider:
+divider: pex
 	signoff sim $(CONFIG) divider --corner $(CORNER) --at searches=3
 
 # eight fixed-seed mismatch samples on two cores
@@ -66,7 +66,7 @@ plots: deps
 CROSSINGS := ss_cold,ff_hot,tt_rc_high,tt_rc_low
 CROSSING_BENCHES := bias pfd chargepump loopfilter ring delayline divider outbuf pulsegen bbpd
 
-crossings:
+crossings: pex
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  search=; [ $$bench = divider ] && search="--at searches=3"; \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 $$search --out build/crossings/$$bench || status=1; \
