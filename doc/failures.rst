@@ -244,14 +244,27 @@ Band steps on the extracted ring
 Band settling read at ff
    The ring bench's settling script failed the extracted ring at ff. The last
    200 periods spanned 0.33% against 0.1%, in a pattern that repeats every nine
-   cycles and comes from the deck's 20 ps step. The same settling run with a
-   5 ps step (the ff deck of that run, band 0 only, run by hand) settles in 88
-   cycles, and its last 200 periods span 0.004%, at a period of 430.05 ps
-   against about 435 ps with the 20 ps step. The extracted ring took 90 and 92 cycles at tt and ss with
-   the 20 ps step, against 17, 17 and 16 for the ring with the floorplan's
+   cycles, because a 20 ps step lands on the 435 ps period at nine phases in
+   turn. The settling run now takes a 5 ps step, which leaves the tuning runs
+   as they were. With it the extracted ring settles in 87 cycles at ff (ring
+   bench at ff through signoff/pll.toml on the extracted ring of 2cebb31, with
+   99,024 time points against 32,581 at 20 ps). The extracted ring took 90
+   cycles at tt, against 17, 17 and 16 for the ring with the floorplan's
    estimates, because its switch nodes carry two to three times the estimated
    capacitance. That is still well inside the 128 ns that the band search
-   waits. signoff/ring.toml runs the ring bench without the settling script.
+   waits.
+
+Every finger a device in the loop deck
+   Magic writes each finger of a drawn device as its own instance, so the
+   drawn ring's 42 devices came out as 102 transistors and 45 plates, which
+   would have put the whole-loop deck at 703 transistors against 650 and
+   raised every session's cost. Fingers that share all four terminals, model,
+   width and length are one device, so `make pex` merges them into one
+   instance with m, with each side's junction area and perimeter averaged over
+   the fingers (lowland/extracted.py), and signoff/pll.toml simulates that
+   netlist. The merged ring holds 42 transistors again and keeps every
+   capacitor of the extraction, and signoff matches it against the schematic
+   before every run.
 
 Phase-frequency detector
 ------------------------
