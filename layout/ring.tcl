@@ -303,7 +303,7 @@ pin inj m4 $centre(3)+1.7 $height-0.3
 # band banks: bit 1 twice and bit 0 in the lowest row, bit 2, then bit 3 in two rows
 # plates of different bits keep 1.54 um between them (capm.2b and capm.11), so the lowest row
 # leaves its third place empty and only the two rows of bit 3 sit closer
-set sides {0 1.465 1 1.464 2 1.414 3 1.394}
+set sides {0 1.37 1 1.33 2 1.31 3 1.33}
 set rows {{1 1 - 0} {2 2 2 2} {3 3 3 3} {3 3 3 3}}
 set banks [list $centre(1) out $centre(3) b $centre(2) a]
 foreach {xc node} $banks {
@@ -330,7 +330,7 @@ foreach {xc node} $banks {
             set previous $bit
         }
     }
-    set half [expr {round(1.394 * 100) / 200.0 + 0.93}]
+    set half [expr {round([dict get $sides 3] * 100) / 200.0 + 0.93}]
     rect m3 $x0+2.0-$half $row_join_low $x0+13.1+$half $row_join_high
     rect m4 $x0+0.9 $bank_bar-0.3 $x0+13.0 $bank_bar+0.3
 }
@@ -345,24 +345,29 @@ foreach {name x} [list out [expr {$centre(1) + 0.8}] b [expr {$centre(3) - 0.9}]
 # a via beside one of the bit's plates
 set groups {3 0.8 1 6.4 2 9.3 0 12.8}
 set fingers {0 1 1 1 2 2 3 4}
+set lengths {0 0.3 1 0.15 2 0.15 3 0.15}
 set landing {0 {3 0} 1 {1 0} 2 {2 1} 3 {0 2}}
 foreach {xc node} $banks {
     set x0 [expr {$xc - 8}]
     foreach {bit start} $groups {
         set x [expr {$x0 + $start}]
         set count [dict get $fingers $bit]
+        set length [dict get $lengths $bit]
+        set contact [expr {$length / 2 + 0.145}]
         set drains {}
         for {set finger 0} {$finger < $count} {incr finger} {
-            device sky130_fd_pr__nfet_01v8 xsw_${node}_${bit}_$finger $x $switch_y 0 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
-            rect m1 $x-0.335 $switch_y+0.3 $x-0.105 $low_rail
-            rect m1 $x+0.075 $switch_y-0.055 $x+0.365 $switch_y+0.365
-            via1 $x+0.22 $switch_y+0.155
-            lappend drains [expr {$x + 0.22}]
+            device sky130_fd_pr__nfet_01v8 xsw_${node}_${bit}_$finger $x $switch_y 0 w 0.42 l $length nf 1 guard 0 topc 0 botc 1
+            rect m1 $x-$contact-0.115 $switch_y+0.3 $x-$contact+0.115 $low_rail
+            rect m1 $x+$contact-0.145 $switch_y-0.055 $x+$contact+0.145 $switch_y+0.365
+            via1 $x+$contact $switch_y+0.155
+            lappend drains [expr {$x + $contact}]
             rect m1 $x-0.145 $line(band$bit) $x+0.145 $switch_y-0.3
             via1 $x $line(band$bit)
             set x [expr {$x + 1.0}]
         }
-        set x [expr {$x + 0.2}]
+
+        # the keeper moves out with a longer switch to keep the diffusion spacing
+        set x [expr {$x + 0.2 + $length / 2 - 0.075}]
         device sky130_fd_pr__nfet_01v8 xkeep_${node}_$bit $x $switch_y 0 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
         rect m1 $x+0.28 $switch_y+0.3 $x+0.51 $low_rail
         rect m1 $x-0.54 $switch_y-0.055 $x-0.25 $switch_y+0.365
