@@ -193,6 +193,190 @@ Divider delay in the model fit at ff
    band 15 at 0.4 V for 24 ns, where ff runs near 695 MHz, so with its 8 ns at
    VDD/2 - 0.25 V the slow segments outlast one fb period at N = 16.
 
+Drawn ring
+----------
+
+Figures in this section come from the extracted layout (``make pex``), not
+from the schematic.
+
+Band steps on the extracted ring
+   The first drawn ring had plate sides of 1.465, 1.464, 1.414 and 1.394 um
+   (drawn as 1.47, 1.46, 1.41 and 1.39 um). Its largest band step was 9.70% at
+   tt, 11.80% at ss, 8.40% at ff, 11.78% at ss_cold, 8.66% at ff_hot, 12.69% at
+   tt_rc_high and 7.35% at tt_rc_low (ring bench and crossing runs on 2f36a26).
+   The large steps were those where bit 0 turns on. Bit 0 had one switch finger
+   for its one plate, while the other bits have one finger for two plates, so
+   the other bits lost more of their weight wherever the switches are slow. A
+   straight-line fit of the period to the band bits gave bit 1 1.74 times the
+   weight of bit 0 at ss and 2.03 times at ss_cold.
+
+   Bit 0's switch now has L = 0.3 um, which gives its plate the same
+   on-resistance per plate as the other bits, and the plates were trimmed
+   again. The sides came from a straight-line fit of every band's frequency to
+   each bit's plate area at all seven corners, and the largest step was
+   minimised with band 15's bottom at ff held under 738 MHz in the fit. The
+   trials ran in a short design deck that holds every band at the centre
+   vctrl, on the extracted netlist of 2f36a26 with only the plate sides and
+   bit 0's switch length edited. That deck gave the ring bench's steps within
+   0.05 points at ss, and band 15's bottom was scaled from its centre
+   frequency.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sides, um
+        - Bit 0 L, um
+        - tt
+        - ss
+        - ff
+        - ss_cold
+        - ff_hot
+        - tt_rc_high
+        - tt_rc_low
+        - Band 15 at ff
+        - Run
+      * - 1.47, 1.46, 1.41, 1.39
+        - 0.15
+        - 9.70%
+        - 11.80%
+        - 8.40%
+        - 11.78%
+        - 8.66%
+        - 12.69%
+        - 7.35%
+        - 684 MHz
+        - ring bench, 2f36a26
+      * - 1.277, 1.30, 1.282, 1.305
+        - 0.15
+        - 8.50%
+        - 9.07%
+        - 7.59%
+        - 9.84%
+        - 6.42%
+        - 9.86%
+        - 7.71%
+        - about 752 MHz
+        - design deck
+      * - 1.277, 1.30, 1.282, 1.305
+        - 0.3
+        - 8.85%
+        - 9.29%
+        - 7.80%
+        - 10.27%
+        - 7.31%
+        - 10.11%
+        - 7.98%
+        - about 753 MHz
+        - design deck
+      * - 1.26, 1.20, 1.18, 1.20
+        - 0.3
+        - 7.56%
+        - 8.07%
+        - 6.61%
+        - 8.66%
+        - 5.99%
+        - 8.61%
+        - 6.86%
+        - about 817 MHz
+        - design deck
+      * - 1.37, 1.33, 1.31, 1.33
+        - 0.3
+        - 8.25%
+        - 8.59%
+        - 7.24%
+        - 9.87%
+        - 6.92%
+        - 9.90%
+        - 7.45%
+        - 740 MHz
+        - ring bench, 0e4b9f7
+
+   The second row is the fit's best trim of the plates alone with band 15's
+   bottom at ff near 750 MHz. On the 0.01 um grid that Magic draws the plates
+   on, the fit's best plates alone with that bottom under 738 MHz gave 10.1% at
+   ss_cold and tt_rc_high and 9.4% at ss. The last row is kept. Its figures
+   from the ring bench and the crossing runs on 0e4b9f7 are below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - fmin
+        - fmax
+        - Overlap
+        - Step
+        - Kvco at the 1 GHz band
+        - 1 GHz band
+        - Cycles to settle after a band change
+      * - tt
+        - 505.8 MHz
+        - 2041.8 MHz
+        - 81.6%
+        - 8.25%
+        - 575.5 MHz/V
+        - 8
+        - 89
+      * - ss
+        - 369.7 MHz
+        - 1556.9 MHz
+        - 79.9%
+        - 8.59%
+        - 541.3 MHz/V
+        - 4
+        - 92
+      * - ff
+        - 740.4 MHz
+        - 2786.9 MHz
+        - 84.0%
+        - 7.24%
+        - 648.9 MHz/V
+        - 15
+        - 88
+      * - ss_cold
+        - 321.7 MHz
+        - 1436.5 MHz
+        - 80.1%
+        - 9.87%
+        - 619.8 MHz/V
+        - 2
+        - 67
+      * - ff_hot
+        - 735.8 MHz
+        - 2484.8 MHz
+        - 80.7%
+        - 6.92%
+        - 567.6 MHz/V
+        - 15
+        - 105
+      * - tt_rc_high
+        - 389.5 MHz
+        - 1920.3 MHz
+        - 78.3%
+        - 9.90%
+        - 623.4 MHz/V
+        - 5
+        - 98
+      * - tt_rc_low
+        - 665.3 MHz
+        - 2183.8 MHz
+        - 83.7%
+        - 7.45%
+        - 569.6 MHz/V
+        - 11
+        - 80
+
+   The plan's 9% is still missed at ss_cold and tt_rc_high. Band 15's bottom
+   at ff is now 10 MHz under its 750 MHz limit, and at ff and ff_hot the 1 GHz
+   band is band 15. The limiting pair is ss_cold and ff, which are both at
+   -40 °C, where the switches are fast, so the switch length does not move the
+   trade between them. At the same sides the first step at ss_cold is about
+   1.4 times that at ff, in part because the MIM plates follow the capacitor
+   corner while the gates and the extracted wires on each node do not. In the
+   design deck on the extracted netlist of 0e4b9f7, a fixed 1.5 um plate from
+   each of out, a and b to vss gave 8.81% at ss_cold and 8.73% at tt_rc_high,
+   band 15's bottom at ff about 702 MHz and band 0's top at ss_cold about
+   1226 MHz, both scaled from the centre frequencies. That plate is not drawn.
+
 Phase-frequency detector
 ------------------------
 
