@@ -10,7 +10,7 @@ A sense-amplifier flip-flop on the switch's two nodes tells the control logic
 whether the pulse lies early or late against the ring.
 
 ```
- ref ──┬──────────────────► pfd ──up/dn──► chargepump ──► loopfilter ──vctrl──► ring ──tap──► outbuf ──► out
+ ref ──┬──────────────────► pfd ──up/dn──► chargepump ──► loopfilter ──vctrl──► ring*──tap──► outbuf ──► out
        │                     ▲ fb                                               ▲  │ a, b       │
        │                     └──────────────── divider (n4..n0) ◄───────────────┼──┼────────────┘
        └──► delayline (coarse, fine) ──dref──► pulsegen (inj_en) ──inj──────────┘  │
@@ -18,19 +18,24 @@ whether the pulse lies early or late against the ring.
                                                                   └── late
 ```
 
+The ring (marked *) is drawn and simulated from its extracted layout. The
+other blocks are schematics.
+
 Every block is a hand-written SPICE subcircuit of kit devices in `circuits/`,
-with the reason for each size beside the device, junction areas and estimated
-wire loads. The ring's estimates come from a floorplan sketched at the head of
-its netlist, and a keeper on each band switch node holds an off plate near
-ground, so the ring settles within 17 cycles of a band change.
-`circuits/pll.spice` wires them into the loop. The control logic in
+with the reason for each size beside the device and junction areas. The ring,
+with its injection switch and band bank, is also drawn. `layout/ring.tcl`
+places the kit's own Magic device generators and wires them, and every bench
+that holds the ring simulates its extraction (capacitance only) in place of the
+schematic, so only the other blocks carry estimated wire loads. A keeper on
+each band switch node holds an off plate near ground after a band change.
+`circuits/pll.spice` wires the blocks into the loop. The control logic in
 `rtl/` is synthesisable SystemVerilog: it searches the band, waits for lock,
 calibrates the injection delay, tracks drift and relocks on its stored codes
 (the Control logic manual). The real-number model in `model/` closes both loops around
 that logic with parameters fitted to the blocks at each corner. The duty-cycle
-corrector, the drawn ring, the jitter estimate and the logic's flow are not
-built yet; `signoff/pending` lists them with every row that is not met and
-every repair of the last design review that is still open.
+corrector, the jitter estimate and the logic's flow are not built yet.
+`signoff/pending` lists them with every row that is not met and every repair
+of the last design review that is still open.
 
 ## Results
 
@@ -153,7 +158,12 @@ logic's self-checking bench, `make signoff` the whole sign-off, `make crossings`
 every block bench at the corner crossings (Corner crossings),
 `make plots` redraws the figures in `doc/` from the last ring and loop runs at
 tt, `make kick` runs the detector's kick bench, and `make bbpd_mismatch` the
-detector's offset over eight mismatch samples.
+detector's offset over eight mismatch samples. `make gds` draws the ring into
+`build/gds/ring.gds`, `make pex` extracts it and merges its parallel fingers
+into `build/pex/ring.spice` (every bench target runs it first),
+`make ring-layout` redraws `doc/ring_layout.png` from the GDS, and
+`make loop-converge` runs the loop bench at tt at sign-off's time step and at
+a finer one side by side and prints each figure's change.
 
 The project needs the `signoff` command, which runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Its
@@ -230,10 +240,11 @@ its search for the highest rate, which `make divider` adds.
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and `pll.spice`, the loop |
+| `layout/` | `ring.tcl`, the Magic script that draws the ring |
 | `benches/` | a deck for each block, `ring.sp` for the tuning rows and the settling after a band change (read by `ring_settle.py`), `bbpd_mismatch.sp` for the detector's offset over mismatch, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
 | `rtl/` | the control logic and its testbenches |
 | `model/` | the real-number model, its testbenches, the model bench and the generator of the parameter sets in `tests/cases/` |
-| `lowland/` | the package: ngspice sessions, deck text and presets, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, the logic and kick benches' cases and decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
+| `lowland/` | the package: ngspice sessions, deck text and presets, the merge of an extraction's parallel fingers, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, the logic and kick benches' cases and decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design failures, the logic's reference, the crossings, plots and their generator |
+| `signoff/` | the sign-off configurations of the loop (`pll.toml`) and of the drawn ring (`ring.toml`), the locked limits and the pending list |
+| `doc/` | the design review, the design failures, the logic's reference, the crossings, plots and their generators (`plots.py`, `ring_layout.py`) |
