@@ -9,7 +9,7 @@
 *   | xfix    | xbot1 8 x 2   | xbot3 8 x 2   | xbot2 8 x 2   |  nsum over the row
 *   | xnsum   +---------------+---------------+---------------+  vss rail
 *   | xdeg in | bank on out   | bank on b     | bank on a     |  bit 3 in two rows, bit 2,
-*   | 4 legs  |               |               |               |  then bits 1 and 0
+*   | 4 legs  |               |               |               |  then bit 1, fixed plate, bit 0
 *   |         | 8 sw 4 keep   | 8 sw 4 keep   | 8 sw 4 keep   |  vss rail above the switches
 *   +---------+---------------+---------------+---------------+  band and nbias lines below
 *      14 um        16 um           16 um           16 um
@@ -86,6 +86,11 @@ xkeep30 sw30 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xkeep31 sw31 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep10
 xkeep32 sw32 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep10
 xkeep33 sw33 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep10
+
+* fixed plates
+xcapf1 out vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ widest square in the lowest row's empty place; no switch, so it lowers every band step at every corner
+xcapf2 a vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ as xcapf1
+xcapf3 b vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ as xcapf1
 
 * injection switch across stage 3
 xinj a inj b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than minimum to bring delta down at tt and ff

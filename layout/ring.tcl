@@ -294,7 +294,7 @@ pin inj m4 $centre(3)+1.7 $height-0.3
 
 # band banks: bit 1 twice and bit 0 in the lowest row, bit 2, then bit 3 in two rows
 # plates of different bits keep 1.54 um between them (capm.2b and capm.11), so the lowest row
-# leaves its third place empty and only the two rows of bit 3 sit closer
+# leaves its third place to the turned fixed plate and only the two rows of bit 3 sit closer
 set sides {0 1.37 1 1.33 2 1.31 3 1.33}
 set rows {{1 1 - 0} {2 2 2 2} {3 3 3 3} {3 3 3 3}}
 set banks [list $centre(1) out $centre(3) b $centre(2) a]
@@ -325,6 +325,19 @@ foreach {xc node} $banks {
     set half [expr {round([dict get $sides 3] * 100) / 200.0 + 0.93}]
     rect m3 $x0+2.0-$half $row_join_low $x0+13.1+$half $row_join_high
     rect m4 $x0+0.9 $bank_bar-0.3 $x0+13.0 $bank_bar+0.3
+}
+
+# fixed plate in the lowest row's third place, turned so that its bottom plate comes out downwards
+# over the vss rail; upright, that bottom plate would reach within 1.34 um of bit 0's capm (capm.11).
+# Its capm top is held at 7.095 um, which keeps its bottom plate 1.2 um from bit 2's
+set fixed_side 1.39
+foreach {xc node} $banks {
+    set x [expr {$xc - 8 + 9.39}]
+    set y [expr {7.095 - $fixed_side / 2 - 0.73}]
+    device sky130_fd_pr__cap_mim_m3_1 xcap_${node}_fixed $x $y 90 w $fixed_side l $fixed_side wmin 1.0 lmin 1.0
+    rect m4 $x-0.5 $y+0.23 $x $bank_bar
+    via1 $x-0.59 $low_rail
+    via2 $x-0.59 $low_rail
 }
 
 # node drops to the banks
