@@ -46,10 +46,10 @@ xn3 b a vn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xbot3 vn3 nsum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 
 * band bank on out
-xcap10 out sw10 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=1 $ 4.6 fF, trimmed on the extracted ring for the least band step that keeps band 15 under 750 MHz at ff
-xcap11 out sw11 sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 m=2 $ upper bits trimmed against their carries
-xcap12 out sw12 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31 m=4 $ trimmed with bit 1
-xcap13 out sw13 sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 m=8 $ trimmed with bit 1
+xcap10 out sw10 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=1 $ trimmed on the extracted ring with the fixed plates for the least band step that keeps band 15 under 725 MHz at ff
+xcap11 out sw11 sky130_fd_pr__cap_mim_m3_1 w=1.30 l=1.30 m=2 $ upper bits trimmed against their carries
+xcap12 out sw12 sky130_fd_pr__cap_mim_m3_1 w=1.29 l=1.29 m=4 $ trimmed with bit 1
+xcap13 out sw13 sky130_fd_pr__cap_mim_m3_1 w=1.30 l=1.30 m=8 $ trimmed with bit 1
 xsw10 sw10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice minimum length, so its one plate sees the ron per plate of the other bits and keeps its weight when hot
 xsw11 sw11 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger for two plates, less junction on the node
 xsw12 sw12 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
@@ -60,10 +60,10 @@ xkeep12 sw12 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xkeep13 sw13 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep10
 
 * band bank on a
-xcap20 a sw20 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=1 $ as the bank on out
-xcap21 a sw21 sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 m=2 $ as the bank on out
-xcap22 a sw22 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31 m=4 $ as the bank on out
-xcap23 a sw23 sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 m=8 $ as the bank on out
+xcap20 a sw20 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=1 $ as the bank on out
+xcap21 a sw21 sky130_fd_pr__cap_mim_m3_1 w=1.30 l=1.30 m=2 $ as the bank on out
+xcap22 a sw22 sky130_fd_pr__cap_mim_m3_1 w=1.29 l=1.29 m=4 $ as the bank on out
+xcap23 a sw23 sky130_fd_pr__cap_mim_m3_1 w=1.30 l=1.30 m=8 $ as the bank on out
 xsw20 sw20 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bank on out
 xsw21 sw21 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bank on out
 xsw22 sw22 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bank on out
@@ -74,10 +74,10 @@ xkeep22 sw22 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xkeep23 sw23 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep10
 
 * band bank on b
-xcap30 b sw30 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 m=1 $ as the bank on out
-xcap31 b sw31 sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 m=2 $ as the bank on out
-xcap32 b sw32 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31 m=4 $ as the bank on out
-xcap33 b sw33 sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 m=8 $ as the bank on out
+xcap30 b sw30 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=1 $ as the bank on out
+xcap31 b sw31 sky130_fd_pr__cap_mim_m3_1 w=1.30 l=1.30 m=2 $ as the bank on out
+xcap32 b sw32 sky130_fd_pr__cap_mim_m3_1 w=1.29 l=1.29 m=4 $ as the bank on out
+xcap33 b sw33 sky130_fd_pr__cap_mim_m3_1 w=1.30 l=1.30 m=8 $ as the bank on out
 xsw30 sw30 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bank on out
 xsw31 sw31 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bank on out
 xsw32 sw32 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bank on out

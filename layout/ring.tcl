@@ -295,7 +295,7 @@ pin inj m4 $centre(3)+1.7 $height-0.3
 # band banks: bit 1 twice and bit 0 in the lowest row, bit 2, then bit 3 in two rows
 # plates of different bits keep 1.54 um between them (capm.2b and capm.11), so the lowest row
 # leaves its third place to the turned fixed plate and only the two rows of bit 3 sit closer
-set sides {0 1.37 1 1.33 2 1.31 3 1.33}
+set sides {0 1.36 1 1.30 2 1.29 3 1.30}
 set rows {{1 1 - 0} {2 2 2 2} {3 3 3 3} {3 3 3 3}}
 set banks [list $centre(1) out $centre(3) b $centre(2) a]
 foreach {xc node} $banks {
