@@ -255,6 +255,7 @@ Band steps on the extracted ring
 
       * - Sides, um
         - Bit 0 L, um
+        - Fixed plate, um
         - tt
         - ss
         - ff
@@ -263,9 +264,11 @@ Band steps on the extracted ring
         - tt_rc_high
         - tt_rc_low
         - Band 15 at ff
+        - Band 0 at ss_cold
         - Run
       * - 1.47, 1.46, 1.41, 1.39
         - 0.15
+        - none
         - 9.70%
         - 11.80%
         - 8.40%
@@ -274,9 +277,11 @@ Band steps on the extracted ring
         - 12.69%
         - 7.35%
         - 684 MHz
+        - not recorded
         - ring bench, 2f36a26
       * - 1.277, 1.30, 1.282, 1.305
         - 0.15
+        - none
         - 8.50%
         - 9.07%
         - 7.59%
@@ -285,9 +290,11 @@ Band steps on the extracted ring
         - 9.86%
         - 7.71%
         - about 752 MHz
+        - not recorded
         - design deck
       * - 1.277, 1.30, 1.282, 1.305
         - 0.3
+        - none
         - 8.85%
         - 9.29%
         - 7.80%
@@ -296,9 +303,11 @@ Band steps on the extracted ring
         - 10.11%
         - 7.98%
         - about 753 MHz
+        - not recorded
         - design deck
       * - 1.26, 1.20, 1.18, 1.20
         - 0.3
+        - none
         - 7.56%
         - 8.07%
         - 6.61%
@@ -307,9 +316,11 @@ Band steps on the extracted ring
         - 8.61%
         - 6.86%
         - about 817 MHz
+        - not recorded
         - design deck
       * - 1.37, 1.33, 1.31, 1.33
         - 0.3
+        - none
         - 8.25%
         - 8.59%
         - 7.24%
@@ -318,13 +329,81 @@ Band steps on the extracted ring
         - 9.90%
         - 7.45%
         - 740 MHz
+        - 1437 MHz
         - ring bench, 0e4b9f7
+      * - 1.37, 1.33, 1.31, 1.33
+        - 0.3
+        - 1.5
+        - not recorded
+        - not recorded
+        - not recorded
+        - 8.81%
+        - not recorded
+        - 8.73%
+        - not recorded
+        - about 702 MHz
+        - about 1226 MHz
+        - design deck, 0e4b9f7
+      * - 1.37, 1.33, 1.31, 1.33
+        - 0.3
+        - 1.39
+        - 8.20%
+        - 8.49%
+        - 7.37%
+        - 9.08%
+        - 6.87%
+        - 8.77%
+        - 7.57%
+        - 699 MHz
+        - 1242 MHz
+        - ring bench, e6c6ab8
+      * - 1.36, 1.30, 1.29, 1.30
+        - 0.3
+        - 1.39
+        - 7.65%
+        - 7.98%
+        - 6.86%
+        - 8.58%
+        - 6.43%
+        - 8.52%
+        - 7.06%
+        - 715 MHz
+        - 1244 MHz
+        - ring bench, 259519b
 
    The second row is the fit's best trim of the plates alone with band 15's
    bottom at ff near 750 MHz. On the 0.01 um grid that Magic draws the plates
    on, the fit's best plates alone with that bottom under 738 MHz gave 10.1% at
-   ss_cold and tt_rc_high and 9.4% at ss. The last row is kept. Its figures
-   from the ring bench and the crossing runs on 0e4b9f7 are below.
+   ss_cold and tt_rc_high and 9.4% at ss. The ring bench rows include the
+   crossing runs on the same commit.
+
+   The bank of 0e4b9f7 still missed the plan's 9% at ss_cold and tt_rc_high.
+   The limiting pair was ss_cold and ff, which are both at -40 °C, where the
+   switches are fast, so the switch length did not move the trade between
+   them. At the same sides the first step at ss_cold is about 1.4 times that
+   at ff, in part because the MIM plates follow the capacitor corner while the
+   gates and the extracted wires on each node do not.
+
+   A fixed plate from each of out, a and b to vss now lengthens every band's
+   period without a switch, so it lowers every step at every corner and lowers
+   band 0's top with them. It is placed in the empty third place of each
+   bank's lowest row, turned by 90 degrees so that its bottom plate comes out
+   over the vss rail, where it is tied down through a via2 and a via1.
+   Upright, that bottom plate would come within 1.34 um of bit 0's capm
+   (capm.11), and turned the place holds a square of 1.39 um at most, against
+   the 1.5 um that the design deck had tried. With the bank of 0e4b9f7 the
+   largest step was then band 7 to band 8 at every corner, so bit 3 was too
+   heavy against the three bits below it. A straight-line fit of the period to
+   the band bits at every corner, with each bit's weight scaled by its plate
+   area, gave the last row with band 15's bottom at ff held under 715 MHz. The
+   fit's steps at ss_cold and tt_rc_high were within 0.05 points of the
+   crossing runs.
+
+   The last row is kept. At ss_cold and tt_rc_high its step from band 0 to
+   band 1 is within 0.1 points of the step where bit 3 or bit 2 turns on, so
+   the bank alone has little left to trade. A larger fixed plate would need a
+   larger place and would cost band 0's top at ss_cold.
+   Its figures from the ring bench and the crossing runs on 259519b are below.
 
    .. list-table::
       :header-rows: 1
@@ -338,73 +417,65 @@ Band steps on the extracted ring
         - 1 GHz band
         - Cycles to settle after a band change
       * - tt
-        - 505.8 MHz
-        - 2041.8 MHz
-        - 81.6%
-        - 8.25%
-        - 575.5 MHz/V
-        - 8
-        - 89
-      * - ss
-        - 369.7 MHz
-        - 1556.9 MHz
-        - 79.9%
-        - 8.59%
-        - 541.3 MHz/V
-        - 4
-        - 92
-      * - ff
-        - 740.4 MHz
-        - 2786.9 MHz
-        - 84.0%
-        - 7.24%
-        - 648.9 MHz/V
-        - 15
-        - 88
-      * - ss_cold
-        - 321.7 MHz
-        - 1436.5 MHz
-        - 80.1%
-        - 9.87%
-        - 619.8 MHz/V
-        - 2
-        - 67
-      * - ff_hot
-        - 735.8 MHz
-        - 2484.8 MHz
-        - 80.7%
-        - 6.92%
-        - 567.6 MHz/V
-        - 15
-        - 105
-      * - tt_rc_high
-        - 389.5 MHz
-        - 1920.3 MHz
-        - 78.3%
-        - 9.90%
-        - 623.4 MHz/V
-        - 5
-        - 98
-      * - tt_rc_low
-        - 665.3 MHz
-        - 2183.8 MHz
-        - 83.7%
-        - 7.45%
-        - 569.6 MHz/V
-        - 11
+        - 487.1 MHz
+        - 1802.3 MHz
+        - 84.8%
+        - 7.65%
+        - 590.4 MHz/V
+        - 6
         - 80
+      * - ss
+        - 353.6 MHz
+        - 1339.7 MHz
+        - 82.1%
+        - 7.98%
+        - 491.9 MHz/V
+        - 2
+        - 80
+      * - ff
+        - 715.2 MHz
+        - 2520.9 MHz
+        - 85.7%
+        - 6.86%
+        - 626.1 MHz/V
+        - 15
+        - 80
+      * - ss_cold
+        - 310.0 MHz
+        - 1243.8 MHz
+        - 83.6%
+        - 8.58%
+        - 601.3 MHz/V
+        - 0
+        - 58
+      * - ff_hot
+        - 706.5 MHz
+        - 2233.2 MHz
+        - 83.2%
+        - 6.43%
+        - 571.5 MHz/V
+        - 13
+        - 96
+      * - tt_rc_high
+        - 374.2 MHz
+        - 1646.3 MHz
+        - 82.3%
+        - 8.52%
+        - 581.6 MHz/V
+        - 4
+        - 85
+      * - tt_rc_low
+        - 642.5 MHz
+        - 1976.8 MHz
+        - 86.0%
+        - 7.06%
+        - 555.4 MHz/V
+        - 10
+        - 72
 
-   The plan's 9% is still missed at ss_cold and tt_rc_high. Band 15's bottom
-   at ff is now 10 MHz under its 750 MHz limit, and at ff and ff_hot the 1 GHz
-   band is band 15. The limiting pair is ss_cold and ff, which are both at
-   -40 °C, where the switches are fast, so the switch length does not move the
-   trade between them. At the same sides the first step at ss_cold is about
-   1.4 times that at ff, in part because the MIM plates follow the capacitor
-   corner while the gates and the extracted wires on each node do not. In the
-   design deck on the extracted netlist of 0e4b9f7, a fixed 1.5 um plate from
-   each of out, a and b to vss gave 8.81% at ss_cold and 8.73% at tt_rc_high,
-   band 15's bottom at ff about 702 MHz and band 0's top at ss_cold about
-   1226 MHz, both scaled from the centre frequencies. That plate is not drawn.
+   The sign-off run of signoff/ring.toml on 259519b passed DRC, LVS, the ring
+   bench at tt, ss and ff and the missing-contact fault, and gave a drawn area
+   of 2165.2 um².
 
 Band settling read at ff
    The ring bench's settling script failed the extracted ring at ff. The last
