@@ -79,11 +79,13 @@ gds:
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl < /dev/null > magic.log 2>&1
 	test -s build/gds/ring.gds
 
-# magic writes each finger as its own device, and the loop deck simulates every instance
+# magic writes each finger as its own device, and the loop deck simulates every instance. couplings
+# under 0.1 fF go to vss at both ends, because at a 10 ps step they cost the loop 30 newton iterations a
+# time point instead of 4
 .PHONY: pex
 pex: gds
 	signoff extract signoff/ring.toml ring
-	$(PYTHON) -m lowland.extracted build/extracted/ring.spice build/pex/ring.spice
+	$(PYTHON) -m lowland.extracted build/extracted/ring.spice build/pex/ring.spice --ground vss --coupling-min 1e-16
 
 # the picture needs KLayout's Python module, which $$PYTHON_EXE holds
 .PHONY: ring-layout

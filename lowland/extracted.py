@@ -5,7 +5,9 @@ ring's 42 devices came out as 102 transistors and 45 plates, and the loop deck
 would simulate each of them. Fingers that share every terminal, model, width
 and length are one device with m fingers: they are written once with m, with
 their junction areas and perimeters averaged on the side that each net takes.
-Every capacitor and resistor of the extraction stays as it is.
+Every resistor of the extraction stays as it is, and so does every capacitor,
+except that a coupling under a given size can be moved to ground at both of
+its ends, which keeps each node's total.
 """
 
 import argparse
@@ -89,8 +91,9 @@ def merge_group(devices):
     return text
 
 
-def merge(text):
-    """The netlist with the fingers of each device merged; raises on anything unreadable."""
+def merge(text, ground=None, coupling_min=0.0):
+    """The netlist with the fingers of each device merged, and couplings under coupling_min
+    moved to ground; raises on anything unreadable."""
     lines, body, cell, done = [], [], None, False
     for raw in text.splitlines():
         line = raw.strip()
@@ -101,11 +104,14 @@ def merge(text):
             if cell is not None or done:
                 raise ValueError("more than one subcircuit in the extracted netlist")
             cell = line.split()[1]
+            cell_line = line
             lines.append(line)
         elif head == ".ends":
             if cell is None:
                 raise ValueError(".ends without .subckt")
-            lines.extend(merged_body(body))
+            if ground is not None and ground not in line_nodes(cell_line):
+                raise ValueError(f"the ground {ground} is not a port of {cell}")
+            lines.extend(merged_body(body, ground, coupling_min))
             lines.append(line)
             cell, done = None, True
         elif cell is None:
@@ -121,7 +127,27 @@ def merge(text):
     return "\n".join(lines) + "\n"
 
 
-def merged_body(body):
+def line_nodes(line):
+    return [word for word in line.split()[2:] if "=" not in word]
+
+
+def capacitor(line, ground, coupling_min):
+    words = line.split()
+    if len(words) != 4:
+        raise ValueError(f"unreadable capacitor: {line}")
+    name, first, second, value = words
+    try:
+        farads = float(value)
+    except ValueError:
+        raise ValueError(f"unreadable capacitor: {line}") from None
+    if not farads > 0:
+        raise ValueError(f"capacitor of no size: {line}")
+    if ground is None or farads >= coupling_min or ground in (first, second):
+        return [line]
+    return [f"{name}a {first} {ground} {value}", f"{name}b {second} {ground} {value}"]
+
+
+def merged_body(body, ground=None, coupling_min=0.0):
     groups, order, out = {}, [], []
     for line in body:
         if not line or line.startswith("*"):
@@ -129,10 +155,7 @@ def merged_body(body):
             continue
         kind = line[0].lower()
         if kind == "c":
-            words = line.split()
-            if len(words) != 4:
-                raise ValueError(f"unreadable capacitor: {line}")
-            out.append(line)
+            out.extend(capacitor(line, ground, coupling_min))
         elif kind == "x":
             device = Device(line)
             key = device.key()
@@ -152,13 +175,20 @@ def main():
     parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted cell")
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--ground", help="the port that takes the small couplings")
+    parser.add_argument("--coupling-min", type=float, default=0.0, help="farads")
     args = parser.parse_args()
+    if (args.ground is None) != (args.coupling_min == 0.0):
+        sys.exit("--ground and --coupling-min go together")
     try:
-        text = merge(args.source.read_text())
+        text = merge(args.source.read_text(), args.ground, args.coupling_min)
     except (OSError, ValueError) as error:
         sys.exit(f"{args.source}: {error}")
     args.target.parent.mkdir(parents=True, exist_ok=True)
-    args.target.write_text(f"* parallel fingers merged by lowland/extracted.py from {args.source}\n" + text)
+    note = f"* parallel fingers merged by lowland/extracted.py from {args.source}\n"
+    if args.ground is not None:
+        note += f"* couplings under {args.coupling_min:g} F moved to {args.ground} at both ends\n"
+    args.target.write_text(note + text)
 
 
 if __name__ == "__main__":

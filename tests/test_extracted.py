@@ -103,3 +103,59 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
     assert result.returncode != 0
     assert "none.spice" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def totals(lines):
+    sums = {}
+    for line in lines:
+        _, first, second, value = line.split()
+        for node in (first, second):
+            sums[node] = sums.get(node, 0.0) + float(value)
+    return sums
+
+
+def test_small_couplings_go_to_ground_at_both_ends_and_keep_each_node_total():
+    text = ("Cw0 a b 5e-17\n"
+            "Cw1 b a 2e-16\n"
+            "Cw2 a vss 3e-17\n"
+            "Cw3 g b 1e-16\n")
+    before = [line for line in text.splitlines()]
+    lines = [line for line in merge(HEAD + text + ".ends cell\n", "vss", 1e-16).splitlines() if line.startswith("C")]
+    assert lines == ["Cw0a a vss 5e-17", "Cw0b b vss 5e-17", "Cw1 b a 2e-16", "Cw2 a vss 3e-17", "Cw3 g b 1e-16"]
+    kept, moved = totals(before), totals(lines)
+    for node in ("a", "b", "g"):
+        assert moved[node] == pytest.approx(kept[node])
+
+
+def test_without_a_ground_every_coupling_stays():
+    text = "Cw0 a b 5e-17\n"
+    assert body(text) == ["Cw0 a b 5e-17"]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("Cw0 a b small\n", "unreadable capacitor"),
+    ("Cw0 a b 0\n", "no size"),
+    ("Cw0 a b -1e-16\n", "no size"),
+])
+def test_garbled_capacitors_fail(text, reason):
+    with pytest.raises(ValueError, match=reason):
+        merge(HEAD + text + ".ends cell\n", "vss", 1e-16)
+
+
+def test_a_ground_that_is_no_port_fails():
+    with pytest.raises(ValueError, match="gnd is not a port"):
+        merge(HEAD + "Cw0 a b 5e-17\n.ends cell\n", "gnd", 1e-16)
+
+
+def test_command_wants_ground_and_size_together(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_text(HEAD + "Cw0 a b 5e-17\n.ends cell\n")
+    for extra in (["--ground", "vss"], ["--coupling-min", "1e-16"]):
+        result = subprocess.run([sys.executable, "-m", "lowland.extracted", str(source), str(tmp_path / "out.spice"),
+                                 *extra], capture_output=True, text=True)
+        assert result.returncode != 0
+        assert "together" in result.stderr
+    result = subprocess.run([sys.executable, "-m", "lowland.extracted", str(source), str(tmp_path / "out.spice"),
+                             "--ground", "vss", "--coupling-min", "1e-16"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "Cw0a a vss 5e-17" in (tmp_path / "out.spice").read_text()
