@@ -492,7 +492,8 @@ Band settling read at ff
 
 Every finger a device in the loop deck
    Magic writes each finger of a drawn device as its own instance, so the
-   drawn ring's 42 devices came out as 102 transistors and 45 plates, which
+   drawn ring's 42 devices came out as 102 transistors and 45 plates (48 with
+   the fixed plates), which
    would have put the whole-loop deck at 703 transistors against 650 and
    raised every session's cost. Fingers that share all four terminals, model,
    width and length are one device, so `make pex` merges them into one
@@ -501,6 +502,22 @@ Every finger a device in the loop deck
    netlist. The merged ring holds 42 transistors again and keeps every
    capacitor of the extraction, and signoff matches it against the schematic
    before every run.
+
+Small couplings at a 10 ps step
+   The convergence run of the loop bench (10 ps largest step, trtol 1) on the
+   extracted ring took 178,387 Newton iterations for 5,412 time points in its
+   second preroll, 33 a point, against 4 a point on the sign-off deck and on
+   the ring with the floorplan's estimates. Its lock run had not finished after
+   50 CPU minutes. The same preroll at 20 ps with trtol 1 ran at 3.8 a point,
+   and at 10 ps with xtrtol 7 at 34, so the step and not the tolerance set it.
+   With the extraction's 121 couplings under 0.1 fF (3.2 fF in all) moved to
+   vss at both ends, the first 12 ns of that preroll took 4,127 iterations for
+   1,219 points, against 57,811 for 1,755 with them. Moving the 61 of them
+   that touch no band line did as well, while with only the 60 on the band
+   lines moved the run was still slow when the other had finished. `make pex`
+   now moves every coupling under 0.1 fF to vss at both ends, which keeps each
+   node's total. These were design runs of the second preroll's deck from the
+   convergence run on 423b382 (the bank before its retrim), run by hand.
 
 Phase-frequency detector
 ------------------------
