@@ -198,7 +198,65 @@ Drawn ring
 
 The notes below come from the drawing script (layout/ring.tcl), Magic's full
 rules, the kit's KLayout deck, and the ring bench run on the extracted ring
-through signoff/ring.toml.
+through signoff/ring.toml and signoff/pll.toml.
+
+Extracted ring against its estimates
+   The table sets the extracted ring beside the schematic with the
+   floorplan's wire estimates, for the estimates of the next drawn block. The
+   estimated figures come from the sign-off run on c93cce3, the first drawn
+   bank from the ring bench on the layout of 1890b3a (same plates and
+   devices), and the kept ring from the ring bench at tt, ss and ff on
+   ab2cb90, which adds a fixed plate on each node and trims the bank again
+   (Band steps on the extracted ring).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ring
+        - Band 0's top, tt / ss / ff
+        - Kvco at the 1 GHz band, tt / ss / ff
+      * - schematic with the estimates
+        - 1795 / 1378 / 2419 MHz
+        - 596 / 499 / 631 MHz/V
+      * - first drawn bank, extracted
+        - 2026 / 1546 / 2762 MHz
+        - 589 / 556 / 636 MHz/V
+      * - kept, extracted
+        - 1806 / 1343 / 2526 MHz
+        - 590 / 493 / 626 MHz/V
+
+   The same plates drawn ran 12 to 14% faster than the estimates said. Of the
+   15 fF estimated on each of out, a and b, the extraction has about 11 fF to
+   nodes other than the node's own switch nodes, and the rest of its 18 to
+   20 fF couples to those switch nodes, which an off switch leaves in series
+   with their own small capacitance.
+   The estimates were low elsewhere. Extracted against estimated, the nodes
+   carry:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Extracted
+        - Estimated
+      * - out, a, b
+        - 20.3, 19.3, 18.3 fF
+        - 15 fF
+      * - switch nodes, bits 0 to 3
+        - 1.9, 3.4, 6.1, 11.7 fF
+        - 2.3, 2.6, 3.3, 4.9 fF
+      * - psum, nsum
+        - 24.4, 18.9 fF
+        - 6.2 fF
+      * - vp, vn (stage 1)
+        - 8.7, 5.0 fF
+        - 2 fF
+
+   A switch node grows nearly in proportion to its plates (0.6 fF a plate to
+   the substrate and 0.26 to 0.6 fF plate to plate, outside the MIM model),
+   and psum is mostly the 24 starving gates' overlap and well coupling.
+   Estimates for a drawn bank should scale with the plate count, and a
+   mirror line's with the gates it feeds.
 
 Drawing at twice its size
    The first script gave Magic its coordinates in internal units, and the cell
