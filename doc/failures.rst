@@ -1192,6 +1192,55 @@ Loop bench over its count
    divider fitted at the corner and 16 cycles on transistors started in lock,
    which is not built.
 
+Figures that hang on the time step
+   The loop bench at tt was run twice side by side on the drawn ring
+   (``make loop-converge`` on ab2cb90): once with sign-off's deck (largest
+   step 20 ps, xtrtol 7) and once with every session's step halved and trtol
+   1, so the lock and step runs took 10 ps. Every row kept its verdict, so
+   sign-off stays at the 20 ps deck.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 20 ps, xtrtol 7
+        - 10 ps, trtol 1
+      * - preset delay code
+        - 9/26
+        - 9/29
+      * - lock_error
+        - 11.03 ps
+        - 8.73 ps
+      * - lock_drift (limit 5 ps)
+        - 2.77 ps
+        - 4.03 ps
+      * - spur
+        - −50.27 dBc
+        - −56.81 dBc
+      * - timing error from the injection's null
+        - −1.80 ps
+        - 1.76 ps
+      * - model error
+        - 6.60%
+        - 5.48%
+      * - power
+        - 2.089 mW
+        - 2.088 mW
+      * - lock run, iterations / time points
+        - 85,973 / 21,080
+        - 154,345 / 44,356
+      * - step run, iterations / time points
+        - 37,570 / 9,237
+        - 67,668 / 19,423
+      * - million iteration-transistors, every session
+        - 126.5
+        - 227.3
+
+   The spur moves by 6.5 dB and lock_drift by 1.3 ps, a quarter of its
+   limit, so lock_hold's verdict could turn on the step where it sits near
+   5 ps. On the resized schematic ring the same pair gave lock_drift 4.89 and
+   3.94 ps and the spur −47.71 and −55.38 dBc (design run on 6cfca81).
+
 Pulse generator and detector
 ----------------------------
 
