@@ -14,12 +14,14 @@ first two reviews simulated nothing, and the later ones ran a few cases of
 their own besides reading. Severity is high where the fault breaks a binding
 row or leaves the loop unable to lock, medium where it costs margin or gives a
 wrong figure, and low where it would show only in a case that the product
-avoids. The ring, loop, model and inject figures of rows R1, R12, R17, R19,
-R20, R22 and R25 to R35 come from ``signoff run signoff/pll.toml`` on a clean
-clone of c93cce3 (ring, loop and inject from the schematic, model rows from
-the model fitted to the schematic in the same bench run). The other rows keep
-the figures of the run that closed them, and the block figures come from each
-block's testbench run with ``signoff sim`` at the corners named.
+avoids. The ring, model, inject and loop figures of rows R1, R17 and R27 to R30
+come from ``signoff run signoff/pll.toml`` and ``signoff run
+signoff/ring.toml`` on a clean clone of f3b8de6, with the ring drawn and
+extracted and the other blocks as schematics. Rows R12, R19, R20, R22, R25,
+R26 and R31 to R35 keep the figures of the sign-off run on c93cce3 (the
+schematic ring with the floorplan's estimates), the other rows those of the
+run that closed them, and the block figures come from each block's
+testbench run with ``signoff sim`` at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +39,10 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - A fixed bias leg carries about 80% of each stage's current. The loop filter
        is sized from the measured Kvco.
-     - ring bench: Kvco at the 1 GHz band 596, 499 and 631 MHz/V at tt, ss and
-       ff; model rows phase_margin 57.31, 57.91 and 56.77°, bandwidth_low
-       1.721, 1.453 and 1.862 MHz and bandwidth_high 4.150, 3.352 and 4.744 MHz
-       at tt, ss and ff
+     - ring bench on the extracted ring: Kvco at the 1 GHz band 590, 493 and
+       626 MHz/V at tt, ss and ff; model rows phase_margin 56.91, 58.31 and
+       56.69°, bandwidth_low 1.722, 1.390 and 1.515 MHz and bandwidth_high
+       4.228, 3.221 and 4.840 MHz at tt, ss and ff
    * - R2
      - A detector on node b through a buffer nulls at b = VDD/2, half a stage
        delay after a and b cross, where the switch does nothing. Calibration parks
@@ -260,12 +262,16 @@ block's testbench run with ``signoff sim`` at the corners named.
      - Band 0 reaches 1318 MHz at ss on a schematic with 2 fF a node, and an
        extracted ring runs at 0.45 to 0.8 of a bare schematic.
      - high
-     - Every ring node carries its floorplan's wire estimate and the ring was
-       resized for band 0 at 1.30 GHz or more at ss with it (R27). The
-       extracted ring comes with the layout.
-     - ring bench with the estimates: band 0's top at 1795, 1378 and 2419 MHz
-       at tt, ss and ff; range_high_drawn on the extracted ring is listed in
-       the pending list under the drawn ring
+     - Every ring node carried its floorplan's wire estimate while the ring was
+       resized for band 0 at 1.30 GHz or more at ss (R27). The drawn ring
+       replaced the estimates with its extraction, ran 12 to 14% faster than
+       they said, and after a fixed plate on each node and a retrim of the
+       bank reaches 1343 MHz at ss (Design failures, Extracted ring against
+       its estimates).
+     - range_high_drawn on the extracted ring alone (signoff/ring.toml): band
+       0's top 1802, 1340 and 2520 MHz at tt, ss and ff; the ring bench in
+       signoff/pll.toml on the merged extraction gives 1806, 1343 and
+       2526 MHz, and 1247 MHz at ss_cold (Corner crossings)
    * - R18
      - The detector's sample lengthens the next ring cycles by about 21 ps a
        reference period at ss, a spur near −34 dBc by itself.
@@ -374,12 +380,14 @@ block's testbench run with ``signoff sim`` at the corners named.
      - The inverters are a 10/0.15 standard pfet and a 4/0.15 lvt nfet, the
        starving mirrors have eight fingers a stage behind half-width diodes,
        both legs of the stage current are scaled together, and the band
-       capacitors are trimmed again with every node's floorplan estimate in
-       place (15 fF on out, a and b, 2.3 to 4.9 fF on the switch nodes).
-     - ring bench: band 0's top 1795, 1378 and 2419 MHz and band 15's bottom
-       481, 351 and 695 MHz at tt, ss and ff, largest band step 7.23, 8.19 and
-       6.34%; ring bench at the four crossings, largest step 8.92% at
-       tt_rc_high (Corner crossings)
+       capacitors were trimmed with every node's floorplan estimate in place.
+       On the drawn ring the bank was trimmed again against the extraction,
+       with bit 0's switch at L = 0.3 um and a fixed 1.39 um plate from each
+       of out, a and b to vss.
+     - ring bench on the extracted ring: band 0's top 1806, 1343 and 2526 MHz
+       and band 15's bottom 487, 354 and 715 MHz at tt, ss and ff, largest
+       band step 7.51, 7.84 and 6.72%; at the four crossings the largest step
+       is 8.70% (ss_cold) and band 15's bottom at most 706 MHz (ff_hot)
    * - R28
      - A resize through the fixed leg alone drops Kvco/f by about 1/1.2 and
        bw_min at ss to about 0.94 MHz, and the minimum switch's δ at ss to
@@ -387,31 +395,44 @@ block's testbench run with ``signoff sim`` at the corners named.
      - high
      - Both legs were scaled by the same 0.93, which holds the fixed leg's
        share at lock, and the filter is unchanged. The injection switch is an
-       lvt nfet, whose δ still misses at tt and ff (R20).
-     - ring bench Kvco at the 1 GHz band 596, 499 and 631 MHz/V at tt, ss and
-       ff; model rows as in R1; inject bench δ, listed in the pending list
+       lvt nfet, whose δ still misses (R20).
+     - ring bench Kvco at the 1 GHz band 590, 493 and 626 MHz/V at tt, ss and
+       ff on the extracted ring; model rows as in R1; inject bench δ 0.631,
+       0.377 and 0.730 in N = 16's band, listed in the pending list
    * - R29
      - An off band switch's node falls below ground after a band change and
        loads the ring for microseconds, and the loop deck hid it by starting
        those nodes settled.
      - medium
      - Each switch node has a keeper, an nfet from the node to vss with its gate
-       at nbias, which settles the node's low point near -0.2 V within a few
-       cycles. The plan's keeper from vdd took longer than none and lifted the
-       node to 2.5 V (Design failures, Settling after a band change). The loop
-       deck writes no start values on the switch nodes.
-     - ring bench, a change from band 15 to band 0 while running: the period
-       within 0.1% of its settled value after 17, 17 and 16 cycles at tt, ss
-       and ff, and 13 to 21 cycles at the four crossings; loop rows at every
-       corner
+       at nbias, which settles the node's low point near -0.2 V. The plan's
+       keeper from vdd took longer than none and lifted the node to 2.5 V
+       (Design failures, Settling after a band change). The keepers are drawn
+       with the bank, and the loop deck writes no start values on the switch
+       nodes.
+     - ring bench on the extracted ring, a change from band 15 to band 0 while
+       running (settling run at a 5 ps step): the period within 0.1% of its
+       settled value after 80 cycles at tt, ss and ff and 58 to 97 cycles at
+       the four crossings, against 17 with the estimates, because the drawn
+       switch nodes carry two to three times the estimated capacitance; the
+       loop bench at every corner with no start values on the switch nodes
    * - R30
      - A 25 ps largest time step instead of 20 moved lock_error at tt by
        11.6 ps, and a 10 ps step with trtol 1 moved the presets and every loop
        figure.
      - medium
-     - Not built yet. The loop bench at tt with the finer step beside the
-       sign-off deck comes with the drawn ring's loop runs.
-     - not built yet
+     - The loop bench takes its largest step and trtol as parameters, and
+       ``make loop-converge`` runs it at tt on sign-off's deck and with every
+       step halved and trtol 1 side by side, and prints each figure's change
+       and each row's verdict. On the drawn ring no verdict differs, so
+       sign-off keeps the 20 ps deck (Design failures, Figures that hang on
+       the time step). The 10 ps step first stalled on the extraction's
+       couplings under 0.1 fF, which now go to vss (Small couplings at a 10 ps
+       step).
+     - convergence run on ab2cb90, recorded in the design failures and the
+       README's cost section: lock_error 11.03 and 8.73 ps, lock_drift 2.77
+       and 4.03 ps, spur −50.27 and −56.81 dBc, at 126.5 and 227.3 million
+       iteration-transistors
    * - R31
      - The divider is clocked from `out`, after the corrector's skew stage, so
        the corrector would move fb against the injection's null.
@@ -452,8 +473,9 @@ block's testbench run with ``signoff sim`` at the corners named.
      - Each band is fitted at 0.4 V and VDD − 0.4 V besides the three inner
        points and held flat beyond them, and a band that can't reach its target
        inside that span is no lock point.
-     - model tests at a rail; logic bench case release_unreachable_in_lock
-       (band 0 forced at N = 16 stays unlocked until its release)
+     - model tests at a rail and with band 0 forced where it can't reach N =
+       16's rate (it never reports lock); logic bench case
+       release_unreachable_in_lock
    * - —
      - Reset was released without a synchroniser in the reference and fb
        domains, and a write of the N in use cost an 11 us relock.

@@ -39,41 +39,58 @@ of the last design review that is still open.
 
 ## Results
 
-The figures below come from one `signoff run signoff/pll.toml`, made by
-`.ci/run` on a clean clone of c93cce3 (ngspice 45, sky130A models, Icarus
-Verilog 13, Verilator for the logic in the transistor loop). The source column
-says whether a figure comes from the schematic or from the model fitted to the
-schematic in the same bench run. None is from an extracted layout yet.
+The figures below come from `signoff run signoff/ring.toml` and `signoff run
+signoff/pll.toml`, made by `.ci/run` on a clean clone of f3b8de6 (ngspice 45,
+sky130A models, Magic and Netgen for the layout, Icarus Verilog 13, Verilator
+for the logic in the transistor loop). "Extracted ring" means the drawn ring's
+extraction, capacitance only, with the other blocks of the bench as
+schematics. signoff's own table calls such a row "schematic", because some of
+its cells are. The model rows come from the model fitted in the same bench run
+to those netlists.
 
 | row | figure | source | tt | ss | ff | limit | state |
 |---|---|---|---|---|---|---|---|
-| range_low | ring.fmin_mhz | schematic | 481.3 | 351.2 | 695.3 | 750 or less | met |
-| range_high | ring.fmax_mhz | schematic | 1795 | 1378 | 2419 | 1125 or more | met |
-| band_overlap | ring.overlap_pct | schematic | 84.7 | 80.1 | 87.5 | 10 or more | met |
-| lock_typical, lock | loop.lock_error_ps | schematic, run lock | 13.02 | 9.31 | 29.79 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | schematic, run lock | 4.89 | 3.90 | 3.33 | 5 or less | met |
-| spur | loop.spur_dbc | schematic, run lock | −47.71 | −50.95 | −44.67 | −32 or less | met |
-| spur_stretch | loop.spur_dbc | schematic, run lock | −47.71 | −50.95 | −44.67 | −35 or less | stretch, met |
-| timing_error | loop.timing_error_ps | schematic, run lock, from the injection's null | −2.35 | 3.16 | −7.74 | printed | stretch |
-| power | loop.power_mw | schematic, run lock | 2.09 | | | 10 or less at tt | met, analog blocks only |
-| model_agreement | loop.model_error_pct | model against schematic, run step | 5.12 | 4.47 | 6.29 | 20 or less | met |
-| lock_time | model.lock_time_us | model | 12.01 | 12.27 | 13.31 | 20 or less | met |
-| relock_time | model.relock_time_us | model | 2.016 | 1.856 | 2.016 | 3 or less | met |
-| phase_margin | model.pm_deg | model | 57.31 | 57.91 | 56.77 | 50 or more | met |
-| bandwidth_low | model.bw_min_mhz | model | 1.721 | 1.453 | 1.862 | 1 or more | met |
-| bandwidth_high | model.bw_max_mhz | model | 4.150 | 3.352 | 4.744 | 5 or less | met |
+| range_high_drawn (ring.toml) | ring.fmax_mhz | extracted ring alone | 1802 | 1340 | 2520 | 1125 or more | met |
+| drc, lvs (ring.toml) | | layout | | | | zero errors, a match | met |
+| range_low | ring.fmin_mhz | extracted ring | 487.1 | 353.7 | 715.1 | 750 or less | met |
+| range_high | ring.fmax_mhz | extracted ring | 1806 | 1343 | 2526 | 1125 or more | met |
+| band_overlap | ring.overlap_pct | extracted ring | 84.5 | 81.9 | 85.8 | 10 or more | met |
+| lock_typical, lock | loop.lock_error_ps | extracted ring, run lock | 11.03 | 5.62 | 14.43 | 100 or less | met |
+| lock_hold | loop.lock_drift_ps | extracted ring, run lock | 2.77 | 6.01 | 4.22 | 5 or less | missed at ss, pending |
+| spur | loop.spur_dbc | extracted ring, run lock | −50.27 | −52.41 | −52.83 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | extracted ring, run lock | −50.27 | −52.41 | −52.83 | −35 or less | stretch, met |
+| timing_error | loop.timing_error_ps | extracted ring, run lock, from the injection's null | −1.80 | −0.53 | −2.63 | printed | stretch |
+| power | loop.power_mw | extracted ring, run lock | 2.09 | | | 10 or less at tt | met, analog blocks only |
+| model_agreement | loop.model_error_pct | model against extracted ring, run step | 6.60 | 7.54 | 5.90 | 20 or less | met |
+| lock_time | model.lock_time_us | model | 11.98 | 12.30 | 14.06 | 20 or less | met |
+| relock_time | model.relock_time_us | model | 2.016 | 2.016 | 2.016 | 3 or less | met |
+| phase_margin | model.pm_deg | model | 56.91 | 58.31 | 56.69 | 50 or more | met |
+| bandwidth_low | model.bw_min_mhz | model | 1.722 | 1.390 | 1.515 | 1 or more | met |
+| bandwidth_high | model.bw_max_mhz | model | 4.228 | 3.221 | 4.840 | 5 or less | met |
 | logic_bench | logic.failures | RTL around the model | 0 | | | 0 | met |
-| null_gap (project) | inject.null_gap_steps, worst of N = 12, 16, 18 | schematic | 7.48 | 1.99 | 10.24 | 1 or less | missed, pending |
-| inject_delta (project) | inject.delta, N = 16's band | schematic | 0.669 | 0.401 | 0.787 | 0.4 to 0.6 | missed at tt and ff, pending |
-| detector_kick (project) | kick.kick_size_ps | schematic | 0.15 | 0.40 | 0.17 | 2 or less | met |
+| null_gap (project) | inject.null_gap_steps, worst of N = 12, 16, 18 | extracted ring | 4.15 | 5.86 | 8.32 | 1 or less | missed, pending |
+| inject_delta (project) | inject.delta, N = 16's band | extracted ring | 0.631 | 0.377 | 0.730 | 0.4 to 0.6 | missed, pending |
+| detector_kick (project) | kick.kick_size_ps | extracted ring | 0.25 | 0.39 | 0.09 | 2 or less | met |
 | detector_offset (project) | bbpd_mismatch.offset_mv, sigma of 8 samples | schematic, mismatch | 36.98 | 38.0 | 36.4 | 20 or less | missed, pending (ss and ff from design runs) |
 | fine_step_ss (project) | delayline.fine_max_ps | schematic | | 8.17 | | 9 or less at ss | met |
 | line_transistors (project) | delayline.transistors | netlist | | 188 | | 190 or less | met |
-| divider_ratios (project) | divider.n_wrong at 1.1 times band 0's top | schematic | 0 | 0 | 0 | 0 | met |
-| loop_count (project) | loop.iteration_transistors_m | schematic, every session | 126.5 | 127.1 | 145.0 | 100 or less | missed, pending |
-| loop_deck (project) | loop.deck_transistors | schematic | 643 | 643 | 643 | 650 or less | met |
-| (printed) | ring.band_settle_cycles, band 15 to band 0 | schematic | 17 | 17 | 16 | | printed |
+| divider_ratios (project) | divider.n_wrong at 1.1 times band 0's top | extracted ring | 0 | 0 | 0 | 0 | met |
+| loop_count (project) | loop.iteration_transistors_m | extracted ring, every session | 126.5 | 123.2 | 145.8 | 100 or less | missed, pending |
+| loop_deck (project) | loop.deck_transistors | extracted ring, fingers merged | 643 | 643 | 643 | 650 or less | met |
+| (printed) | ring.band_settle_cycles, band 15 to band 0 | extracted ring | 80 | 80 | 80 | | printed |
+| (printed) | ring.area_um2, ring.wiring_fF (ring.toml) | layout | 2165.2 um², 282.9 fF | | | | printed |
 | jitter, duty, flow rows | | | | | | | not built |
+
+The ring is 62.2 by 34.8 um. Its largest band step is 7.51, 7.84 and 6.72% at
+tt, ss and ff, and 8.70% at the worst of the four crossings (Corner
+crossings), and its Kvco at the 1 GHz band is 590, 493 and 626 MHz/V.
+signoff/ring.toml simulates Magic's extraction as signoff writes it, with
+every finger its own device, beside the bias and output buffer as schematics
+(signoff notes their 35 kit devices as in no layout). signoff/pll.toml simulates `build/pex/ring.spice`,
+the same extraction with its parallel fingers merged into one instance with m
+and its couplings under 0.1 fF moved to vss at both ends, which signoff matches
+against the schematic before each run (Design failures, Every finger a device
+in the loop deck, and Small couplings at a 10 ps step).
 
 The loop bench fits every block at the corner and sets its presets from the
 fit: the band and vctrl from the fitted ring, the delay code from the fitted
@@ -98,13 +115,14 @@ blanked cycle. Run step starts aligned with injection off, steps the reference
 phase 200 ps early and compares 10 cycles of response with the model fitted in
 the same bench run. The serializer's 100 fF loads `out` in both, and each
 logic line reaches its gates through one kit inverter. The presets at tt were
-band 7, vctrl 0.9622 V, Icp 31.3 uA up and 30.9 uA down through the pfd, a
+band 7, vctrl 0.9629 V, Icp 31.3 uA up and 30.9 uA down through the pfd, a
 pump offset of −11.3 ps, a line 26.5 ps faster after its first edge and delay
-code 9/28. The detector voted late on 24 of 26 decisions (26 of 26 at ss and
-13 of 26 at ff), and tracking moved the fine code from 28 to 29 at tt and from
-35 to 37 at ss and left it at 36 at ff, after which the pulse sat 2.35 ps
-early of the injection's null at tt. The step inside the window sets most of lock_drift at
-tt (4.89 ps against 5).
+code 9/26. The detector voted late on 26 of 26 decisions at tt and ss and 24
+of 26 at ff, and tracking moved the fine code from 26 to 28 at tt, from 33 to
+35 at ss and from 36 to 37 at ff, after which the pulse sat 1.80 ps early of
+the injection's null at tt. lock_drift misses at ss (6.01 ps against 5). It
+follows where those steps fall in the 16-cycle window, and the row is listed
+in `signoff/pending`.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
@@ -114,8 +132,8 @@ pump's currents are fitted with the pfd driving it, over errors of up to
 250 ps, and the model's ring follows vctrl through its fitted control pole
 and is held flat beyond the points fitted at 0.4 V and VDD − 0.4 V. For N of
 14 or less the logic cuts the pump current to three quarters, so the widest
-closed-loop bandwidth at ff is 4.74 MHz at N = 15, with the full current, and
-N = 12 there gives 3.09 MHz. The lock testbench writes N two reference cycles
+closed-loop bandwidth at ff is 4.84 MHz at N = 15, with the full current, and
+N = 12 there gives 2.42 MHz. The lock testbench writes N two reference cycles
 after the reset's release, and the bench refuses a lock at another ratio than
 the one written.
 
@@ -123,9 +141,12 @@ the one written.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-Both plots are drawn by `doc/plots.py` from the ring and loop runs at tt of the
-sign-off run above (schematic). The lock plot starts where run lock resumes
-from the last preroll, 3 ns before its first reference edge.
+![Drawn ring](doc/ring_layout.png)
+
+The tuning and lock plots are drawn by `doc/plots.py` from the ring and loop
+runs at tt of the sign-off run above (extracted ring), and the layout by
+`doc/ring_layout.py` from `build/gds/ring.gds`. The lock plot starts where run
+lock resumes from the last preroll, 3 ns before its first reference edge.
 
 ## Use
 
@@ -134,7 +155,7 @@ root:
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages and the project's `lowland` package, then runs the whole transistor loop at tt, locked with injection on and the control logic tracking (`signoff sim signoff/pll.toml loop --corner tt`) |
+| `make loop` | installs the Python packages and the project's `lowland` package, draws and extracts the ring, then runs the whole transistor loop at tt, locked with injection on and the control logic tracking (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make test` | installs the same and runs the tests (`python3 -m pytest -q tests`) |
 
 `make loop` prints the loop's figures at tt and then ends in make's `Error 1`,
