@@ -156,27 +156,27 @@ Results
      - yes
    * - ring
      - ss_cold
-     - 308 to 1268 MHz, overlap 83.8%, band step 8.60%, Kvco 612 MHz/V at
-       1 GHz (band 0), 0.52 mW, settled 16 cycles after a change from band 15
+     - 310 to 1247 MHz, overlap 83.3%, band step 8.70%, Kvco 603 MHz/V at
+       1 GHz (band 0), 0.54 mW, settled 58 cycles after a change from band 15
        to band 0
      - 0.70 to 1.20 GHz, Kvco 350 to 650 MHz/V, band step 9% or less, 1.3 mW
      - yes
    * -
      - ff_hot
-     - 680 to 2112 MHz, overlap 83.1%, band step 6.03%, Kvco 557 MHz/V
-       (band 12), 0.87 mW, settled in 20 cycles
+     - 706 to 2235 MHz, overlap 83.3%, band step 6.25%, Kvco 572 MHz/V
+       (band 13), 0.88 mW, settled in 97 cycles
      -
      - yes
    * -
      - tt_rc_high
-     - 369 to 1679 MHz, overlap 81.0%, band step 8.92%, Kvco 600 MHz/V
-       (band 4), 0.75 mW, settled in 21 cycles
+     - 374 to 1650 MHz, overlap 82.1%, band step 8.63%, Kvco 582 MHz/V
+       (band 4), 0.77 mW, settled in 85 cycles
      -
      - yes
    * -
      - tt_rc_low
-     - 637 to 1934 MHz, overlap 87.3%, band step 6.15%, Kvco 558 MHz/V
-       (band 10), 0.87 mW, settled in 13 cycles
+     - 642 to 1981 MHz, overlap 86.2%, band step 6.92%, Kvco 556 MHz/V
+       (band 10), 0.87 mW, settled in 73 cycles
      -
      - yes
    * - delayline
@@ -205,25 +205,25 @@ Results
      - yes
    * - divider
      - ss_cold
-     - every N from 12 to 18 right at 1396 MHz (band 0 1269 MHz), highest
-       2031 MHz, 0.146 mW
+     - every N from 12 to 18 right at 1373 MHz (band 0 1248 MHz), highest
+       1997 MHz, 0.146 mW
      - every N right at 1.1 times band 0's top, 0.8 mW
      - yes
    * -
      - ff_hot
-     - every N right at 2327 MHz (band 0 2116 MHz), highest 3385 MHz,
+     - every N right at 2468 MHz (band 0 2243 MHz), highest 3365 MHz,
        0.163 mW
      -
      - yes
    * -
      - tt_rc_high
-     - every N right at 1847 MHz (band 0 1679 MHz), highest 2854 MHz,
+     - every N right at 1820 MHz (band 0 1654 MHz), highest 2977 MHz,
        0.170 mW
      -
      - yes
    * -
      - tt_rc_low
-     - every N right at 2129 MHz (band 0 1935 MHz), highest 2903 MHz,
+     - every N right at 2183 MHz (band 0 1985 MHz), highest 2977 MHz,
        0.170 mW
      -
      - yes
@@ -296,10 +296,13 @@ Findings
 The ring's largest band step was 10.9% at ss_cold and 10.4% at tt_rc_high
 against the plan's 9% before the ring was resized, because the step followed the
 band bank's MIM capacitors and the ring current that res_high_po sets through
-the bias. The resized ring's capacitors were trimmed against all seven corners
-at once, and its largest step is now 8.92% at tt_rc_high and 8.60% at ss_cold
-(Design failures, Band steps at the crossings). Band 0's top at ss_cold is
-1268 MHz, 10% below its 1378 MHz at ss.
+the bias. The drawn ring's bank was trimmed again against its extraction at all
+seven corners, with a fixed plate on each node, and its largest step is now
+8.70% at ss_cold and 8.63% at tt_rc_high (Design failures, Band steps on the
+extracted ring). Band 0's top at ss_cold is 1247 MHz, 7% below its 1343 MHz
+at ss, and the extracted ring settles more slowly after a band change than the
+schematic with the floorplan's estimates did (58 to 97 cycles against 13 to
+21), because its switch nodes carry more capacitance.
 
 The pulse generator's width at ss_cold (329.4 ps) sits 0.6 ps inside the plan's
 330 ps, against 301.4 ps at ss (``signoff sim signoff/pll.toml pulsegen bbpd
@@ -316,8 +319,8 @@ at 1.1 times that rate, then bisects for the highest rate at which every ratio
 still counts right (steps of 0.1 times band 0, up to 1.9). The divider before its
 resizing divided N = 13, 15 and 17 by one less at 1735 MHz at ss_cold, and
 counted right only up to 1617 MHz there, because the modulus from the second cell
-reached the first cell after the next input edge. On the resized ring it counts
-right up to 1.5 times band 0 at tt_rc_low, its worst crossing.
+reached the first cell after the next input edge. On the drawn ring it counts
+right up to 1.5 times band 0 at tt_rc_low and ff_hot, its worst crossings.
 
 The ring's power at 1 GHz (0.87 mW at tt_rc_low and at ff_hot) and the charge
 pump's current (26.1 to 35.5 uA) move with res_high_po,
@@ -340,4 +343,7 @@ a time, with its bench and cell as committed at 22ce430. The pulse generator and
 the detector ran last, as committed at f025672 (the retimed pulse generator).
 The resized ring and the divider on it ran again as committed at 37a0a8e, and
 the pfd of 104 transistors as committed at 43aa32b, whose cell is the one in
-use. The other blocks were not run again.
+use. The drawn ring (its merged extraction, as signoff/pll.toml simulates it)
+and the divider on it ran last, as committed at ab2cb90, whose ring is the one
+in use. The other blocks were not run again, and the blocks whose benches hold
+no ring do not change with it.
