@@ -31,7 +31,7 @@ def tuning(folder, target):
     axes.axhspan(750, 1125, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning, bands 0 (top) to 15, schematic at tt")
+    axes.set_title("Ring tuning, bands 0 (top) to 15, extracted ring at tt")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
@@ -61,7 +61,7 @@ def lock(folder, target):
     start = float(window.group(1))
     upper.axvspan(start, start + 16 * 0.016, color="0.9", zorder=0, label="lock window")
     upper.set_ylabel("t(fb) - t(ref) (ps)")
-    upper.set_title("Lock from preset codes, injection on (run lock, schematic at tt)")
+    upper.set_title("Lock from preset codes, injection on (run lock, extracted, tt)")
     upper.legend(loc="upper right")
     upper.grid(alpha=0.3)
 
