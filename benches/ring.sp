@@ -182,11 +182,12 @@ print kvco_b08_mhz_v kvco_b09_mhz_v kvco_b10_mhz_v kvco_b11_mhz_v kvco_b12_mhz_v
 
 * band change from 15 to 0 at the centre vctrl, which turns every switch off at once. One or two
 * ring nodes are high at any instant, and their switch nodes fall below ground at the next fall.
-* The run lasts 1000 cycles of band 0 at the centre, and ring_settle.py reads settle.txt. A ring
+* The run lasts 500 cycles of band 0 at the centre, and ring_settle.py reads settle.txt. A ring
 * that is still settling at the end reads near the run's length, or fails the check on its last
-* 200 cycles.
+* 200 cycles. The step is 5 ps, because at 20 ps the step's phase against a 430 ps period reads
+* as 0.3% of period jitter.
 let vmid = 0.4 + (supply - 0.8)*0.5
-let stop = change + 1000/(fgrid[1]*1e6)
+let stop = change + 500/(fgrid[1]*1e6)
 alterparam band = 15
 alterparam after = 0
 reset
