@@ -269,7 +269,7 @@ testbench run with ``signoff sim`` at the corners named.
        bank reaches 1343 MHz at ss (Design failures, Extracted ring against
        its estimates).
      - range_high_drawn on the extracted ring alone (signoff/ring.toml): band
-       0's top 1802, 1340 and 2520 MHz at tt, ss and ff; the ring bench in
+       0's top 1803, 1340 and 2520 MHz at tt, ss and ff; the ring bench in
        signoff/pll.toml on the merged extraction gives 1806, 1343 and
        2526 MHz, and 1247 MHz at ss_cold (Corner crossings)
    * - R18

@@ -540,7 +540,9 @@ Band settling read at ff
    200 periods spanned 0.33% against 0.1%, in a pattern that repeats every nine
    cycles, because a 20 ps step lands on the 435 ps period at nine phases in
    turn. The settling run now takes a 5 ps step, which leaves the tuning runs
-   as they were. With it the extracted ring settles in 87 cycles at ff (ring
+   as they were, and lasts 500 cycles of band 0 instead of 1000 to hold the
+   cost, which still leaves 300 cycles after the slowest settling seen (97
+   cycles at ff_hot). With it the extracted ring settles in 87 cycles at ff (ring
    bench at ff through signoff/pll.toml on the extracted ring of 2cebb31, with
    99,024 time points against 32,581 at 20 ps). The extracted ring took 90
    cycles at tt, against 17, 17 and 16 for the ring with the floorplan's

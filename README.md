@@ -50,7 +50,7 @@ to those netlists.
 
 | row | figure | source | tt | ss | ff | limit | state |
 |---|---|---|---|---|---|---|---|
-| range_high_drawn (ring.toml) | ring.fmax_mhz | extracted ring alone | 1802 | 1340 | 2520 | 1125 or more | met |
+| range_high_drawn (ring.toml) | ring.fmax_mhz | extracted ring alone | 1803 | 1340 | 2520 | 1125 or more | met |
 | drc, lvs (ring.toml) | | layout | | | | zero errors, a match | met |
 | range_low | ring.fmin_mhz | extracted ring | 487.1 | 353.7 | 715.1 | 750 or less | met |
 | range_high | ring.fmax_mhz | extracted ring | 1806 | 1343 | 2526 | 1125 or more | met |
@@ -85,8 +85,9 @@ The ring is 62.2 by 34.8 um. Its largest band step is 7.51, 7.84 and 6.72% at
 tt, ss and ff, and 8.70% at the worst of the four crossings (Corner
 crossings), and its Kvco at the 1 GHz band is 590, 493 and 626 MHz/V.
 signoff/ring.toml simulates Magic's extraction as signoff writes it, with
-every finger its own device, beside the bias and output buffer as schematics
-(signoff notes their 35 kit devices as in no layout). signoff/pll.toml simulates `build/pex/ring.spice`,
+every finger its own device, beside the bias and output buffer as schematics,
+in `benches/ring_top.sp`, which runs band 0 at VDD − 0.4 V alone and agrees
+with the ring bench's top point on the same netlist within 0.06%. signoff/pll.toml simulates `build/pex/ring.spice`,
 the same extraction with its parallel fingers merged into one instance with m
 and its couplings under 0.1 fF moved to vss at both ends, which signoff matches
 against the schematic before each run (Design failures, Every finger a device
@@ -268,9 +269,13 @@ sign-off run above:
 No row's verdict differs between the two, so sign-off keeps the 20 ps deck
 (Design failures, Figures that hang on the time step).
 
-Outside the loop bench, sign-off runs the ring bench's band change for 1000
+Outside the loop bench, sign-off runs the ring bench's band change for 500
 cycles of band 0 at a 5 ps step and the divider's ratios at 1.1 times band 0
-without its search for the highest rate, which `make divider` adds.
+without its search for the highest rate, which `make divider` adds. The drawn
+ring's own configuration measures only band 0's top, the one figure its row
+needs, which took about 10 CPU seconds for the three corners against about 14 CPU
+minutes for the whole ring bench on the unmerged extraction (design runs on
+c6fa5d4 and the clean-clone run on f3b8de6).
 
 ## Corners
 
@@ -286,7 +291,7 @@ without its search for the highest rate, which `make divider` adds.
 |---|---|
 | `circuits/` | one subcircuit a block, and `pll.spice`, the loop |
 | `layout/` | `ring.tcl`, the Magic script that draws the ring |
-| `benches/` | a deck for each block, `ring.sp` for the tuning rows and the settling after a band change (read by `ring_settle.py`), `bbpd_mismatch.sp` for the detector's offset over mismatch, `loop.py` for the closed loop with the logic's d_cosim wrapper, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
+| `benches/` | a deck for each block, `ring.sp` for the tuning rows and the settling after a band change (read by `ring_settle.py`), `bbpd_mismatch.sp` for the detector's offset over mismatch, `ring_top.sp` for the drawn ring's band 0 alone, `loop.py` for the closed loop with the logic's d_cosim wrapper, `converge.py` for the convergence run's comparison, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
 | `rtl/` | the control logic and its testbenches |
 | `model/` | the real-number model, its testbenches, the model bench and the generator of the parameter sets in `tests/cases/` |
 | `lowland/` | the package: ngspice sessions, deck text and presets, the merge of an extraction's parallel fingers, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, the logic and kick benches' cases and decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
