@@ -16,7 +16,7 @@ row or leaves the loop unable to lock, medium where it costs margin or gives a
 wrong figure, and low where it would show only in a case that the product
 avoids. The ring, model, inject and loop figures of rows R1, R17 and R27 to R30
 come from ``signoff run signoff/pll.toml`` and ``signoff run
-signoff/ring.toml`` on a clean clone of f3b8de6, with the ring drawn and
+signoff/ring.toml`` on a clean clone of c6fa5d4, with the ring drawn and
 extracted and the other blocks as schematics. Rows R12, R19, R20, R22, R25,
 R26 and R31 to R35 keep the figures of the sign-off run on c93cce3 (the
 schematic ring with the floorplan's estimates), the other rows those of the

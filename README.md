@@ -40,7 +40,7 @@ of the last design review that is still open.
 ## Results
 
 The figures below come from `signoff run signoff/ring.toml` and `signoff run
-signoff/pll.toml`, made by `.ci/run` on a clean clone of f3b8de6 (ngspice 45,
+signoff/pll.toml`, made by `.ci/run` on a clean clone of c6fa5d4 (ngspice 45,
 sky130A models, Magic and Netgen for the layout, Icarus Verilog 13, Verilator
 for the logic in the transistor loop). "Extracted ring" means the drawn ring's
 extraction, capacitance only, with the other blocks of the bench as
@@ -194,25 +194,23 @@ means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests, draws and extracts the ring
 from its script (`make pex`), runs `signoff run signoff/ring.toml` and then
 `signoff run signoff/pll.toml`, each ending in its own verdict line, and prints
-`signoff/pending` and its own CPU and wall time. On a clean clone of f3b8de6
+`signoff/pending` and its own CPU and wall time. On a clean clone of c6fa5d4
 with an empty HOME it passed 515 tests, ended `SIGNOFF PASS` for the ring (DRC
 in both decks, LVS, range_high_drawn and the missing-contact fault caught) and
-`SIGNOFF OPEN` for the loop (faults 3 of 3), in 89.7 CPU minutes and 23 minutes
+`SIGNOFF OPEN` for the loop (faults 3 of 3), in 58.4 CPU minutes and 14 minutes
 of wall time on six of the machine's eight cores, within 160. A second clean
-clone ran on the other two cores at the same time (`taskset -c 0,1 bash
-.ci/run`), ended the same way with an identical table of figures, and took
-CPU2 CPU minutes and WALL2 minutes of wall time, within the 90 minutes that two
-cores allow. Against the last run on the schematic ring (62.6 CPU minutes on
-74ba338), the drawn ring adds its own configuration (about 5 minutes of wall
-time for DRC, LVS, the ring bench and its fault) and the band bank fault's
-rebuild of the layout, and the ring bench's settling run now takes a 5 ps step
-(99,024 time points at ff against 32,581 at 20 ps). On the machine of the
-earlier README runs, which ran the loop bench 2.45 times as slowly as this
-one, the same CI would take about 220 CPU minutes, over the 160 allowed. That
-machine was not available, so this figure is an estimate. The commits after
-f3b8de6 change only the README, `doc/` (the figures' text, the layout, tuning
-and lock plots, and the plots' titles in `doc/plots.py`) and the text of one
-row in `signoff/pending` (CI was not run again).
+clone on the other two cores (`taskset -c 0,1 bash .ci/run`), started 11
+minutes later and so partly beside the first, ended the same way with an
+identical table of figures and took CPU2 CPU minutes and WALL2 minutes of wall
+time, within the 90 minutes that two cores allow. The run before it, on
+f3b8de6, gave the same table except range_high_drawn, then measured by the
+whole ring bench (1802, 1340 and 2520 MHz), and took 89.7 CPU minutes on six
+cores beside a two-core run, until the drawn ring's own configuration
+measured band 0's top alone and the band change was cut to 500 cycles. On the
+machine of the earlier README runs, which ran the loop bench 2.45 times as
+slowly as this one, the same CI would take about 143 CPU minutes. That machine
+was not available, so this figure is an estimate. The commits after c6fa5d4
+change only the README and `doc/` (CI was not run again).
 
 ## Cost
 
@@ -234,7 +232,7 @@ sign-off run above:
 | prerolls (three) | 16.1 | 16.8 | 23.4 |
 | block fits and the line's first-edge session (ten sessions) | 31.0 | 29.7 | 34.5 |
 | sum, against 100 | 126.5 | 123.2 | 145.8 |
-| CPU minutes of the bench, on this machine beside the other benches | 8.2 | 8.7 | 9.5 |
+| CPU minutes of the bench, on this machine beside the other benches | 6.5 | 6.4 | 7.0 |
 
 Every session solves with KLU, which takes about two thirds of the default
 solver's time on these decks. The sessions after the first preroll start
