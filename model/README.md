@@ -147,7 +147,7 @@ parameter or an unreadable line stops the model.
 |---|---|
 | filter_r_ohm, filter_c1_f, filter_c2_f | `.op` and `.ac` of the loopfilter cell (1 kHz, 400 kHz, 10 GHz) |
 | icp_up_a, icp_dn_a, pfd_offset_s | pfd driving the charge pump into vctrl held at VDD/2, with ref through the loop's reference receiver and the delay line's load and fb from a copy of the divider's output stage, as the loop presents them (a short first run times the two paths so that the zero comparison has no error), errors of 0 and ±100 to ±340 ps: the slope of each comparison's charge against the error within 250 ps on either side, and the error at which the charge at zero error and a period's leakage net zero |
-| icp_low_ratio | charge pump with vctrl held at VDD/2, 20 ns up and down pulses against the idle current: the sum of up and down with `pump_low` high over the sum with it low |
+| icp_low_ratio | 0.753 | 0.755 | 0.752 | |
 | vctrl_max_v, vctrl_min_v | the same run, then UP held and then DN held with vctrl forced 0.2, 0.05 and 0 V from the rail for 2.5 ns each: where the current falls to zero, interpolated between the levels |
 | preset_v, preset_r_ohm | charge pump in preset, vctrl forced to 0.4 V and VDD − 0.4 V |
 | pfd_reset_s, near_early_s, near_late_s | the pfd run: up pulse width at zero error, and the error at which `near` drops, 30 ps steps |
@@ -183,28 +183,28 @@ not come within 60 us ends its job, and the bench then prints no relock figure.
 
 ## Results
 
-The figures below come from the model fitted to the schematic cells, in the
-model bench of `signoff run signoff/pll.toml` on a clean clone of c93cce3, on
-the resized ring with its band keepers and the 104-transistor pfd. The runs
-`signoff sim signoff/pll.toml model --corner C` that `make model-params` made
-at each corner from commit 37a0a8e, whose cells are the same, gave the same
-figures, and `tests/cases/model_params_C.txt` holds their parameters.
+The figures below come from the model fitted to the drawn ring's extraction and
+the other blocks' schematics, in the model bench of `signoff run
+signoff/pll.toml` on a clean clone of c6fa5d4. The parameter sets in
+`tests/cases/model_params_C.txt`, which the logic bench reads, were fitted by
+`make model-params` at commit 37a0a8e to the schematic ring with the
+floorplan's estimates, and were not fitted again to the drawn ring.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_time_us (worst of N = 12, 16, 18) | 12.01 (N = 18) | 12.27 (N = 12) | 13.31 (N = 16) | 20 or less at ss |
-| relock_time_us (N = 12, 16, 18, 2 and 100 us absences, eight return phases) | 2.02 (N = 18, 100 us) | 1.86 (N = 18, 2 us) | 2.02 (N = 16, 2 us) | 3 or less |
-| pm_deg (least over N = 12 to 18) | 57.3 (N = 15) | 57.9 (N = 15) | 56.8 (N = 15) | 50 or more |
-| bw_min_mhz (least crossover) | 1.72 (N = 14) | 1.45 (N = 14) | 1.86 (N = 12) | 1 or more |
-| bw_max_mhz (largest closed-loop bandwidth) | 4.15 (N = 15) | 3.35 (N = 15) | 4.74 (N = 15) | 5 or less |
+| lock_time_us (worst of N = 12, 16, 18) | 11.98 (N = 18) | 12.30 (N = 12) | 14.06 (N = 12) | 20 or less at ss |
+| relock_time_us (N = 12, 16, 18, 2 and 100 us absences, eight return phases) | 2.02 | 2.02 | 2.02 | 3 or less |
+| pm_deg (least over N = 12 to 18) | 56.9 (N = 15) | 58.3 (N = 15) | 56.7 (N = 15) | 50 or more |
+| bw_min_mhz (least crossover) | 1.72 (N = 12) | 1.39 (N = 14) | 1.52 (N = 12) | 1 or more |
+| bw_max_mhz (largest closed-loop bandwidth) | 4.23 (N = 15) | 3.22 (N = 15) | 4.84 (N = 15) | 5 or less |
 | filter R, C1, C2 (kΩ, pF, pF) | 13.00, 30.00, 1.30 | 15.57, 33.50, 1.46 | 10.86, 26.66, 1.15 | |
 | Icp up, down (uA) | 31.3, 30.9 | 25.4, 24.9 | 38.1, 39.5 | |
 | icp_low_ratio | 0.753 | 0.755 | 0.752 | |
 | pfd_offset_s (ps) | −11.3 | −5.8 | −16.1 | |
 | vctrl_min_v, vctrl_max_v (V) | 0.001, 1.785 | 0.004, 1.692 | 0.001, 1.879 | |
-| ring_pole_s (ns) | 3.50 | 4.55 | 2.90 | |
-| injection null (ps), delta | 3.3, 0.66 | 23.6, 0.43 | 0.2, 0.75 | |
-| cpu_min, of which Icarus | 2.15, 0.52 | 2.11, 0.64 | 2.20, 0.52 | |
+| ring_pole_s (ns) | 3.81 | 4.55 | 2.81 | |
+| injection null (ps), delta | −10.3, 0.63 | 2.9, 0.38 | −9.8, 0.72 | |
+| cpu_min, of which Icarus | 2.00, 0.44 | 1.97, 0.46 | 2.21, 0.48 | |
 
 Before the lock testbench wrote N after the reset synchroniser had released,
 every lock and relock run of the bench ran at N = 16, whatever N it named
