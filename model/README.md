@@ -147,7 +147,7 @@ parameter or an unreadable line stops the model.
 |---|---|
 | filter_r_ohm, filter_c1_f, filter_c2_f | `.op` and `.ac` of the loopfilter cell (1 kHz, 400 kHz, 10 GHz) |
 | icp_up_a, icp_dn_a, pfd_offset_s | pfd driving the charge pump into vctrl held at VDD/2, with ref through the loop's reference receiver and the delay line's load and fb from a copy of the divider's output stage, as the loop presents them (a short first run times the two paths so that the zero comparison has no error), errors of 0 and ±100 to ±340 ps: the slope of each comparison's charge against the error within 250 ps on either side, and the error at which the charge at zero error and a period's leakage net zero |
-| icp_low_ratio | 0.753 | 0.755 | 0.752 | |
+| icp_low_ratio | charge pump with vctrl held at VDD/2, 20 ns up and down pulses against the idle current: the sum of up and down with `pump_low` high over the sum with it low |
 | vctrl_max_v, vctrl_min_v | the same run, then UP held and then DN held with vctrl forced 0.2, 0.05 and 0 V from the rail for 2.5 ns each: where the current falls to zero, interpolated between the levels |
 | preset_v, preset_r_ohm | charge pump in preset, vctrl forced to 0.4 V and VDD − 0.4 V |
 | pfd_reset_s, near_early_s, near_late_s | the pfd run: up pulse width at zero error, and the error at which `near` drops, 30 ps steps |
