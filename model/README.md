@@ -218,10 +218,12 @@ current at every N, `lowland.model` gave a closed-loop bandwidth of 6.24 MHz
 there on the parameters of commit 18f2b51. The logic therefore sets `pump_low`
 for N of 14 or less, which turns off a quarter of the pump current, and N = 12
 at ff fell to 4.46 MHz on those parameters. On the resized ring N = 12 at ff
-locks in band 15 at 0.60 V with Kvco 448 MHz/V, and the widest bandwidth at ff
-moved to N = 15 with the full current (4.74 MHz). The cut costs crossover
-where the ring is slow, so the least crossover at ss (1.45 MHz at N = 14 above)
-is the figure nearest its limit. A single cut for every N could not hold both
+locked in band 15 at 0.60 V with Kvco 448 MHz/V, and the widest bandwidth at ff
+moved to N = 15 with the full current (4.74 MHz). On the drawn ring N = 12 to
+16 at ff all lock in band 15, N = 12 at 0.52 V with Kvco 356 MHz/V, and the
+widest bandwidth is 4.84 MHz at N = 15, the figure nearest its limit. The cut
+costs crossover where the ring is slow, so the least crossover at ss is
+1.39 MHz at N = 14. A single cut for every N could not hold both
 bandwidth rows with 10% to spare on the first ring (0.8 gave 4.81 MHz at ff and
 1.13 MHz at ss).
 
