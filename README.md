@@ -87,11 +87,12 @@ crossings), and its Kvco at the 1 GHz band is 590, 493 and 626 MHz/V.
 signoff/ring.toml simulates Magic's extraction as signoff writes it, with
 every finger its own device, beside the bias and output buffer as schematics,
 in `benches/ring_top.sp`, which runs band 0 at VDD − 0.4 V alone and agrees
-with the ring bench's top point on the same netlist within 0.06%. signoff/pll.toml simulates `build/pex/ring.spice`,
-the same extraction with its parallel fingers merged into one instance with m
-and its couplings under 0.1 fF moved to vss at both ends, which signoff matches
-against the schematic before each run (Design failures, Every finger a device
-in the loop deck, and Small couplings at a 10 ps step).
+with the ring bench's top point on the same netlist within 0.06%.
+signoff/pll.toml simulates `build/pex/ring.spice`, the same extraction with
+its parallel fingers merged into one instance with m and its couplings under
+0.1 fF moved to vss at both ends, which signoff matches against the schematic
+before each run (Design failures, Every finger a device in the loop deck, and
+Small couplings at a 10 ps step).
 
 The loop bench fits every block at the corner and sets its presets from the
 fit: the band and vctrl from the fitted ring, the delay code from the fitted
