@@ -202,7 +202,7 @@ in both decks, LVS, range_high_drawn and the missing-contact fault caught) and
 of wall time on six of the machine's eight cores, within 160. A second clean
 clone on the other two cores (`taskset -c 0,1 bash .ci/run`), started 11
 minutes later and so partly beside the first, ended the same way with an
-identical table of figures and took CPU2 CPU minutes and WALL2 minutes of wall
+identical table of figures and took 56.4 CPU minutes and 29 minutes of wall
 time, within the 90 minutes that two cores allow. The run before it, on
 f3b8de6, gave the same table except range_high_drawn, then measured by the
 whole ring bench (1802, 1340 and 2520 MHz), and took 89.7 CPU minutes on six
