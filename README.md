@@ -211,7 +211,7 @@ measured band 0's top alone and the band change was cut to 500 cycles. On the
 machine of the earlier README runs, which ran the loop bench 2.45 times as
 slowly as this one, the same CI would take about 143 CPU minutes. That machine
 was not available, so this figure is an estimate. The commits after c6fa5d4
-change only the README and `doc/` (CI was not run again).
+change only the README, `doc/` and the model's manual (CI was not run again).
 
 ## Cost
 
