@@ -62,6 +62,24 @@ proc pin {name layer x y} {
     port make
 }
 
+# a starving row of eight fingers: m2 from the rail over the sources, which take every other
+# contact, and the drains gathered onto a strap that drops to two vias at the inverter's source
+proc starving_straps {xc rail edge source drain landing} {
+    set outer [expr {$rail > $edge ? $rail + 0.25 : $rail - 0.25}]
+    rect m2 $xc-3.3 [expr {min($edge, $outer)}] $xc+3.3 [expr {max($edge, $outer)}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$xc - 3.16 + 0.79 * $k}]
+        via1 $x [expr {$k % 2 == 0 ? $source : $drain}]
+    }
+    for {set x [expr {$xc - 3.0}]} {$x <= $xc + 3.0} {set x [expr {$x + 1.0}]} {
+        via1 $x $rail
+    }
+    rect m2 $xc-2.52 $drain-0.16 $xc+2.52 $drain+0.16
+    rect m2 $xc-0.63 [expr {min($drain, $landing) - 0.16}] $xc+0.63 [expr {max($drain, $landing) + 0.16}]
+    via1 $xc-0.48 $landing
+    via1 $xc+0.48 $landing
+}
+
 load ring
 box 0 0 0 0
 
@@ -201,40 +219,10 @@ foreach {stage in out} $stages {
     device sky130_fd_pr__nfet_01v8 xbot$stage $xc $bottom_y 0 w 2 l 0.5 nf 8 guard 0
 
     # starving pfets: sources up to vdd, drains to the inverter's sources
-    rect m2 $xc-3.3 33.2 $xc+3.3 $vdd_rail+0.25
-    for {set k 0} {$k <= 8} {incr k} {
-        set x [expr {$xc - 3.16 + 0.79 * $k}]
-        if {$k % 2 == 0} {
-            via1 $x 33.4
-        } else {
-            via1 $x 30.08
-        }
-    }
-    for {set x [expr {$xc - 3.0}]} {$x <= $xc + 3.0} {set x [expr {$x + 1.0}]} {
-        via1 $x $vdd_rail
-    }
-    rect m2 $xc-2.52 29.92 $xc+2.52 30.24
-    rect m2 $xc-0.63 28.02 $xc+0.63 30.24
-    via1 $xc-0.48 28.18
-    via1 $xc+0.48 28.18
+    starving_straps $xc $vdd_rail 33.2 33.4 30.08 28.18
 
     # starving nfets: sources down to vss, drains to the inverter's sources
-    rect m2 $xc-3.3 $mid_rail-0.25 $xc+3.3 18.0
-    for {set k 0} {$k <= 8} {incr k} {
-        set x [expr {$xc - 3.16 + 0.79 * $k}]
-        if {$k % 2 == 0} {
-            via1 $x 17.83
-        } else {
-            via1 $x 19.03
-        }
-    }
-    for {set x [expr {$xc - 3.0}]} {$x <= $xc + 3.0} {set x [expr {$x + 1.0}]} {
-        via1 $x $mid_rail
-    }
-    rect m2 $xc-2.52 18.87 $xc+2.52 19.19
-    rect m2 $xc-0.63 18.87 $xc+0.63 20.99
-    via1 $xc-0.48 20.83
-    via1 $xc+0.48 20.83
+    starving_straps $xc $mid_rail 18.0 17.83 19.03 20.83
 
     # inverter gates joined in poly between the pair, the pads in li
     rect poly $xc-0.405 22.675 $xc+0.405 23.425
