@@ -15,7 +15,8 @@ import re
 import sys
 from pathlib import Path
 
-FET = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+$", re.I)
+from lowland.deck import FET
+
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m\d_\d$", re.I)
 SIDES = {"drain": ("ad", "pd"), "source": ("as", "ps")}
 
