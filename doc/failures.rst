@@ -1243,6 +1243,17 @@ Figures that hang on the time step
    5 ps. On the resized schematic ring the same pair gave lock_drift 4.89 and
    3.94 ps and the spur −47.71 and −55.38 dBc (design run on 6cfca81).
 
+Drift at ss on the drawn ring
+   On the drawn ring lock_drift reads 2.77, 6.01 and 4.22 ps at tt, ss and ff
+   against 5 (sign-off run on c6fa5d4), where the schematic ring with the
+   floorplan's estimates gave 4.89, 3.90 and 3.33 ps. Tracking moved the fine
+   code twice at ss (33 to 35) during the lock run, and the drift follows
+   where those steps fall in the 16-cycle window. The figure is that
+   sensitive: before the extraction's small couplings were moved to vss it
+   read 4.99 ps at ss and 8.60 ps at ff (loop bench on 87711ef), a change of
+   3 fF of wiring. No repair has been tried, and the row is listed in the
+   pending list.
+
 Pulse generator and detector
 ----------------------------
 
