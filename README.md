@@ -210,8 +210,14 @@ cores beside a two-core run, until the drawn ring's own configuration
 measured band 0's top alone and the band change was cut to 500 cycles. On the
 machine of the earlier README runs, which ran the loop bench 2.45 times as
 slowly as this one, the same CI would take about 143 CPU minutes. That machine
-was not available, so this figure is an estimate. The commits after c6fa5d4
-change only the README, `doc/` and the model's manual (CI was not run again).
+was not available, so this figure is an estimate. Two later commits draw the
+starving rows' straps with one procedure (the same ring.mag and merged
+extraction) and take the finger merge's transistor pattern from
+`lowland.deck`. One more clean clone of 304437f ran `bash .ci/run` on all
+eight cores with an empty HOME, passed 515 tests, ended the same way with an
+identical table of figures and took 56.5 CPU minutes and 11 minutes of wall
+time. The two-core run was not repeated on it. The commits after 304437f
+change only the README and `doc/` (CI was not run again).
 
 ## Cost
 
