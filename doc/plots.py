@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Draws doc/tuning_tt.png and doc/lock_tt.png from the ring and loop runs at tt.
+"""Draws doc/tuning_tt.png, doc/lock_tt.png and doc/phase_noise_tt.png from the runs at tt.
 
-Usage: python3 doc/plots.py [RING_RUN_FOLDER] [LOOP_RUN_FOLDER]
-The defaults are the folders that `signoff sim signoff/pll.toml ring|loop --corner tt` leaves.
+Usage: python3 doc/plots.py [RING_RUN_FOLDER] [LOOP_RUN_FOLDER] [MODEL_RUN_FOLDER]
+The defaults are the folders that `signoff sim signoff/pll.toml ring|loop|model --corner tt` leave.
 """
 
 import re
@@ -19,6 +19,7 @@ from lowland import ROOT, measure  # noqa: E402
 
 RING_RUN = ROOT / "build/signoff/pll.sim.ring/spec/ring/tt"
 LOOP_RUN = ROOT / "build/signoff/pll.sim.loop/spec/loop/tt"
+MODEL_RUN = ROOT / "build/signoff/pll.sim.model/spec/model/tt"
 
 
 def tuning(folder, target):
@@ -85,11 +86,44 @@ def lock(folder, target):
     figure.savefig(target)
 
 
+def read_curves(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split()[0] != "offset_hz":
+        raise ValueError(f"{path}: no header of phase-noise curves")
+    names = lines[0].split()
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != len(names) or not np.isfinite(table).all():
+        raise ValueError(f"{path}: {table.shape[1]} columns for {len(names)} names, or a value not finite")
+    return dict(zip(names, table.T))
+
+
+def phase_noise(folder, target):
+    curves = read_curves(folder / "jitter" / "phase_noise.txt")
+    offset = curves.pop("offset_hz")
+    total, free = curves.pop("total"), curves.pop("free_running_ring")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for index, (name, values) in enumerate(curves.items()):
+        axes.semilogx(offset, values, lw=1.1, color=plt.cm.tab10(index), label=name.replace("_", " "))
+    axes.semilogx(offset, total, "k", lw=2, label="total, locked")
+    axes.semilogx(offset, free, "k--", lw=1, label="ring and bias, free-running")
+    axes.axvspan(1e4, 31.25e6, color="0.94", zorder=0)
+    axes.set_ylim(-170, -40)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title("Phase noise by source at 1.0 GHz, tt, estimate on the extracted ring", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6.5, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main():
     ring_run = Path(sys.argv[1]) if len(sys.argv) > 1 else RING_RUN
     loop_run = Path(sys.argv[2]) if len(sys.argv) > 2 else LOOP_RUN
+    model_run = Path(sys.argv[3]) if len(sys.argv) > 3 else MODEL_RUN
     tuning(ring_run, ROOT / "doc" / "tuning_tt.png")
     lock(loop_run, ROOT / "doc" / "lock_tt.png")
+    phase_noise(model_run, ROOT / "doc" / "phase_noise_tt.png")
 
 
 if __name__ == "__main__":

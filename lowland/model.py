@@ -152,18 +152,26 @@ def pump_current(params, divide):
     return icp * ratio if divide <= PUMP_LOW_MAX_DIVIDE else icp
 
 
-def open_loop(params, divide, kvco, frequency):
-    """G(j 2 pi f) for an array of frequencies in Hz."""
+def filter_impedance(params, frequency):
+    """Z(j 2 pi f) of the loop filter, R in series with C1, both across C2."""
     r = need(params, "filter_r_ohm")
     c1 = need(params, "filter_c1_f")
     c2 = need(params, "filter_c2_f")
-    icp = pump_current(params, divide)
-    pole = need(params, "ring_pole_s")
-    if min(r, c1, c2, icp) <= 0 or pole < 0 or kvco <= 0 or divide <= 0:
+    if min(r, c1, c2) <= 0:
         raise ValueError("loop elements must be positive")
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     series = c1 * c2 / (c1 + c2)
-    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+
+
+def open_loop(params, divide, kvco, frequency):
+    """G(j 2 pi f) for an array of frequencies in Hz."""
+    impedance = filter_impedance(params, frequency)
+    icp = pump_current(params, divide)
+    pole = need(params, "ring_pole_s")
+    if icp <= 0 or pole < 0 or kvco <= 0 or divide <= 0:
+        raise ValueError("loop elements must be positive")
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
     lag = np.exp(-s / (2 * REF_FREQUENCY))
     return icp * impedance * kvco / (divide * s) * lag / (1 + s * pole)
 

@@ -20,6 +20,9 @@ from lowland.ngspice import Bench, split_subckts
 from lowland.params import write_params
 from lowland.presets import Loop
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jitter  # noqa: E402
+
 WORKERS = 2
 LOCK_DIVIDES = (12, 16, 18)
 ABSENCES_NS = (2000.0, 100000.0)
@@ -64,6 +67,14 @@ def main():
     points = fit_points(workdir / "fit")
     print("fit time points: " + ", ".join(f"{name} {count}" for name, count in points.items())
           + f"; {sum(points.values())} in all")
+
+    # the specification sets jitter at the typical corner only
+    if corner == "tt":
+        estimate = jitter.Estimate(workdir / "jitter", header, cells, vdd, temp, params).run()
+        estimate.write_curves(workdir / "jitter" / "phase_noise.txt")
+        print("\n".join(estimate.report()))
+    else:
+        print(f"jitter estimate: not made at {corner}; the specification sets jitter at tt")
     fitted = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # lock and relock around the logic, the long absences first to share the workers evenly
