@@ -1554,3 +1554,43 @@ Ring phase across an end point
    the test loop then overshot to +123 ps in two cycles instead of decaying. A
    step that starts or ends beyond an end point now takes the secant between
    its two ends.
+
+Jitter estimate
+---------------
+
+The notes below come from design runs of `model/jitter.py` at tt on the
+netlists of the model bench on c3f6fb8 (the drawn ring's extraction, the other
+blocks as schematics).
+
+Every switching node counted in the pulse's timing
+   The first edge-path estimate counted every node that crossed mid-supply
+   between the reference edge and the end of the pulse, 95 crossings, and gave
+   1.36 ps rms a pulse. The taps past the selected one switch as well but do not
+   reach dref, and the inner node of the pulse generator's NAND stack alone gave
+   1.13 ps, because it moves at 25 uA. Each path is now traced back from the
+   pulse's edges through the transistors that conduct at each crossing. The
+   trace gave 0.82 ps over 37 edges, and 0.88 ps over 42 once the nodes that the
+   mux's channels join to its output were counted as well.
+
+Ring off frequency at the fitted vctrl
+   At the fitted model's vctrl for 1.0 GHz (band 7, 0.9378 V) the kick deck's
+   ring ran at 989.5 MHz, because the model interpolates band 7 between the
+   measured bands. The estimate now measures the ring in a 12 ns run first and
+   moves vctrl along the fitted Kvco once, to 0.9567 V, where it runs at
+   998.5 MHz.
+
+Shared bias noise over its budget
+   The bias and mirrors give 9.22 ps of the 9.34 ps estimate, against 2.0 ps in
+   the budget, so the row (10 ps) is met and the stretch (7 ps) is not. The
+   reference branch that sets psum and nsum is mirrored 16 times into every
+   stage. Its flicker sets the line below about 3 MHz, and its white noise,
+   about 100 Hz/√Hz of frequency noise, sets it above. The injection removes 63%
+   of the phase error once in 16 ns and takes only 1.6 dB off at 10 MHz, so each
+   decade from 100 kHz to 31.25 MHz adds 4 to 5 ps. At 100 kHz the nsum diode
+   (xnsum, W 1 um, L 0.5 um) gives 48% of the line, the fixed leg (xfix) 25% and
+   the bias cell's nbias diode 21%, nearly all flicker. At 10 MHz the fixed leg
+   gives 36%, the nsum diode 35%, the nbias diode 12% and the psum diode 8%.
+   Filtering nbias harder reaches only the bias cell's share. The repair left is
+   to degenerate the fixed leg and to run the psum and nsum reference branch at
+   a lower mirror ratio with longer devices, both in the drawn ring, which must
+   then be drawn and checked again. It has not been tried yet.

@@ -79,7 +79,10 @@ to those netlists.
 | loop_deck (project) | loop.deck_transistors | extracted ring, fingers merged | 643 | 643 | 643 | 650 or less | met |
 | (printed) | ring.band_settle_cycles, band 15 to band 0 | extracted ring | 80 | 80 | 80 | | printed |
 | (printed) | ring.area_um2, ring.wiring_fF (ring.toml) | layout | 2165.2 um², 282.9 fF | | | | printed |
-| jitter, duty, flow rows | | | | | | | not built |
+| jitter | model.jitter_ps | estimate, extracted ring, model bench at tt (run on 3511fd4) | 9.34 | | | 10 or less at tt | met |
+| jitter_stretch | model.jitter_ps | estimate, extracted ring (run on 3511fd4) | 9.34 | | | 7 or less | stretch, missed |
+| (printed) | model.ring_pn_1mhz_dbc, model.ring_fom_dbc, free-running | estimate, extracted ring (run on 3511fd4) | −75.0 dBc/Hz, −135.8 dBc/Hz | | | | printed |
+| duty, flow rows | | | | | | | not built |
 
 The ring is 62.2 by 34.8 um. Its largest band step is 7.51, 7.84 and 6.72% at
 tt, ss and ff, and 8.70% at the worst of the four crossings (Corner
@@ -139,14 +142,28 @@ N = 12 there gives 2.42 MHz. The lock testbench writes N two reference cycles
 after the reset's release, and the bench refuses a lock at another ratio than
 the one written.
 
+The jitter row is an estimate that the model bench makes at tt from `.noise`
+and the ring's impulse sensitivity on the drawn ring's extraction, with the
+loop and realignment transfers of the model fitted in the same run (Real-number
+model, Jitter estimate). It is 9.34 ps, and 9.22 ps of it comes from the
+bias and mirrors that every stage shares, against 2.0 ps in the budget, so the
+stretch of 7 ps is missed (Design failures, "Shared bias noise over its
+budget"). The ring's own devices give 1.18 ps, the pump and loop resistor
+0.65 ps, the delay line and pulse generator 0.57 ps and the reference, with
+an assumed floor of −150 dBc/Hz, 0.42 ps.
+
 ![Ring tuning at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
 
+![Phase noise by source at tt](doc/phase_noise_tt.png)
+
 ![Drawn ring](doc/ring_layout.png)
 
 The tuning and lock plots are drawn by `doc/plots.py` from the ring and loop
-runs at tt of the sign-off run above (extracted ring), and the layout by
+runs at tt of the sign-off run above (extracted ring), the phase-noise plot by
+the same script from the model bench at tt of the sign-off run on 3511fd4
+(estimate, extracted ring), and the layout by
 `doc/ring_layout.py` from `build/gds/ring.gds`. The lock plot starts where run
 lock resumes from the last preroll, 3 ns before its first reference edge.
 
@@ -195,29 +212,23 @@ means that everything that failed is listed in `signoff/pending`. CI
 (`.ci/run`) installs what it uses, runs the tests, draws and extracts the ring
 from its script (`make pex`), runs `signoff run signoff/ring.toml` and then
 `signoff run signoff/pll.toml`, each ending in its own verdict line, and prints
-`signoff/pending` and its own CPU and wall time. On a clean clone of c6fa5d4
-with an empty HOME it passed 515 tests, ended `SIGNOFF PASS` for the ring (DRC
+`signoff/pending` and its own CPU and wall time. On a clean clone of 3511fd4
+with an empty HOME it passed 569 tests, ended `SIGNOFF PASS` for the ring (DRC
 in both decks, LVS, range_high_drawn and the missing-contact fault caught) and
-`SIGNOFF OPEN` for the loop (faults 3 of 3), in 58.4 CPU minutes and 14 minutes
-of wall time on six of the machine's eight cores, within 160. A second clean
-clone on the other two cores (`taskset -c 0,1 bash .ci/run`), started 11
-minutes later and so partly beside the first, ended the same way with an
-identical table of figures and took 56.4 CPU minutes and 29 minutes of wall
-time, within the 90 minutes that two cores allow. The run before it, on
-f3b8de6, gave the same table except range_high_drawn, then measured by the
-whole ring bench (1802, 1340 and 2520 MHz), and took 89.7 CPU minutes on six
-cores beside a two-core run, until the drawn ring's own configuration
-measured band 0's top alone and the band change was cut to 500 cycles. On the
-machine of the earlier README runs, which ran the loop bench 2.45 times as
-slowly as this one, the same CI would take about 143 CPU minutes. That machine
-was not available, so this figure is an estimate. Two later commits draw the
-starving rows' straps with one procedure (the same ring.mag and merged
-extraction) and take the finger merge's transistor pattern from
-`lowland.deck`. One more clean clone of 304437f ran `bash .ci/run` on all
-eight cores with an empty HOME, passed 515 tests, ended the same way with an
-identical table of figures and took 56.5 CPU minutes and 11 minutes of wall
-time. The two-core run was not repeated on it. The commits after 304437f
-change only the README and `doc/` (CI was not run again).
+`SIGNOFF OPEN` for the loop (faults 3 of 3), in 90.1 CPU minutes and 21 minutes
+of wall time on six of the machine's eight cores, within 165. A second clean
+clone on the other two cores (`taskset -c 0,1 bash .ci/run`), started at the
+same time and so beside the first for its first 21 minutes, ended the same way
+with an identical table of figures and took 87.3 CPU minutes and 45 minutes of
+wall time, within the 90 minutes that two cores allow. Every figure of the
+table above other than the jitter rows was the same as in the run on c6fa5d4,
+which took 58.4 CPU minutes on six cores. The machine was slower on the day of
+the run on 3511fd4: the loop bench at tt took 10.0 CPU minutes for the same
+counts against 6.5, and the model bench at tt took 5.4 against 2.0, of which
+the jitter estimate is about 2. On the machine of the earlier README runs,
+which ran the loop bench 2.45 times as slowly as the one of the run on
+c6fa5d4, the same CI would take about 150 CPU minutes. That machine was not
+available, so this figure is an estimate.
 
 ## Cost
 
@@ -282,6 +293,11 @@ needs, which took about 10 CPU seconds for the three corners against about 14 CP
 minutes for the whole ring bench on the unmerged extraction (design runs on
 c6fa5d4 and the clean-clone run on f3b8de6).
 
+The jitter estimate in the model bench at tt counts its sessions the same way
+and prints one line a session: 16.3 million iteration-transistors against its
+budget of 20, of which 11.5 million are the kick transient (sign-off run on
+3511fd4). Its `.noise` sessions solve without KLU, which breaks `.noise`.
+
 ## Corners
 
 | corner | process | supply | temperature | resistors and capacitors |
@@ -298,8 +314,8 @@ c6fa5d4 and the clean-clone run on f3b8de6).
 | `layout/` | `ring.tcl`, the Magic script that draws the ring |
 | `benches/` | a deck for each block, `ring.sp` for the tuning rows and the settling after a band change (read by `ring_settle.py`), `bbpd_mismatch.sp` for the detector's offset over mismatch, `ring_top.sp` for the drawn ring's band 0 alone, `loop.py` for the closed loop with the logic's d_cosim wrapper, `converge.py` for the convergence run's comparison, `inject.py` for the injection nulls in three bands, `kick.py` for the detector's kick, `logic.py` for the logic bench and the crossings configuration |
 | `rtl/` | the control logic and its testbenches |
-| `model/` | the real-number model, its testbenches, the model bench and the generator of the parameter sets in `tests/cases/` |
-| `lowland/` | the package: ngspice sessions, deck text and presets, the merge of an extraction's parallel fingers, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, the logic and kick benches' cases and decks, and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
+| `model/` | the real-number model, its testbenches, the model bench, the jitter estimate and the generator of the parameter sets in `tests/cases/` |
+| `lowland/` | the package: ngspice sessions, deck text and presets, the merge of an extraction's parallel fingers, the corner's netlist, the block fits, the model's margin, bandwidth and runs, the open-loop decks, the logic and kick benches' cases and decks, the jitter estimate's pieces (impulse sensitivity, `.noise` sessions, edge paths, phase-noise transfers), and the measurements (lock error, spur, timing error, power, model comparison, nulls, gain, kick and counts) |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the loop (`pll.toml`) and of the drawn ring (`ring.toml`), the locked limits and the pending list |
 | `doc/` | the design review, the design failures, the logic's reference, the crossings, plots and their generators (`plots.py`, `ring_layout.py`) |

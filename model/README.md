@@ -173,6 +173,7 @@ of any bench, gives 0.000 and 1.800 V. The range adds 19 ns to the pump's run,
 | `tb_lock.sv` | `lowland_ctrl` closed around the model: cold lock, then `+phases` absences of `+absence_ns`, each returning a further share of a period later, from lock each time |
 | `tb_step.sv`, `lowland.model` | the model alone, started in lock with injection disabled, for the phase-step comparison with the transistor loop |
 | `lowland.model` | phase margin, least crossover and largest closed-loop bandwidth, each N with the pump setting that the logic gives it |
+| `jitter.py` | the jitter estimate by source, run by `bench.py` at tt after the fit, or alone as `jitter.py HEADER NETLIST PARAMS FOLDER` |
 | `params.py` | `make model-params`: runs the `model` bench at tt, ss and ff in turn and writes `tests/cases/model_params_C.txt` from each run, headed by the command and the sources' commit |
 
 `bench.py` runs six Icarus jobs, two at a time: for each N, a cold lock followed
@@ -231,3 +232,86 @@ With C2 ten times too large (`tests/faults/c2_ten_times.patch`), the fit reads
 12.8 pF and the margin falls to 23.9° at tt, and relock misses too (3.04 us), in
 the run `signoff sim signoff/pll.toml model --corner tt --out
 build/model-c2fault-tt` from commit 18f2b51 with the patch applied.
+
+## Jitter estimate
+
+The jitter row is an estimate, because the devices are silent in a transient.
+`jitter.py` builds it at tt from the corner's netlists (the drawn ring's
+extraction, the other blocks as schematics) and the parameters fitted in the
+same bench run. Every line it prints begins with "jitter estimate". It prints
+`jitter_ps` (rms from 10 kHz to 31.25 MHz at 1.0 GHz), the free-running ring's
+phase noise at 1 MHz (`ring_pn_1mhz_dbc`, ring devices and shared bias
+together), the ring's figure of merit (`ring_fom_dbc`, with the ring cell's own
+supply power) and the iteration-transistors of its sessions, one line a session.
+
+### Sources
+
+The ring runs in band 7 at the fitted vctrl for 1.0 GHz, with the loads it has
+in the loop, the injection switch held off and the detector idle. A 12 ns run
+measures it and moves vctrl along the fitted Kvco once. One transient (trap,
+5 ps step, 200 steps a cycle) then gives 48 triangular charge kicks of 1 fC,
+16 on each of out, a and b, four cycles apart and spread over the cycle. Each
+kick's timing shift is read on out's rising crossings, the second and third
+after the kick, against a line through the three before it.
+
+| line | noise | how it reaches the output |
+|---|---|---|
+| ring devices | `.noise` at 24 bias points of one quiet cycle, with out, a and b held at their voltages then and the shared bias nets held too | each node's current weighted by its impulse sensitivity and summed before the density, so a device on two nodes counts once; white at 1 GHz averaged over the points, flicker averaged as an amplitude, then squared |
+| bias and mirrors | one `.noise` of the bias cell and the ring's psum and nsum branches, the ring's nodes and vctrl held | psum, nsum and nbias times their df/dV, measured on the ring with each net held and stepped 4 mV, summed before the density, so the three stages add coherently |
+| charge pump and loop resistor | `.noise` of the pump's output current with up and dn on, and 4kTR of the fitted R | white times the reset width over the reference period, flicker times its square, through Z(s) and Kvco; R through the filter's divider |
+| delay line and pulse generator | the pulse centre's timing, from the crossings that set its edges | sampled once a reference period, through the injection |
+| divider and PFD | the fb edge and the up and dn edges | sampled once a reference period, through the loop |
+| reference | a floor of −150 dBc/Hz, assumed | N² times the floor, through the loop and the injection |
+| output buffer | the buffer's own edge | each output edge, directly |
+
+The edge lines trace each final edge back, in a transient, through the
+transistors that conduct at each crossing. At every crossing on the path all
+nodes are held at their voltages then, so the held node's current is the one
+that charges it, I. White noise S on the node shifts the crossing by a
+variance S/2 · t_w/I², where t_w = (VDD/2)/slew is the run-up to mid-supply, and
+flicker by a density S(f) · (t_w/I)². Crossings common to the pulse's rise and
+fall count fully and the others a quarter, because the centre moves by half of
+what moves one edge. The delay line runs at code 8/32.
+
+The ring and bias lines go through H_rl/(1 + G·H_rl), where G is the fitted
+open loop at N = 16 (`lowland.model.open_loop`) and H_rl the realignment
+transfer with the fitted δ and the 16 ns reference period (Kumar and Singh, "A
+Low-Phase-Noise Self-Aligned Sub-Harmonically Injection-Locked PLL Using
+Aperture Phase Detector-Based DLL Windowing Technique", IEEE Access, section
+III, equations 21 to 26). The injection's timing goes through
+(H_up/N)/(1 + G·H_rl), the loop's through G·H_rl/(1 + G·H_rl), and the
+reference through (G·H_rl + H_up/N)/(1 + G·H_rl). The lines are independent of
+each other and are added as powers. The arithmetic is in `lowland.phasenoise`.
+
+### Against the budget
+
+The estimate below comes from the model bench at tt in the sign-off run on a
+clean clone of 3511fd4 (estimate, extracted ring).
+
+| line | budget (ps) | estimate (ps) | share |
+|---|---|---|---|
+| ring devices | 3.4 | 1.18 | 1.6% |
+| bias and mirrors | 2.0 | 9.22 | 97.3% |
+| charge pump and loop resistor | 1.2 | 0.65 | 0.5% |
+| delay line and pulse generator | 1.0 | 0.57 | 0.4% |
+| reference, divider and PFD | 1.0 | 0.44 (reference 0.42, divider and PFD 0.13) | 0.2% |
+| output buffer | | 0.02 | 0.0% |
+| total, against 10 (stretch 7) | 4.4 | 9.34 | |
+
+Free-running at 1 MHz the ring devices give −94.7 dBc/Hz (budget −90) and
+the bias and mirrors −75.0 dBc/Hz (−84 in the first cut's review), so the ring
+as built gives −75.0 dBc/Hz and a figure of merit of −135.8 dBc/Hz at
+0.826 mW. The shared bias is the one line over its budget, and it alone keeps
+the stretch out of reach (Design failures, "Shared bias noise over its
+budget"). Its stage gains were −1.12 GHz/V on psum, 2.28 GHz/V on nsum and
+0.06 GHz/V on nbias through the band keepers, with psum and nsum held.
+
+![Phase noise by source at tt](../doc/phase_noise_tt.png)
+
+The estimate took 16.3 million iteration-transistors against its budget of 20,
+11.5 million of them in the kick transient. It leaves out the supply's noise,
+the reference receiver and the logic. Its inner stack nodes take their
+operating point rather than their transient state at each bias point, its
+flicker average is an upper bound because `.noise` gives each device's
+magnitude only, and the bias line is taken at one point of the ring's cycle.
+The kicks' linearity is not checked in the bench.
