@@ -228,7 +228,8 @@ counts against 6.5, and the model bench at tt took 5.4 against 2.0, of which
 the jitter estimate is about 2. On the machine of the earlier README runs,
 which ran the loop bench 2.45 times as slowly as the one of the run on
 c6fa5d4, the same CI would take about 150 CPU minutes. That machine was not
-available, so this figure is an estimate.
+available, so this figure is an estimate. The commits after 3511fd4 change only
+the documents and the phase-noise plot (CI was not run again).
 
 ## Cost
 
