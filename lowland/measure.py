@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 
 
-def read_wrdata(path):
+def read_table(path):
+    """The header's names and the rows, as numbers, of a table that wrdata wrote with wr_vecnames."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -17,21 +18,25 @@ def read_wrdata(path):
     header, rows = lines[0], lines[1:]
     if _is_number(header[0]):
         raise ValueError(f"{path}: no header line of vector names")
-
-    # a repeated name means wrdata ran without wr_singlescale
-    names = ["time"] + header[1:]
-    if len(set(names)) != len(names):
-        raise ValueError(f"{path}: repeated column names {header}")
-
     for number, row in enumerate(rows, start=2):
-        if len(row) != len(names):
-            raise ValueError(f"{path}:{number}: {len(row)} fields, expected {len(names)}")
+        if len(row) != len(header):
+            raise ValueError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
         raise ValueError(f"{path}: a value is not a number") from None
     if not np.isfinite(data).all():
         raise ValueError(f"{path}: a value is not finite")
+    return header, data
+
+
+def read_wrdata(path):
+    header, data = read_table(path)
+
+    # a repeated name means wrdata ran without wr_singlescale
+    names = ["time"] + header[1:]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated column names {header}")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time does not increase")
 

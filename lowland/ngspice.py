@@ -77,18 +77,20 @@ class Bench:
         return self.finish(self.start(name, body, probes, stop, step, ics, variants, snapshot))
 
     def start(self, name, body, probes, stop, step=MAX_STEP, ics="", variants=None, snapshot=None):
-        deck = self.workdir / f"{name}.sp"
         files = self.data_files(name, variants, snapshot)
         text = self.deck_text(name, body, probes, stop, step, ics, variants, snapshot)
+        return name, self.launch(name, text, files), files, variants is None
+
+    def launch(self, name, text, files):
+        """Writes the deck NAME.sp, clears its data files and starts ngspice on it."""
+        deck = self.workdir / f"{name}.sp"
         deck.write_text(text)
         self.transistors[name] = transistor_count(text)
         for data in files:
             data.unlink(missing_ok=True)
-        log = open(self.workdir / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.workdir,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        log.close()
-        return name, process, files, variants is None
+        with open(self.workdir / f"{name}.log", "w") as log:
+            return subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.workdir,
+                                    stdout=log, stderr=subprocess.STDOUT)
 
     def data_files(self, name, variants=None, snapshot=None):
         files = [self.workdir / f"{name}{'' if variants is None else index}.txt"
@@ -143,21 +145,30 @@ class Bench:
 
     def finish(self, started):
         name, process, files, plain = started
+        self.wait(name, process, files)
+        tables = [measure.read_wrdata(data) for data in files if data.suffix == ".txt"]
+        return tables[0] if plain else tables
+
+    def wait(self, name, process, files, failure=""):
+        """Waits for a session, fails it on a bad exit, a missing file or a line that its log
+        must not hold, and counts its iterations and time points.
+
+        failure adds an alternative to the log lines that fail every session.
+        """
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu[name] = self.cpu.get(name, 0) + (usage.ru_utime + usage.ru_stime) / 60
         log = self.workdir / f"{name}.log"
         text = log.read_text(errors="replace")
+        pattern = r"^\s*(Error|.*simulation\(s\) aborted" + (f"|{failure}" if failure else "") + ")"
         if process.returncode != 0 or not all(data.exists() for data in files) or re.search(
-                r"^\s*(Error|.*simulation\(s\) aborted)", text, re.M | re.I):
+                pattern, text, re.M | re.I):
             raise RuntimeError(f"ngspice failed in {name}; see {log}")
         try:
             counts = session_counts(text)
         except ValueError as error:
             raise RuntimeError(f"{name}: {error}; see {log}") from None
         self.sessions.append(dict(counts, name=name, transistors=self.transistors[name]))
-        tables = [measure.read_wrdata(data) for data in files if data.suffix == ".txt"]
-        return tables[0] if plain else tables
 
     def count_lines(self):
         """One line a session with its counts, and the sum of iterations times transistors."""

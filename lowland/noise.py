@@ -1,11 +1,8 @@
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 
-from lowland.deck import session_counts, transistor_count
+from lowland.measure import read_table
 
 # per-device parts of a MOS transistor's output noise in ngspice's summary vectors
 FLICKER = "1overf"
@@ -19,24 +16,11 @@ def read_noise(path):
     vectors that a .noise with a summary count writes); the integrated plot has no
     frequency and fails here.
     """
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot be read ({error.strerror})") from None
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
+    header, data = read_table(path)
+    if len(data) < 2:
         raise ValueError(f"{path}: fewer than two frequencies")
-    header, rows = lines[0], lines[1:]
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise ValueError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path}: a value is not a number") from None
-    if not np.isfinite(data).all() or np.any(data < 0):
-        raise ValueError(f"{path}: a density is negative or not finite")
+    if np.any(data < 0):
+        raise ValueError(f"{path}: a density is negative")
 
     # wrdata of all vectors repeats the scale as a vector of its own
     columns = {}
@@ -147,30 +131,12 @@ class NoiseSession:
         text = self.deck()
         if re.search(r"^\s*\.option.*\bklu\b", text, re.M | re.I):
             raise ValueError(f"{self.name}: KLU breaks .noise")
-        deck = bench.workdir / f"{self.name}.sp"
-        deck.write_text(text)
         files = [bench.workdir / f"{self.name}_{index}.txt" for index in range(len(self.runs))]
         operating = {index: bench.workdir / f"{self.name}_{index}_op.txt"
                      for index, run in enumerate(self.runs) if run[-1]}
-        for data in files + list(operating.values()):
-            data.unlink(missing_ok=True)
-        log = bench.workdir / f"{self.name}.log"
-        with open(log, "w") as stream:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=bench.workdir,
-                                       stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        bench.cpu[self.name] = bench.cpu.get(self.name, 0) + (usage.ru_utime + usage.ru_stime) / 60
-        output = log.read_text(errors="replace")
-        if os.waitstatus_to_exitcode(status) != 0 or not all(
-                data.exists() for data in files + list(operating.values())) or re.search(
-                r"^\s*(Error|.*simulation\(s\) aborted|.*singular matrix)", output, re.M | re.I):
-            raise RuntimeError(f"ngspice failed in {self.name}; see {log}")
-        try:
-            counts = session_counts(output)
-        except ValueError as error:
-            raise RuntimeError(f"{self.name}: {error}; see {log}") from None
-        bench.transistors[self.name] = transistor_count(text)
-        bench.sessions.append(dict(counts, name=self.name, transistors=bench.transistors[self.name]))
+        process = bench.launch(self.name, text, files + list(operating.values()))
+        # gmin stepping can step past a singular matrix and leave a wrong operating point under .noise
+        bench.wait(self.name, process, files + list(operating.values()), failure=r".*singular matrix")
         results = []
         for index, data in enumerate(files):
             currents = read_currents(operating[index], self.runs[index][-1]) if index in operating else {}
@@ -180,17 +146,10 @@ class NoiseSession:
 
 def read_currents(path, sources):
     """Operating-point currents of voltage sources, from a wrdata of their branch vectors."""
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: cannot be read ({error.strerror})") from None
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+    header, data = read_table(path)
+    if len(data) != 1:
         raise ValueError(f"{path}: not one row of operating-point values")
-    try:
-        values = dict(zip(lines[0], (float(word) for word in lines[1])))
-    except ValueError:
-        raise ValueError(f"{path}: a value is not a number") from None
+    values = dict(zip(header, data[0]))
     currents = {}
     for source in sources:
         value = values.get(f"{source}#branch")

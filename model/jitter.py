@@ -6,13 +6,15 @@ Run by the model bench at tt. Standalone: jitter.py HEADER NETLIST PARAMS WORKDI
 
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
 from lowland import edges, isf, model, phasenoise
 from lowland.deck import code_ties, line_instance, reference_buffer, serializer_load, ties
-from lowland.measure import crossings, cubic_crossings
+from lowland.measure import cubic_crossings
 from lowland.ngspice import Bench, split_subckts
 from lowland.noise import NoiseSession, device_parts, expose
 from lowland.params import read_params
@@ -40,6 +42,19 @@ def on_grid(frequency, density):
     return np.exp(np.interp(np.log(OFFSETS), np.log(frequency), np.log(density)))
 
 
+@dataclass
+class EdgeRun:
+    bench: Bench
+    body: str
+    nodes: list
+    time: np.ndarray
+    voltages: dict
+    traced: list
+    found: list
+    held: set
+    level: Callable
+
+
 class Estimate:
     def __init__(self, workdir, header, cells, vdd, temp, params):
         self.workdir = Path(workdir)
@@ -50,6 +65,7 @@ class Estimate:
         self.params = params
         self.benches = []
         self.notes = []
+        self.held_ring = expose(cells["ring"], ["psum", "nsum"])
 
     def bench(self, name, blocks, replace=None):
         texts = [(replace or {}).get(block, self.cells[block]) for block in blocks]
@@ -99,6 +115,9 @@ class Estimate:
         self.cycle_start = start
         self.shift_limit = float(np.max(np.abs(shifts)))
 
+    def band_ties(self):
+        return ties({f"band{bit}": (self.band >> bit) & 1 for bit in range(4)}, self.vdd)
+
     def at_phase(self, name, phase):
         time, values = self.cycle[name]
         return float(np.interp(self.cycle_start + phase * self.period, time, values))
@@ -106,11 +125,10 @@ class Estimate:
     # ring devices: .noise at bias points, weighted by each node's sensitivity
 
     def ring_line(self):
-        ring = expose(self.cells["ring"], ["psum", "nsum"])
-        bench = self.bench("ring_noise", ["ring"], {"ring": ring})
+        bench = self.bench("ring_noise", ["ring"], {"ring": self.held_ring})
         lines = [f"vdda vdda 0 {self.vdd}",
                  "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 psum nsum ring",
-                 ties({f"band{bit}": (self.band >> bit) & 1 for bit in range(4)}, self.vdd),
+                 self.band_ties(),
                  "vinj inj 0 0", f"vforce vctrl 0 {self.vctrl:.6f}",
                  "vnbias nbias 0 0", "vpsum psum 0 0", "vnsum nsum 0 0"]
         for node in isf.NODES:
@@ -146,8 +164,7 @@ class Estimate:
     # bias and mirrors: the nets that every stage shares, coherently
 
     def bias_gains(self):
-        ring = expose(self.cells["ring"], ["psum", "nsum"])
-        bench = self.bench("bias_gain", ["ring", "outbuf", "bbpd"], {"ring": ring})
+        bench = self.bench("bias_gain", ["ring", "outbuf", "bbpd"], {"ring": self.held_ring})
         levels = {name: float(np.mean([self.at_phase(name, phase) for phase in self.bias_phases]))
                   for name in ("psum", "nsum", "nbias")}
         body = "\n".join([isf.loads(self.vdd, held=True), code_ties(self.band, 0, 0, DIVIDE, self.vdd),
@@ -162,12 +179,11 @@ class Estimate:
         self.bias_levels = levels
 
     def bias_line(self):
-        ring = expose(self.cells["ring"], ["psum", "nsum"])
-        bench = self.bench("bias_noise", ["ring", "bias"], {"ring": ring})
+        bench = self.bench("bias_noise", ["ring", "bias"], {"ring": self.held_ring})
         phase = self.bias_phases[0]
         lines = [f"vdda vdda 0 {self.vdd}", "xbias vdda 0 pd nbias pbias bias", "vpd pd 0 0",
                  "xring vctrl nbias band3 band2 band1 band0 inj tap a b vdda 0 psum nsum ring",
-                 ties({f"band{bit}": (self.band >> bit) & 1 for bit in range(4)}, self.vdd),
+                 self.band_ties(),
                  "vinj inj 0 0", f"vforce vctrl 0 dc {self.vctrl:.6f} ac 1"]
         lines += [f"vheld_{node} {node} 0 {self.at_phase(node, phase):.6f}" for node in isf.NODES]
         # frequency noise as the sum of each shared net's voltage times its df/dV
@@ -225,19 +241,18 @@ class Estimate:
                 return float(np.interp(instant, time, every[net]))
             raise RuntimeError(f"{name}: no voltage for {net}")
 
-        traced = edges.trace(time, voltages, self.vdd, 0, stop)
-        return bench, nodes, time, voltages, traced, edges.devices(body, cells), held, level, body
+        return EdgeRun(bench, body, nodes, time, voltages, edges.trace(time, voltages, self.vdd, 0, stop),
+                       edges.devices(body, cells), held, level)
 
     def path_timing(self, name, run, finals, weights_of, own):
-        bench, nodes, time, voltages, traced, found, held, level, body = run
         weights = {}
         for final in finals:
-            for edge in edges.critical_path(traced, final, found, held, level):
+            for edge in edges.critical_path(run.traced, final, run.found, run.held, run.level):
                 if own(edge[1]):
                     weights.setdefault(edge, []).append(final)
         chosen = sorted(weights)
-        frequency, results = edges.edge_noise(bench, f"{name}_noise", body, nodes, time,
-                                              voltages, chosen, self.vdd)
+        frequency, results = edges.edge_noise(run.bench, f"{name}_noise", run.body, run.nodes, run.time,
+                                              run.voltages, chosen, self.vdd)
         variance, density = edges.sampled_timing(frequency, results, [weights_of(weights[edge]) for edge in chosen],
                                                  1 / REF_PERIOD)
         return variance, on_grid(frequency, density), len(chosen)
@@ -251,9 +266,8 @@ class Estimate:
                           "xswitch switch inj switch 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 $ the ring's switch",
                           code_ties(self.band, coarse, fine, DIVIDE, self.vdd)])
         run = self.edge_run("line", ["delayline", "pulsegen"], body, 5e-9, isf.STEP)
-        traced = run[4]
-        rise = first(traced, "inj", self.vdd, run, "rise")
-        fall = next(edge for edge in traced if edge[1] == "inj" and edge[0] > rise[0])
+        rise = first_rise(run.traced, "inj")
+        fall = next(edge for edge in run.traced if edge[1] == "inj" and edge[0] > rise[0])
         # the pulse's centre moves by half of what moves one edge alone
         self.line_variance, self.line_timing, self.line_edges = self.path_timing(
             "line", run, [rise, fall], lambda finals: 1.0 if len(finals) == 2 else 0.25,
@@ -267,16 +281,11 @@ class Estimate:
                           code_ties(self.band, 0, 0, DIVIDE, self.vdd)])
         stop = 2e-9 + (DIVIDE + 3) * 1e-9
         run = self.edge_run("divider", ["outbuf", "divider"], body, stop, 2 * isf.STEP)
-        traced = run[4]
-        fb = [edge for edge in traced if edge[1] == "fb" and edge[0] > 2e-9]
-        rises = [edge for edge in fb if slope_sign(edge) > 0]
-        if not rises:
-            raise RuntimeError("the divider gave no rising fb edge")
         self.divider_variance, self.divider_timing, self.divider_edges = self.path_timing(
-            "divider", run, [rises[0]], lambda finals: 1.0,
+            "divider", run, [first_rise(run.traced, "fb", after=2e-9)], lambda finals: 1.0,
             lambda node: node.startswith("xdiv.") or node == "fb")
         # the output buffer's own edge, which reaches the clock output directly
-        out = [edge for edge in traced if edge[1] == "out" and edge[0] > 2e-9]
+        out = [edge for edge in run.traced if edge[1] == "out" and edge[0] > 2e-9]
         self.buffer_variance, self.buffer_timing, _ = self.path_timing(
             "buffer", run, [out[0]], lambda finals: 1.0, lambda node: node.startswith("xbuf.") or node == "out")
 
@@ -291,8 +300,7 @@ class Estimate:
                           ties({"pd": 0, "en": 1, "preset": 0,
                                 "pump_low": int(DIVIDE <= model.PUMP_LOW_MAX_DIVIDE)}, self.vdd)])
         run = self.edge_run("pfd", ["pfd", "chargepump", "bias"], body, 2.5e-9, isf.STEP)
-        traced = run[4]
-        finals = [first(traced, node, self.vdd, run, "rise") for node in ("up", "dn")]
+        finals = [first_rise(run.traced, node) for node in ("up", "dn")]
         self.pfd_variance, self.pfd_timing, self.pfd_edges = self.path_timing(
             "pfd", run, finals, lambda finals: 1.0,
             lambda node: node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb"))
@@ -416,16 +424,12 @@ def frequency_of(time, values, vdd, after):
     return (len(edges_found) - 1) / (edges_found[-1] - edges_found[0])
 
 
-def first(traced, node, vdd, run, edge):
-    time, voltages = run[2], run[3]
-    instants = crossings(time, voltages[node], vdd / 2, edge)
-    if not len(instants):
-        raise RuntimeError(f"{node} does not {edge}")
-    return min((item for item in traced if item[1] == node), key=lambda item: abs(item[0] - instants[0]))
-
-
-def slope_sign(edge):
-    return 1 if edge[2] > 0 else -1
+def first_rise(traced, node, after=0.0):
+    """The first traced rising crossing of node after a time."""
+    rises = [edge for edge in traced if edge[1] == node and edge[2] > 0 and edge[0] > after]
+    if not rises:
+        raise RuntimeError(f"{node} does not rise")
+    return rises[0]
 
 
 def main():
