@@ -1560,7 +1560,8 @@ Jitter estimate
 
 The notes below come from design runs of `model/jitter.py` at tt on the
 netlists of the model bench on c3f6fb8 (the drawn ring's extraction, the other
-blocks as schematics).
+blocks as schematics), and the shares of the bias line from the model bench at
+tt of the sign-off run on 3511fd4, on the same netlists.
 
 Every switching node counted in the pulse's timing
    The first edge-path estimate counted every node that crossed mid-supply

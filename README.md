@@ -145,7 +145,8 @@ the one written.
 The jitter row is an estimate that the model bench makes at tt from `.noise`
 and the ring's impulse sensitivity on the drawn ring's extraction, with the
 loop and realignment transfers of the model fitted in the same run (Real-number
-model, Jitter estimate). It is 9.34 ps, and 9.22 ps of it comes from the
+model, Jitter estimate). In the sign-off run on 3511fd4 it is 9.34 ps, and
+9.22 ps of it comes from the
 bias and mirrors that every stage shares, against 2.0 ps in the budget, so the
 stretch of 7 ps is missed (Design failures, "Shared bias noise over its
 budget"). The ring's own devices give 1.18 ps, the pump and loop resistor
