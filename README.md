@@ -229,8 +229,12 @@ counts against 6.5, and the model bench at tt took 5.4 against 2.0, of which
 the jitter estimate is about 2. On the machine of the earlier README runs,
 which ran the loop bench 2.45 times as slowly as the one of the run on
 c6fa5d4, the same CI would take about 150 CPU minutes. That machine was not
-available, so this figure is an estimate. The commits after 3511fd4 change only
-the documents and the phase-noise plot (CI was not run again).
+available, so this figure is an estimate. A later commit shares the session code
+between the transient and `.noise` decks. A clean clone of aeed8bc ran `bash
+.ci/run` alone on all eight cores with an empty HOME, passed 569 tests, ended
+the same way with an identical table of figures and took 76.2 CPU minutes and
+14 minutes of wall time. The two-core run was not repeated on it. The commit
+after aeed8bc changes only this README (CI was not run again).
 
 ## Cost
 
