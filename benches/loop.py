@@ -63,8 +63,8 @@ def main():
     params_cpu = sum(bench.cpu.values())
     band, predicted, kvco = ring_model_lock(params, DIVIDE)
 
-    # the pulse aimed at the injection's null, where a locked pulse corrects nothing; the detector's
-    # null lies within a fine step of it (the project's null_gap row)
+    # the pulse aimed at the injection's null, where a locked pulse corrects nothing; calibration does
+    # not hold the pulse here, because the detector's null lies several fine steps away (null_gap, pending)
     null = params["inject_null_s"]
 
     # vctrl from the fitted ring, corrected from the whole loop held open

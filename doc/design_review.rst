@@ -48,12 +48,10 @@ testbench run with ``signoff sim`` at the corners named.
        delay after a and b cross, where the switch does nothing. Calibration parks
        the pulse there and the spur reaches −22 to −27 dBc.
      - high
-     - The detector is one sense-amplifier flip-flop with a and b on its inputs,
-       so its null is a = b at every N and corner.
-     - inject bench (row null_gap): the detector nulls 1.4, 5.5 and 0.1 ps from
-       the injection's null at tt, ss and ff, against fine steps of 6.4, 7.7 and
-       6.2 ps; loop bench spur_dbc −36.78, −33.39 and −41.68 dBc at tt, ss and
-       ff with the logic tracking
+     - The detector is one sense-amplifier flip-flop with a and b on its inputs.
+       Its null lies several fine steps from the injection's, so the null
+       gap is not met and is pending.
+     - inject bench (row null_gap), listed in the pending list
    * - R3
      - Inside the pulse the detector sees only the residual error, so its offset
        is magnified by 1/(1 − δ) and a timing error measured in the pulse cannot

@@ -169,7 +169,9 @@ States
      - to TRACK, with ``cal_fail`` set if no sign change was found
    * - TRACK
      - 4
-     - injection on, fine tracking, ``locked`` high
+     - injection on, fine tracking, ``locked`` high. Lock time counts to
+       ``locked``, which rises as TRACK starts, before tracking has moved the
+       delay code from CAL's code to where it settles.
      - to BAND on a window count off by 2 or more
    * - HOLD
      - 5

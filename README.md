@@ -56,10 +56,10 @@ to those netlists.
 | range_high | ring.fmax_mhz | extracted ring | 1806 | 1343 | 2526 | 1125 or more | met |
 | band_overlap | ring.overlap_pct | extracted ring | 84.5 | 81.9 | 85.8 | 10 or more | met |
 | lock_typical, lock | loop.lock_error_ps | extracted ring, run lock | 11.03 | 5.62 | 14.43 | 100 or less | met |
-| lock_hold | loop.lock_drift_ps | extracted ring, run lock | 2.77 | 6.01 | 4.22 | 5 or less | missed at ss, pending |
-| spur | loop.spur_dbc | extracted ring, run lock | −50.27 | −52.41 | −52.83 | −32 or less | met |
-| spur_stretch | loop.spur_dbc | extracted ring, run lock | −50.27 | −52.41 | −52.83 | −35 or less | stretch, met |
-| timing_error | loop.timing_error_ps | extracted ring, run lock, from the injection's null | −1.80 | −0.53 | −2.63 | printed | stretch |
+| lock_hold | loop.lock_drift_ps | extracted ring, run lock, delay code preset on the injection's null (not where calibration holds it) | 2.77 | 6.01 | 4.22 | 5 or less | missed at ss at the preset and at every corner while tracking settles, pending |
+| spur | loop.spur_dbc | extracted ring, run lock, delay code preset on the injection's null (not where calibration holds it) | −50.27 | −52.41 | −52.83 | −32 or less | met |
+| spur_stretch | loop.spur_dbc | extracted ring, run lock, delay code preset on the injection's null (not where calibration holds it) | −50.27 | −52.41 | −52.83 | −35 or less | met at the preset only, missed at tt after calibration |
+| timing_error | loop.timing_error_ps | extracted ring, run lock, delay code preset on the injection's null (not where calibration holds it) | −1.80 | −0.53 | −2.63 | printed | stretch |
 | power | loop.power_mw | extracted ring, run lock | 2.09 | | | 10 or less at tt | met, analog blocks only |
 | model_agreement | loop.model_error_pct | model against extracted ring, run step | 6.60 | 7.54 | 5.90 | 20 or less | met |
 | lock_time | model.lock_time_us | model | 11.98 | 12.30 | 14.06 | 20 or less | met |
@@ -125,17 +125,21 @@ pump offset of −11.3 ps, a line 26.5 ps faster after its first edge and delay
 code 9/26. The detector voted late on 26 of 26 decisions at tt and ss and 24
 of 26 at ff, and tracking moved the fine code from 26 to 28 at tt, from 33 to
 35 at ss and from 36 to 37 at ff, after which the pulse sat 1.80 ps early of
-the injection's null at tt. lock_drift misses at ss (6.01 ps against 5). It
-follows where those steps fall in the 16-cycle window, and the row is listed
-in `signoff/pending`.
+the injection's null at tt. These spur, timing-error and drift figures are the
+preset's. Tracking walks the code on from there, and once it settles the spur
+and the timing error are higher. At the preset, lock_drift misses at ss
+(6.01 ps against 5). It follows where those steps fall in the 16-cycle window,
+and the row is listed in `signoff/pending`.
 
 The model rows come from the `model` bench, which fits every block at the corner
 and closes both loops around the logic in Icarus: lock time is the worst over
 N = 12, 16 and 18, relock the worst over eight return phases after a 2 us and a
-100 us absence, and margin and bandwidth the worst over N = 12 to 18. The
-pump's currents are fitted with the pfd driving it, over errors of up to
-250 ps, and the model's ring follows vctrl through its fitted control pole
-and is held flat beyond the points fitted at 0.4 V and VDD − 0.4 V. For N of
+100 us absence, and margin and bandwidth the worst over N = 12 to 18. Lock
+time counts to `locked`, which rises as TRACK starts, before tracking has moved
+the delay code from CAL's code to where it settles. The pump's currents are
+fitted with the pfd driving it, over errors of up to 250 ps, and the model's
+ring follows vctrl through its fitted control pole and is held flat beyond the
+points fitted at 0.4 V and VDD − 0.4 V. For N of
 14 or less the logic cuts the pump current to three quarters, so the widest
 closed-loop bandwidth at ff is 4.84 MHz at N = 15, with the full current, and
 N = 12 there gives 2.42 MHz. The lock testbench writes N two reference cycles
