@@ -33,7 +33,7 @@ each band switch node holds an off plate near ground after a band change.
 calibrates the injection delay, tracks drift and relocks on its stored codes
 (the Control logic manual). The real-number model in `model/` closes both loops around
 that logic with parameters fitted to the blocks at each corner. The duty-cycle
-corrector, the jitter estimate and the logic's flow are not built yet.
+corrector and the logic's flow are not built yet.
 `signoff/pending` lists them with every row that is not met and every repair
 of the last design review that is still open.
 
