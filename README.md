@@ -237,8 +237,13 @@ available, so this figure is an estimate. A later commit shares the session code
 between the transient and `.noise` decks. A clean clone of aeed8bc ran `bash
 .ci/run` alone on all eight cores with an empty HOME, passed 569 tests, ended
 the same way with an identical table of figures and took 76.2 CPU minutes and
-14 minutes of wall time. The two-core run was not repeated on it. The commit
-after aeed8bc changes only this README (CI was not run again).
+14 minutes of wall time. The commits after it change only documents and one
+comment. A clean clone of cbe18d5 ran `taskset -c 0,1 bash .ci/run` alone with
+an empty HOME, passed 569 tests, ended the same way with every figure of the
+table above and took 112.2 CPU minutes and 57 minutes of wall time. That is over
+the 90 CPU minutes that two cores allow, for the same counts: the loop bench at
+tt took 13.7 CPU minutes against 10.0 in the run on 3511fd4. The commit after
+cbe18d5 changes only this README (CI was not run again).
 
 ## Cost
 
