@@ -139,10 +139,9 @@ time counts to `locked`, which rises as TRACK starts, before tracking has moved
 the delay code from CAL's code to where it settles. The pump's currents are
 fitted with the pfd driving it, over errors of up to 250 ps, and the model's
 ring follows vctrl through its fitted control pole and is held flat beyond the
-points fitted at 0.4 V and VDD − 0.4 V. For N of
-14 or less the logic cuts the pump current to three quarters, so the widest
-closed-loop bandwidth at ff is 4.84 MHz at N = 15, with the full current, and
-N = 12 there gives 2.42 MHz. The lock testbench writes N two reference cycles
+points fitted at 0.4 V and VDD − 0.4 V. For N of 14 or less the logic cuts
+the pump current to three quarters, so the widest closed-loop bandwidth at ff
+is 4.84 MHz at N = 15, with the full current, and N = 12 there gives 2.42 MHz. The lock testbench writes N two reference cycles
 after the reset's release, and the bench refuses a lock at another ratio than
 the one written.
 
